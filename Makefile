@@ -1,0 +1,42 @@
+# Microphone front end
+
+SHELL := /bin/bash
+CONFIG := signoff/mic_frontend.toml
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+BENCH ?= converter
+CORNER ?= tt
+
+.PHONY: all netlists bench typical tests loop signoff clean
+
+all: netlists
+
+# Netlist the leaf schematics
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -f $@
+	cd xschem && xschem -n -s -q -x --rcfile ./xschemrc --tcl 'set undo_type memory' -o ../build/xschem -N $*.spice $*.sch > ../build/xschem/$*.log 2>&1 || { echo "xschem failed on $*"; cat ../build/xschem/$*.log; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat ../build/xschem/$*.log; exit 1; }
+	@if grep -nE '(^|\s)net[0-9]+(\s|$$)' $@; then echo "$*: a pin is left on an unnamed net"; rm -f $@; exit 1; fi
+
+# Run one bench at one corner
+bench: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the whole circuit at typical
+typical: netlists
+	signoff sim $(CONFIG) converter --corner tt
+
+tests:
+	python3 -m pytest -q tests
+
+loop:
+	python3 model/loop.py
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
