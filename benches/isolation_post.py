@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Isolation bench figures."""
+import os
+import sys
+
+import numpy as np
+
+CI_OVER_CS = 2.0
+SETTLE_V = 1e-3
+SETTLE_HOLD = 20e-9
+READ_BEFORE_EDGE = 3e-9
+SKIP_CYCLES = 1
+FLOOR_LIMIT_UV = 3.0
+COLUMNS = ("ph1e", "dout", "vdd", "vss", "o1p", "o1n", "dp", "dn")
+
+
+class BenchError(Exception):
+    pass
+
+
+def load(path):
+    """Read one wrdata file into a dict of arrays keyed by net name."""
+    if not os.path.isfile(path):
+        raise BenchError("missing %s" % path)
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError("unreadable %s: %s" % (path, error))
+    names = [name.lower().replace("v(", "").replace(")", "") for name in header]
+    if not names or names[0] != "time" or data.shape[0] < 10 or data.shape[1] != len(names):
+        raise BenchError("garbled %s" % path)
+    waves = {name: data[:, index] for index, name in enumerate(names)}
+    for name in COLUMNS:
+        if name not in waves:
+            raise BenchError("%s lacks %s" % (path, name))
+    if not np.all(np.isfinite(data)) or np.any(np.diff(waves["time"]) < 0):
+        raise BenchError("garbled %s" % path)
+    return waves
+
+
+def crossings(time, wave, level, direction):
+    """Times where wave crosses level; direction +1 rising, -1 falling, 0 both."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    result = []
+    for i in index:
+        rising = above[i + 1]
+        if direction > 0 and not rising or direction < 0 and rising:
+            continue
+        fraction = (level - wave[i]) / (wave[i + 1] - wave[i])
+        result.append(time[i] + fraction * (time[i + 1] - time[i]))
+    return np.array(result)
+
+
+def edge_delays(sampling, driver):
+    """Delay of each driver edge from its nearest falling sampling edge (negative if it leads)."""
+    if len(sampling) == 0 or len(driver) == 0:
+        raise BenchError("no sampling or driver edges")
+    nearest = [sampling[np.argmin(np.abs(sampling - edge))] for edge in driver]
+    return np.asarray(driver) - np.asarray(nearest)
+
+
+def settle_margins(time, deviation, sampling, driver, limit=SETTLE_V, hold=SETTLE_HOLD):
+    """For each driver edge, time from the settled rails to the next sampling edge.
+
+    The rails count as settled from the first time after the edge at which they stay within
+    limit of the quiet run for hold. Later excursions at clock edges are left out, because
+    the driver's static level alone shifts those by a little.
+    """
+    margins = []
+    for edge in driver:
+        following = sampling[sampling > edge]
+        if len(following) == 0:
+            continue
+        inside = time >= edge
+        times, over = time[inside], deviation[inside] > limit
+        settled = None
+        for index in np.nonzero(np.concatenate([[True], over[:-1]]) & ~over)[0]:
+            start = times[index]
+            stop = np.searchsorted(times, start + hold)
+            if stop < len(times) and not np.any(over[index:stop + 1]):
+                settled = start
+                break
+        if settled is None:
+            raise BenchError("rails never settle after the driver edge at %.1f ns" % (edge * 1e9))
+        margins.append(following[0] - settled)
+    if not margins:
+        raise BenchError("no driver edge with a following sampling edge")
+    return np.array(margins)
+
+
+def sampled(run, times, name):
+    return np.interp(times, run["time"], run[name])
+
+
+def cycle_steps(run, read_times):
+    """Change of int1's differential output over each cycle, read late in PH1."""
+    output = sampled(run, read_times, "o1p") - sampled(run, read_times, "o1n")
+    return np.diff(output)
+
+
+def dac_bits(run, times, level):
+    return np.concatenate([sampled(run, times, "dp") > level, sampled(run, times, "dn") > level])
+
+
+def figures(toggle, quiet, floor):
+    """Edge delay, settle margin, charge difference and floor from the three runs."""
+    level = 0.5 * np.median(toggle["vdd"] - toggle["vss"])
+    sampling = crossings(toggle["time"], toggle["ph1e"], level, -1)
+    driver = crossings(toggle["time"], toggle["dout"], level, 0)
+    if len(sampling) < SKIP_CYCLES + 3:
+        raise BenchError("too few sampling edges (%d)" % len(sampling))
+
+    # Skip output movement during the supply ramp, before the clock runs
+    period = np.median(np.diff(sampling))
+    driver = driver[driver > sampling[0] - 0.5 * period]
+    delays = edge_delays(sampling, driver)
+
+    deviation = np.maximum(
+        np.abs(toggle["vdd"] - np.interp(toggle["time"], quiet["time"], quiet["vdd"])),
+        np.abs(toggle["vss"] - np.interp(toggle["time"], quiet["time"], quiet["vss"])))
+    margins = settle_margins(toggle["time"], deviation, sampling, driver)
+
+    read_times = sampling[SKIP_CYCLES:] - READ_BEFORE_EDGE
+    dac_times = sampling[SKIP_CYCLES:-1] + 0.25 * period
+    reference = dac_bits(toggle, dac_times, level)
+    for name, run in (("quiet", quiet), ("floor", floor)):
+        if not np.array_equal(dac_bits(run, dac_times, level), reference):
+            raise BenchError("DAC sequence of the %s run differs from the toggling run" % name)
+
+    steps = cycle_steps(toggle, read_times)
+    charge = CI_OVER_CS * np.max(np.abs(steps - cycle_steps(quiet, read_times))) * 1e6
+    numerical = CI_OVER_CS * np.max(np.abs(cycle_steps(quiet, read_times) - cycle_steps(floor, read_times))) * 1e6
+    return {
+        "edge_delay_ns": np.min(delays) * 1e9,
+        "settle_margin_ns": np.min(margins) * 1e9,
+        "charge_diff_uv": charge,
+        "floor_uv": numerical,
+        "driver_edges": len(driver),
+        "compared_cycles": len(steps),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print("isolation_post: reading toggling, quiet and floor runs in %s" % folder)
+    try:
+        runs = [load(os.path.join(folder, "isolation_%s.txt" % name)) for name in ("toggle", "quiet", "floor")]
+        result = figures(*runs)
+    except BenchError as error:
+        print("isolation_post: %s" % error)
+        return 1
+    for name, value in result.items():
+        print("%s = %.6g" % (name, value))
+    if result["floor_uv"] > FLOOR_LIMIT_UV:
+        print("isolation_post: numerical floor %.3g uV exceeds %.1f uV" % (result["floor_uv"], FLOOR_LIMIT_UV))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+Preamp input-referred noise
+.include fixture.inc
+.include ../spice/preamp.spice
+
+* supplies through the package pads
+Vdd VDDB 0 {vdd}
+xpvdd VDDB VDD pad
+Vss VSSB 0 0
+xpvss VSSB VSS pad
+xref VCM VCMI VREFP VREFN references
+Ibg1 VDDB IB_G1 5u
+Iba1 VDDB IB_A1 5u
+Vinit INIT 0 0
+
+.option rshunt=1e13
+
+* capsule
+Vsrc SOURCE 0 dc 0 ac 1
+xcap SOURCE MIC capsule
+
+xdut VDD VSS MIC OUTP OUTN VCM IB_G1 IB_A1 INIT preamp
+
+* zero-bias junction noise, 1/g0 across each input's diodes
+Rjp MIC VSS 1e18
+Rjn xdut.ref VSS 1e18
+
+* replica of one input's clamp, for g0
+Vjr JR 0 0
+xjra JR 0 sky130_fd_pr__diode_pd2nw_05v5 area=0.2025 perim=1.8
+xjrb 0 JR sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+
+* first integrator input in PH1, both sides
+Vph1 PH1 0 {vdd}
+Vph1b PH1B 0 0
+xtgpn OUTP PH1 CSP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgpp OUTP PH1B CSP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsp CSP BSP sky130_fd_pr__cap_mim_m3_1 W=22.1 L=22.1 MF=1
+xbsp BSP PH1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgnn OUTN PH1 CSN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgnp OUTN PH1B CSN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsn CSN BSN sky130_fd_pr__cap_mim_m3_1 W=22.1 L=22.1 MF=1
+xbsn BSN PH1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.control
+set num_threads=1
+
+* g0 of one input's clamp
+op
+let g0 = @d.xjra.dsky130_fd_pr__diode_pd2nw_05v5[gd] + @d.xjrb.dsky130_fd_pr__diode_pw2nd_05v5[gd]
+let rj = 1 / g0
+let g0_ps = g0 * 1e12
+print g0_ps
+set rjval = "$&rj"
+
+* transfer from MIC to the output
+ac dec 40 20 20k
+let h2 = mag((v(OUTP) - v(OUTN)) / v(MIC))^2
+
+* amplifier alone, then with the junction resistors
+noise v(OUTP, OUTN) Vsrc dec 40 20 20k
+alter Rjp = $rjval
+alter Rjn = $rjval
+noise v(OUTP, OUTN) Vsrc dec 40 20 20k
+
+* integrate the input-referred spectra
+let x = real(noise1.frequency)
+let n = length(x)
+let ya = noise1.onoise_spectrum^2 / ac1.h2
+let yb = noise3.onoise_spectrum^2 / ac1.h2
+let dx = x[1,n-1] - x[0,n-2]
+let ta = dx * (ya[1,n-1] + ya[0,n-2]) / 2
+let tb = dx * (yb[1,n-1] + yb[0,n-2]) / 2
+let area_amp = mean(ta) * (n - 1)
+let area_all = mean(tb) * (n - 1)
+let vn_uvrms = 1e6 * sqrt(area_all)
+let vn_amp_uvrms = 1e6 * sqrt(area_amp)
+let vn_junction_uvrms = 1e6 * sqrt(area_all - area_amp)
+print vn_uvrms vn_amp_uvrms vn_junction_uvrms
+.endc
+.end

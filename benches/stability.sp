@@ -1,0 +1,507 @@
+Loop gains of A1 and of the integrator OTAs
+.include fixture.inc
+
+* Supply, bias and the preamp output as a source behind 200 ohm
+Vdd vdd 0 {vdd}
+Vin vin_board 0 0.9
+
+* PH1 copy
+Xrefa a_vcm a_vcmi a_vrefp a_vrefn references
+Rinap vin_board a_vinp 200
+Rinan vin_board a_vinn 200
+Ib1a vdd a_ib1 5u
+Ib2a vdd a_ib2 5u
+Vaph1 a_ph1 0 {vdd}
+Vaph1b a_ph1b 0 0
+Vaph2 a_ph2 0 0
+Vaph2b a_ph2b 0 {vdd}
+Vadp a_dp 0 0
+Vadpb a_dpb 0 {vdd}
+Vadn a_dn 0 0
+Vadnb a_dnb 0 {vdd}
+Xint1a vdd 0 a_vinp a_vinn a_s1p a_s1n a_o1p a_o1n a_vcm a_vcmi a_vrefp a_vrefn a_o2p a_o2n
++ a_ph1 a_ph1b a_ph1 a_ph2 a_ph2b a_dp a_dpb a_dn a_dnb int1_sc
+Xota1a vdd 0 a_s1n a_s1p a_x1p a_x1n a_c1p a_c1n a_vcm a_ib1 a_ph1 a_ph1b a_ph2 a_ph2b ota
+Xint2a vdd 0 a_o1p a_o1n a_s2p a_s2n a_o2p a_o2n a_vcmi a_vrefp a_vrefn
++ a_ph1 a_ph1b a_ph1 a_ph2 a_ph2b a_dp a_dpb a_dn a_dnb int2_sc
+Xota2a vdd 0 a_s2n a_s2p a_x2p a_x2n a_c2p a_c2n a_vcm a_ib2 a_ph1 a_ph1b a_ph2 a_ph2b ota
+* Wire-load estimates: summing nodes and integrator outputs
+Cwas1p a_s1p 0 10f
+Cwas1n a_s1n 0 10f
+Cwas2p a_s2p 0 10f
+Cwas2n a_s2n 0 10f
+Cwao1p a_o1p 0 20f
+Cwao1n a_o1n 0 20f
+* Comparator input plus wire, estimate
+Cwao2p a_o2p 0 30f
+Cwao2n a_o2n 0 30f
+* Loop probes: differential at the OTA outputs, common mode at the CMFB sense inputs
+Vd1ap a_o1p a_x1p dc 0 ac 0
+Vd1an a_o1n a_x1n dc 0 ac 0 180
+Id1ap 0 a_o1p dc 0 ac 0
+Id1an 0 a_o1n dc 0 ac 0 180
+Vc1ap a_c1p a_o1p dc 0 ac 0
+Vc1an a_c1n a_o1n dc 0 ac 0
+Ic1ap 0 a_c1p dc 0 ac 0
+Ic1an 0 a_c1n dc 0 ac 0
+Vd2ap a_o2p a_x2p dc 0 ac 0
+Vd2an a_o2n a_x2n dc 0 ac 0 180
+Id2ap 0 a_o2p dc 0 ac 0
+Id2an 0 a_o2n dc 0 ac 0 180
+Vc2ap a_c2p a_o2p dc 0 ac 0
+Vc2an a_c2n a_o2n dc 0 ac 0
+Ic2ap 0 a_c2p dc 0 ac 0
+Ic2an 0 a_c2n dc 0 ac 0
+* Operating point only: the summing nodes and the CMFB gates float at DC in a frozen phase, so
+* these 1 Gohm paths give them the DC that the clocked circuit settles to. They fall below a
+* tenth of the node admittance above 2 kHz, far under every crossover.
+Rs1ap a_s1p a_vcmi 1e9
+Rs1an a_s1n a_vcmi 1e9
+Rs2ap a_s2p a_vcmi 1e9
+Rs2an a_s2n a_vcmi 1e9
+Ecm1a a_cm1 0 vol='(v(a_c1p)+v(a_c1n))/2 + v(xota1a.vbn) - v(a_vcm)'
+Rcm1a a_cm1 xota1a.cmc 1e9
+Ecm2a a_cm2 0 vol='(v(a_c2p)+v(a_c2n))/2 + v(xota2a.vbn) - v(a_vcm)'
+Rcm2a a_cm2 xota2a.cmc 1e9
+
+* PH2 copy
+Xrefb b_vcm b_vcmi b_vrefp b_vrefn references
+Rinbp vin_board b_vinp 200
+Rinbn vin_board b_vinn 200
+Ib1b vdd b_ib1 5u
+Ib2b vdd b_ib2 5u
+Vbph1 b_ph1 0 0
+Vbph1b b_ph1b 0 {vdd}
+Vbph2 b_ph2 0 {vdd}
+Vbph2b b_ph2b 0 0
+Vbdp b_dp 0 {vdd}
+Vbdpb b_dpb 0 0
+Vbdn b_dn 0 0
+Vbdnb b_dnb 0 {vdd}
+Xint1b vdd 0 b_vinp b_vinn b_s1p b_s1n b_o1p b_o1n b_vcm b_vcmi b_vrefp b_vrefn b_o2p b_o2n
++ b_ph1 b_ph1b b_ph1 b_ph2 b_ph2b b_dp b_dpb b_dn b_dnb int1_sc
+Xota1b vdd 0 b_s1n b_s1p b_x1p b_x1n b_c1p b_c1n b_vcm b_ib1 b_ph1 b_ph1b b_ph2 b_ph2b ota
+Xint2b vdd 0 b_o1p b_o1n b_s2p b_s2n b_o2p b_o2n b_vcmi b_vrefp b_vrefn
++ b_ph1 b_ph1b b_ph1 b_ph2 b_ph2b b_dp b_dpb b_dn b_dnb int2_sc
+Xota2b vdd 0 b_s2n b_s2p b_x2p b_x2n b_c2p b_c2n b_vcm b_ib2 b_ph1 b_ph1b b_ph2 b_ph2b ota
+* Wire-load estimates: summing nodes and integrator outputs
+Cwbs1p b_s1p 0 10f
+Cwbs1n b_s1n 0 10f
+Cwbs2p b_s2p 0 10f
+Cwbs2n b_s2n 0 10f
+Cwbo1p b_o1p 0 20f
+Cwbo1n b_o1n 0 20f
+* Comparator input plus wire, estimate
+Cwbo2p b_o2p 0 30f
+Cwbo2n b_o2n 0 30f
+* Loop probes: differential at the OTA outputs, common mode at the CMFB sense inputs
+Vd1bp b_o1p b_x1p dc 0 ac 0
+Vd1bn b_o1n b_x1n dc 0 ac 0 180
+Id1bp 0 b_o1p dc 0 ac 0
+Id1bn 0 b_o1n dc 0 ac 0 180
+Vc1bp b_c1p b_o1p dc 0 ac 0
+Vc1bn b_c1n b_o1n dc 0 ac 0
+Ic1bp 0 b_c1p dc 0 ac 0
+Ic1bn 0 b_c1n dc 0 ac 0
+Vd2bp b_o2p b_x2p dc 0 ac 0
+Vd2bn b_o2n b_x2n dc 0 ac 0 180
+Id2bp 0 b_o2p dc 0 ac 0
+Id2bn 0 b_o2n dc 0 ac 0 180
+Vc2bp b_c2p b_o2p dc 0 ac 0
+Vc2bn b_c2n b_o2n dc 0 ac 0
+Ic2bp 0 b_c2p dc 0 ac 0
+Ic2bn 0 b_c2n dc 0 ac 0
+* Operating point only: the summing nodes and the CMFB gates float at DC in a frozen phase, so
+* these 1 Gohm paths give them the DC that the clocked circuit settles to. They fall below a
+* tenth of the node admittance above 2 kHz, far under every crossover.
+Rs1bp b_s1p b_vcmi 1e9
+Rs1bn b_s1n b_vcmi 1e9
+Rs2bp b_s2p b_vcmi 1e9
+Rs2bn b_s2n b_vcmi 1e9
+Ecm1b b_cm1 0 vol='(v(b_c1p)+v(b_c1n))/2 + v(xota1b.vbn) - v(b_vcm)'
+Rcm1b b_cm1 xota1b.cmc 1e9
+Ecm2b b_cm2 0 vol='(v(b_c2p)+v(b_c2n))/2 + v(xota2b.vbn) - v(b_vcm)'
+Rcm2b b_cm2 xota2b.cmc 1e9
+
+* Lone OTA held at a set differential output by an ideal high-gain loop, for gain and headroom
+Vddc vddc 0 {vdd}
+Vcmc c_vcm 0 0.9
+Ibc vddc c_ib 5u
+Vtgt c_tgt 0 0
+Einpc c_inp 0 vol='0.45 + 0.5*(v(c_tgt) - (v(c_outp)-v(c_outn)))'
+Einnc c_inn 0 vol='0.45 - 0.5*(v(c_tgt) - (v(c_outp)-v(c_outn)))'
+Vc_ph1 c_ph1 0 0
+Vc_ph1b c_ph1b 0 {vdd}
+Vc_ph2 c_ph2 0 {vdd}
+Vc_ph2b c_ph2b 0 0
+Xotac vddc 0 c_inp c_inn c_outp c_outn c_outp c_outn c_vcm c_ib c_ph1 c_ph1b c_ph2 c_ph2b ota
+Ecmc c_cm 0 vol='(v(c_outp)+v(c_outn))/2 + v(xotac.vbn) - v(c_vcm)'
+Rcmc c_cm xotac.cmc 1e9
+
+
+* A1 in the preamp, loops opened at its inputs and at its sense resistors
+
+* supplies through the package pads
+Vdd_a1 VDDB 0 {vdd}
+xpvdd VDDB a1_vdd pad
+Vss VSSB 0 0
+xpvss VSSB VSS pad
+xref VCM VCMI VREFP VREFN references
+Ibg1 VDDB IB_G1 5u
+Iba1 VDDB IB_A1 5u
+Vinit INIT 0 0
+
+.option rshunt=1e13
+
+* capsule
+Vsrc SOURCE 0 0
+xcap SOURCE MIC capsule
+
+* preamp leaves with the differential loop opened at A1's inputs
+xg1 a1_vdd VSS MIC REF SUMP SUMN VCM IB_G1 INIT g1
+Vinjp GP SUMP dc 0 ac 0.5
+Vinjn GN SUMN dc 0 ac -0.5
+xa1 a1_vdd VSS GP GN OUTP OUTN VCM IB_A1 a1
+xfb VSS SUMP SUMN OUTP OUTN prefb
+
+* wire-load estimates, as in the preamp
+Cw_mic MIC VSS 20f
+Cw_sump SUMP VSS 10f
+Cw_sumn SUMN VSS 10f
+Cw_outp OUTP VSS 30f
+Cw_outn OUTN VSS 30f
+
+* common-mode loop opened at A1's sense resistors (Norton form of a series source)
+Iinjp OUTP xa1.senp dc 0 ac 0
+Iinjn OUTN xa1.senn dc 0 ac 0
+
+* first integrator input in PH1, both sides
+Vph1 PH1 0 {vdd}
+Vph1b PH1B 0 0
+xtgpn OUTP PH1 CSP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgpp OUTP PH1B CSP a1_vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsp CSP BSP sky130_fd_pr__cap_mim_m3_1 W=22.1 L=22.1 MF=1
+xbsp BSP PH1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgnn OUTN PH1 CSN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgnp OUTN PH1B CSN a1_vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsn CSN BSN sky130_fd_pr__cap_mim_m3_1 W=22.1 L=22.1 MF=1
+xbsn BSN PH1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.control
+set num_threads=1
+save v(a_x1p) v(a_x1n) v(a_o1p) v(a_o1n) v(a_c1p) v(a_c1n) v(a_x2p) v(a_x2n) v(a_o2p) v(a_o2n)
+save v(a_c2p) v(a_c2n) i(vd1ap) i(vd1an) i(vc1ap) i(vc1an) i(vd2ap) i(vd2an) i(vc2ap) i(vc2an) v(b_x1p)
+save v(b_x1n) v(b_o1p) v(b_o1n) v(b_c1p) v(b_c1n) v(b_x2p) v(b_x2n) v(b_o2p) v(b_o2n) v(b_c2p) v(b_c2n)
+save i(vd1bp) i(vd1bn) i(vc1bp) i(vc1bn) i(vd2bp) i(vd2bn) i(vc2bp) i(vc2bn) v(a_s1p) v(b_s1p) v(c_inp)
+save v(c_inn) v(c_outp) v(c_outn) i(vddc)
+save v(SUMP) v(SUMN) v(GP) v(GN) v(OUTP) v(OUTN) v(xa1.senp) v(xa1.senn)
+op
+print v(a_o1p) v(a_o2p) v(b_o1p) v(b_o2p) v(a_s1p) v(b_s1p)
+* V injection, ota1 differential
+alter Vd1ap acmag=0.5
+alter Vd1an acmag=0.5
+alter Vd1bp acmag=0.5
+alter Vd1bn acmag=0.5
+ac dec 20 10k 2g
+alter Vd1ap acmag=0
+alter Vd1an acmag=0
+alter Vd1bp acmag=0
+alter Vd1bn acmag=0
+* I injection, ota1 differential
+alter Id1ap acmag=0.5
+alter Id1an acmag=0.5
+alter Id1bp acmag=0.5
+alter Id1bn acmag=0.5
+ac dec 20 10k 2g
+alter Id1ap acmag=0
+alter Id1an acmag=0
+alter Id1bp acmag=0
+alter Id1bn acmag=0
+* V injection, ota1 common mode
+alter Vc1ap acmag=0.5
+alter Vc1an acmag=0.5
+alter Vc1bp acmag=0.5
+alter Vc1bn acmag=0.5
+ac dec 20 10k 2g
+alter Vc1ap acmag=0
+alter Vc1an acmag=0
+alter Vc1bp acmag=0
+alter Vc1bn acmag=0
+* I injection, ota1 common mode
+alter Ic1ap acmag=0.5
+alter Ic1an acmag=0.5
+alter Ic1bp acmag=0.5
+alter Ic1bn acmag=0.5
+ac dec 20 10k 2g
+alter Ic1ap acmag=0
+alter Ic1an acmag=0
+alter Ic1bp acmag=0
+alter Ic1bn acmag=0
+* V injection, ota2 differential
+alter Vd2ap acmag=0.5
+alter Vd2an acmag=0.5
+alter Vd2bp acmag=0.5
+alter Vd2bn acmag=0.5
+ac dec 20 10k 2g
+alter Vd2ap acmag=0
+alter Vd2an acmag=0
+alter Vd2bp acmag=0
+alter Vd2bn acmag=0
+* I injection, ota2 differential
+alter Id2ap acmag=0.5
+alter Id2an acmag=0.5
+alter Id2bp acmag=0.5
+alter Id2bn acmag=0.5
+ac dec 20 10k 2g
+alter Id2ap acmag=0
+alter Id2an acmag=0
+alter Id2bp acmag=0
+alter Id2bn acmag=0
+* V injection, ota2 common mode
+alter Vc2ap acmag=0.5
+alter Vc2an acmag=0.5
+alter Vc2bp acmag=0.5
+alter Vc2bn acmag=0.5
+ac dec 20 10k 2g
+alter Vc2ap acmag=0
+alter Vc2an acmag=0
+alter Vc2bp acmag=0
+alter Vc2bn acmag=0
+* I injection, ota2 common mode
+alter Ic2ap acmag=0.5
+alter Ic2an acmag=0.5
+alter Ic2bp acmag=0.5
+alter Ic2bn acmag=0.5
+ac dec 20 10k 2g
+alter Ic2ap acmag=0
+alter Ic2an acmag=0
+alter Ic2bp acmag=0
+alter Ic2bn acmag=0
+
+* Loop gains, double injection
+let tv = -(ac1.v(a_x1p) - ac1.v(a_x1n))/(ac1.v(a_o1p) - ac1.v(a_o1n))
+let ix = ac2.i(vd1ap) - ac2.i(vd1an)
+let ti = ix/(1 - ix)
+let t_ota1_dm_ph1 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac1.v(b_x1p) - ac1.v(b_x1n))/(ac1.v(b_o1p) - ac1.v(b_o1n))
+let ix = ac2.i(vd1bp) - ac2.i(vd1bn)
+let ti = ix/(1 - ix)
+let t_ota1_dm_ph2 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac3.v(a_o1p) + ac3.v(a_o1n))/(ac3.v(a_c1p) + ac3.v(a_c1n))
+let ix = ac4.i(vc1ap) + ac4.i(vc1an)
+let ti = ix/(1 - ix)
+let t_ota1_cm_ph1 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac3.v(b_o1p) + ac3.v(b_o1n))/(ac3.v(b_c1p) + ac3.v(b_c1n))
+let ix = ac4.i(vc1bp) + ac4.i(vc1bn)
+let ti = ix/(1 - ix)
+let t_ota1_cm_ph2 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac5.v(a_x2p) - ac5.v(a_x2n))/(ac5.v(a_o2p) - ac5.v(a_o2n))
+let ix = ac6.i(vd2ap) - ac6.i(vd2an)
+let ti = ix/(1 - ix)
+let t_ota2_dm_ph1 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac5.v(b_x2p) - ac5.v(b_x2n))/(ac5.v(b_o2p) - ac5.v(b_o2n))
+let ix = ac6.i(vd2bp) - ac6.i(vd2bn)
+let ti = ix/(1 - ix)
+let t_ota2_dm_ph2 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac7.v(a_o2p) + ac7.v(a_o2n))/(ac7.v(a_c2p) + ac7.v(a_c2n))
+let ix = ac8.i(vc2ap) + ac8.i(vc2an)
+let ti = ix/(1 - ix)
+let t_ota2_cm_ph1 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac7.v(b_o2p) + ac7.v(b_o2n))/(ac7.v(b_c2p) + ac7.v(b_c2n))
+let ix = ac8.i(vc2bp) + ac8.i(vc2bn)
+let ti = ix/(1 - ix)
+let t_ota2_cm_ph2 = (tv*ti - 1)/(tv + ti + 2)
+
+* Files for the stability post, and phase margins
+wrdata loop_ota1_dm_ph1.txt t_ota1_dm_ph1
+let mag_ota1_dm_ph1 = abs(t_ota1_dm_ph1)
+let phs_ota1_dm_ph1 = cph(t_ota1_dm_ph1)*180/pi
+meas ac fc_ota1_dm_ph1 when mag_ota1_dm_ph1=1 fall=1
+meas ac ph_ota1_dm_ph1 find phs_ota1_dm_ph1 at=fc_ota1_dm_ph1
+let pm_ota1_dm_ph1 = 180 + ph_ota1_dm_ph1
+let fc_mhz_ota1_dm_ph1 = fc_ota1_dm_ph1/1e6
+print pm_ota1_dm_ph1 fc_mhz_ota1_dm_ph1
+wrdata loop_ota1_dm_ph2.txt t_ota1_dm_ph2
+let mag_ota1_dm_ph2 = abs(t_ota1_dm_ph2)
+let phs_ota1_dm_ph2 = cph(t_ota1_dm_ph2)*180/pi
+meas ac fc_ota1_dm_ph2 when mag_ota1_dm_ph2=1 fall=1
+meas ac ph_ota1_dm_ph2 find phs_ota1_dm_ph2 at=fc_ota1_dm_ph2
+let pm_ota1_dm_ph2 = 180 + ph_ota1_dm_ph2
+let fc_mhz_ota1_dm_ph2 = fc_ota1_dm_ph2/1e6
+print pm_ota1_dm_ph2 fc_mhz_ota1_dm_ph2
+wrdata loop_ota1_cm_ph1.txt t_ota1_cm_ph1
+let mag_ota1_cm_ph1 = abs(t_ota1_cm_ph1)
+let phs_ota1_cm_ph1 = cph(t_ota1_cm_ph1)*180/pi
+meas ac fc_ota1_cm_ph1 when mag_ota1_cm_ph1=1 fall=1
+meas ac ph_ota1_cm_ph1 find phs_ota1_cm_ph1 at=fc_ota1_cm_ph1
+let pm_ota1_cm_ph1 = 180 + ph_ota1_cm_ph1
+let fc_mhz_ota1_cm_ph1 = fc_ota1_cm_ph1/1e6
+print pm_ota1_cm_ph1 fc_mhz_ota1_cm_ph1
+wrdata loop_ota1_cm_ph2.txt t_ota1_cm_ph2
+let mag_ota1_cm_ph2 = abs(t_ota1_cm_ph2)
+let phs_ota1_cm_ph2 = cph(t_ota1_cm_ph2)*180/pi
+meas ac fc_ota1_cm_ph2 when mag_ota1_cm_ph2=1 fall=1
+meas ac ph_ota1_cm_ph2 find phs_ota1_cm_ph2 at=fc_ota1_cm_ph2
+let pm_ota1_cm_ph2 = 180 + ph_ota1_cm_ph2
+let fc_mhz_ota1_cm_ph2 = fc_ota1_cm_ph2/1e6
+print pm_ota1_cm_ph2 fc_mhz_ota1_cm_ph2
+wrdata loop_ota2_dm_ph1.txt t_ota2_dm_ph1
+let mag_ota2_dm_ph1 = abs(t_ota2_dm_ph1)
+let phs_ota2_dm_ph1 = cph(t_ota2_dm_ph1)*180/pi
+meas ac fc_ota2_dm_ph1 when mag_ota2_dm_ph1=1 fall=1
+meas ac ph_ota2_dm_ph1 find phs_ota2_dm_ph1 at=fc_ota2_dm_ph1
+let pm_ota2_dm_ph1 = 180 + ph_ota2_dm_ph1
+let fc_mhz_ota2_dm_ph1 = fc_ota2_dm_ph1/1e6
+print pm_ota2_dm_ph1 fc_mhz_ota2_dm_ph1
+wrdata loop_ota2_dm_ph2.txt t_ota2_dm_ph2
+let mag_ota2_dm_ph2 = abs(t_ota2_dm_ph2)
+let phs_ota2_dm_ph2 = cph(t_ota2_dm_ph2)*180/pi
+meas ac fc_ota2_dm_ph2 when mag_ota2_dm_ph2=1 fall=1
+meas ac ph_ota2_dm_ph2 find phs_ota2_dm_ph2 at=fc_ota2_dm_ph2
+let pm_ota2_dm_ph2 = 180 + ph_ota2_dm_ph2
+let fc_mhz_ota2_dm_ph2 = fc_ota2_dm_ph2/1e6
+print pm_ota2_dm_ph2 fc_mhz_ota2_dm_ph2
+wrdata loop_ota2_cm_ph1.txt t_ota2_cm_ph1
+let mag_ota2_cm_ph1 = abs(t_ota2_cm_ph1)
+let phs_ota2_cm_ph1 = cph(t_ota2_cm_ph1)*180/pi
+meas ac fc_ota2_cm_ph1 when mag_ota2_cm_ph1=1 fall=1
+meas ac ph_ota2_cm_ph1 find phs_ota2_cm_ph1 at=fc_ota2_cm_ph1
+let pm_ota2_cm_ph1 = 180 + ph_ota2_cm_ph1
+let fc_mhz_ota2_cm_ph1 = fc_ota2_cm_ph1/1e6
+print pm_ota2_cm_ph1 fc_mhz_ota2_cm_ph1
+wrdata loop_ota2_cm_ph2.txt t_ota2_cm_ph2
+let mag_ota2_cm_ph2 = abs(t_ota2_cm_ph2)
+let phs_ota2_cm_ph2 = cph(t_ota2_cm_ph2)*180/pi
+meas ac fc_ota2_cm_ph2 when mag_ota2_cm_ph2=1 fall=1
+meas ac ph_ota2_cm_ph2 find phs_ota2_cm_ph2 at=fc_ota2_cm_ph2
+let pm_ota2_cm_ph2 = 180 + ph_ota2_cm_ph2
+let fc_mhz_ota2_cm_ph2 = fc_ota2_cm_ph2/1e6
+print pm_ota2_cm_ph2 fc_mhz_ota2_cm_ph2
+
+* OTA gain, headroom and current, centre and a full swing of 0.35 V a side
+alter vtgt dc=0.02
+op
+let ota_gain_db = 20*log10(0.02/abs(v(c_inp) - v(c_inn)))
+let ota_idd_ua = -i(vddc)*1e6
+let low_centre = 10
+let mg = abs(@m.xotac.xmnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnb.msky130_fd_pr__nfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmnc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmnr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnr.msky130_fd_pr__nfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmnsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnsp.msky130_fd_pr__nfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmnsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnsn.msky130_fd_pr__nfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmncp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmncp.msky130_fd_pr__nfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmncn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmncn.msky130_fd_pr__nfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmpsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpsp.msky130_fd_pr__pfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmpsn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpsn.msky130_fd_pr__pfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xmpcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpcn.msky130_fd_pr__pfet_01v8[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotac.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+let mg = abs(@m.xotac.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotac.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
+print ota_gain_db ota_idd_ua
+set centre_margin = "$&low_centre"
+alter vtgt dc=0.7
+op
+let ota_gain_swing_db = 20*log10(0.7/abs(v(c_inp) - v(c_inn)))
+let ota_out_high_v = v(c_outp)
+let ota_out_low_v = v(c_outn)
+let low_swing = 10
+let mg = abs(@m.xotac.xmnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnb.msky130_fd_pr__nfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmnc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmnr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnr.msky130_fd_pr__nfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmnsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnsp.msky130_fd_pr__nfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmnsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnsn.msky130_fd_pr__nfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmncp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmncp.msky130_fd_pr__nfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmncn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmncn.msky130_fd_pr__nfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmpsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpsp.msky130_fd_pr__pfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmpsn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpsn.msky130_fd_pr__pfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xmpcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpcn.msky130_fd_pr__pfet_01v8[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotac.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let mg = abs(@m.xotac.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotac.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
+let low_centre = $centre_margin
+let ota_headroom_mv = 1000*((low_centre + low_swing)/2 - abs(low_centre - low_swing)/2)
+print ota_gain_swing_db ota_out_high_v ota_out_low_v ota_headroom_mv
+
+* A1 loops
+
+* differential loop
+ac dec 20 1 1g
+let t = -(v(SUMP) - v(SUMN)) / (v(GP) - v(GN))
+wrdata loop_a1_dm.txt t
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fu_dm when tdb=0
+meas ac ph_dm find tph at=fu_dm
+let a1_ugf_mhz = fu_dm / 1e6
+print a1_ugf_mhz
+
+* common-mode loop
+alter Vinjp acmag = 0
+alter Vinjn acmag = 0
+alter Iinjp acmag = 1
+alter Iinjn acmag = 1
+ac dec 20 1 1g
+let t = -(v(OUTP) + v(OUTN)) / (v(xa1.senp) + v(xa1.senn))
+wrdata loop_a1_cm.txt t
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fu_cm when tdb=0
+meas ac ph_cm find tph at=fu_cm
+let a1_cm_ugf_mhz = fu_cm / 1e6
+print a1_cm_ugf_mhz
+.endc
+.end

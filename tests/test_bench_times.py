@@ -1,0 +1,60 @@
+"""Tests of the CI bench-time report"""
+
+import os
+import subprocess
+import sys
+import time
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+SCRIPT = os.path.join(HERE, "..", ".ci", "bench_times.py")
+sys.path.insert(0, os.path.join(HERE, "..", ".ci"))
+import bench_times  # noqa: E402
+
+
+def make_run(folder, bench, run, seconds):
+    path = folder / bench / run
+    path.mkdir(parents=True)
+    start = time.time() - 1000
+    (path / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    (path / "run.log").write_text("done\n")
+    os.utime(path / "run.log.cmd", (start, start))
+    os.utime(path / "run.log", (start + seconds, start + seconds))
+
+
+def test_known_times(tmp_path):
+    print("two benches, three runs")
+    make_run(tmp_path, "converter", "tt", 420)
+    make_run(tmp_path, "converter", "ss_hot", 480)
+    make_run(tmp_path, "stability", "tt", 9)
+    times = bench_times.bench_times(tmp_path)
+    assert sorted(times["converter"]) == pytest.approx([420, 480], abs=1)
+    assert times["stability"] == pytest.approx([9], abs=1)
+
+
+def test_longest_bench_first_in_both_orders(tmp_path):
+    for first, second in (("alpha", "beta"), ("beta", "alpha")):
+        print(f"{first} is the long one")
+        folder = tmp_path / first
+        make_run(folder, first, "tt", 600)
+        make_run(folder, second, "tt", 60)
+        result = subprocess.run([sys.executable, SCRIPT, str(folder)], capture_output=True, text=True)
+        assert result.returncode == 0
+        rows = result.stdout.splitlines()
+        assert rows[1].split()[0] == first
+        assert float(rows[1].split()[2]) == pytest.approx(10, abs=0.05)
+
+
+def test_missing_folder_fails(tmp_path):
+    print("no run folder")
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none")], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_run_without_log_fails(tmp_path):
+    print("a run that left no log")
+    make_run(tmp_path, "converter", "tt", 420)
+    os.remove(tmp_path / "converter" / "tt" / "run.log")
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0

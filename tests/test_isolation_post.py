@@ -1,0 +1,182 @@
+# Isolation post script tests
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import isolation_post as post
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "isolation_post.py")
+PERIOD = 390.625e-9
+VDD = 1.8
+CYCLES = 6
+
+
+def ramp(time, start, rising, width=1e-9):
+    """Clean 0 to VDD edge (or VDD to 0) centred on start."""
+    shape = np.clip((time - start) / width + 0.5, 0, 1)
+    return VDD * shape if rising else VDD * (1 - shape)
+
+
+def make_run(driver_delays=(6e-9,), rail_bumps=(), output_steps=None):
+    """Synthetic run: PH1E falls at T/2 + kT, DOUT toggles driver_delays after each fall."""
+    time = np.arange(0, (CYCLES + 0.6) * PERIOD, 0.1e-9)
+    falls = 0.5 * PERIOD + np.arange(CYCLES + 1) * PERIOD
+    ph1e = np.full_like(time, VDD)
+    for k, fall in enumerate(falls):
+        ph1e = np.minimum(ph1e, np.maximum(ramp(time, fall, False), ramp(time, fall + 0.5 * PERIOD, True)))
+    dout = np.zeros_like(time)
+    level = 0
+    for k, fall in enumerate(falls[:CYCLES]):
+        delay = driver_delays[k % len(driver_delays)]
+        if delay is None:
+            continue
+        edge = ramp(time, fall + delay, level == 0)
+        dout = np.where(time >= fall + delay - 0.5e-9, edge, dout)
+        level = 1 - level
+    vdd = np.full_like(time, VDD)
+    for start, length, size in rail_bumps:
+        vdd = vdd + np.where((time >= start) & (time < start + length), size, 0.0)
+    output = np.zeros_like(time)
+    if output_steps is not None:
+        for fall, step in zip(falls, output_steps):
+            output = output + np.where(time > fall + 0.25 * PERIOD, step, 0.0)
+    dp = np.where(((time // PERIOD) % 2 == 0) & ((time % PERIOD) > 0.55 * PERIOD), VDD, 0.0)
+    dn = np.where(((time // PERIOD) % 2 == 1) & ((time % PERIOD) > 0.55 * PERIOD), VDD, 0.0)
+    return {"time": time, "ph1e": ph1e, "dout": dout, "vdd": vdd, "vss": np.zeros_like(time),
+            "o1p": 0.9 + output / 2, "o1n": 0.9 - output / 2, "dp": dp, "dn": dn}
+
+
+def write_run(path, run):
+    names = ["time"] + list(post.COLUMNS)
+    header = " ".join(["time"] + ["v(%s)" % name for name in post.COLUMNS])
+    np.savetxt(path, np.column_stack([run[name] for name in names]), header=header, comments="")
+
+
+def run_script(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
+
+
+def quiet_of(run):
+    quiet = dict(run)
+    quiet["dout"] = np.zeros_like(run["time"])
+    quiet["vdd"] = np.full_like(run["time"], VDD)
+    return quiet
+
+
+def test_known_delay_reads_within_100_ps():
+    print("known 6 ns driver delay")
+    toggle = make_run(driver_delays=(6e-9,))
+    result = post.figures(toggle, quiet_of(toggle), quiet_of(toggle))
+    assert abs(result["edge_delay_ns"] - 6.0) < 0.1
+
+
+def test_swapped_edge_does_not_pass():
+    print("driver edge 6 ns ahead of the sampling edge")
+    toggle = make_run(driver_delays=(-6e-9,))
+    result = post.figures(toggle, quiet_of(toggle), quiet_of(toggle))
+    assert result["edge_delay_ns"] < 0
+
+
+@pytest.mark.parametrize("delays", [(5e-9, 9e-9), (9e-9, 5e-9)])
+def test_least_delay_in_both_orders(delays):
+    print("unequal delays", delays)
+    toggle = make_run(driver_delays=delays)
+    result = post.figures(toggle, quiet_of(toggle), quiet_of(toggle))
+    assert abs(result["edge_delay_ns"] - 5.0) < 0.1
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_settle_margin_in_both_orders(order):
+    print("rail bumps of 50 and 150 ns, order", order)
+    falls = 0.5 * PERIOD + np.arange(CYCLES) * PERIOD
+    lengths = (50e-9, 150e-9) if order == 0 else (150e-9, 50e-9)
+    bumps = [(falls[k] + 6e-9, lengths[k % 2], 5e-3) for k in range(CYCLES)]
+    toggle = make_run(driver_delays=(6e-9,), rail_bumps=bumps)
+    result = post.figures(toggle, quiet_of(toggle), quiet_of(toggle))
+    expected = PERIOD - 6e-9 - 150e-9
+    assert abs(result["settle_margin_ns"] - expected * 1e9) < 0.5
+
+
+def test_unsettled_rail_gives_negative_margin():
+    print("rail deviation past the next sampling edge")
+    falls = 0.5 * PERIOD + np.arange(CYCLES) * PERIOD
+    bumps = [(falls[2] + 6e-9, PERIOD + 20e-9, 5e-3)]
+    toggle = make_run(driver_delays=(6e-9,), rail_bumps=bumps)
+    result = post.figures(toggle, quiet_of(toggle), quiet_of(toggle))
+    assert result["settle_margin_ns"] < 0
+
+
+@pytest.mark.parametrize("position", [3, 4])
+def test_charge_difference_known_step(position):
+    print("15 uV extra step at int1's output in cycle", position)
+    quiet = make_run(output_steps=[1e-3] * (CYCLES + 1))
+    steps = [1e-3] * (CYCLES + 1)
+    steps[position] += 15e-6
+    toggle = make_run(output_steps=steps)
+    toggle["dout"], toggle["ph1e"] = make_run()["dout"], quiet["ph1e"]
+    result = post.figures(toggle, quiet, quiet)
+    assert abs(result["charge_diff_uv"] - 30.0) < 0.3
+    assert result["floor_uv"] == 0
+
+
+def test_clean_runs_pass_and_print(tmp_path):
+    print("script on three clean runs")
+    toggle = make_run()
+    for name, run in (("toggle", toggle), ("quiet", quiet_of(toggle)), ("floor", quiet_of(toggle))):
+        write_run(tmp_path / ("isolation_%s.txt" % name), run)
+    completed = run_script(tmp_path)
+    assert completed.returncode == 0, completed.stdout
+    assert "edge_delay_ns = 6" in completed.stdout
+
+
+def test_high_floor_fails(tmp_path):
+    print("floor run 10 uV off in one cycle")
+    toggle = make_run(output_steps=[0.0] * (CYCLES + 1))
+    floor_steps = [0.0] * (CYCLES + 1)
+    floor_steps[3] = 5e-6
+    floor = quiet_of(make_run(output_steps=floor_steps))
+    for name, run in (("toggle", toggle), ("quiet", quiet_of(toggle)), ("floor", floor)):
+        write_run(tmp_path / ("isolation_%s.txt" % name), run)
+    completed = run_script(tmp_path)
+    assert completed.returncode != 0
+    assert "floor_uv = 10" in completed.stdout
+
+
+def test_different_dac_sequence_fails():
+    print("quiet run with another DAC sequence")
+    toggle = make_run()
+    quiet = quiet_of(toggle)
+    quiet["dp"], quiet["dn"] = toggle["dn"], toggle["dp"]
+    with pytest.raises(post.BenchError):
+        post.figures(toggle, quiet, quiet)
+
+
+def test_missing_file_fails(tmp_path):
+    print("missing run files")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_garbled_file_fails(tmp_path):
+    print("garbled run file")
+    toggle = make_run()
+    for name in ("quiet", "floor"):
+        write_run(tmp_path / ("isolation_%s.txt" % name), quiet_of(toggle))
+    (tmp_path / "isolation_toggle.txt").write_text("time v(ph1e)\n1 2 3\nnot numbers\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("extra", [(5e-6, 15e-6), (15e-6, 5e-6)])
+def test_largest_charge_difference_in_both_orders(extra):
+    print("extra steps of 5 and 15 uV in cycles 3 and 4, order", extra)
+    quiet = make_run(output_steps=[1e-3] * (CYCLES + 1))
+    steps = [1e-3] * (CYCLES + 1)
+    steps[3] += extra[0]
+    steps[4] += extra[1]
+    toggle = make_run(output_steps=steps)
+    result = post.figures(toggle, quiet, quiet)
+    assert abs(result["charge_diff_uv"] - 30.0) < 0.3

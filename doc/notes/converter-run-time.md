@@ -1,0 +1,21 @@
+# Whole-circuit run time
+
+## What failed
+
+The first whole-circuit runs (startup and converter at tt) took about 60 s of CPU for each microsecond simulated, so the 320-cycle converter run would have needed about two hours against its 10-minute ceiling. Later, with the time step fixed, the converter aborted at tt during the supply ramp with "Timestep too small" at G1's clamp diode diode_pd2nw_05v5.
+
+## Cause
+
+Three things added up.
+
+- The clock source drove its 2 nH pad with no resistance. The pad inductance and the 2 pF pad capacitance rang at about 2.5 GHz without damping, so every time step stayed near 50 ps for the whole run.
+- clkgen and outdrv made their delays from 45 dlygate4sd3_1 cells. They held about 520 of the 760 transistors of the whole circuit, and every time point paid for them.
+- The supply ring after each clock edge (2 nH against the decoupling) sets about 800 time points per cycle at the default tolerances.
+
+The abort came from the KLU solver. Under the ngspice compatibility mode that signoff selects for SKY130 (`ngbehavior=hsa`), KLU failed on the clamp diodes during the ramp, while the default sparse solver ran through. Runs by hand without signoff's start-up file did not show it.
+
+## Fix
+
+- The benches drive CLK from a 50 ohm source, as a microcontroller pin would.
+- clkgen and outdrv now make their delays with res_high_po and cap_mim_m3_1 RC sections, each followed by a buf_1. clkgen_check still meets its figures: non-overlap 7.0 ns at tt, 4.9 ns at ff_cold, 12.7 ns at ss_cold, and a driver delay of 7.7 to 8.1 ns at tt, 5.6 ns at ff_cold and 11.1 to 12.3 ns at ss_cold.
+- The converter and startup decks set `reltol=2e-3 trtol=15`. This brings a cycle from about 800 to about 280 time points. The decks use the default solver.

@@ -1,0 +1,38 @@
+# Clock phases, comparator, output driver and decoupling
+
+## Clock phases (clkgen)
+
+Two cross-coupled nor2 gates start the phases from CLK and its complement. Each phase waits for the other's late output to fall, then runs through 13 dlygate4sd3_1 cells, which set the non-overlap. The early phase (PH1E, PH2E) is taken at the end of that chain and the late phase (PH1, PH2) three delay cells later, so the early phase falls first. buf_4 and inv_4 cells drive the true and complement outputs. CMP is a buf_2 copy of the late PH1, and DP, DPB, DN and DNB gate the late PH2 with Y (and2, nand2, nor2 and or2 cells). Each output carries a 20 fF wire-load estimate.
+
+## Comparator
+
+A StrongARM latch with an NMOS input pair (2/0.3) evaluates while CMP is high and precharges both outputs and both inner nodes while it is low. A buf_1 after each output keeps the latch's state-dependent load off the regenerating nodes, and a NAND SR latch holds Y until the next decision. Y is high when INP is above INN.
+
+## Output driver (outdrv)
+
+An inv_1 turns the falling PH1E into a rising edge, 13 dlygate4sd3_1 cells delay it, and a buf_1 gives PHD. A dfxtp_1 takes Y on PHD. An inv_4 drives the pad stage, a 64/0.15 PMOS and 32/0.15 NMOS pair, which gives a 1 to 2 ns edge into the pad and the 20 pF board load.
+
+## Decoupling (decap)
+
+24 nfet_01v8 gates of 20 by 20 um (about 80 pF) sit between VSS and an inner node that four res_high_po_5p73 resistors of length 0.5 um connect to VDD. The series resistance is close to critical damping for the 4 nH loop of the two supply pads.
+
+## Results
+
+The figures below are from `benches/clkgen_check.sp`, which drives each block from its own ideal supply. The clock comes through 200 ohm, the comparator input is +/-1 mV about 0.9 V through 1 kohm with 0.25 pF, and the phase outputs carry 100 fF (50 fF on the DAC gates). The decap is kicked by a 10 mA, 2 ns current pulse behind both pads.
+
+| Figure | tt | ff_cold | ss_cold | ss_hot |
+|---|---|---|---|---|
+| Non-overlap PH1 to PH2 (ns) | 6.37 | 4.19 | 5.06 | 5.57 |
+| Non-overlap, late to opposite early phase (ns) | 5.10 | 3.36 | 4.00 | 4.46 |
+| PH1E and PH2E lead (ns) | 1.22 | 0.80 | 1.07 | 1.22 |
+| Comparator decision on 1 mV (ns) | 0.71 | 0.58 | 1.27 | 1.01 |
+| PH1E fall to DOUT edge (ns) | 7.09 to 7.43 | 4.80 to 5.16 | 6.32 to 7.63 | 7.05 to 7.42 |
+| clkgen supply current (uA) | 7.7 | 8.5 | 7.3 | 19.3 |
+| comparator supply current (uA) | 0.16 | 0.17 | 0.13 | 0.15 |
+| outdrv supply current, DOUT toggling every cycle (uA) | 51.9 | 57.3 | 46.8 | 51.6 |
+
+The decap's ring falls by more than 200 dB within 50 ns at every corner, where the limit is 60 dB, and peaks at about 43 mV. CMP rises 0.13 to 0.26 ns after PH1.
+
+## Isolation bench
+
+`benches/isolation.sp` runs the core three times in one ngspice process (toggling driver, quiet driver, quiet driver on its own time grid) and `benches/isolation_post.py` computes the figures from the three waveform files. It does not yet finish within its 8 minute ceiling at the required tolerances (see the runtime note).
