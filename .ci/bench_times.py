@@ -6,9 +6,12 @@ import os
 import sys
 from pathlib import Path
 
+# Printed by ngspice when a deck's control section has run to its end
+END_MARK = "Simulation executed from .control section"
+
 
 def bench_times(spec_folder):
-    """Seconds of each run, from its command file to the last write of its log, grouped by bench."""
+    """Seconds of each run and whether ngspice ended it, from its command file to the last write of its log."""
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
         raise FileNotFoundError(f"no sign-off spec folder at {spec_folder}")
@@ -20,7 +23,8 @@ def bench_times(spec_folder):
         seconds = log.stat().st_mtime - command.stat().st_mtime
         if seconds < 0:
             raise ValueError(f"{command.parent}: log older than its command")
-        times.setdefault(command.parent.parent.name, []).append(seconds)
+        finished = END_MARK in log.read_text(errors="replace")
+        times.setdefault(command.parent.parent.name, []).append((seconds, finished))
     if not times:
         raise FileNotFoundError(f"no bench runs under {spec_folder}")
     return times
@@ -35,10 +39,15 @@ def main():
     except (OSError, ValueError) as error:
         print(f"bench_times: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':16s} {'runs':>5s} {'longest min':>12s} {'total min':>10s}")
-    for bench, seconds in sorted(times.items(), key=lambda item: -max(item[1])):
-        print(f"{bench:16s} {len(seconds):5d} {max(seconds) / 60:12.2f} {sum(seconds) / 60:10.2f}")
-    print(f"{'all':16s} {sum(map(len, times.values())):5d} {'':12s} {sum(map(sum, times.values())) / 60:10.2f}")
+    # Runs that ngspice did not end were stopped by the ceiling or failed, so their time is a lower bound
+    print(f"{'bench':16s} {'runs':>5s} {'unfinished':>10s} {'longest min':>12s} {'total min':>10s}")
+    rows = sorted(times.items(), key=lambda item: -max(seconds for seconds, _ in item[1]))
+    for bench, runs in rows:
+        seconds = [value for value, _ in runs]
+        unfinished = sum(not finished for _, finished in runs)
+        print(f"{bench:16s} {len(runs):5d} {unfinished:10d} {max(seconds) / 60:12.2f} {sum(seconds) / 60:10.2f}")
+    total = sum(value for runs in times.values() for value, _ in runs)
+    print(f"{'all':16s} {sum(map(len, times.values())):5d} {'':10s} {'':12s} {total / 60:10.2f}")
     return 0
 
 

@@ -52,7 +52,8 @@ set ampval = "$&amp"
 alter @Vsrc[sin] = [ 0 $ampval 1k ]
 
 save v(OUTP) v(OUTN) v(PH1E)
-tran 2n 1.5m 0 10n
+* Run 1.25 ms and keep the last 1 ms, which fits the 3-minute ceiling
+tran 5n 1.25m 0 25n
 let vdiff = v(OUTP) - v(OUTN)
 let ph1e = v(PH1E)
 wrdata preamp_thd.txt vdiff ph1e

@@ -7,7 +7,7 @@ import numpy as np
 
 FS = 2.56e6
 F0 = 1e3
-START = 0.5e-3
+START = 0.25e-3
 HARMONICS = range(2, 6)
 FITTED = 31
 

@@ -28,16 +28,19 @@ that would carry a finding is not built yet, the finding is listed in
      - Resonator capacitor Cr from int2 into int1, Cr/Ci1 = 2.5e-3, which
        puts the noise-transfer zeros near 10 kHz.
      - ``make loop`` (model/loop.py, tested by tests/test_loop.py) prints
-       SQNR with and without Cr. The model's noiseless SQNR run and the
-       model_sndr row are pending with the model.
+       SQNR with and without Cr: 71.3 dB without and 74.6 dB with
+       Cr/Ci1 = 2.5e-3, best of -6, -4 and -3 dBFS over 2^15 samples. The
+       model's noiseless SQNR run and the model_sndr row are pending with
+       the model.
    * - 2
      - G1 degenerated to only 2/gm cannot reach -74 dBc
      - A lightly degenerated pair gives -55 to -72 dBc at 50 mV peak.
      - high
      - gm Rs about 5, pair at 45 uA a side with 0.15 V or more of
        overdrive.
-     - preamp_thd at every corner. The DC sweep of G1's third-order
-       coefficient is pending.
+     - preamp_thd at every corner, unmet: the run is dominated by an input
+       drift that the pd2nw clamp model produces (doc/notes/preamp-thd.md).
+       The DC sweep of G1's third-order coefficient is pending.
    * - 3
      - Diode junction noise at 85 C is missing, and ngspice cannot show it
      - Zero-biased diodes have no shot noise in ngspice, so the noise deck
@@ -55,14 +58,16 @@ that would carry a finding is not built yet, the finding is listed in
      - high
      - reltol 1e-6, vntol 1e-9, abstol 1e-15, int1 read late in PH1, and a
        floor taken against a quiet run on the toggling run's time grid.
-     - isolation prints floor_uv at every corner and fails above 3 uV.
+     - isolation prints floor_uv and fails above 3 uV. The bench does not
+       finish yet at these tolerances, so this is unmet and listed.
    * - 5
      - The toggling and quiet isolation runs could decide differently
      - One flipped decision reads 0.8 V of difference.
      - medium
      - Both runs in one ngspice process, int1's DAC driven by one fixed
        bench pattern in both, and only the driver's data differs.
-     - isolation checks that both runs used the same DAC sequence.
+     - isolation checks that both runs used the same DAC sequence (unmet
+       while the bench does not finish).
    * - 6
      - A DFT of 256 raw bits scatters by +/- 0.2 dB
      - Quantization noise alone moves the bin-1 level by 0.35 dB over start
@@ -78,7 +83,8 @@ that would carry a finding is not built yet, the finding is listed in
      - medium
      - Ci2 = 1 pF with Cs2 = 0.25 pF.
      - converter at every corner. The run at 0.86 of full scale that logs
-       both integrator peaks is pending.
+       both integrator peaks is pending. modulator_check (a design deck)
+       read int2 peaks of 88 to 115 mV a side at 0.1 V DC input.
    * - 8
      - G1's drain window closes at ff_cold
      - With an lvt pair, or its n-well at its sources, the pair leaves
@@ -105,7 +111,10 @@ that would carry a finding is not built yet, the finding is listed in
      - One pass came to 36 to 43 minutes on 8 cores.
      - medium
      - Each bench's minutes key is its ceiling.
-     - .ci/run prints each bench's run time and the whole CI time.
+     - .ci/run prints each bench's run time and the whole CI time. The
+       converter needed RC delays in place of delay-cell chains and looser
+       time-step control to fit its 10 minutes
+       (doc/notes/converter-run-time.md).
    * - 12
      - The start-up deck was too short
      - The row is read 20 us after a 5 us ramp.
@@ -126,6 +135,8 @@ that would carry a finding is not built yet, the finding is listed in
        cold, and the offset at the modulator can exceed full scale.
      - high
      - Long switches in g1 hold both inputs at VSS while INIT is asserted.
+       INIT must stay asserted until G1's bias has settled, about 7 us after
+       the supply ramp (doc/notes/preamp-g1-settling.md).
      - startup prints preamp_dm_mv, the preamp's differential output after
        INIT is released, held to 30 mV by the project's row
        startup_preamp_offset.
@@ -144,7 +155,7 @@ that would carry a finding is not built yet, the finding is listed in
      - high
      - The isolation bench drives int1 from the transistor-level preamp with
        its capsule, on the same pads.
-     - isolation at every corner.
+     - isolation at every corner, unmet while the bench does not finish.
    * - 17
      - No run measured the preamp's untrimmed offset
      - A 2 uA difference between G1's sinks gives about 112 mV at the

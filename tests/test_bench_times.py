@@ -13,12 +13,12 @@ sys.path.insert(0, os.path.join(HERE, "..", ".ci"))
 import bench_times  # noqa: E402
 
 
-def make_run(folder, bench, run, seconds):
+def make_run(folder, bench, run, seconds, finished=True):
     path = folder / bench / run
     path.mkdir(parents=True)
     start = time.time() - 1000
     (path / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (path / "run.log").write_text("done\n")
+    (path / "run.log").write_text(bench_times.END_MARK + "\n" if finished else "tran running\n")
     os.utime(path / "run.log.cmd", (start, start))
     os.utime(path / "run.log", (start + seconds, start + seconds))
 
@@ -29,8 +29,8 @@ def test_known_times(tmp_path):
     make_run(tmp_path, "converter", "ss_hot", 480)
     make_run(tmp_path, "stability", "tt", 9)
     times = bench_times.bench_times(tmp_path)
-    assert sorted(times["converter"]) == pytest.approx([420, 480], abs=1)
-    assert times["stability"] == pytest.approx([9], abs=1)
+    assert sorted(value for value, _ in times["converter"]) == pytest.approx([420, 480], abs=1)
+    assert times["stability"][0][0] == pytest.approx(9, abs=1)
 
 
 def test_longest_bench_first_in_both_orders(tmp_path):
@@ -43,7 +43,7 @@ def test_longest_bench_first_in_both_orders(tmp_path):
         assert result.returncode == 0
         rows = result.stdout.splitlines()
         assert rows[1].split()[0] == first
-        assert float(rows[1].split()[2]) == pytest.approx(10, abs=0.05)
+        assert float(rows[1].split()[3]) == pytest.approx(10, abs=0.05)
 
 
 def test_missing_folder_fails(tmp_path):
@@ -58,3 +58,13 @@ def test_run_without_log_fails(tmp_path):
     os.remove(tmp_path / "converter" / "tt" / "run.log")
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_unfinished_run_is_counted(tmp_path):
+    print("a run stopped by its ceiling")
+    make_run(tmp_path, "converter", "tt", 420)
+    make_run(tmp_path, "converter", "ff_cold", 600, finished=False)
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    row = result.stdout.splitlines()[1].split()
+    assert row[:3] == ["converter", "2", "1"]
