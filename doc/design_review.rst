@@ -111,7 +111,8 @@ that would carry a finding is not built yet, the finding is listed in
      - One pass came to 36 to 43 minutes on 8 cores.
      - medium
      - Each bench's minutes key is its ceiling.
-     - .ci/run prints each bench's run time and the whole CI time. The
+     - .ci/run prints each bench's run time and the whole CI time (13
+       minutes on 8 cores for the CI run of commit c2b7dc8). The
        converter needed RC delays in place of delay-cell chains and looser
        time-step control to fit its 10 minutes
        (doc/notes/converter-run-time.md).

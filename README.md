@@ -28,28 +28,28 @@ Assert INIT while the supply comes up and release it about 10 us after VDD is st
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mic_frontend.toml` on the schematic netlists with estimated wire loads (no layout exists yet), at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The bench that makes each figure is named in the table. The loop figure comes from `make loop`.
+Every figure below comes from the CI run of commit c2b7dc8 (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) on the schematic netlists with estimated wire loads (no layout exists yet), at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The bench that makes each figure is named in the table. The loop figure comes from `make loop`.
 
 | Figure | Bench | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion error, dB | converter | +/- 0.5 | -0.19 | -0.09 | -0.03 | no figure | met at tt; ff_cold over its ceiling |
+| Conversion error, dB | converter | +/- 0.5 | -0.19 | -0.09 | -0.03 | no figure | met at tt, ff_cold over its ceiling |
 | Supply current, uA | converter | 550 at tt | 419.9 | 413.7 | 408.7 | no figure | met |
 | Start-up common-mode error, mV | startup | 100 | 43.1 | 42.9 | 41.9 | 43.9 | met |
 | Preamp offset 10 us after INIT, mV | startup | +/- 30 | -0.55 | 1.02 | 0.22 | 1.39 | met |
 | Preamp gain at 1 kHz, dB | preamp_ac | 14 to 16 | 14.97 | 14.81 | 15.74 | 15.04 | met |
 | Preamp noise, 20 Hz to 20 kHz, uVrms | preamp_noise | 5 | 4.61 | 6.26 | | | missed at ss_hot |
 | Preamp THD at 100 mVpp, dBc | preamp_thd | -74 | -29.7 | -31.9 | -38.7 | no figure | missed |
-| Preamp offset, 3 sigma of 20 samples, mV | preamp_offset | +/- 30 | within | within | 29.6 | within | met, worst at ss_cold |
+| Preamp offset, mean -/+ 3 sigma of 20 samples, mV | preamp_offset | +/- 30 | -21.4, 25.8 | -24.2, 29.5 | -24.4, 29.6 | -18.7, 22.2 | met |
 | A1 phase margin, deg | stability | 55 | 63.7 | 67.9 | 77.9 | 61.5 | met |
 | A1 common-mode phase margin, deg | stability | 55 | no figure | no figure | no figure | no figure | loop of the wrong sign |
 | OTA1 phase margin, worse phase, deg | stability | 55 | 96.6 | 107.7 | 109.3 | 91.1 | met |
-| OTA1 common-mode phase margin, deg | stability | 55 | 99.3 | 116.8 | 98.4 | 91.8 | met |
-| OTA2 phase margin, worse phase, deg | stability | 55 | 90.5 | 86.7 | 84.4 | 87.1 | met |
-| OTA2 common-mode phase margin, deg | stability | 55 | 73.9 | 76.0 | 76.4 | 72.5 | met |
+| OTA1 common-mode phase margin, deg | stability | 55 | 99.4 | 116.8 | 98.6 | 91.8 | met |
+| OTA2 phase margin, worse phase, deg | stability | 55 | 90.5 | 86.8 | 84.4 | 87.1 | met |
+| OTA2 common-mode phase margin, deg | stability | 55 | 73.9 | 76.1 | 76.4 | 72.5 | met |
 | Isolation delay, settling and charge | isolation | 4 ns, 0 ns, 30 uV | no figure | no figure | no figure | no figure | bench does not finish |
 | Loop SQNR in 20 kHz, plain and with Cr, dB | make loop | | 71.3 and 74.6 | | | | difference equation, no corners |
 
-The preamp noise row applies at tt and ss_hot only. The model, the decimator and the drawn core are not built yet, so their rows have no figure. `signoff/pending` gives the reason for every row not met.
+The preamp noise row applies at tt and ss_hot only. The CI run took 13 minutes on 8 cores, and `.ci/run` prints each bench's run time. The model, the decimator and the drawn core are not built yet, so their rows have no figure. `signoff/pending` gives the reason for every row not met.
 
 ## Using the project
 

@@ -10,4 +10,4 @@ The same copy with both diode_pd2nw_05v5 clamps taken out of G1 drifts at 3 V/s.
 
 ## Fix
 
-None in the circuit yet. The drift is common to the bits and to the preamp samples that set the expected level, so the conversion error stays within 0.1 dB at the corners run so far. The clamp has to be replaced by one that the simulator integrates without this drift, or the model's behaviour has to be shown wrong, before preamp_thd can be judged. The row stays in the pending list.
+None in the circuit yet. The drift is common to the bits and to the preamp samples that set the expected level, so the conversion error stays within 0.2 dB at the corners that finish (CI run of commit c2b7dc8). The clamp has to be replaced by one that the simulator integrates without this drift, or the model's behaviour has to be shown wrong, before preamp_thd can be judged. The row stays in the pending list.
