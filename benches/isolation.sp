@@ -64,7 +64,7 @@ Ccopy copy_out 0 20p
 * Give the diode-held input nodes a defined operating point. At 1e13 the clamp diodes stall
 * the time step at the first clock edge under these tolerances.
 .option rshunt=1e11
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 .control
 set num_threads=1
@@ -75,18 +75,24 @@ let tstop = 205n + 4 * 390.625n
 
 * Toggling driver
 tran 1n $&tstop
+let points_toggle = length(time)
+print points_toggle
 wrdata isolation_toggle.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
 
 * Quiet driver, copy still toggling
 alterparam toggle = 0
 reset
 tran 1n $&tstop
+let points_quiet = length(time)
+print points_quiet
 wrdata isolation_quiet.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
 
 * Quiet driver on its own time grid, for the numerical floor
 alterparam copy_toggle = 0
 reset
 tran 1n $&tstop
+let points_floor = length(time)
+print points_floor
 wrdata isolation_floor.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
 .endc
 .end

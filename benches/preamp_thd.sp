@@ -51,11 +51,14 @@ print ratio
 set ampval = "$&amp"
 alter @Vsrc[sin] = [ 0 $ampval 1k ]
 
-save v(OUTP) v(OUTN) v(PH1E)
-* Run 1.25 ms and keep the last 1 ms, which fits the 3-minute ceiling
+save v(OUTP) v(OUTN) v(PH1E) v(MIC) v(xdut.ref)
+* Run 1.25 ms and keep the last 1 ms
 tran 5n 1.25m 0 25n
+let tran_points = length(time)
+print tran_points
 let vdiff = v(OUTP) - v(OUTN)
 let ph1e = v(PH1E)
-wrdata preamp_thd.txt vdiff ph1e
+let vin = v(MIC) - v(xdut.ref)
+wrdata preamp_thd.txt vdiff ph1e vin
 .endc
 .end

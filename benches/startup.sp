@@ -47,6 +47,10 @@ set num_threads=1
 save v(xdut.vinp) v(xdut.vinn) v(xdut.xmodulator.o1p) v(xdut.xmodulator.o1n) v(xdut.xmodulator.o2p) v(xdut.xmodulator.o2n) v(vcm)
 tran 2n 25u
 
+* Count accepted time points, the run's cost
+let tran_points = length(time)
+print tran_points
+
 * Average each output over the last clock cycle, 20 us after the ramp
 let window_start = 25u - 390.625n
 let preamp_cm_wave = (v(xdut.vinp) + v(xdut.vinn)) / 2 - v(vcm)

@@ -458,22 +458,40 @@ C {devices/lab_pin.sym} 920 1660 0 0 {name=l240 sig_type=std_logic lab=PCMFB}
 C {devices/lab_pin.sym} 960 1630 0 0 {name=l241 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 960 1660 0 0 {name=l242 sig_type=std_logic lab=VDD}
 T {CMFB diode, mirrors into the loads} 880 1710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1360 1660 0 0 {name=DUP
+C {sky130_fd_pr/diode.sym} 1360 1660 0 0 {name=DUP1
 model=diode_pd2nw_05v5
 area=0.2025
 perim=1.8
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 1690 0 0 {name=l243 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1360 1630 0 0 {name=l244 sig_type=std_logic lab=VSS}
-T {zero-bias clamp, well at VSS; stacks stall the ngspice solver} 1300 1710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1780 1660 0 0 {name=DWP
+C {devices/lab_pin.sym} 1360 1690 0 0 {name=l3972 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 1360 1630 0 0 {name=l3973 sig_type=std_logic lab=MUP}
+C {sky130_fd_pr/diode.sym} 1360 1790 0 0 {name=DUP2
+model=diode_pd2nw_05v5
+area=0.2025
+perim=1.8
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
+spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1820 0 0 {name=l3974 sig_type=std_logic lab=MUP}
+C {devices/lab_pin.sym} 1360 1760 0 0 {name=l3975 sig_type=std_logic lab=VSS}
+T {clamp to VSS, stack of two halves g0; upper well at MUP} 1300 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1780 1660 0 0 {name=DWP1
 model=diode_pw2nd_05v5
 area=0.2025
 perim=1.8
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 1690 0 0 {name=l245 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 1630 0 0 {name=l246 sig_type=std_logic lab=INP}
-T {zero-bias clamp toward VSS} 1720 1710 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1780 1690 0 0 {name=l3980 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 1630 0 0 {name=l3981 sig_type=std_logic lab=MWP}
+C {sky130_fd_pr/diode.sym} 1780 1790 0 0 {name=DWP2
+model=diode_pw2nd_05v5
+area=0.2025
+perim=1.8
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
+spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1820 0 0 {name=l3982 sig_type=std_logic lab=MWP}
+C {devices/lab_pin.sym} 1780 1760 0 0 {name=l3983 sig_type=std_logic lab=INP}
+T {clamp from VSS, stack of two halves g0} 1720 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1660 0 0 {name=MIP
 W=0.42
 L=4
@@ -486,22 +504,40 @@ C {devices/lab_pin.sym} 2180 1660 0 0 {name=l248 sig_type=std_logic lab=INIT}
 C {devices/lab_pin.sym} 2220 1690 0 0 {name=l249 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 1660 0 0 {name=l250 sig_type=std_logic lab=VSS}
 T {power-up clamp, long for low leakage} 2140 1710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 100 1920 0 0 {name=DUN
+C {sky130_fd_pr/diode.sym} 100 1920 0 0 {name=DUN1
 model=diode_pd2nw_05v5
 area=0.2025
 perim=1.8
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
 spiceprefix=X}
-C {devices/lab_pin.sym} 100 1950 0 0 {name=l251 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 100 1890 0 0 {name=l252 sig_type=std_logic lab=VSS}
-T {zero-bias clamp, well at VSS; stacks stall the ngspice solver} 40 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 520 1920 0 0 {name=DWN
+C {devices/lab_pin.sym} 100 1950 0 0 {name=l4004 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 100 1890 0 0 {name=l4005 sig_type=std_logic lab=MUN}
+C {sky130_fd_pr/diode.sym} 100 2050 0 0 {name=DUN2
+model=diode_pd2nw_05v5
+area=0.2025
+perim=1.8
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
+spiceprefix=X}
+C {devices/lab_pin.sym} 100 2080 0 0 {name=l4006 sig_type=std_logic lab=MUN}
+C {devices/lab_pin.sym} 100 2020 0 0 {name=l4007 sig_type=std_logic lab=VSS}
+T {clamp to VSS, stack of two halves g0; upper well at MUN} 40 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 520 1920 0 0 {name=DWN1
 model=diode_pw2nd_05v5
 area=0.2025
 perim=1.8
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1950 0 0 {name=l253 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 1890 0 0 {name=l254 sig_type=std_logic lab=INN}
-T {zero-bias clamp toward VSS} 460 1970 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 1950 0 0 {name=l4012 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 1890 0 0 {name=l4013 sig_type=std_logic lab=MWN}
+C {sky130_fd_pr/diode.sym} 520 2050 0 0 {name=DWN2
+model=diode_pw2nd_05v5
+area=0.2025
+perim=1.8
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 2080 0 0 {name=l4014 sig_type=std_logic lab=MWN}
+C {devices/lab_pin.sym} 520 2020 0 0 {name=l4015 sig_type=std_logic lab=INN}
+T {clamp from VSS, stack of two halves g0} 460 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 1920 0 0 {name=MIN
 W=0.42
 L=4
