@@ -5,6 +5,8 @@
 .param period = 390.625n
 .param toggle = 1
 .param copy_toggle = 1
+.param copy_edge = 408n
+.param cmc_start = 0.6
 
 * Shared supply pads
 Vdd vdd_board 0 {vdd}
@@ -53,11 +55,22 @@ Xoutdrv VDD VSS DATA PH1E DOUT outdrv
 Xpad_dout dout_board DOUT pad
 Cload dout_board 0 20p
 
-* Detached driver copy on its own supply, so that the quiet run keeps the toggling run's time grid
+* Detached copy of the driver's pad stage and its load on its own supply, so that the quiet
+* run keeps the toggling run's time grid. Its data comes straight from the bench near the time
+* of the real DOUT edge, with the same predriver and pad devices as outdrv.
 Vcopy vdd_copy 0 {vdd}
-Vcopy_data copy_board 0 pulse(0 {vdd * copy_toggle} 305n 1n 1n {period - 1n} {2 * period})
-Xcopy_buf copy_board 0 0 vdd_copy vdd_copy COPY_DATA sky130_fd_sc_hd__buf_1
-Xcopy vdd_copy 0 COPY_DATA PH1E COPY_DOUT outdrv
+Vcopy_data copy_board 0 pulse(0 {vdd * copy_toggle} {copy_edge} 1n 1n {period - 1n} {2 * period})
+Xcopy_buf copy_board 0 0 vdd_copy vdd_copy COPY_Q sky130_fd_sc_hd__buf_1
+Xcopy_pre COPY_Q 0 0 vdd_copy vdd_copy COPY_QB sky130_fd_sc_hd__inv_4
+XMPcopy COPY_DOUT COPY_QB vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=16
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+XMNcopy COPY_DOUT COPY_QB 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+Ccopy_wire COPY_DOUT 0 50f
 Xpad_copy copy_out COPY_DOUT pad
 Ccopy copy_out 0 20p
 
@@ -66,33 +79,52 @@ Ccopy copy_out 0 20p
 .option rshunt=1e11
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
+* Start int1 settled. OTA1's CMFB node has no DC path, so the operating point leaves it at VSS
+* and both outputs at VDD; it is started at VBN, its settled value, read from a first op.
+.ic v(o1p)=0.9 v(o1n)=0.9 v(s1p)=0.45 v(s1n)=0.45 v(xota1.cmc)={cmc_start}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
 let tstop = 205n + 4 * 390.625n
+
+* Settled CMFB start
+op
+let cmc_settled = v(xota1.vbn)
+print cmc_settled
+alterparam cmc_start = $&cmc_settled
+reset
+
+save v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
 
 * Toggling driver
 tran 1n $&tstop
-let points_toggle = length(time)
-print points_toggle
+let tran_points = length(time)
+print tran_points
+set points_toggle = $&tran_points
 wrdata isolation_toggle.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
 
 * Quiet driver, copy still toggling
 alterparam toggle = 0
 reset
 tran 1n $&tstop
-let points_quiet = length(time)
-print points_quiet
+let tran_points = length(time)
+print tran_points
+set points_quiet = $&tran_points
 wrdata isolation_quiet.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
 
 * Quiet driver on its own time grid, for the numerical floor
 alterparam copy_toggle = 0
 reset
 tran 1n $&tstop
-let points_floor = length(time)
-print points_floor
+let tran_points = length(time)
+print tran_points
+set points_floor = $&tran_points
 wrdata isolation_floor.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
+
+* Cost of all three runs
+let tran_points_total = $points_toggle + $points_quiet + $points_floor
+print tran_points_total
 .endc
 .end
