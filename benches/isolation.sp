@@ -7,6 +7,7 @@
 .param copy_toggle = 1
 .param copy_edge = 408n
 .param cmc_start = 0.6
+.param tolerance = 1e-5
 
 * Shared supply pads
 Vdd vdd_board 0 {vdd}
@@ -77,7 +78,7 @@ Ccopy copy_out 0 20p
 * Give the diode-held input nodes a defined operating point. At 1e13 the clamp diodes stall
 * the time step at the first clock edge under these tolerances.
 .option rshunt=1e11
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+.options reltol={tolerance} vntol=1e-8 abstol=1e-14
 
 * Start int1 settled. OTA1's CMFB node has no DC path, so the operating point leaves it at VSS
 * and both outputs at VDD; it is started at VBN, its settled value, read from a first op.
@@ -96,14 +97,14 @@ print cmc_settled
 alterparam cmc_start = $&cmc_settled
 reset
 
-save v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
+save v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn) v(xoutdrv.phd)
 
 * Toggling driver
 tran 1n $&tstop
 let tran_points = length(time)
 print tran_points
 set points_toggle = $&tran_points
-wrdata isolation_toggle.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
+wrdata isolation_toggle.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn) v(xoutdrv.phd)
 
 * Quiet driver, copy still toggling
 alterparam toggle = 0
@@ -112,7 +113,7 @@ tran 1n $&tstop
 let tran_points = length(time)
 print tran_points
 set points_quiet = $&tran_points
-wrdata isolation_quiet.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
+wrdata isolation_quiet.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn) v(xoutdrv.phd)
 
 * Quiet driver on its own time grid, for the numerical floor
 alterparam copy_toggle = 0
@@ -121,7 +122,7 @@ tran 1n $&tstop
 let tran_points = length(time)
 print tran_points
 set points_floor = $&tran_points
-wrdata isolation_floor.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn)
+wrdata isolation_floor.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(dn) v(xoutdrv.phd)
 
 * Cost of all three runs
 let tran_points_total = $points_toggle + $points_quiet + $points_floor

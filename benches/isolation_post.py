@@ -11,7 +11,7 @@ SETTLE_HOLD = 20e-9
 READ_BEFORE_EDGE = 3e-9
 SKIP_CYCLES = 1
 FLOOR_LIMIT_UV = 3.0
-COLUMNS = ("ph1e", "dout", "vdd", "vss", "o1p", "o1n", "dp", "dn")
+COLUMNS = ("ph1e", "dout", "vdd", "vss", "o1p", "o1n", "dp", "dn", "xoutdrv.phd")
 
 
 class BenchError(Exception):
@@ -91,6 +91,27 @@ def settle_margins(time, deviation, sampling, driver, limit=SETTLE_V, hold=SETTL
     return np.array(margins)
 
 
+def single_edges(edges, sampling, period, name):
+    """Fail where a cycle holds more than one edge of a net."""
+    for start in sampling:
+        count = np.count_nonzero((edges >= start) & (edges < start + period))
+        if count > 1:
+            raise BenchError("%s has %d edges in the cycle after %.1f ns" % (name, count, start * 1e9))
+
+
+def clock_edges(run, sampling, period, level):
+    """The flop's clock must rise exactly once in each cycle, in the half after the sampling edge."""
+    rises = crossings(run["time"], run["xoutdrv.phd"], level, 1)
+    for start in sampling:
+        inside = np.count_nonzero((rises >= start) & (rises < start + 0.5 * period))
+        if inside != 1:
+            raise BenchError("PHD rises %d times after the sampling edge at %.1f ns" % (inside, start * 1e9))
+    late = rises[rises >= sampling[0]]
+    if len(late) != len(sampling):
+        raise BenchError("PHD rises %d times for %d sampling edges" % (len(late), len(sampling)))
+    return len(late)
+
+
 def sampled(run, times, name):
     return np.interp(times, run["time"], run[name])
 
@@ -117,6 +138,13 @@ def figures(toggle, quiet, floor):
     period = np.median(np.diff(sampling))
     driver = driver[driver > sampling[0] - 0.5 * period]
     delays = edge_delays(sampling, driver)
+    single_edges(driver, sampling, period, "DOUT")
+    clock_rises = clock_edges(toggle, sampling, period, level)
+
+    # The flop may start in either state, so the quiet driver can still settle in the first cycle
+    held = crossings(quiet["time"], quiet["dout"], level, 0)
+    if np.any(held > sampling[SKIP_CYCLES] - 0.5 * period):
+        raise BenchError("DOUT moves in the quiet run")
 
     deviation = np.maximum(
         np.abs(toggle["vdd"] - np.interp(toggle["time"], quiet["time"], quiet["vdd"])),
@@ -139,6 +167,7 @@ def figures(toggle, quiet, floor):
         "charge_diff_uv": charge,
         "floor_uv": numerical,
         "driver_edges": len(driver),
+        "clock_edges": clock_rises,
         "compared_cycles": len(steps),
     }
 

@@ -21,7 +21,7 @@ def ramp(time, start, rising, width=1e-9):
     return VDD * shape if rising else VDD * (1 - shape)
 
 
-def make_run(driver_delays=(6e-9,), rail_bumps=(), output_steps=None):
+def make_run(driver_delays=(6e-9,), rail_bumps=(), output_steps=None, clock_delay=4e-9, extra_clock=None):
     """Synthetic run: PH1E falls at T/2 + kT, DOUT toggles driver_delays after each fall."""
     time = np.arange(0, (CYCLES + 0.6) * PERIOD, 0.1e-9)
     falls = 0.5 * PERIOD + np.arange(CYCLES + 1) * PERIOD
@@ -44,10 +44,18 @@ def make_run(driver_delays=(6e-9,), rail_bumps=(), output_steps=None):
     if output_steps is not None:
         for fall, step in zip(falls, output_steps):
             output = output + np.where(time > fall + 0.25 * PERIOD, step, 0.0)
+    phd = np.full_like(time, VDD)
+    for fall in falls:
+        phd = np.minimum(phd, np.maximum(ramp(time, fall + clock_delay, True),
+                                         ramp(time, fall - 0.5 * PERIOD + clock_delay, False)))
+    if extra_clock is not None:
+        start, width = extra_clock
+        phd = np.where((time >= start) & (time < start + width), 0.0, phd)
     dp = np.where(((time // PERIOD) % 2 == 0) & ((time % PERIOD) > 0.55 * PERIOD), VDD, 0.0)
     dn = np.where(((time // PERIOD) % 2 == 1) & ((time % PERIOD) > 0.55 * PERIOD), VDD, 0.0)
     return {"time": time, "ph1e": ph1e, "dout": dout, "vdd": vdd, "vss": np.zeros_like(time),
-            "o1p": 0.9 + output / 2, "o1n": 0.9 - output / 2, "dp": dp, "dn": dn}
+            "o1p": 0.9 + output / 2, "o1n": 0.9 - output / 2, "dp": dp, "dn": dn,
+            "xoutdrv.phd": phd}
 
 
 def write_run(path, run):
@@ -114,7 +122,7 @@ def test_unsettled_rail_gives_negative_margin():
 @pytest.mark.parametrize("position", [3, 4])
 def test_charge_difference_known_step(position):
     print("15 uV extra step at int1's output in cycle", position)
-    quiet = make_run(output_steps=[1e-3] * (CYCLES + 1))
+    quiet = quiet_of(make_run(output_steps=[1e-3] * (CYCLES + 1)))
     steps = [1e-3] * (CYCLES + 1)
     steps[position] += 15e-6
     toggle = make_run(output_steps=steps)
@@ -173,10 +181,64 @@ def test_garbled_file_fails(tmp_path):
 @pytest.mark.parametrize("extra", [(5e-6, 15e-6), (15e-6, 5e-6)])
 def test_largest_charge_difference_in_both_orders(extra):
     print("extra steps of 5 and 15 uV in cycles 3 and 4, order", extra)
-    quiet = make_run(output_steps=[1e-3] * (CYCLES + 1))
+    quiet = quiet_of(make_run(output_steps=[1e-3] * (CYCLES + 1)))
     steps = [1e-3] * (CYCLES + 1)
     steps[3] += extra[0]
     steps[4] += extra[1]
     toggle = make_run(output_steps=steps)
     result = post.figures(toggle, quiet, quiet)
     assert abs(result["charge_diff_uv"] - 30.0) < 0.3
+
+
+def test_clock_rises_once_per_cycle():
+    print("PHD rises 4 ns after each sampling edge")
+    toggle = make_run()
+    result = post.figures(toggle, quiet_of(toggle), quiet_of(toggle))
+    assert result["clock_edges"] == CYCLES + 1
+
+
+def test_doubled_clock_edge_fails():
+    print("PHD dips and rises again 2 ns after its edge in cycle 2")
+    fall = 0.5 * PERIOD + 2 * PERIOD
+    toggle = make_run(extra_clock=(fall + 5e-9, 1e-9))
+    with pytest.raises(post.BenchError, match="PHD"):
+        post.figures(toggle, quiet_of(toggle), quiet_of(toggle))
+
+
+def test_missing_clock_edge_fails():
+    print("PHD held high through cycle 3")
+    toggle = make_run()
+    fall = 0.5 * PERIOD + 3 * PERIOD
+    toggle["xoutdrv.phd"] = np.where((toggle["time"] > fall - 0.6 * PERIOD) & (toggle["time"] < fall + 0.4 * PERIOD),
+                                     VDD, toggle["xoutdrv.phd"])
+    with pytest.raises(post.BenchError, match="PHD"):
+        post.figures(toggle, quiet_of(toggle), quiet_of(toggle))
+
+
+def test_doubled_driver_edge_fails():
+    print("DOUT glitches back 3 ns after its edge in cycle 2")
+    toggle = make_run()
+    fall = 0.5 * PERIOD + 2 * PERIOD
+    window = (toggle["time"] > fall + 9e-9) & (toggle["time"] < fall + 10e-9)
+    toggle["dout"] = np.where(window, VDD - toggle["dout"], toggle["dout"])
+    with pytest.raises(post.BenchError, match="DOUT has"):
+        post.figures(toggle, quiet_of(toggle), quiet_of(toggle))
+
+
+def test_quiet_driver_moving_fails():
+    print("quiet run with a DOUT edge in cycle 3")
+    toggle = make_run()
+    quiet = quiet_of(toggle)
+    fall = 0.5 * PERIOD + 3 * PERIOD
+    quiet["dout"] = np.where(quiet["time"] > fall + 6e-9, VDD, 0.0)
+    with pytest.raises(post.BenchError, match="quiet"):
+        post.figures(toggle, quiet, quiet)
+
+
+def test_quiet_driver_settling_in_first_cycle_passes():
+    print("quiet run whose flop starts high and falls after the first sampling edge")
+    toggle = make_run()
+    quiet = quiet_of(toggle)
+    quiet["dout"] = np.where(quiet["time"] < 0.5 * PERIOD + 6e-9, VDD, 0.0)
+    result = post.figures(toggle, quiet, quiet)
+    assert abs(result["edge_delay_ns"] - 6.0) < 0.1
