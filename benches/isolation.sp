@@ -80,8 +80,8 @@ Ccopy copy_out 0 20p
 .option rshunt=1e11
 .options reltol={tolerance} vntol=1e-8 abstol=1e-14
 
-* Start int1 settled. OTA1's CMFB node has no DC path, so the operating point leaves it at VSS
-* and both outputs at VDD; it is started at VBN, its settled value, read from a first op.
+* Start int1 settled. OTA1's CMFB node has no DC path, so the operating point would leave it
+* at VSS with both outputs at VDD. It is held at VBN, its settled value, which a first op reads.
 .ic v(o1p)=0.9 v(o1n)=0.9 v(s1p)=0.45 v(s1n)=0.45 v(xota1.cmc)={cmc_start}
 
 .control

@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} -540 140 0 0 {name=l5 sig_type=std_logic lab=VSS}
 N -500 0 -460 0 {lab=D_1}
 C {devices/lab_pin.sym} -480 0 0 0 {name=l6 sig_type=std_logic lab=D_1}
 T {L = 3.5 um, self-loaded by the next gate:} -620 170 0 0 0.25 0.25 {}
-T {about 1.5 ns per stage at tt, 4 ns or more} -620 195 0 0 0.25 0.25 {}
+T {about 2.7 ns per stage at tt, 4 ns or more} -620 195 0 0 0.25 0.25 {}
 T {from PH1E to DOUT at ff_cold, 15 ns or less at ss_cold} -620 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -70 0 0 {name=MPD2 L=3.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -400 70 0 0 {name=MND2 L=3.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -2,7 +2,7 @@
 
 ## Clock phases (clkgen)
 
-Two cross-coupled nor2 gates start the phases from CLK and its complement. Each phase waits for the other's late output to fall, then passes an RC section (30 kohm of res_high_po_0p35 into 0.2 pF of cap_mim_m3_1) and a buf_1, which set the non-overlap. The early phase (PH1E, PH2E) is taken there and the late phase (PH1, PH2) after a second, smaller RC section (10 kohm, 0.1 pF) and buf_1, so the early phase falls first. The first cut used chains of dlygate4sd3_1 cells here, which made the whole circuit too slow to simulate (see converter-run-time.md). buf_4 and inv_4 cells drive the true and complement outputs. CMP is a buf_2 copy of the late PH1, and DP, DPB, DN and DNB gate the late PH2 with Y (and2, nand2, nor2 and or2 cells). Each output carries a 20 fF wire-load estimate.
+Two cross-coupled nor2 gates start the phases from CLK and its complement. Each phase waits for the other's late output to fall, then passes an RC section (30 kohm of res_high_po_0p35 into 0.2 pF of cap_mim_m3_1) and a buf_1, which set the non-overlap. The early phase (PH1E, PH2E) is taken there and the late phase (PH1, PH2) after a second, smaller RC section (10 kohm, 0.1 pF) and buf_1, so the early phase falls first. The first cut used chains of dlygate4sd3_1 cells here, which made the whole circuit too slow to simulate (see the note on the converter's run time). buf_4 and inv_4 cells drive the true and complement outputs. CMP is a buf_2 copy of the late PH1, and DP, DPB, DN and DNB gate the late PH2 with Y (and2, nand2, nor2 and or2 cells). Each output carries a 20 fF wire-load estimate.
 
 ## Comparator
 
@@ -10,7 +10,7 @@ A StrongARM latch with an NMOS input pair (2/0.3) evaluates while CMP is high an
 
 ## Output driver (outdrv)
 
-An inv_1 turns the falling PH1E into a rising edge, an RC section (40 kohm of res_high_po_0p35 into 0.2 pF) and two buf_1 cells delay it and give PHD. A dfxtp_1 takes Y on PHD. An inv_4 drives the pad stage, a 64/0.15 PMOS and 32/0.15 NMOS pair, which gives a 1 to 2 ns edge into the pad and the 20 pF board load.
+An inv_1 turns the falling PH1E into a rising edge with little load on PH1E. Two long-channel inverters (nfet_01v8 0.42/3.5, pfet_01v8 1/3.5, each loaded by the next gate) delay it, and a buf_1 restores a sharp edge as PHD. A dfxtp_1 takes Y on the rising PHD. An inv_4 drives the pad stage, a 64/0.15 PMOS and 32/0.15 NMOS pair, which gives a 1 to 2 ns edge into the pad and the 20 pF board load. The delay follows the MOSFET corners alone and is 5.2 ns or more at ff_cold and 11.1 ns or less at ss_cold (see the note on the delay chain).
 
 ## Decoupling (decap)
 
@@ -18,7 +18,7 @@ An inv_1 turns the falling PH1E into a rising edge, an RC section (40 kohm of re
 
 ## Results
 
-The table below was measured on the first cut with delay-cell chains. With the RC sections, clkgen_check gives a non-overlap of 7.0 ns at tt, 4.9 ns at ff_cold and 12.7 ns at ss_cold, an early-phase lead of 1.16, 0.83 and 1.88 ns, and a PH1E-to-DOUT delay of 7.7 to 8.1 ns, about 5.6 ns and 11.1 to 12.3 ns at the same corners. ss_hot was not rerun.
+The table below was measured on the first cut with delay-cell chains. With the RC sections, clkgen_check gives a non-overlap of 7.0 ns at tt, 4.9 ns at ff_cold and 12.7 ns at ss_cold, an early-phase lead of 1.16, 0.83 and 1.88 ns, and a PH1E-to-DOUT delay of 7.7 to 8.1 ns, about 5.6 ns and 11.1 to 12.3 ns at the same corners. ss_hot was not rerun. The driver delay of the present inverter chain is in the note on the delay chain, from its own bench on bouncing rails, and clkgen_check was not rerun with it.
 
 
 The figures below are from `benches/clkgen_check.sp`, which drives each block from its own ideal supply. The clock comes through 200 ohm, the comparator input is +/-1 mV about 0.9 V through 1 kohm with 0.25 pF, and the phase outputs carry 100 fF (50 fF on the DAC gates). The decap is kicked by a 10 mA, 2 ns current pulse behind both pads.
@@ -38,4 +38,4 @@ The decap's ring falls by more than 200 dB within 50 ns at every corner, where t
 
 ## Isolation bench
 
-`benches/isolation.sp` runs the core three times in one ngspice process (toggling driver, quiet driver, quiet driver on its own time grid) and `benches/isolation_post.py` computes the figures from the three waveform files. It does not yet finish within its 8 minute ceiling at the required tolerances (see the runtime note).
+`benches/isolation.sp` runs the core three times in one ngspice process (toggling driver, quiet driver, quiet driver with its detached pad-stage copy also quiet) and `benches/isolation_post.py` computes the figures from the three waveform files. It starts int1 and OTA1's CMFB in their settled state (see the note on the isolation start) and runs at reltol 1e-5 (see the note on the isolation run time, which also gives the figures and costs).
