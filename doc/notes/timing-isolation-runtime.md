@@ -14,7 +14,7 @@ The tolerances are reltol 1e-5 (deck parameter `tolerance`), vntol 1e-8 and abst
 
 ## What failed
 
-At reltol 1e-6, vntol 1e-9 and abstol 1e-15 the first of the three runs did not finish within the 8 minute time-out at tt, and earlier forms of the deck stopped with "Timestep too small" in the comparator or at int1's summing node. At commit fff2758, with reltol 1e-5, the floor read 3.9 uV at ff_cold and 3.5 uV at ss_cold and the ss_hot run stopped at the first clock edge, as recorded in the design review (finding 23). Those runs were not repeated here. That deck starts OTA1 with its CMFB node at VSS and both outputs at VDD at every corner, so its integrator had no gain while it was measured (see the note on the isolation start). An ss_cold run of an older deck once stopped on a BSIM4 parameter check in a dlygate4sd3_1 cell, which the design no longer uses; ss_cold now runs.
+At reltol 1e-6, vntol 1e-9 and abstol 1e-15 the first of the three runs did not finish within the 8 minute time-out at tt, and earlier forms of the deck stopped with "Timestep too small" in the comparator or at int1's summing node. At commit fff2758, with reltol 1e-5, the floor read 3.9 uV at ff_cold and 3.5 uV at ss_cold and the ss_hot run stopped at the first clock edge, as recorded in the design review (finding 23). Of those, only ss_hot was repeated here, and it finished with a floor of 2.10 uV. That deck starts OTA1 with its CMFB node at VSS and both outputs at VDD, so its integrator has no gain while it is measured (see the note on the isolation start). An ss_cold run of an older deck once stopped on a BSIM4 parameter check in a dlygate4sd3_1 cell, which the design no longer uses; ss_cold now runs.
 
 ## Fix
 

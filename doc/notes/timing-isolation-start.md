@@ -2,7 +2,7 @@
 
 ## What failed
 
-The isolation bench at commit fff2758 was run at ss_hot (`signoff sim` with `--corner ss_hot`, mismatch sample 1). It finished, but both outputs of OTA1 sat at VDD (1.62 V) from the operating point until the second sampling edge, and their common mode was still 1.21 V at the end of the run. The sampled-charge figures of that run (3.1 uV, floor 0.5 uV) describe an integrator without gain and mean nothing. At tt the operating point was the same (CMFB node at 0.5 mV). The "Timestep too small" stop at OTA1's CMFB node at the first clock edge, seen at ss_hot in an earlier copy of the bench, was not reproduced, but it comes from the same start: the first PH1 connects the CMFB node, held at VSS, to a resonator capacitor charged to VBN through a minimum switch while the cascodes are in triode.
+The isolation bench at commit fff2758 was run at ss_hot (`signoff sim` with `--corner ss_hot`), nominal and mismatch sample 1. Both runs finished, but both outputs of OTA1 sat at VDD (1.62 V) from the operating point until the second sampling edge, and their common mode was still 1.21 V at the end of the run. The figures of those runs (charge difference 2.99 and 3.08 uV, floor 2.10 and 0.52 uV) describe an integrator without gain and mean nothing. The operating point put OTA1's CMFB node at 0.5 mV. The "Timestep too small" stop at OTA1's CMFB node at the first clock edge, seen at ss_hot in an earlier copy of the bench, was not reproduced. It most likely comes from the same start, because the first PH1 connects the CMFB node, held at VSS, to a resonator capacitor charged to VBN through a minimum switch.
 
 ## Cause
 
