@@ -242,3 +242,17 @@ def test_quiet_driver_settling_in_first_cycle_passes():
     quiet["dout"] = np.where(quiet["time"] < 0.5 * PERIOD + 6e-9, VDD, 0.0)
     result = post.figures(toggle, quiet, quiet)
     assert abs(result["edge_delay_ns"] - 6.0) < 0.1
+
+
+def test_run_without_clock_column_fails(tmp_path):
+    print("toggling run written without PHD")
+    toggle = make_run()
+    for name, run in (("toggle", toggle), ("quiet", quiet_of(toggle)), ("floor", quiet_of(toggle))):
+        write_run(tmp_path / ("isolation_%s.txt" % name), run)
+    columns = ["time"] + [name for name in post.COLUMNS if name != "xoutdrv.phd"]
+    header = " ".join(["time"] + ["v(%s)" % name for name in columns[1:]])
+    np.savetxt(tmp_path / "isolation_toggle.txt", np.column_stack([toggle[name] for name in columns]),
+               header=header, comments="")
+    completed = run_script(tmp_path)
+    assert completed.returncode != 0
+    assert "lacks xoutdrv.phd" in completed.stdout
