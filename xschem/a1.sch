@@ -4,322 +4,362 @@ K {}
 V {}
 S {}
 E {}
-T {A1 two-stage opamp} 0 -260 0 0 0.5 0.5 {}
-C {devices/iopin.sym} 0 -140 0 0 {name=p1 lab=VDD}
-N 0 -140 0 -100 {lab=VDD}
-C {devices/lab_pin.sym} 0 -100 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/iopin.sym} 160 -140 0 0 {name=p2 lab=VSS}
-N 160 -140 160 -100 {lab=VSS}
-C {devices/lab_pin.sym} 160 -100 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {devices/ipin.sym} 320 -140 0 0 {name=p3 lab=INP}
-N 320 -140 320 -100 {lab=INP}
-C {devices/lab_pin.sym} 320 -100 0 0 {name=l3 sig_type=std_logic lab=INP}
-C {devices/ipin.sym} 480 -140 0 0 {name=p4 lab=INN}
-N 480 -140 480 -100 {lab=INN}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l4 sig_type=std_logic lab=INN}
-C {devices/opin.sym} 640 -140 0 0 {name=p5 lab=OUTP}
-N 640 -140 640 -100 {lab=OUTP}
-C {devices/lab_pin.sym} 640 -100 0 0 {name=l5 sig_type=std_logic lab=OUTP}
-C {devices/opin.sym} 800 -140 0 0 {name=p6 lab=OUTN}
-N 800 -140 800 -100 {lab=OUTN}
-C {devices/lab_pin.sym} 800 -100 0 0 {name=l6 sig_type=std_logic lab=OUTN}
-C {devices/ipin.sym} 960 -140 0 0 {name=p7 lab=VCM}
-N 960 -140 960 -100 {lab=VCM}
-C {devices/lab_pin.sym} 960 -100 0 0 {name=l7 sig_type=std_logic lab=VCM}
-C {devices/ipin.sym} 1120 -140 0 0 {name=p8 lab=IB}
-N 1120 -140 1120 -100 {lab=IB}
-C {devices/lab_pin.sym} 1120 -100 0 0 {name=l8 sig_type=std_logic lab=IB}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MB0
+T {A1 two-stage opamp} 0 -160 0 0 0.5 0.5 {}
+C {devices/iopin.sym} 40 0 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 40 800 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 260 300 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} 260 360 0 0 {name=p4 lab=INN}
+C {devices/opin.sym} 1120 420 0 0 {name=p5 lab=OUTP}
+C {devices/opin.sym} 1540 420 0 0 {name=p6 lab=OUTN}
+C {devices/ipin.sym} 260 450 0 0 {name=p7 lab=VCM}
+C {devices/ipin.sym} 140 420 0 0 {name=p8 lab=IB}
+C {sky130_fd_pr/nfet_01v8.sym} 120 620 0 0 {name=MB0
 W=2
 L=2
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 70 0 0 {name=l101 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 80 100 0 0 {name=l102 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 120 130 0 0 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 100 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {bias input diode, 5 uA} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 100 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M1
 W=40
 L=2
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 70 0 0 {name=l105 sig_type=std_logic lab=O1N}
-C {devices/lab_pin.sym} 500 100 0 0 {name=l106 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 540 130 0 0 {name=l107 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 540 100 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {lvt pair, 8 uA, area for flicker} 460 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 100 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 300 0 1 {name=M2
 W=40
 L=2
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 960 70 0 0 {name=l109 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} 920 100 0 0 {name=l110 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 960 130 0 0 {name=l111 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 960 100 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {lvt pair, 8 uA, area for flicker} 880 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 100 0 0 {name=MT
-W=16
+C {sky130_fd_pr/nfet_01v8.sym} 500 580 0 0 {name=MT
+W=32
 L=4
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 70 0 0 {name=l113 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1340 100 0 0 {name=l114 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 1380 130 0 0 {name=l115 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {tail, 4 x branch R, long for ratio accuracy} 1300 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 100 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M3
 W=16
 L=2
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 130 0 0 {name=l117 sig_type=std_logic lab=O1N}
-C {devices/lab_pin.sym} 1760 100 0 0 {name=l118 sig_type=std_logic lab=CMC}
-C {devices/lab_pin.sym} 1800 70 0 0 {name=l119 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1800 100 0 0 {name=l120 sig_type=std_logic lab=VDD}
-T {load, 2 x branch S} 1720 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8.sym} 640 100 0 1 {name=M4
 W=16
 L=2
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 130 0 0 {name=l121 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} 2180 100 0 0 {name=l122 sig_type=std_logic lab=CMC}
-C {devices/lab_pin.sym} 2220 70 0 0 {name=l123 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2220 100 0 0 {name=l124 sig_type=std_logic lab=VDD}
-T {load, 2 x branch S} 2140 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 360 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 100 0 0 {name=M5
 W=16
 L=0.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 390 0 0 {name=l125 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 80 360 0 0 {name=l126 sig_type=std_logic lab=O1N}
-C {devices/lab_pin.sym} 120 330 0 0 {name=l127 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 360 0 0 {name=l128 sig_type=std_logic lab=VDD}
-T {output stage, 20 uA, lvt for first-stage headroom} 40 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 360 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 1 {name=M6
 W=16
 L=0.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 390 0 0 {name=l129 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 500 360 0 0 {name=l130 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} 540 330 0 0 {name=l131 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 540 360 0 0 {name=l132 sig_type=std_logic lab=VDD}
-T {output stage, 20 uA, lvt for first-stage headroom} 460 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 360 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8.sym} 1000 580 0 0 {name=M7
 W=8
 L=2
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 960 330 0 0 {name=l133 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 920 360 0 0 {name=l134 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 960 390 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 960 360 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {output sink, 4 x MB0} 880 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 360 0 0 {name=M8
+C {sky130_fd_pr/nfet_01v8.sym} 1240 580 0 1 {name=M8
 W=8
 L=2
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 330 0 0 {name=l137 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1340 360 0 0 {name=l138 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 1380 390 0 0 {name=l139 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1380 360 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {output sink, 4 x MB0} 1300 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1780 360 0 0 {name=RZP
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 390 2 0 {name=RZP
 L=11.93
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1780 390 0 0 {name=l141 sig_type=std_logic lab=ZP}
-C {devices/lab_pin.sym} 1780 330 0 0 {name=l142 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1760 360 0 0 {name=l143 sig_type=std_logic lab=VSS}
-T {Miller zero, near 1/gm of M5} 1720 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2200 360 0 0 {name=RZN
+C {sky130_fd_pr/res_high_po_1p41.sym} 1440 390 2 0 {name=RZN
 L=11.93
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2200 390 0 0 {name=l144 sig_type=std_logic lab=ZN}
-C {devices/lab_pin.sym} 2200 330 0 0 {name=l145 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 2180 360 0 0 {name=l146 sig_type=std_logic lab=VSS}
-T {Miller zero, near 1/gm of M5} 2140 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 620 0 0 {name=CCP
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 290 2 0 {name=CCP
 model=cap_mim_m3_1
 W=31
 L=31
 MF=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 100 590 0 0 {name=l147 sig_type=std_logic lab=ZP}
-C {devices/lab_pin.sym} 100 650 0 0 {name=l148 sig_type=std_logic lab=O1N}
-T {Miller, sets GBW} 40 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 620 0 0 {name=CCN
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 290 2 0 {name=CCN
 model=cap_mim_m3_1
 W=31
 L=31
 MF=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 590 0 0 {name=l149 sig_type=std_logic lab=ZN}
-C {devices/lab_pin.sym} 520 650 0 0 {name=l150 sig_type=std_logic lab=O1P}
-T {Miller, sets GBW} 460 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 940 620 0 0 {name=RSP
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 300 0 0 {name=RSP
 L=3.23
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 940 650 0 0 {name=l151 sig_type=std_logic lab=SENP}
-C {devices/lab_pin.sym} 940 590 0 0 {name=l152 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 920 620 0 0 {name=l153 sig_type=std_logic lab=VSS}
-T {sense access, negligible pole} 880 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1360 620 0 0 {name=RSN
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 500 0 0 {name=RSN
 L=3.23
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1360 650 0 0 {name=l154 sig_type=std_logic lab=SENN}
-C {devices/lab_pin.sym} 1360 590 0 0 {name=l155 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1340 620 0 0 {name=l156 sig_type=std_logic lab=VSS}
-T {sense access, negligible pole} 1300 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 620 0 0 {name=MPS
+C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MPS
 W=8
 L=2
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 650 0 0 {name=l157 sig_type=std_logic lab=CMC}
-C {devices/lab_pin.sym} 1760 620 0 0 {name=l158 sig_type=std_logic lab=CMC}
-C {devices/lab_pin.sym} 1800 590 0 0 {name=l159 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1800 620 0 0 {name=l160 sig_type=std_logic lab=VDD}
-T {branch S diode} 1720 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 620 0 0 {name=MNS
+C {sky130_fd_pr/nfet_01v8.sym} 1900 300 0 0 {name=MNS
 W=8
 L=2
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 590 0 0 {name=l161 sig_type=std_logic lab=CMC}
-C {devices/lab_pin.sym} 2180 620 0 0 {name=l162 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 2220 650 0 0 {name=l163 sig_type=std_logic lab=TS}
-C {devices/lab_pin.sym} 2220 620 0 0 {name=l164 sig_type=std_logic lab=VSS}
-T {branch S, degenerated by the triode pair} 2140 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 880 0 0 {name=MTS1
+C {sky130_fd_pr/nfet_01v8.sym} 1860 450 0 0 {name=MTS1
 W=1
 L=4
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 850 0 0 {name=l165 sig_type=std_logic lab=TS}
-C {devices/lab_pin.sym} 80 880 0 0 {name=l166 sig_type=std_logic lab=SENP}
-C {devices/lab_pin.sym} 120 910 0 0 {name=l167 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 880 0 0 {name=l168 sig_type=std_logic lab=VSS}
-T {triode sense} 40 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 880 0 0 {name=MTS2
+C {sky130_fd_pr/nfet_01v8.sym} 1980 450 0 1 {name=MTS2
 W=1
 L=4
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 850 0 0 {name=l169 sig_type=std_logic lab=TS}
-C {devices/lab_pin.sym} 500 880 0 0 {name=l170 sig_type=std_logic lab=SENN}
-C {devices/lab_pin.sym} 540 910 0 0 {name=l171 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 540 880 0 0 {name=l172 sig_type=std_logic lab=VSS}
-T {triode sense} 460 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 880 0 0 {name=MPR
+C {sky130_fd_pr/pfet_01v8.sym} 2260 100 0 0 {name=MPR
 W=8
 L=2
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 960 910 0 0 {name=l173 sig_type=std_logic lab=CMR}
-C {devices/lab_pin.sym} 920 880 0 0 {name=l174 sig_type=std_logic lab=CMR}
-C {devices/lab_pin.sym} 960 850 0 0 {name=l175 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 960 880 0 0 {name=l176 sig_type=std_logic lab=VDD}
-T {branch R diode} 880 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 880 0 0 {name=MNR
+C {sky130_fd_pr/nfet_01v8.sym} 2260 300 0 0 {name=MNR
 W=8
 L=2
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 850 0 0 {name=l177 sig_type=std_logic lab=CMR}
-C {devices/lab_pin.sym} 1340 880 0 0 {name=l178 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 1380 910 0 0 {name=l179 sig_type=std_logic lab=TR}
-C {devices/lab_pin.sym} 1380 880 0 0 {name=l180 sig_type=std_logic lab=VSS}
-T {branch R, same as branch S} 1300 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 880 0 0 {name=MTR1
+C {sky130_fd_pr/nfet_01v8.sym} 2220 450 0 0 {name=MTR1
 W=1
 L=4
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 850 0 0 {name=l181 sig_type=std_logic lab=TR}
-C {devices/lab_pin.sym} 1760 880 0 0 {name=l182 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 1800 910 0 0 {name=l183 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1800 880 0 0 {name=l184 sig_type=std_logic lab=VSS}
-T {triode reference at VCM} 1720 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 880 0 0 {name=MTR2
+C {sky130_fd_pr/nfet_01v8.sym} 2340 450 0 1 {name=MTR2
 W=1
 L=4
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 850 0 0 {name=l185 sig_type=std_logic lab=TR}
-C {devices/lab_pin.sym} 2180 880 0 0 {name=l186 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 2220 910 0 0 {name=l187 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2220 880 0 0 {name=l188 sig_type=std_logic lab=VSS}
-T {triode reference at VCM} 2140 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1140 0 0 {name=MPT
+C {sky130_fd_pr/pfet_01v8.sym} 2560 100 0 0 {name=MPT
 W=8
 L=2
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1170 0 0 {name=l189 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 80 1140 0 0 {name=l190 sig_type=std_logic lab=CMR}
-C {devices/lab_pin.sym} 120 1110 0 0 {name=l191 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 1140 0 0 {name=l192 sig_type=std_logic lab=VDD}
-T {copies branch R} 40 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1140 0 0 {name=MNT
-W=4
+C {sky130_fd_pr/nfet_01v8.sym} 2560 580 0 0 {name=MNT
+W=8
 L=4
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1110 0 0 {name=l193 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 500 1140 0 0 {name=l194 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 540 1170 0 0 {name=l195 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 540 1140 0 0 {name=l196 sig_type=std_logic lab=VSS}
-T {tail reference diode} 460 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 450 0 0 {name=MTC
+W=24
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 140 620 0 1 {name=l1 sig_type=std_logic lab=VSS}
+T {bias input diode, 5 uA} 60 665 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l2 sig_type=std_logic lab=VSS}
+T {lvt pair, 8 uA, area for flicker} 300 345 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 660 300 0 1 {name=l4 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 280 360 0 1 {name=l5 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 520 450 0 1 {name=l6 sig_type=std_logic lab=VSS}
+T {tail cascode at VCM: keeps the tail current off the input common mode, which R1 feeds back positively} 560 495 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 580 0 1 {name=l7 sig_type=std_logic lab=VSS}
+T {tail, 4 x MNT, long for ratio accuracy} 560 625 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 480 580 0 0 {name=l8 sig_type=std_logic lab=TB}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l9 sig_type=std_logic lab=VDD}
+T {load, 2 x MPS} 300 145 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 100 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l11 sig_type=std_logic lab=CMC}
+C {devices/lab_pin.sym} 660 100 0 1 {name=l12 sig_type=std_logic lab=CMC}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l13 sig_type=std_logic lab=O1P}
+T {M2 and M4 mirror M1 and M3} 660 160 0 0 0.2 0.2 {}
+T {Miller, sets GBW} 830 280 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 390 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {Miller zero, near 1/gm of M5} 830 380 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l15 sig_type=std_logic lab=VDD}
+T {output stage, 20 uA, lvt for first-stage headroom} 900 145 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 580 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {output sink, 4 x MB0} 900 625 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 580 0 0 {name=l17 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 1220 100 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 580 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 580 0 1 {name=l20 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 1300 200 0 1 {name=l21 sig_type=std_logic lab=O1P}
+T {Miller, sets GBW} 1470 280 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1460 390 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {Miller zero} 1470 380 0 0 0.2 0.2 {}
+T {M6, M8 mirror M5, M7} 1260 640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1660 300 0 0 {name=l23 sig_type=std_logic lab=VSS}
+T {sense access, negligible pole} 1710 290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1680 270 0 0 {name=l24 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1680 330 0 0 {name=l25 sig_type=std_logic lab=SENP}
+C {devices/lab_pin.sym} 1660 500 0 0 {name=l26 sig_type=std_logic lab=VSS}
+T {sense access} 1710 490 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1680 470 0 0 {name=l27 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1680 530 0 0 {name=l28 sig_type=std_logic lab=SENN}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=l29 sig_type=std_logic lab=VDD}
+T {branch S diode} 1940 145 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1920 300 0 1 {name=l30 sig_type=std_logic lab=VSS}
+T {branch S cascode, degenerated by the triode pair} 1940 345 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1880 300 0 0 {name=l31 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 1880 450 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {triode sense} 1820 495 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1960 450 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 450 0 0 {name=l34 sig_type=std_logic lab=SENP}
+C {devices/lab_pin.sym} 2000 450 0 1 {name=l35 sig_type=std_logic lab=SENN}
+C {devices/lab_pin.sym} 1880 160 0 0 {name=l36 sig_type=std_logic lab=CMC}
+C {devices/lab_pin.sym} 2280 100 0 1 {name=l37 sig_type=std_logic lab=VDD}
+T {branch R diode} 2300 145 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2280 300 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {branch R, same as branch S} 2300 345 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2240 300 0 0 {name=l39 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 2240 450 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {triode reference at VCM} 2180 495 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2320 450 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2200 450 0 0 {name=l42 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 2360 450 0 1 {name=l43 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 2580 100 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {copies branch R} 2600 145 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2580 580 0 1 {name=l45 sig_type=std_logic lab=VSS}
+T {tail reference diode} 2600 625 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2540 520 0 0 {name=l46 sig_type=std_logic lab=TB}
+C {devices/lab_pin.sym} 470 380 0 0 {name=l47 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 520 515 0 1 {name=l48 sig_type=std_logic lab=TC}
+C {devices/lab_pin.sym} 420 200 0 0 {name=l49 sig_type=std_logic lab=O1N}
+C {devices/lab_pin.sym} 800 340 0 1 {name=l50 sig_type=std_logic lab=ZP}
+C {devices/lab_pin.sym} 1440 340 0 1 {name=l51 sig_type=std_logic lab=ZN}
+C {devices/lab_pin.sym} 1900 380 0 0 {name=l52 sig_type=std_logic lab=TS}
+C {devices/lab_pin.sym} 2260 380 0 0 {name=l53 sig_type=std_logic lab=TR}
+C {devices/lab_pin.sym} 2400 160 0 0 {name=l54 sig_type=std_logic lab=CMR}
+N 140 420 140 560 {lab=IB}
+N 140 560 140 590 {lab=IB}
+N 100 620 100 560 {lab=IB}
+N 100 560 140 560 {lab=IB}
+N 140 650 140 800 {lab=VSS}
+N 260 360 280 360 {lab=INN}
+N 260 300 380 300 {lab=INP}
+N 420 330 420 380 {lab=TAIL}
+N 420 380 520 380 {lab=TAIL}
+N 520 380 620 380 {lab=TAIL}
+N 620 380 620 330 {lab=TAIL}
+N 520 380 520 420 {lab=TAIL}
+N 260 450 480 450 {lab=VCM}
+N 520 480 520 550 {lab=TC}
+N 520 610 520 800 {lab=VSS}
+N 420 0 420 70 {lab=VDD}
+N 620 0 620 70 {lab=VDD}
+N 420 130 420 200 {lab=O1N}
+N 420 200 420 270 {lab=O1N}
+N 620 130 620 230 {lab=O1P}
+N 620 230 620 270 {lab=O1P}
+N 620 230 660 230 {lab=O1P}
+N 420 200 800 200 {lab=O1N}
+N 800 200 800 260 {lab=O1N}
+N 800 320 800 360 {lab=ZP}
+N 800 200 940 200 {lab=O1N}
+N 940 200 940 100 {lab=O1N}
+N 940 100 980 100 {lab=O1N}
+N 1020 0 1020 70 {lab=VDD}
+N 1020 130 1020 420 {lab=OUTP}
+N 1020 420 1020 550 {lab=OUTP}
+N 800 420 1020 420 {lab=OUTP}
+N 1020 420 1120 420 {lab=OUTP}
+N 1020 610 1020 800 {lab=VSS}
+N 1220 0 1220 70 {lab=VDD}
+N 1220 610 1220 800 {lab=VSS}
+N 1220 130 1220 420 {lab=OUTN}
+N 1220 420 1220 550 {lab=OUTN}
+N 1260 100 1300 100 {lab=O1P}
+N 1300 100 1300 200 {lab=O1P}
+N 1300 200 1440 200 {lab=O1P}
+N 1440 200 1440 260 {lab=O1P}
+N 1440 320 1440 360 {lab=ZN}
+N 1220 420 1440 420 {lab=OUTN}
+N 1440 420 1540 420 {lab=OUTN}
+N 1920 0 1920 70 {lab=VDD}
+N 1880 100 1880 160 {lab=CMC}
+N 1880 160 1920 160 {lab=CMC}
+N 1920 130 1920 160 {lab=CMC}
+N 1920 160 1920 270 {lab=CMC}
+N 1920 330 1920 380 {lab=TS}
+N 1880 420 1880 380 {lab=TS}
+N 1880 380 1920 380 {lab=TS}
+N 1920 380 1960 380 {lab=TS}
+N 1960 380 1960 420 {lab=TS}
+N 1880 480 1880 800 {lab=VSS}
+N 1960 480 1960 800 {lab=VSS}
+N 2280 0 2280 70 {lab=VDD}
+N 2240 100 2240 160 {lab=CMR}
+N 2240 160 2280 160 {lab=CMR}
+N 2280 130 2280 160 {lab=CMR}
+N 2280 160 2280 270 {lab=CMR}
+N 2280 330 2280 380 {lab=TR}
+N 2240 420 2240 380 {lab=TR}
+N 2240 380 2280 380 {lab=TR}
+N 2280 380 2320 380 {lab=TR}
+N 2320 380 2320 420 {lab=TR}
+N 2240 480 2240 800 {lab=VSS}
+N 2320 480 2320 800 {lab=VSS}
+N 2280 160 2500 160 {lab=CMR}
+N 2500 160 2500 100 {lab=CMR}
+N 2500 100 2540 100 {lab=CMR}
+N 2580 0 2580 70 {lab=VDD}
+N 2580 130 2580 520 {lab=TB}
+N 2580 520 2580 550 {lab=TB}
+N 2540 580 2540 520 {lab=TB}
+N 2540 520 2580 520 {lab=TB}
+N 2580 610 2580 800 {lab=VSS}
+N 40 0 420 0 {lab=VDD}
+N 420 0 620 0 {lab=VDD}
+N 620 0 1020 0 {lab=VDD}
+N 1020 0 1220 0 {lab=VDD}
+N 1220 0 1920 0 {lab=VDD}
+N 1920 0 2280 0 {lab=VDD}
+N 2280 0 2580 0 {lab=VDD}
+N 40 800 140 800 {lab=VSS}
+N 140 800 520 800 {lab=VSS}
+N 520 800 1020 800 {lab=VSS}
+N 1020 800 1220 800 {lab=VSS}
+N 1220 800 1880 800 {lab=VSS}
+N 1880 800 1960 800 {lab=VSS}
+N 1960 800 2240 800 {lab=VSS}
+N 2240 800 2320 800 {lab=VSS}
+N 2320 800 2580 800 {lab=VSS}

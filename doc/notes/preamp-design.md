@@ -21,7 +21,7 @@ Each input is clamped to 0 V by one diode_pw2nd_05v5 (substrate at VSS) and one 
 
 ## A1
 
-A1 is a two-stage Miller opamp. The first stage is an nfet_01v8_lvt pair at 7.7 uA a side with PMOS loads, and the second stage uses pfet_01v8_lvt devices at 24 uA with NMOS sinks. Cc is 1.95 pF in series with 3 kohm. The triode CMFB compares two triode pairs, one gated by the outputs (through 1 kohm resistors SENP and SENN, which also give the stability bench its access point) and one gated by VCM. The first sets the first-stage loads and the second sets the tail.
+A1 is a two-stage Miller opamp. The first stage is an nfet_01v8_lvt pair at 7.7 uA a side with PMOS loads, and the second stage uses pfet_01v8_lvt devices at 24 uA with NMOS sinks. Cc is 1.95 pF in series with 3 kohm. The triode CMFB compares two triode pairs, one gated by the outputs (through 1 kohm resistors SENP and SENN, which also give the stability bench its access point) and one gated by VCM. The first sets the first-stage loads and the second sets the tail. The tail has a cascode with its gate on VCM, so that the tail current does not follow A1's input common mode. Without it the summing nodes, which follow the output common mode through R1, close a positive common-mode loop around A1 (see the note on A1's common-mode loop).
 
 ## Feedback
 
