@@ -14,9 +14,9 @@ FITTED = 31
 
 def load(path):
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 4 or not np.all(np.isfinite(data)):
-        raise ValueError("expected columns time, vdiff, time, ph1e in %s" % path)
-    return data[:, 0], data[:, 1], data[:, 3]
+    if data.ndim != 2 or data.shape[1] < 6 or not np.all(np.isfinite(data)):
+        raise ValueError("expected columns time, vdiff, time, ph1e, time, vin in %s" % path)
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 
 def sample_times(time, clock):
@@ -28,7 +28,7 @@ def sample_times(time, clock):
     return time[idx] + frac * (time[idx + 1] - time[idx])
 
 
-def thd_dbc(samples, cycles=1):
+def fit(samples, cycles):
     # Fit offset, a linear drift and each harmonic together: the input's DC
     # settles over seconds through the zero-biased diodes, and a plain DFT
     # would read that drift as harmonics
@@ -37,7 +37,16 @@ def thd_dbc(samples, cycles=1):
     columns = [np.ones(len(samples)), index / len(samples)]
     for order in range(1, FITTED + 1):
         columns += [np.cos(order * angle), np.sin(order * angle)]
-    weights = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+    return np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+
+
+def drift_v_per_s(samples, cycles):
+    # The drift column runs from 0 to 1 over the window, which lasts cycles / F0
+    return fit(samples, cycles)[1] * F0 / cycles
+
+
+def thd_dbc(samples, cycles=1):
+    weights = fit(samples, cycles)
     amplitude = np.hypot(weights[2::2], weights[3::2])
     if amplitude[0] <= 0:
         raise ValueError("no fundamental")
@@ -49,7 +58,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "preamp_thd.txt")
     print("reading %s" % path)
-    time, vdiff, clock = load(path)
+    time, vdiff, clock, vin = load(path)
     edges = sample_times(time, clock)
     edges = edges[edges >= START]
     per_cycle = int(round(FS / F0))
@@ -60,6 +69,7 @@ def main():
     samples = np.interp(edges, time, vdiff)
     print("%d samples over %d cycles of 1 kHz" % (len(samples), cycles))
     print("thd_dbc = %.3f" % thd_dbc(samples, cycles))
+    print("drift_v_per_s = %.4g" % drift_v_per_s(np.interp(edges, time, vin), cycles))
 
 
 if __name__ == "__main__":
