@@ -1,0 +1,36 @@
+# Preamp input drift
+
+preamp_thd writes the input difference vin = MIC - REF beside the sampled output, and its post script prints drift_v_per_s, the slope of vin over the analysed window. vin is sampled at the same PH1E edges as the output and fitted by least squares with an offset, a linear term and the first 31 harmonics of 1 kHz, exactly as the output is fitted for thd_dbc. The tone must be in the fit: a plain straight-line fit of a 50 mV tone over the one cycle analysed reads about -95 V/s.
+
+## Results
+
+preamp_thd at commit fb432d5 (G1 with stacks of two diodes at `rs_int=0`, A1 with its tail cascode), through a scratch copy of the bench with a 15-minute time-out:
+
+| Corner | thd_dbc | HD2, dBc | HD3, dBc | HD2 of vin, dBc | drift_v_per_s | tran_points | wall minutes |
+|---|---|---|---|---|---|---|---|
+| tt | -62.62 | -65.3 | -66.0 | -66.6 | +0.0025 | 324890 | 2.35 |
+| ss_hot | -42.74 | -43.0 | -54.7 | -56.0 | +0.0380 | 333960 | 2.35 |
+| ss_cold | -55.91 | -56.1 | -70.5 | -60.5 | +0.0056 | 287740 | 2.00 |
+| ff_cold | -55.65 | -55.7 | -75.0 | -61.6 | +0.0193 | 349830 | 2.53 |
+
+The harmonics were taken from the same fit of the written samples. The drift is now more than two orders of magnitude below the 10 to 180 V/s of the single clamps with the kit's `rs_int`. It does not follow the junction conductance alone (ff_cold drifts faster than tt), and its source has not been traced.
+
+## What thd_dbc cannot see
+
+The linear term in the fit takes up any linear drift completely, so thd_dbc is blind to the drift's size. That is what keeps the figure honest when the input settles slowly, but it also means that a large drift, like the one the kit's `rs_int` made, leaves thd_dbc untouched. Left in the data, a ramp of D volts per second over a window of whole cycles of f0 is a sawtooth whose component at the h-th harmonic is D / (pi h f0), for any number of cycles. Against a fundamental of amplitude A, harmonics 2 to 5 would then read
+
+THD = 20 log10(0.681 D / (pi f0 A))
+
+With A = 50 mV at the input this is -74 dBc at D = 46 mV/s and -94 dBc at D = 4.6 mV/s. A fit of a synthetic 50 mV tone with these ramps, without the linear term, reads -74.00 and -94.01 dBc, over one cycle and over four.
+
+A drift that settles exponentially with time constant tau also curves within the window, and the linear term leaves the curvature in. Its harmonics are D / (2 tau pi^2 h^2 f0^2), which for 38 mV/s and tau = 0.2 s (6 pF on 31 pS, ss_hot) is about -146 dBc at the second harmonic, so the fit is sound for the drift the circuit now shows.
+
+## Proposed row
+
+The drift is held at the level that would by itself read as -74 dBc, so that no drift large enough to reach the THD limit can pass unseen behind the fitted figure. With a signed figure, a row with both bounds keeps the sign in the report.
+
+| Row | Figure | Min | Max | Unit | Corners |
+|---|---|---|---|---|---|
+| preamp_input_drift | preamp_thd.drift_v_per_s | -0.046 | 0.046 | V/s | all four |
+
+All four corners meet it, ss_hot with the least margin (38 mV/s).
