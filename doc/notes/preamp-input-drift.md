@@ -15,6 +15,20 @@ preamp_thd at commit fb432d5 (G1 with stacks of two diodes at `rs_int=0`, A1 wit
 
 The harmonics were taken from the same fit of the written samples. The drift is now more than two orders of magnitude below the 10 to 180 V/s of the single clamps with the kit's `rs_int`. It does not follow the junction conductance alone (ff_cold drifts faster than tt), and its source has not been traced.
 
+## Convergence
+
+Copies of the bench with a tighter reltol (the bench itself uses ngspice's default of 1e-3) were run at tt and ss_hot:
+
+| Corner | reltol | thd_dbc | drift_v_per_s | tran_points | wall minutes |
+|---|---|---|---|---|---|
+| tt | 1e-3 | -62.62 | +0.0025 | 324890 | 2.35 |
+| tt | 5e-4 | -62.82 | -0.0361 | 491520 | 3.57 |
+| tt | 2.5e-4 | -62.84 | -0.0071 | 703560 | 6.02 |
+| ss_hot | 1e-3 | -42.74 | +0.0380 | 333960 | 2.35 |
+| ss_hot | 5e-4 | -42.73 | -0.0507 | 497000 | 3.69 |
+
+thd_dbc is converged: halving reltol moves it by 0.2 dB at most. The drift is not. It scatters by about 0.05 V/s from run to run with no trend, which over the 1 ms window is 50 uV, or about 0.3 fC on the input node's 6 pF. So the drift figures in the table above say only that the circuit's drift is below about 0.05 V/s, and that the kit-model pumping is gone.
+
 ## What thd_dbc cannot see
 
 The linear term in the fit takes up any linear drift completely, so thd_dbc is blind to the drift's size. That is what keeps the figure honest when the input settles slowly, but it also means that a large drift, like the one the kit's `rs_int` made, leaves thd_dbc untouched. Left in the data, a ramp of D volts per second over a window of whole cycles of f0 is a sawtooth whose component at the h-th harmonic is D / (pi h f0), for any number of cycles. Against a fundamental of amplitude A, harmonics 2 to 5 would then read
@@ -33,4 +47,4 @@ The drift is held at the level that would by itself read as -74 dBc, so that no 
 |---|---|---|---|---|---|
 | preamp_input_drift | preamp_thd.drift_v_per_s | -0.046 | 0.046 | V/s | all four |
 
-All four corners meet it, ss_hot with the least margin (38 mV/s).
+All four corners read inside it at reltol 1e-3, but the figure is not converged at this level, so the row cannot be judged yet. The bench needs a drift resolution near 5 mV/s, a tenth of the window, before the row can be met. A looser row of +/-1 V/s would be resolved at the present tolerances and would still catch the kit-model pumping, which was 10 V/s or more, but it would let a drift of -47 dBc hide behind the fitted figure.
