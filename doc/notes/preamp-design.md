@@ -29,30 +29,30 @@ R1 is 29.5 kohm of res_high_po_1p41, the width of Rs, and C1 is 18.0 pF of cap_m
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, run through signoff/scratch_preamp.toml. Each bench loads the outputs with a 1 pF MIM behind a transmission gate and an NMOS bottom-plate switch, which stand in for the first integrator. The AC, noise, offset and stability benches hold this load in PH1. The THD bench clocks it with bench phases and resets the top plates to VCM in PH2.
+All figures are from the schematic with estimated wire loads, at commit fb432d5 for the circuit, with the noise replica of the following commit. Each bench loads the outputs with a 1 pF MIM behind a transmission gate and an NMOS bottom-plate switch, which stand in for the first integrator. The AC, noise, offset, headroom and stability benches hold this load in PH1. The THD bench clocks it with bench phases and resets the top plates to VCM in PH2.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| gain_db at 1 kHz | 14.97 | 14.81 | 15.74 | 15.04 | 14 to 16 |
-| vn_uvrms, 20 Hz to 20 kHz | 4.61 | 6.26 | 4.08 | 3.94 | 5 (tt, ss_hot) |
-| vn_amp_uvrms | 4.58 | 5.45 | 4.06 | 3.91 | |
-| vn_junction_uvrms, estimate | 0.53 | 3.07 | 0.45 | 0.48 | |
-| a1_pm_deg | 63.7 | 67.9 | 77.9 | 61.5 | 55 |
-| a1_cm_pm_deg | 82.7 | 84.5 | 83.9 | 80.5 | 55 |
-| A1 loop unity-gain frequency, MHz | 10.4 | 7.8 | 10.2 | 14.6 | |
-| offset_mv, mean over 20 samples | 2.2 | 2.6 | 2.6 | 1.8 | |
-| offset_mv, sigma over 20 samples | 7.9 | 9.0 | 9.0 | 6.8 | 3 sigma of 30 |
-| supply current, uA, both bias inputs included | 278 | 275 | 275 | 283 | |
-| output common mode above VCM, mV | 43 | 43 | 42 | 44 | |
-| smallest Vds - Vdsat, MIC at -50 mV, mV | 78 | 52 | 91 | 50 | 50 |
-| thd_dbc, 100 mVpp at 1 kHz | -23.7 | -11.7 | -23.2 | -33.9 | -74 |
+| gain_db at 1 kHz | 14.95 | 14.79 | 15.73 | 15.02 | 14 to 16 |
+| vn_uvrms, 20 Hz to 20 kHz | 4.73 | 7.64 | 4.18 | 4.07 | 5 (tt, ss_hot) |
+| vn_amp_uvrms | 4.64 | 5.53 | 4.11 | 3.98 | |
+| vn_junction_uvrms, estimate | 0.94 | 5.27 | 0.78 | 0.86 | |
+| a1_pm_deg | 63.8 | 68.1 | 78.2 | 61.8 | 55 |
+| a1_cm_pm_deg | 83.2 | 85.1 | 84.0 | 80.7 | 55 |
+| A1 loop unity-gain frequency, MHz | 9.8 | 7.4 | 9.3 | 13.5 | |
+| offset_mv, sigma over 20 samples | 7.06 | 8.17 | 8.15 | 6.02 | 3 sigma of 30 |
+| output common mode above VCM, mV | 10.5 | 12.3 | 6.4 | 7.4 | |
+| g1_headroom.min_margin_mv, MIC at -50 mV | 77.6 | 51.5 | 90.7 | 49.8 | 50 (proposed) |
+| thd_dbc, 100 mVpp at 1 kHz | -62.62 | -42.74 | -55.91 | -55.65 | -74 |
+| drift_v_per_s | +0.003 | +0.038 | +0.006 | +0.019 | not converged |
 
-The junction share is an estimate, taken by placing 1/g0 across each input with g0 from the operating point of a replica clamp. At tt and at the cold corners g0 is the simulator's gmin rather than the junction's own conductance, so the estimate reads high there. The sigma column is the sample standard deviation that signoff prints.
+The junction share is an estimate, taken by placing 1/g0 across each input with g0 from the operating point of a replica of one input's clamp. At tt and at the cold corners g0 is the simulator's gmin rather than the junction's own conductance, so the estimate reads high there. The sigma column is the sample standard deviation that signoff prints.
 
 ## Open items
 
-- THD misses by a wide margin at every corner. The clamp diodes make G1's inputs drift during the transient, and without them the distortion at tt is still -62.5 dBc. See the distortion note.
-- Noise at ss_hot is 6.3 uVrms against 5 uVrms. The folding sinks and their degeneration carry about half of the amplifier's noise power, and the clamp adds 3.1 uVrms. See the noise and clamp notes.
-- The gain spread is +0.77 dB at ss_cold, more than the 0.45 dB that gm Rs near 5 was meant to give, because gm Rs is only about 1.3 at this bias (Gm = 5.62 / R1 = 190 uS with Rs = 3 kohm).
+- THD misses at every corner. At tt HD2 comes mostly from the input nodes, where the pair's gate capacitance forms a nonlinear divider with the capsule, and at ss_hot from G1's pair at the edge of its drain window. See the distortion note, the input drift note and the three G1 trial notes.
+- Noise at ss_hot is 7.6 uVrms against 5 uVrms. The junction share of the stacks alone is 5.3 uVrms and the amplifier gives 5.5 uVrms. See the noise note.
+- startup fails at tt and ss_hot with the stacks of two diodes on G1's inputs. See the note on start-up with the diode stacks.
+- The gain spread is +0.78 dB at ss_cold, more than the 0.45 dB that gm Rs near 5 was meant to give, because gm Rs is only about 1.3 at this bias (Gm = 5.62 / R1 = 190 uS with Rs = 3 kohm).
 - Supply current is about 278 uA at tt, 58 uA above the 210 uA planned for G1 and A1, because G1 runs its pair at 70 uA a side to reach the noise target.
-- A 1.5 ms preamp_thd run takes about 4 minutes at tt, over the 3 minute ceiling, so the scratch configuration gives it 5 minutes.
+- A 1.25 ms preamp_thd run takes 2.0 to 2.5 minutes on a shared machine, close to its 3 minute time-out.

@@ -25,3 +25,7 @@ Without the clamp diodes the same run gives -62.5 dBc at tt, with the second and
 ## Fix
 
 None yet. A clamp that the simulator integrates cleanly is needed first (one pw2nd per input, anode at VSS, is the only form found so far, and it clamps only one polarity). The input pair must then be made smaller, which trades against its flicker noise (a chopped pair would remove that conflict).
+
+## With the diode stacks at rs_int=0
+
+With `rs_int=0` on every clamp diode the pumping is gone, and preamp_thd at commit fb432d5 reads -62.62 dBc at tt, -42.74 dBc at ss_hot, -55.91 dBc at ss_cold and -55.65 dBc at ff_cold (the figures, harmonics and run costs are in the input drift note). HD2 dominates at every corner. At tt it is made mostly at the input nodes, as described above. At ss_hot it comes from G1's input pair at the edge of its drain window, which the DC sweep of G1 alone shows (HD2 -46.7 dBc). The three G1 trial notes record what more headroom, larger source resistors and a shorter pair do to this.
