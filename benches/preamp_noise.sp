@@ -24,12 +24,11 @@ xdut VDD VSS MIC OUTP OUTN VCM IB_G1 IB_A1 INIT preamp
 Rjp MIC VSS 1e18
 Rjn xdut.ref VSS 1e18
 
-* replica of one input's clamp, two stacks of two, for g0
+* replica of one input's clamp, for g0
 Vjr JR 0 0
 xjra1 JR JA sky130_fd_pr__diode_pd2nw_05v5 area=0.2025 perim=1.8 rs_int=0
 xjra2 JA 0 sky130_fd_pr__diode_pd2nw_05v5 area=0.2025 perim=1.8 rs_int=0
-xjrb1 0 JB sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 rs_int=0
-xjrb2 JB JR sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 rs_int=0
+xjrb2 0 JR sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 rs_int=0
 
 * first integrator input in PH1, both sides
 Vph1 PH1 0 {vdd}
@@ -50,9 +49,8 @@ set num_threads=1
 op
 let ga1 = @d.xjra1.dsky130_fd_pr__diode_pd2nw_05v5[gd]
 let ga2 = @d.xjra2.dsky130_fd_pr__diode_pd2nw_05v5[gd]
-let gb1 = @d.xjrb1.dsky130_fd_pr__diode_pw2nd_05v5[gd]
 let gb2 = @d.xjrb2.dsky130_fd_pr__diode_pw2nd_05v5[gd]
-let g0 = ga1 * ga2 / (ga1 + ga2) + gb1 * gb2 / (gb1 + gb2)
+let g0 = ga1 * ga2 / (ga1 + ga2) + gb2
 let rj = 1 / g0
 let g0_ps = g0 * 1e12
 print g0_ps
