@@ -26,9 +26,18 @@ The upward stack can be built: the lower pd2nw has its n-well at VSS, and the up
 
 ## Fix
 
-Proposed, not yet in G1's schematic: a stack of two diode_pd2nw_05v5 from each input to VSS, and one diode_pw2nd_05v5 with its anode (the substrate) at VSS and its cathode at the input. It runs at every corner tried, can be built, and costs 0.6 uVrms at ss_hot against the stacks of two. The noise deck's replica must follow the clamp. preamp_thd with this clamp is recorded below.
+G1 now has a stack of two diode_pd2nw_05v5 from each input to VSS, and one diode_pw2nd_05v5 with its anode (the substrate) at VSS and its cathode at the input (commit eeca401). It runs at every corner tried, can be built, and costs 0.6 uVrms at ss_hot against the stacks of two. The noise deck's replica follows the clamp. preamp_thd with this clamp, run on a netlist copy before the schematic was changed, is recorded below.
 
 | Clamp on each input | thd_dbc, tt | thd_dbc, ss_hot | tran_points, tt / ss_hot | wall minutes, tt / ss_hot |
 |---|---|---|---|---|
 | two stacks of two | -62.62 | -42.74 | 324890 / 333960 | 2.35 / 2.35 |
 | pd2nw stack upwards, one pw2nd downwards | -62.68 | -42.73 | 324670 / 334140 | 2.42 / 2.56 |
+
+startup at commit eeca401, with the clamp in G1's schematic:
+
+| Corner | cm_err_mv | preamp_dm_mv | tran_points | wall minutes |
+|---|---|---|---|---|
+| tt | 10.56 | 0.70 | 15599 | 1.25 |
+| ss_hot | 12.35 | -1.32 | 15488 | 1.23 |
+| ss_cold | 21.06 | -1.43 | 15680 | 1.34 |
+| ff_cold | 7.48 | 0.10 | 18343 | 2.05 |

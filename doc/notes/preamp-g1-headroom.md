@@ -4,7 +4,7 @@ g1_headroom is an operating-point bench of the preamp with its capsule, package 
 
 ## Results
 
-Commit fb432d5, MIC at rest 0 V and held at -50 mV:
+Commits fb432d5 and eeca401 read the same, MIC at rest 0 V and held at -50 mV:
 
 | Corner | min_margin_mv | Device |
 |---|---|---|

@@ -4,20 +4,22 @@ preamp_thd writes the input difference vin = MIC - REF beside the sampled output
 
 ## Results
 
-preamp_thd at commit fb432d5 (G1 with stacks of two diodes at `rs_int=0`, A1 with its tail cascode), through a scratch copy of the bench with a 15-minute time-out:
+preamp_thd at commit eeca401 (G1 with a pd2nw stack and one substrate diode on each input, all at `rs_int=0`, A1 with its tail cascode), through a scratch copy of the bench with a 15-minute time-out:
 
 | Corner | thd_dbc | HD2, dBc | HD3, dBc | HD2 of vin, dBc | drift_v_per_s | tran_points | wall minutes |
 |---|---|---|---|---|---|---|---|
-| tt | -62.62 | -65.3 | -66.0 | -66.6 | +0.0025 | 324890 | 2.35 |
-| ss_hot | -42.74 | -43.0 | -54.7 | -56.0 | +0.0380 | 333960 | 2.35 |
-| ss_cold | -55.91 | -56.1 | -70.5 | -60.5 | +0.0056 | 287740 | 2.00 |
-| ff_cold | -55.65 | -55.7 | -75.0 | -61.6 | +0.0193 | 349830 | 2.53 |
+| tt | -62.68 | -65.3 | -66.1 | -66.5 | +0.0034 | 324670 | 2.30 |
+| ss_hot | -42.73 | -43.0 | -54.7 | -56.0 | +0.0359 | 334140 | 2.40 |
+| ss_cold | -55.91 | -56.1 | -70.5 | -60.6 | +0.0017 | 287550 | 2.07 |
+| ff_cold | -55.68 | -55.7 | -75.4 | -61.4 | -0.0006 | 349450 | 2.55 |
+
+At commit fb432d5, with stacks of two diodes in both directions, the same bench read -62.62, -42.74, -55.91 and -55.65 dBc, with drifts of +0.0025, +0.0380, +0.0056 and +0.0193 V/s.
 
 The harmonics were taken from the same fit of the written samples. The drift is now more than two orders of magnitude below the 10 to 180 V/s of the single clamps with the kit's `rs_int`. It does not follow the junction conductance alone (ff_cold drifts faster than tt), and its source has not been traced.
 
 ## Convergence
 
-Copies of the bench with a tighter reltol (the bench itself uses ngspice's default of 1e-3) were run at tt and ss_hot:
+Copies of the bench with a tighter reltol (the bench itself uses ngspice's default of 1e-3) were run at tt and ss_hot at commit fb432d5:
 
 | Corner | reltol | thd_dbc | drift_v_per_s | tran_points | wall minutes |
 |---|---|---|---|---|---|
@@ -47,4 +49,4 @@ The drift is held at the level that would by itself read as -74 dBc, so that no 
 |---|---|---|---|---|---|
 | preamp_input_drift | preamp_thd.drift_v_per_s | -0.046 | 0.046 | V/s | all four |
 
-All four corners read inside it at reltol 1e-3, but the figure is not converged at this level, so the row cannot be judged yet. The bench needs a drift resolution near 5 mV/s, a tenth of the window, before the row can be met. A looser row of +/-1 V/s would be resolved at the present tolerances and would still catch the kit-model pumping, which was 10 V/s or more, but it would let a drift of -47 dBc hide behind the fitted figure.
+All four corners read inside it at reltol 1e-3, ss_hot with the least margin, but the figure is not converged at this level, so the row cannot be judged yet. The bench needs a drift resolution near 5 mV/s, a tenth of the window, before the row can be met. A looser row of +/-1 V/s would be resolved at the present tolerances and would still catch the kit-model pumping, which was 10 V/s or more, but it would let a drift of -47 dBc hide behind the fitted figure.

@@ -26,5 +26,7 @@ preamp_noise estimates the junction share by placing 1/g0 across each input, wit
 | stack replica | tt | 1.03 | 4.73 | 4.64 | 0.94 |
 | single-diode replica | ss_hot | 61.5 | 9.28 | 5.53 | 7.45 |
 | stack replica | ss_hot | 30.8 | 7.64 | 5.53 | 5.27 |
+| pd2nw stack and one pw2nd, as now | tt | 1.55 | 4.78 | 4.64 | 1.15 |
+| pd2nw stack and one pw2nd, as now | ss_hot | 41.4 | 8.24 | 5.53 | 6.11 |
 
-The row is met at tt and missed at ss_hot by 2.6 uVrms. At tt g0 is still the simulator's gmin (1 pS on each junction), so the tt share reads high. At ss_hot the junction share alone is above the 5 uVrms row. That share is the 1/f^2 spectrum of sqrt(4kT g0) on the input node's capacitance, integrated from 20 Hz: with 30.8 pS on the 6 pF at MIC it is about 4.5 uVrms from MIC alone, and REF adds to it. Meeting the row at ss_hot needs both less junction conductance (longer stacks, which the simulator converges with at `rs_int=0`) and less amplifier noise, which is 5.5 uVrms by itself.
+The last two rows are the clamp that G1 now has, with its own replica (see the note on start-up with the diode stacks for why the lower stack was replaced). The row is met at tt and missed at ss_hot by 3.2 uVrms. At tt g0 is still the simulator's gmin (1 pS on each junction), so the tt share reads high. At ss_hot the junction share alone is above the 5 uVrms row. That share is the 1/f^2 spectrum of sqrt(4kT g0) on the input node's capacitance, integrated from 20 Hz: with 30.8 pS on the 6 pF at MIC it is about 4.5 uVrms from MIC alone, and REF adds to it. Meeting the row at ss_hot needs both less junction conductance (longer stacks, which the simulator converges with at `rs_int=0`) and less amplifier noise, which is 5.5 uVrms by itself.
