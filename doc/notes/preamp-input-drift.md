@@ -29,7 +29,7 @@ Copies of the bench with a tighter reltol (the bench itself uses ngspice's defau
 | ss_hot | 1e-3 | -42.74 | +0.0380 | 333960 | 2.35 |
 | ss_hot | 5e-4 | -42.73 | -0.0507 | 497000 | 3.69 |
 
-thd_dbc is converged: halving reltol moves it by 0.2 dB at most. The drift is not. It scatters by about 0.05 V/s from run to run with no trend, which over the 1 ms window is 50 uV, or about 0.3 fC on the input node's 6 pF. So the drift figures in the table above say only that the circuit's drift is below about 0.05 V/s, and that the kit-model pumping is gone.
+At commit eeca401 the same check read -62.82 dBc and -0.0331 V/s at tt (491250 points, 3.75 minutes) and -55.63 dBc and -0.0149 V/s at ff_cold (527110 points, 4.08 minutes) at reltol 5e-4. thd_dbc is converged: halving reltol moves it by 0.2 dB at most. The drift is not. It scatters by about 0.05 V/s from run to run with no trend, which over the 1 ms window is 50 uV, or about 0.3 fC on the input node's 6 pF. So the drift figures in the table above say only that the circuit's drift is below about 0.05 V/s, and that the kit-model pumping is gone.
 
 ## What thd_dbc cannot see
 
