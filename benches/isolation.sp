@@ -8,6 +8,8 @@
 .param copy_edge = 408n
 .param cmc_start = 0.6
 .param tolerance = 1e-5
+.param inject_charge = 0
+.param inject_now = 0
 
 * Shared supply pads
 Vdd vdd_board 0 {vdd}
@@ -39,6 +41,10 @@ Xint1 VDD VSS VINP VINN S1P S1N O1P O1N VCM VCMI VREFP VREFN VCM VCM
 Xota1 VDD VSS S1N S1P O1P O1N O1P O1N VCM IB_OTA1 PH1 PH1B PH2 PH2B ota
 Xcomparator VDD VSS O1P O1N CMP Y YB comparator
 Xdecap VDD VSS decap
+
+* Known charge into int1's summing node in PH2 of the third cycle, in the floor run only. A
+* nonzero inject_charge checks the bench's scale, which the post reads as scale_uv.
+Iinject 0 S1P pulse(0 {inject_charge * inject_now / 10n} 1250n 1n 1n 9n 1)
 
 * Second integrator's sampling capacitors as int1's load
 Cs2p O1P VCMI 0.25p
@@ -117,6 +123,7 @@ wrdata isolation_quiet.txt v(ph1e) v(dout) v(vdd) v(vss) v(o1p) v(o1n) v(dp) v(d
 
 * Quiet driver on its own time grid, for the numerical floor
 alterparam copy_toggle = 0
+alterparam inject_now = 1
 reset
 tran 1n $&tstop
 let tran_points = length(time)

@@ -172,15 +172,34 @@ def figures(toggle, quiet, floor):
     }
 
 
+def injected_charge():
+    """Charge the deck put into the floor run (SIGNOFF_INJECT_CHARGE, in C), or 0."""
+    text = os.environ.get("SIGNOFF_INJECT_CHARGE", "0")
+    try:
+        charge = float(text)
+    except ValueError:
+        raise BenchError("unreadable SIGNOFF_INJECT_CHARGE %r" % text)
+    if not np.isfinite(charge) or charge < 0:
+        raise BenchError("bad SIGNOFF_INJECT_CHARGE %r" % text)
+    return charge
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     print("isolation_post: reading toggling, quiet and floor runs in %s" % folder)
     try:
+        charge = injected_charge()
         runs = [load(os.path.join(folder, "isolation_%s.txt" % name)) for name in ("toggle", "quiet", "floor")]
         result = figures(*runs)
     except BenchError as error:
         print("isolation_post: %s" % error)
         return 1
+
+    # A scale check reads the injected charge where the floor would be
+    if charge > 0:
+        print("isolation_post: %.3g C injected into the floor run" % charge)
+        print("scale_uv = %.6g" % result["floor_uv"])
+        return 0
     for name, value in result.items():
         print("%s = %.6g" % (name, value))
     if result["floor_uv"] > FLOOR_LIMIT_UV:

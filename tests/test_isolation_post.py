@@ -64,8 +64,8 @@ def write_run(path, run):
     np.savetxt(path, np.column_stack([run[name] for name in names]), header=header, comments="")
 
 
-def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+def run_script(folder, **settings):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), **settings)
     return subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
 
 
@@ -153,6 +153,36 @@ def test_high_floor_fails(tmp_path):
     completed = run_script(tmp_path)
     assert completed.returncode != 0
     assert "floor_uv = 10" in completed.stdout
+
+
+def write_scale_case(folder, extra_step):
+    toggle = make_run(output_steps=[0.0] * (CYCLES + 1))
+    floor_steps = [0.0] * (CYCLES + 1)
+    floor_steps[3] = extra_step
+    floor = quiet_of(make_run(output_steps=floor_steps))
+    for name, run in (("toggle", toggle), ("quiet", quiet_of(toggle)), ("floor", floor)):
+        write_run(folder / ("isolation_%s.txt" % name), run)
+
+
+@pytest.mark.parametrize("step, expected", [(15e-6, 30.0), (-30e-6, 60.0)])
+def test_scale_check_reads_injected_charge(tmp_path, step, expected):
+    print("floor run carrying a known step of", step, "V, read as a scale check")
+    write_scale_case(tmp_path, step)
+    completed = run_script(tmp_path, SIGNOFF_INJECT_CHARGE="3e-17")
+    assert completed.returncode == 0, completed.stdout
+    line = [text for text in completed.stdout.splitlines() if text.startswith("scale_uv = ")]
+    assert len(line) == 1
+    assert abs(float(line[0].split("=")[1]) - expected) < 0.3
+    assert "charge_diff_uv" not in completed.stdout
+
+
+@pytest.mark.parametrize("charge", ["0", "thirty", "-3e-17"])
+def test_scale_step_fails_without_a_good_injected_charge(tmp_path, charge):
+    print("floor step with injected charge", charge)
+    write_scale_case(tmp_path, 15e-6)
+    completed = run_script(tmp_path, SIGNOFF_INJECT_CHARGE=charge)
+    assert completed.returncode != 0
+    assert "scale_uv" not in completed.stdout
 
 
 def test_different_dac_sequence_fails():
