@@ -90,7 +90,7 @@ N -740 -340 -680 -340 {lab=VDD}
 C {devices/lab_pin.sym} -680 -340 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 -340 0 0 {name=l17 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 -340 0 0 {name=l18 sig_type=std_logic lab=PH1B}
-T {MNINP: input gate, 1 pF settles in under 5 ns} -1040 -190 0 0 0.2 0.2 {}
+T {MNINP: input gate as in int1, 0.25 pF settles faster than its 1 pF} -1040 -190 0 0 0.2 0.2 {}
 T {MPINP: PMOS half, twice the NMOS width} -1040 -165 0 0 0.2 0.2 {}
 N -860 -280 -860 -220 {lab=VINP}
 N -860 -220 -1100 -220 {lab=VINP}
@@ -168,7 +168,7 @@ N -740 460 -680 460 {lab=VDD}
 C {devices/lab_pin.sym} -680 460 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 460 0 0 {name=l38 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 460 0 0 {name=l39 sig_type=std_logic lab=PH1B}
-T {MNINN: input gate, 1 pF settles in under 5 ns} -1040 610 0 0 0.2 0.2 {}
+T {MNINN: input gate as in int1, 0.25 pF settles faster than its 1 pF} -1040 610 0 0 0.2 0.2 {}
 T {MPINN: PMOS half, twice the NMOS width} -1040 635 0 0 0.2 0.2 {}
 N -860 520 -860 580 {lab=VINN}
 N -860 580 -1100 580 {lab=VINN}
