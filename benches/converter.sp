@@ -41,16 +41,22 @@ Xcapsule source MIC capsule
 * Give the diode-held input nodes a defined operating point
 .option rshunt=1e13
 
-* Loosen the time-step control so that 320 cycles fit the 10-minute ceiling
-.option reltol=2e-3 trtol=15
+* Time-step control at ngspice's defaults. At reltol 2e-3 and trtol 15 the steps across
+* the comparator's latch and the SR latch left decisions against int2's sign.
+.param tolerance = 1e-3
+.option reltol={tolerance}
 
 Xdut VDD VSS MIC CLK DOUT VCM VCMI VREFP VREFN IB_G1 IB_A1 IB_OTA1 IB_OTA2 INIT mic_frontend
 
 .control
 set num_threads=1
 save v(dout_board) v(xdut.vinp) v(xdut.vinn) v(mic) i(vdd)
+save v(xdut.xmodulator.o1p) v(xdut.xmodulator.o1n) v(xdut.xmodulator.o2p) v(xdut.xmodulator.o2n)
+save v(xdut.y) v(xdut.xmodulator.cmp)
 let tstop = 3u + 320 * 390.625n + 10n
 tran 2n $&tstop
+let tran_points = length(time)
+print tran_points
 
 * Take supply current over the DFT record
 meas tran idd_avg avg i(vdd) from=28u to=128u
@@ -58,9 +64,9 @@ let idd_ua = -idd_avg * 1e6
 print idd_ua
 
 * Write the measured waves on a 2 ns grid
-linearize v(dout_board) v(xdut.vinp) v(xdut.vinn) v(mic)
+linearize v(dout_board) v(xdut.vinp) v(xdut.vinn) v(mic) v(xdut.xmodulator.o1p) v(xdut.xmodulator.o1n) v(xdut.xmodulator.o2p) v(xdut.xmodulator.o2n) v(xdut.y) v(xdut.xmodulator.cmp)
 set wr_singlescale
 set wr_vecnames
-wrdata converter_waves.txt v(dout_board) v(xdut.vinp) v(xdut.vinn) v(mic)
+wrdata converter_waves.txt v(dout_board) v(xdut.vinp) v(xdut.vinn) v(mic) v(xdut.xmodulator.o1p) v(xdut.xmodulator.o1n) v(xdut.xmodulator.o2p) v(xdut.xmodulator.o2n) v(xdut.y) v(xdut.xmodulator.cmp)
 .endc
 .end

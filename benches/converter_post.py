@@ -10,7 +10,15 @@ import numpy as np
 FULL_SCALE = 0.4
 SINC_LENGTH = 16
 RECORD = 256
-COLUMNS = ("time", "dout", "outp", "outn", "mic")
+RESOLUTION = 1e-3
+COLUMNS = ("time", "dout", "outp", "outn", "mic", "int1p", "int1n", "int2p", "int2n", "y", "cmp")
+DESIGN = {
+    "int1_vin": 0.5,
+    "int1_bit": -0.2,
+    "int1_int2": -2.5e-3,
+    "int2_int1": 0.25,
+    "int2_bit": -0.1,
+}
 
 
 class WaveError(Exception):
@@ -59,6 +67,64 @@ def lag_cycles(stream_tone, input_tone):
     return (lag + RECORD / 2) % RECORD - RECORD / 2
 
 
+def strobes(time, cmp, starts, period, vdd):
+    """First rise of CMP through mid-supply in each cycle's first half."""
+    high = cmp > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    share = (vdd / 2 - cmp[rises]) / (cmp[rises + 1] - cmp[rises])
+    edges = time[rises] + share * (time[rises + 1] - time[rises])
+    found = []
+    for start in starts:
+        inside = edges[(edges > start - 0.05 * period) & (edges < start + 0.45 * period)]
+        if len(inside) == 0:
+            raise WaveError(f"no strobe in the cycle starting at {start:.4e} s")
+        found.append(inside[0])
+    return np.array(found)
+
+
+def fit(step, columns):
+    """Least-squares coefficients of a step against columns, with an offset term."""
+    matrix = np.column_stack(columns + [np.ones(len(step))])
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, step, rcond=None)
+    if rank < matrix.shape[1]:
+        raise WaveError("integrator fit is degenerate; the record does not excite every term")
+    residual = step - matrix @ coefficients
+    return coefficients[:-1], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def loop_figures(waves, starts, falls, period, vdd):
+    """Decisions against int2's sign and the integrators' coefficients, per cycle."""
+    time = waves["time"]
+    record = starts[-RECORD:]
+    held = falls[-RECORD:]
+
+    # Read int2 at the strobe and the bit late in PH1
+    edges = strobes(time, waves["cmp"], record, period, vdd)
+    int2_strobe = np.interp(edges, time, waves["int2p"] - waves["int2n"])
+    bits = np.where(np.interp(held, time, waves["y"]) > vdd / 2, 1.0, -1.0)
+    clear = np.abs(int2_strobe) >= RESOLUTION
+    wrong = clear & (np.sign(int2_strobe) != bits)
+
+    # Fit each integrator's step over one PH2 against the held states
+    vin = np.interp(held, time, waves["outp"] - waves["outn"])
+    int1 = np.interp(held, time, waves["int1p"] - waves["int1n"])
+    int2 = np.interp(held, time, waves["int2p"] - waves["int2n"])
+    first, first_rms = fit(np.diff(int1), [vin[:-1], bits[:-1], int2[:-1]])
+    second, second_rms = fit(np.diff(int2), [int1[:-1], bits[:-1]])
+    figures = {
+        "wrong_decisions": int(np.count_nonzero(wrong)),
+        "close_decisions": int(np.count_nonzero(~clear)),
+        "int1_vin": first[0],
+        "int1_bit": first[1],
+        "int1_int2": first[2],
+        "int2_int1": second[0],
+        "int2_bit": second[1],
+        "int1_fit_rms_mv": 1e3 * first_rms,
+        "int2_fit_rms_mv": 1e3 * second_rms,
+    }
+    return figures
+
+
 def measure(waves, period, clock_delay, cycles, vdd, preamp_lead):
     """Bits sampled at CLK rise, preamp sampled just ahead of CLK fall."""
     time = waves["time"]
@@ -75,7 +141,7 @@ def measure(waves, period, clock_delay, cycles, vdd, preamp_lead):
 
     level = abs(tone(stream)) / sinc3_gain(1)
     expected = abs(tone(output)) / FULL_SCALE
-    return {
+    figures = {
         "level_dbfs": 20 * np.log10(level),
         "expected_dbfs": 20 * np.log10(expected),
         "err_db": 20 * np.log10(level / expected),
@@ -84,6 +150,8 @@ def measure(waves, period, clock_delay, cycles, vdd, preamp_lead):
         "mic_mvpp": 2e3 * abs(tone(mic)),
         "ones_share": float(np.mean(bits > 0)),
     }
+    figures.update(loop_figures(waves, starts, falls, period, vdd))
+    return figures
 
 
 def main():
@@ -106,7 +174,12 @@ def main():
         print(f"converter_post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        elif abs(value) < 0.01:
+            print(f"{name} = {value:.4e}")
+        else:
+            print(f"{name} = {value:.4f}")
     return 0
 
 

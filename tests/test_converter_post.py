@@ -21,16 +21,45 @@ AMPLITUDE = 0.4 * 10 ** (-3.05 / 20)
 SCRIPT = os.path.join(HERE, "..", "benches", "converter_post.py")
 
 
-def ideal_waves(preamp_scale=1.0, start=(0.0, 0.0), phase=0.3, invert=False, driver_lag=6e-9):
-    """Waveforms of an ideal loop: bits put out after each sampling edge."""
-    falls = DELAY + PERIOD * np.arange(CYCLES) + PERIOD / 2
-    inputs = AMPLITUDE * np.sin(2 * np.pi * 1e4 * falls + phase)
-    bits = loop.modulate(inputs, 2.5e-3, start=start)
-    if invert:
-        bits = -bits
+GAINS = dict(converter_post.DESIGN)
+STROBE_DELAY = 7e-9
+LEAD = 3e-9
+
+
+def loop_states(inputs, gains, start):
+    """Held states and bits of the delaying loop, cycle by cycle."""
+    int1, int2 = start
+    states = np.empty((len(inputs), 3))
+    for n, vin in enumerate(inputs):
+        bit = 1.0 if int2 >= 0 else -1.0
+        states[n] = int1, int2, bit
+        int1, int2 = (int1 + gains["int1_vin"] * vin + gains["int1_bit"] * bit + gains["int1_int2"] * int2,
+                      int2 + gains["int2_int1"] * int1 + gains["int2_bit"] * bit)
+    return states
+
+
+def ideal_waves(preamp_scale=1.0, start=(0.0, 0.0), phase=0.3, invert=False, driver_lag=6e-9,
+                gains=GAINS, flips=()):
+    """Waveforms of an ideal loop: states change in PH2, bits put out after each sampling edge."""
+    starts = DELAY + PERIOD * np.arange(CYCLES)
+    falls = starts + PERIOD / 2
+    inputs = AMPLITUDE * np.sin(2 * np.pi * 1e4 * (falls - LEAD) + phase)
+    states = loop_states(inputs, gains, start)
+    bits = -states[:, 2] if invert else states[:, 2]
     time = np.arange(0, DELAY + PERIOD * (CYCLES + 1), 0.5e-9)
+
+    # Driver output after each sampling edge
     index = np.clip(np.searchsorted(falls + driver_lag, time) - 1, 0, CYCLES - 1)
     level = np.where(np.searchsorted(falls + driver_lag, time) == 0, -1.0, bits[index])
+
+    # Integrators step in mid-PH2, Y follows each strobe
+    cycle = np.clip(np.searchsorted(starts - PERIOD / 4, time) - 1, 0, CYCLES - 1)
+    decided = np.clip(np.searchsorted(starts + STROBE_DELAY + 2e-9, time) - 1, 0, CYCLES - 1)
+    y = np.where(states[decided, 2] > 0, 1.0, 0.0)
+    for k in flips:
+        y[decided == k] = 1 - y[decided == k]
+    into = np.mod(time - DELAY, PERIOD)
+    cmp = np.clip((into - STROBE_DELAY) / 1e-9 + 0.5, 0, 1) * np.clip((PERIOD / 2 - 2e-9 - into) / 1e-9, 0, 1)
     output = preamp_scale * AMPLITUDE * np.sin(2 * np.pi * 1e4 * time + phase)
     return {
         "time": time,
@@ -38,11 +67,19 @@ def ideal_waves(preamp_scale=1.0, start=(0.0, 0.0), phase=0.3, invert=False, dri
         "outp": 0.9 + output / 2,
         "outn": 0.9 - output / 2,
         "mic": 0.05 * np.sin(2 * np.pi * 1e4 * time + phase),
-    }
+        "int1p": 0.9 + states[cycle, 0] / 2,
+        "int1n": 0.9 - states[cycle, 0] / 2,
+        "int2p": 0.9 + states[cycle, 1] / 2,
+        "int2n": 0.9 - states[cycle, 1] / 2,
+        "y": VDD * y,
+        "cmp": VDD * cmp,
+    }, states
 
 
 def measure(waves):
-    return converter_post.measure(waves, PERIOD, DELAY, CYCLES, VDD, 3e-9)
+    if isinstance(waves, tuple):
+        waves = waves[0]
+    return converter_post.measure(waves, PERIOD, DELAY, CYCLES, VDD, LEAD)
 
 
 def test_ideal_loop_reads_zero_error():
@@ -88,7 +125,7 @@ def run_script(folder):
 
 def test_script_prints_figures(tmp_path):
     print("script on a written file")
-    write(tmp_path, ideal_waves())
+    write(tmp_path, ideal_waves()[0])
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -104,15 +141,72 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     print("wrong columns, then text in the data")
-    write(tmp_path, ideal_waves(), header="time dout outp")
+    write(tmp_path, ideal_waves()[0], header="time dout outp")
     assert run_script(tmp_path).returncode != 0
-    (tmp_path / "converter_waves.txt").write_text("time dout outp outn mic\n1 2 3 x 5\n")
+    header = " ".join(converter_post.COLUMNS)
+    (tmp_path / "converter_waves.txt").write_text(header + "\n1 2 3 x 5 6 7 8 9 10 11\n")
     assert run_script(tmp_path).returncode != 0
 
 
 def test_short_run_fails(tmp_path):
     print("a run that stops early")
-    waves = ideal_waves()
+    waves = ideal_waves()[0]
     keep = waves["time"] < 60e-6
     write(tmp_path, {name: values[keep] for name, values in waves.items()})
     assert run_script(tmp_path).returncode != 0
+
+
+def test_fit_reads_design_coefficients():
+    print("fit on the ideal loop")
+    figures = measure(ideal_waves())
+    for name, value in converter_post.DESIGN.items():
+        assert figures[name] == pytest.approx(value, rel=1e-3), name
+    assert figures["wrong_decisions"] == 0
+    assert figures["int1_fit_rms_mv"] < 1e-3
+
+
+def test_fit_sees_halved_second_integrator():
+    print("int2 at half its gain")
+    gains = dict(GAINS, int2_int1=0.125, int2_bit=-0.05)
+    figures = measure(ideal_waves(gains=gains))
+    assert figures["int2_int1"] == pytest.approx(0.125, rel=1e-3)
+    assert figures["int2_bit"] == pytest.approx(-0.05, rel=1e-3)
+    assert figures["int1_vin"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_fit_sees_resonator_sign():
+    print("resonator of the wrong sign")
+    gains = dict(GAINS, int1_int2=2.5e-3)
+    assert measure(ideal_waves(gains=gains))["int1_int2"] == pytest.approx(2.5e-3, rel=1e-2)
+
+
+def test_known_wrong_decisions():
+    print("four bits flipped against clear int2 values, one against a tiny one")
+    _, states = ideal_waves()
+    first = CYCLES - converter_post.RECORD
+    clear = [k for k in range(first, CYCLES) if abs(states[k, 1]) > 5e-3]
+    tiny = [k for k in range(first, CYCLES) if abs(states[k, 1]) < converter_post.RESOLUTION]
+    figures = measure(ideal_waves(flips=clear[10:14] + tiny[:1])[0])
+    assert figures["wrong_decisions"] == 4
+    assert figures["close_decisions"] == len(tiny)
+
+
+def test_inverted_comparator_counts_every_clear_cycle():
+    print("Y of the wrong sign")
+    waves, states = ideal_waves()
+    waves["y"] = VDD - waves["y"]
+    figures = measure(waves)
+    record = states[-converter_post.RECORD:, 1]
+    assert figures["wrong_decisions"] == np.count_nonzero(np.abs(record) >= converter_post.RESOLUTION)
+    assert figures["int1_bit"] > 0
+
+
+def test_missing_strobe_fails(tmp_path):
+    print("CMP stays low for one cycle")
+    waves = ideal_waves()[0]
+    cycle = np.floor((waves["time"] - DELAY) / PERIOD)
+    waves["cmp"][cycle == CYCLES - 20] = 0
+    write(tmp_path, waves)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "strobe" in result.stderr
