@@ -1,0 +1,70 @@
+Long converter run: whole circuit, 4200 cycles of 10 kHz at 100 mVpp on MIC
+.include fixture.inc
+.include ../spice/preamp.spice
+.include ../spice/modulator.spice
+.include ../spice/mic_frontend.spice
+
+.param period = 390.625n
+.param clock_delay = 3u
+.param cycles = 4200
+.param source_amplitude = 136m
+
+* Supply through its pads
+Vdd vdd_board 0 pwl(0 0 2u {vdd})
+Xpad_vdd vdd_board VDD pad
+Xpad_vss 0 VSS pad
+
+* Clock from a 50 ohm driver through its pad, high in PH1
+Vclk clk_source 0 pulse(0 {vdd} {clock_delay} 1n 1n {period/2 - 1n} {period})
+Rclk clk_source clk_board 50
+Xpad_clk clk_board CLK pad
+
+* Output pad and board load
+Xpad_dout dout_board DOUT pad
+Cload dout_board 0 20p
+
+* References and bias currents from the board supply
+Xref VCM VCMI VREFP VREFN references
+Ib_g1 vdd_board IB_G1 5u
+Ib_a1 vdd_board IB_A1 5u
+Ib_ota1 vdd_board IB_OTA1 5u
+Ib_ota2 vdd_board IB_OTA2 5u
+
+* Input held by INIT until G1 has settled, about 10 us after the ramp
+Vinit INIT 0 pwl(0 0 2u {vdd} 14u {vdd} 14.005u 0)
+
+* Capsule with a 10 kHz source, silent until INIT is released. A tone already running at the
+* release would leave its instantaneous value on MIC as an offset that decays over seconds.
+Vsource source 0 sin(0 {source_amplitude} 10k 14u)
+Xcapsule source MIC capsule
+
+* Give the diode-held input nodes a defined operating point
+.option rshunt=1e13
+
+* Time-step control at ngspice's defaults. At reltol 2e-3 and trtol 15 the steps across
+* the comparator's latch and the SR latch left decisions against int2's sign.
+.param tolerance = 1e-3
+.option reltol={tolerance}
+
+Xdut VDD VSS MIC CLK DOUT VCM VCMI VREFP VREFN IB_G1 IB_A1 IB_OTA1 IB_OTA2 INIT mic_frontend
+
+.control
+set num_threads=1
+save v(dout_board) i(vdd)
+let tstop = 3u + 4200 * 390.625n + 10n
+tran 2n $&tstop
+let tran_points = length(time)
+print tran_points
+
+* Take supply current over the record
+meas tran idd_avg avg i(vdd) from=45u to=$&tstop
+let idd_ua = -idd_avg * 1e6
+print idd_ua
+
+* Write the output on a 2 ns grid
+linearize v(dout_board)
+set wr_singlescale
+set wr_vecnames
+wrdata converter_long_waves.txt v(dout_board)
+.endc
+.end

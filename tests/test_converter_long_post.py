@@ -1,0 +1,104 @@
+"""Tests of the long-run SNDR measurement"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import converter_long_post  # noqa: E402
+import loop  # noqa: E402
+
+PERIOD = 1 / 2.56e6
+DELAY = 3e-6
+CYCLES = 4200
+VDD = 1.8
+SCRIPT = os.path.join(HERE, "..", "benches", "converter_long_post.py")
+
+
+def stream(level_dbfs=-3.05, noise=0.0, seed=0):
+    """Bits of the ideal loop on a 10 kHz tone, with white noise at its input."""
+    rng = np.random.default_rng(seed)
+    count = np.arange(CYCLES)
+    inputs = 0.4 * 10 ** (level_dbfs / 20) * np.sin(2 * np.pi * 1e4 * count * PERIOD) + noise * rng.normal(size=CYCLES)
+    return loop.modulate(inputs, 2.5e-3)
+
+
+def write(folder, bits, header="time dout", lag=8e-9):
+    """DOUT on a 2 ns grid, each bit held from shortly after its clock edge."""
+    time = np.arange(0, DELAY + PERIOD * CYCLES, 2e-9)
+    index = np.floor((time - DELAY - lag) / PERIOD).astype(int)
+    level = np.where(index < 0, -1.0, bits[np.clip(index, 0, CYCLES - 1)])
+    path = os.path.join(folder, "converter_long_waves.txt")
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        np.savetxt(handle, np.column_stack([time, VDD / 2 * (1 + level)]), fmt="%.6e")
+
+
+def run_script(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, SCRIPT, "--clock-delay", str(DELAY + PERIOD)],
+                          capture_output=True, text=True, env=env)
+
+
+def test_ideal_loop_reaches_its_sqnr():
+    print("ideal loop at -3.05 dBFS")
+    bits = stream()
+    sndr_db, level_dbfs = converter_long_post.sndr(bits[-4096:])
+    assert sndr_db > 70
+    assert level_dbfs == pytest.approx(-3.05, abs=0.1)
+
+
+def test_noise_at_known_level():
+    print("white noise of 1 mV rms at the input")
+    sndr_db, _ = converter_long_post.sndr(stream(noise=1e-3)[-4096:])
+
+    # Hann-windowed white noise over the 27 in-band bins left beside the tone
+    amplitude = 0.4 * 10 ** (-3.05 / 20)
+    expected = 10 * np.log10(amplitude ** 2 * 4096 / (4 * 1e-6 * 27))
+    assert sndr_db == pytest.approx(expected, abs=1.5)
+
+
+def test_script_reads_written_stream(tmp_path):
+    print("script on a written DOUT record")
+    write(tmp_path, stream())
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["long_sndr_db"]) > 70
+    assert float(figures["long_level_dbfs"]) == pytest.approx(-3.05, abs=0.1)
+    assert int(figures["long_bits"]) == 4096
+
+
+def test_sign_of_dout_does_not_matter_but_a_shift_does(tmp_path):
+    print("inverted DOUT, then bits read half a cycle late")
+    write(tmp_path, -stream())
+    figures = dict(line.split(" = ") for line in run_script(tmp_path).stdout.splitlines())
+    assert float(figures["long_sndr_db"]) > 70
+    bits = stream()
+    shifted = np.where(np.arange(CYCLES) % 2 == 0, bits, np.roll(bits, 1))
+    assert converter_long_post.sndr(shifted[-4096:])[0] < 60
+
+
+def test_short_run_fails(tmp_path):
+    print("a run of 3000 cycles")
+    write(tmp_path, stream())
+    path = tmp_path / "converter_long_waves.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:int(len(lines) * 3000 / CYCLES)]) + "\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "record needs" in result.stderr
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    print("no file, then a wrong header, then text in the data")
+    assert run_script(tmp_path).returncode != 0
+    write(tmp_path, stream(), header="time dout mic")
+    assert run_script(tmp_path).returncode != 0
+    (tmp_path / "converter_long_waves.txt").write_text("time dout\n1e-9 x\n")
+    assert run_script(tmp_path).returncode != 0
