@@ -6,7 +6,7 @@ Two cross-coupled nor2 gates start the phases from CLK and its complement. Each 
 
 ## Comparator
 
-A StrongARM latch with an NMOS input pair (2/0.3) evaluates while CMP is high and precharges both outputs and both inner nodes while it is low. A buf_1 after each output keeps the latch's state-dependent load off the regenerating nodes, and a NAND SR latch holds Y until the next decision. Y is high when INP is above INN.
+The comparator is a double-tail latch. Its input stage is an NMOS pair (2/0.5) on a starved tail (0.42/4), which integrates onto the inner nodes DI1 and DI2 from VDD while CMP is high. The pair runs in weak inversion at a few microamperes, so its current ratio sets which inner node falls first, and the two nodes are hundreds of millivolts apart for a 1 mV input before the latch stage responds. The latch stage is a pair of cross-coupled inverters with its own PMOS tail, switched by an inverted copy of CMP, and two release devices on DI1 and DI2 that hold both outputs low until their inner node falls. The latch therefore regenerates from a large imbalance and holds its decision through strong devices, not through the input pair. A nand2 gate with CMP passes each latch output to the NAND SR latch only while CMP is high, because the latch stage can flip while it resets. Both outputs see the same load in either SR latch state. Y is high when INP is above INN. See the note on comparator decisions against int2 for the failure that led to this design.
 
 ## Output driver (outdrv)
 
