@@ -98,10 +98,10 @@ def loop_figures(waves, starts, falls, period, vdd):
     record = starts[-RECORD:]
     held = falls[-RECORD:]
 
-    # Read int2 at the strobe and the bit late in PH1
+    # Read int2 at the strobe and the bit that the DAC uses in mid-PH2
     edges = strobes(time, waves["cmp"], record, period, vdd)
     int2_strobe = np.interp(edges, time, waves["int2p"] - waves["int2n"])
-    bits = np.where(np.interp(held, time, waves["y"]) > vdd / 2, 1.0, -1.0)
+    bits = np.where(np.interp(record + 0.75 * period, time, waves["y"]) > vdd / 2, 1.0, -1.0)
     clear = np.abs(int2_strobe) >= RESOLUTION
     wrong = clear & (np.sign(int2_strobe) != bits)
 

@@ -210,3 +210,14 @@ def test_missing_strobe_fails(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "strobe" in result.stderr
+
+
+def test_bit_changed_after_the_driver_counts():
+    print("Y flips at the end of PH1 in one cycle, so the DAC uses the other bit")
+    waves, states = ideal_waves()
+    first = CYCLES - converter_post.RECORD
+    cycle = [k for k in range(first, CYCLES) if abs(states[k, 1]) > 5e-3][20]
+    start = DELAY + PERIOD * cycle
+    late = (waves["time"] > start + PERIOD / 2 + 5e-9) & (waves["time"] < start + PERIOD)
+    waves["y"][late] = VDD - waves["y"][late]
+    assert measure(waves)["wrong_decisions"] == 1
