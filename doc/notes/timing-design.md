@@ -6,7 +6,7 @@ Two cross-coupled nor2 gates start the phases from CLK and its complement. Each 
 
 ## Comparator
 
-The comparator is a double-tail latch. Its input stage is an NMOS pair (2/0.5) on a starved tail (0.42/4), which integrates onto the inner nodes DI1 and DI2 from VDD while CMP is high. The pair runs in weak inversion at a few microamperes, so its current ratio sets which inner node falls first, and the two nodes are hundreds of millivolts apart for a 1 mV input before the latch stage responds. The latch stage is a pair of cross-coupled inverters with its own PMOS tail, switched by an inverted copy of CMP, and two release devices on DI1 and DI2 that hold both outputs low until their inner node falls. The latch therefore regenerates from a large imbalance and holds its decision through strong devices, not through the input pair. A nand2 gate with CMP passes each latch output to the NAND SR latch only while CMP is high, because the latch stage can flip while it resets. Both outputs see the same load in either SR latch state. Y is high when INP is above INN. See the note on comparator decisions against int2 for the failure that led to this design.
+The comparator is a double-tail latch. Its input stage is an NMOS pair (2/0.5) on a starved tail (0.42/4), which integrates onto the inner nodes DI1 and DI2 from VDD while CMP is high. The pair runs in weak inversion at a few microamperes, so its current ratio sets which inner node falls first, and the inner nodes separate over nanoseconds before the latch stage responds. The latch stage is a pair of cross-coupled inverters with its own PMOS tail and two release devices on DI1 and DI2 that hold both outputs low until their inner node falls. The latch tail runs on an inverted copy of CMP and the input stage on a buffered copy, so the latch is off before its outputs reset. The latch therefore holds its decision through its own tail, not through the input pair. A nand2 gate with CMP passes each latch output to the NAND SR latch only while CMP is high, because the latch stage can flip while it resets. Both outputs see the same load in either SR latch state. Y is high when INP is above INN. See the note on comparator decisions against the sign of int2 for the failure that led to this design.
 
 ## Output driver (outdrv)
 
@@ -33,6 +33,8 @@ The figures below are from `benches/clkgen_check.sp`, which drives each block fr
 | clkgen supply current (uA) | 7.7 | 8.5 | 7.3 | 19.3 |
 | comparator supply current (uA) | 0.16 | 0.17 | 0.13 | 0.15 |
 | outdrv supply current, DOUT toggling every cycle (uA) | 51.9 | 57.3 | 46.8 | 51.6 |
+
+The comparator rows of this table were measured on the StrongARM that came before the double-tail latch, and clkgen_check was not rerun. The note on comparator decisions against the sign of int2 has the double-tail latch's figures.
 
 The decap's ring falls by more than 200 dB within 50 ns at every corner, where the limit is 60 dB, and peaks at about 43 mV. CMP rises 0.13 to 0.26 ns after PH1.
 

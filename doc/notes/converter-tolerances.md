@@ -1,0 +1,39 @@
+# Converter tolerances
+
+## Choice
+
+The converter deck runs at ngspice's default time-step control (reltol 1e-3, trtol 7) with a 2 ns step limit. The earlier setting, reltol 2e-3 with trtol 15, moved err_db by 0.33 dB against the defaults (design review, Review of the first landing, finding 25), and in 120-cycle copies of the deck it left the comparator's latch and the SR latch flipping inside single 2 ns steps (see the note on comparator decisions against the sign of int2). The tolerance is a deck parameter (`tolerance`), so you can run the convergence check with `--at tolerance=5e-4`.
+
+## Convergence check
+
+The rule is that err_db at tt moves by less than 0.05 dB when reltol is halved. All runs below are at tt, on the double-tail comparator with the input stage on a delayed copy of CMP, with G1's previous clamp (see the note on the converter stopping during G1's start-up). They ran through `signoff sim` with a scratch bench of 30 minutes, one ngspice thread, next to other simulations on the machine.
+
+| reltol | err_db | lag_cycles | idd_ua | mic_mvpp | tran_points | Wall minutes |
+|---|---|---|---|---|---|---|
+| 1e-3 | -0.018 | 2.95 | 427.8 | 96.52 | 242,870 | 23.4 |
+| 5e-4 | none | | | | | over 30, stopped by the time-out |
+
+The check is therefore not met. The run at 5e-4 did not finish within 30 minutes, so no second err_db exists. For comparison, the comparator version just before (the same double tail with one clock for both stages) read err_db -0.022 at reltol 1e-3 (240,420 time points, 21.2 minutes), 0.004 dB from the final version.
+
+The deck now costs about 760 accepted time points a cycle, against about 280 at the old setting, so the converter takes about 23 minutes at tt where the architecture aims at 10. Nothing was done yet to make the circuit cheaper to simulate. The note on whole-circuit run time puts most of these points on the supply ring after each clock edge.
+
+## Figures at ff_cold
+
+The same deck at ff_cold, reltol 1e-3, finished in 25.2 minutes (239,990 time points), inside its 30-minute limit.
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| err_db | -0.018 | -0.026 |
+| lag_cycles | 2.95 | 2.98 |
+| idd_ua | 427.8 | 432.0 |
+| mic_mvpp | 96.52 | 97.71 |
+| wrong_decisions | 3 | 7 |
+| int1_vin | 0.4992 | 0.4992 |
+| int1_bit | -0.2000 | -0.2001 |
+| int1_int2 | -2.467e-3 | -2.606e-3 |
+| int2_int1 | 0.2498 | 0.2497 |
+| int2_bit | -0.1002 | -0.1005 |
+| tran_points | 242,870 | 239,990 |
+| Wall minutes | 23.4 | 25.2 |
+
+ss_hot and ss_cold were not run with this deck.
