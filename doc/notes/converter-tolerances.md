@@ -37,3 +37,7 @@ The same deck at ff_cold, reltol 1e-3, finished in 25.2 minutes (239,990 time po
 | Wall minutes | 23.4 | 25.2 |
 
 ss_hot and ss_cold were not run with this deck.
+
+## Long run
+
+benches/converter_long.sp is the converter deck over 4200 cycles with only DOUT and the supply current saved, and benches/converter_long_post.py prints the SNDR of the last 4096 bits in 20 kHz (long_sndr_db, Hann window, the tone's five bins against the rest of the band after the mean is removed). It runs through its own configuration, benches/converter_long.toml, which gives it a patience of 12 because at about 23 minutes per 320 cycles it needs about five hours at tt. It was not run, so no transistor SNDR is recorded yet.
