@@ -13,9 +13,10 @@ Vinit INIT 0 0
 
 .option rshunt=1e13
 
-* capsule
+* capsule and its pad
 Vsrc SOURCE 0 0
-xcap SOURCE MIC capsule
+xcap SOURCE MIC_BOARD capsule
+xpmic MIC_BOARD MIC pad
 
 * preamp leaves, closed
 xg1 VDD VSS MIC REF SUMP SUMN VCM IB_G1 INIT g1

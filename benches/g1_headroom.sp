@@ -14,9 +14,10 @@ Vinit INIT 0 0
 
 .option rshunt=1e13
 
-* capsule
+* capsule and its pad
 Vsrc SOURCE 0 0
-xcap SOURCE MIC capsule
+xcap SOURCE MIC_BOARD capsule
+xpmic MIC_BOARD MIC pad
 
 xdut VDD VSS MIC OUTP OUTN VCM IB_G1 IB_A1 INIT preamp
 

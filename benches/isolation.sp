@@ -30,8 +30,9 @@ Vclk clk_board 0 pulse(0 {vdd} 205n 1n 1n {period/2 - 1n} {period})
 Rclk clk_board clk_driver 50
 Xpad_clk clk_driver CLK pad
 
-* Silent capsule and preamp on the shared rails
-Xcapsule 0 MIC capsule
+* Silent capsule, its pad and the preamp on the shared rails
+Xcapsule 0 mic_board capsule
+Xpad_mic mic_board MIC pad
 Xpreamp VDD VSS MIC VINP VINN VCM IB_G1 IB_A1 INIT preamp
 
 * Core

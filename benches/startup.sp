@@ -30,9 +30,10 @@ Ib_ota2 vdd_board IB_OTA2 5u
 * INIT follows the supply up and is released once G1 has settled, 10 us after the ramp
 Vinit INIT 0 pwl(0 0 5u {vdd} 15u {vdd} 15.005u 0)
 
-* Silent capsule
+* Silent capsule and its pad
 Vsource source 0 0
-Xcapsule source MIC capsule
+Xcapsule source mic_board capsule
+Xpad_mic mic_board MIC pad
 
 * Give the diode-held input nodes a defined operating point
 .option rshunt=1e13
