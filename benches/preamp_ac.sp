@@ -14,23 +14,27 @@ Vinit INIT 0 0
 
 .option rshunt=1e13
 
-* capsule
+* capsule and its pad
 Vsrc SOURCE 0 dc 0 ac 1
-xcap SOURCE MIC capsule
+xcap SOURCE MIC_BOARD capsule
+xpmic MIC_BOARD MIC pad
 
 xdut VDD VSS MIC OUTP OUTN VCM IB_G1 IB_A1 INIT preamp
 
-* first integrator input in PH1, both sides
+* First integrator as the load, held in PH1 with DC phase levels. PH1 is where the preamp
+* charges Cs1, so it is the heavier phase, and an AC analysis cannot clock the switches.
 Vph1 PH1 0 {vdd}
 Vph1b PH1B 0 0
-xtgpn OUTP PH1 CSP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtgpp OUTP PH1B CSP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcsp CSP BSP sky130_fd_pr__cap_mim_m3_1 W=22.1 L=22.1 MF=1
-xbsp BSP PH1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtgnn OUTN PH1 CSN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtgnp OUTN PH1B CSN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcsn CSN BSN sky130_fd_pr__cap_mim_m3_1 W=22.1 L=22.1 MF=1
-xbsn BSN PH1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vph2 PH2 0 0
+Vph2b PH2B 0 {vdd}
+Vdp DP 0 0
+Vdpb DPB 0 {vdd}
+Vdn DN 0 0
+Vdnb DNB 0 {vdd}
+* OTA1 is left out: in PH1 its virtual ground holds the summing nodes at VCMI and its outputs
+* rest at VCM, so those nodes go to the references. The resonator inputs rest at VCM as well.
+Xint1 VDD VSS OUTP OUTN VCMI VCMI VCM VCM VCM VCMI VREFP VREFN VCM VCM
++ PH1 PH1B PH1 PH2 PH2B DP DPB DN DNB int1_sc
 
 .control
 set num_threads=1
