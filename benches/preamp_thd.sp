@@ -29,15 +29,16 @@ Rclk clk_source clk_board 50
 xpclk clk_board CLK pad
 
 * Fixed DAC pattern into clkgen's Y, one and zero in turn, changed early in PH1. The loop that
-* would set the bits runs a whole modulator, which cannot run 3200 cycles within the bench's
-* time-out. Alternating bits have the mean density of a tone about mid-scale.
+* would set the bits is the whole modulator, far too slow for 3200 cycles. Alternating bits
+* have the mean density of a tone about mid-scale.
 Vy Y 0 pulse(0 {vdd} 12n 1n 1n {period - 1n} {2 * period})
 
 * Phases, and the first integrator as the load
 Xclkgen VDD VSS CLK Y PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CMP DP DPB DN DNB clkgen
-* OTA1 is left out to keep the run within its time-out. Its virtual ground holds the summing
-* nodes at VCMI and its outputs at VCM, so those nodes go to the references. Each PH2 then dumps
-* the sampled charge into VCMI, and the DAC sets the top plates for the next PH1.
+* OTA1 is left out, because without the loop it would integrate the tone and rail. Its virtual
+* ground holds the summing nodes at VCMI and its outputs at VCM, so those nodes go to the
+* references. Each PH2 then dumps the sampled charge into VCMI, and the DAC sets the top plates
+* for the next PH1.
 Xint1 VDD VSS OUTP OUTN VCMI VCMI VCM VCM VCM VCMI VREFP VREFN VCM VCM
 + PH1 PH1B PH1E PH2 PH2B DP DPB DN DNB int1_sc
 
