@@ -43,10 +43,15 @@ Before is commit c0e11ea and after is commit 663d661, both run with `signoff sim
 | isolation.charge_diff_uv | tt | 8.36 | 8.03 |
 | isolation.floor_uv | tt | 0.349 | 0.005 |
 | isolation.scale_uv | tt | 29.79 | 29.56 |
+| isolation.edge_delay_ns | ss_hot | not run | 11.61 |
+| isolation.settle_margin_ns | ss_hot | not run | 371.6 |
+| isolation.charge_diff_uv | ss_hot | not run | 0.62 |
+| isolation.floor_uv | ss_hot | not run | 0.210 |
+| isolation.scale_uv | ss_hot | not run | 26.70 |
 
 The OTA loop figures of stability, g1_headroom and preamp_offset (3 sigma of 20 samples) read the same before and after at every corner, because neither change reaches a DC operating point or the modulator copies.
 
-preamp_noise moves by more than a tenth of its 5 uVrms limit at ff_cold (+0.38 uVrms) and crosses the limit at tt. The amplifier share rises at tt from 4.64 to 4.95 uVrms while the junction share falls from 1.15 to 1.04 uVrms, because the pad's 2 pF shunts the junctions' noise current.
+preamp_noise moves by more than a tenth of its 5 uVrms limit at ff_cold (+0.38 uVrms) and crosses the limit at tt. The amplifier share rises at tt from 4.64 to 4.95 uVrms while the junction share falls from 1.15 to 1.04 uVrms. The pad causes all of it: the deck of commit c0e11ea with only the pad added, run in ngspice outside signoff, reads 5.055 uVrms at tt and 7.855 uVrms at ss_hot, the same as with int1_sc as the load.
 
 ## Run cost
 
@@ -59,8 +64,9 @@ The pad on MIC raises the cost of the whole-circuit and core runs. The cause has
 | | ss_cold | 15501 | 16339 | 1.5 | 1.5 |
 | | ff_cold | 18561 | 19873 | 3.0 | 2.2 |
 | isolation, all three runs | tt | 55033 | 97551 | 7.7 | 14.0 |
+| isolation, all three runs | ss_hot | not run | 97156 | not run | 14.2 |
 
-The isolation row at tt now misses isolation_cost (97551 against at most 69000). Wall minutes are for one thread on a shared machine, and the isolation figure covers both the floor run and the scale run.
+isolation now misses isolation_cost at tt (97551 against at most 69000) and at ss_hot. isolation was not run at ss_cold and ff_cold, nor before the change at ss_hot. Wall minutes are for one thread on a shared machine, and the isolation figure covers both the floor run and the scale run.
 
 ## Distortion run
 
