@@ -10,7 +10,7 @@ The pad's 2 pF adds to the capacitance at MIC, so the capsule's transfer to MIC 
 
 ## Figures
 
-Before is commit c0e11ea and after is commit 663d661, both run with `signoff sim` at each corner, one thread, mismatch samples left out except in preamp_offset (20 samples, fixed seed).
+Before is commit c0e11ea and after is commit 663d661 (the isolation run at ss_hot is at commit 567cc5b, whose decks differ from 663d661 only in comments), both run with `signoff sim` at each corner, one thread, mismatch samples left out except in preamp_offset (20 samples, fixed seed).
 
 | Figure | Corner | Before | After |
 |---|---|---|---|
