@@ -70,7 +70,7 @@ isolation now misses isolation_cost at tt (97551 against at most 69000) and at s
 
 ## Distortion run
 
-With int1_sc and clkgen as its load, preamp_thd at tt did not finish within its 8-minute time-out under `signoff sim`. An ngspice run of the deck that signoff wrote, started on its own at tt to find the cost, had not finished after 40 minutes, against 2.2 minutes for the earlier copy of the load (324673 points). No thd_dbc, drift_v_per_s, mic_mvpp or tran_points exists yet for the new load at any corner. The figures of the earlier load, at commit c0e11ea, are below for reference.
+With int1_sc and clkgen as its load, preamp_thd at tt did not finish within its 8-minute time-out under `signoff sim`. An ngspice run of the deck that signoff wrote, started on its own at tt to find the cost, had not finished when it was stopped after 52 minutes, against 2.2 minutes for the earlier copy of the load (324673 points). No thd_dbc, drift_v_per_s, mic_mvpp or tran_points exists yet for the new load at any corner. The figures of the earlier load, at commit c0e11ea, are below for reference.
 
 | Corner | thd_dbc | drift_v_per_s | tran_points | Wall minutes |
 |---|---|---|---|---|
