@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all netlists bench typical tests loop signoff clean
+.PHONY: all netlists bench typical long tests loop signoff clean
 
 all: netlists
 
@@ -28,6 +28,10 @@ bench: netlists
 # Run the whole circuit at typical
 typical: netlists
 	signoff sim $(CONFIG) converter --corner tt
+
+# Run 4200 cycles of the whole circuit at typical for its SNDR, outside CI (hours)
+long: netlists
+	signoff sim benches/converter_long.toml converter_long --corner tt --out build/signoff/long -j 1
 
 tests:
 	python3 -m pytest -q tests

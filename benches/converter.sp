@@ -52,7 +52,7 @@ Xdut VDD VSS MIC CLK DOUT VCM VCMI VREFP VREFN IB_G1 IB_A1 IB_OTA1 IB_OTA2 INIT 
 set num_threads=1
 save v(dout_board) v(xdut.vinp) v(xdut.vinn) v(mic) i(vdd)
 save v(xdut.xmodulator.o1p) v(xdut.xmodulator.o1n) v(xdut.xmodulator.o2p) v(xdut.xmodulator.o2n)
-save v(xdut.y) v(xdut.xmodulator.cmp)
+save v(xdut.y) v(xdut.xmodulator.cmp) v(vcm)
 let tstop = 3u + 320 * 390.625n + 10n
 tran 2n $&tstop
 let tran_points = length(time)
@@ -62,6 +62,19 @@ print tran_points
 meas tran idd_avg avg i(vdd) from=28u to=128u
 let idd_ua = -idd_avg * 1e6
 print idd_ua
+
+* Take each integrator's largest swing a side about VCM, after the input is released
+let swing_o1p = abs(v(xdut.xmodulator.o1p) - v(vcm))
+let swing_o1n = abs(v(xdut.xmodulator.o1n) - v(vcm))
+let swing_o2p = abs(v(xdut.xmodulator.o2p) - v(vcm))
+let swing_o2n = abs(v(xdut.xmodulator.o2n) - v(vcm))
+meas tran peak_o1p max swing_o1p from=20u to=$&tstop
+meas tran peak_o1n max swing_o1n from=20u to=$&tstop
+meas tran peak_o2p max swing_o2p from=20u to=$&tstop
+meas tran peak_o2n max swing_o2n from=20u to=$&tstop
+let int1_peak_mv = 500 * (peak_o1p + peak_o1n + abs(peak_o1p - peak_o1n))
+let int2_peak_mv = 500 * (peak_o2p + peak_o2n + abs(peak_o2p - peak_o2n))
+print int1_peak_mv int2_peak_mv
 
 * Write the measured waves on a 2 ns grid
 linearize v(dout_board) v(xdut.vinp) v(xdut.vinn) v(mic) v(xdut.xmodulator.o1p) v(xdut.xmodulator.o1n) v(xdut.xmodulator.o2p) v(xdut.xmodulator.o2n) v(xdut.y) v(xdut.xmodulator.cmp)

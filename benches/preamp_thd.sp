@@ -14,48 +14,31 @@ Vinit INIT 0 0
 
 .option rshunt=1e13
 
-* capsule and its pad
+* capsule
 Vsrc SOURCE 0 dc 0 ac 1 sin(0 50m 1k)
-xcap SOURCE MIC_BOARD capsule
-xpmic MIC_BOARD MIC pad
+xcap SOURCE MIC capsule
 
 xdut VDD VSS MIC OUTP OUTN VCM IB_G1 IB_A1 INIT preamp
 
-.param period = 390.625n
+* bench clocks, T = 390.625 ns, PH1E falls 1 ns ahead of PH1
+Vph1 PH1 0 pulse(0 {vdd} 2n 1n 1n 189n 390.625n)
+Vph1b PH1B 0 pulse({vdd} 0 2n 1n 1n 189n 390.625n)
+Vph1e PH1E 0 pulse(0 {vdd} 2n 1n 1n 188n 390.625n)
+Vph2 PH2 0 pulse(0 {vdd} 197.3n 1n 1n 189n 390.625n)
 
-* Clock from a 50 ohm driver through its pad, high in PH1
-Vclk clk_source 0 pulse(0 {vdd} 2n 1n 1n {period/2 - 1n} {period})
-Rclk clk_source clk_board 50
-xpclk clk_board CLK pad
-
-* Fixed DAC pattern into clkgen's Y, one and zero in turn, changed early in PH1. The loop that
-* would set the bits is the whole modulator, far too slow for 3200 cycles. Alternating bits
-* have the mean density of a tone about mid-scale.
-Vy Y 0 pulse(0 {vdd} 12n 1n 1n {period - 1n} {2 * period})
-
-* Phases, and the first integrator as the load
-Xclkgen VDD VSS CLK Y PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CMP DP DPB DN DNB clkgen
-* OTA1 is left out, because without the loop it would integrate the tone and rail. Its virtual
-* ground holds the summing nodes at VCMI and its outputs at VCM, so those nodes go to the
-* references. Each PH2 then dumps the sampled charge into VCMI, and the DAC sets the top plates
-* for the next PH1.
-Xint1 VDD VSS OUTP OUTN VCMI VCMI VCM VCM VCM VCMI VREFP VREFN VCM VCM
-+ PH1 PH1B PH1E PH2 PH2B DP DPB DN DNB int1_sc
-
-* Phase-line and reference wire estimates, as in the modulator
-Cwire_ph1 PH1 VSS 30f
-Cwire_ph1b PH1B VSS 30f
-Cwire_ph1e PH1E VSS 30f
-Cwire_ph2 PH2 VSS 30f
-Cwire_ph2b PH2B VSS 30f
-Cwire_dp DP VSS 20f
-Cwire_dpb DPB VSS 20f
-Cwire_dn DN VSS 20f
-Cwire_dnb DNB VSS 20f
-Cwire_cmp CMP VSS 10f
-Cwire_vrefp VREFP VSS 30f
-Cwire_vrefn VREFN VSS 30f
-Cwire_vcmi VCMI VSS 30f
+* first integrator input stand-in, both sides; top plates reset to VCM in PH2 in place of the DAC
+xtgpn OUTP PH1 CSP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgpp OUTP PH1B CSP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsp CSP BSP sky130_fd_pr__cap_mim_m3_1 W=22.1 L=22.1 MF=1
+xbsp BSP PH1E VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdsp CSP PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvsp BSP PH2 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgnn OUTN PH1 CSN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgnp OUTN PH1B CSN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsn CSN BSN sky130_fd_pr__cap_mim_m3_1 W=22.1 L=22.1 MF=1
+xbsn BSN PH1E VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdsn CSN PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvsn BSN PH2 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
@@ -74,7 +57,7 @@ tran 5n 1.25m 0 25n
 let tran_points = length(time)
 print tran_points
 
-* MIC swing on the die side over the kept record
+* MIC swing over the kept record
 meas tran mic_pp pp v(MIC) from=0.25m to=1.25m
 let mic_mvpp = 1000 * mic_pp
 print mic_mvpp

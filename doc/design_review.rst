@@ -2,12 +2,13 @@ Design review findings
 ======================
 
 The plan of the front end was reviewed before any circuit existed, and a
-second reading of the plan added four more cases (14 to 17). Each finding
-below gives the failing case, its severity, the fix that the design carries
-and the test or run that covers it. A run is named by its bench and corner
-in the sign-off configuration ``signoff/mic_frontend.toml``. Where a part
-that would carry a finding is not built yet, the finding is listed in
-``signoff/pending`` under that part.
+second reading of the plan added four more cases (14 to 17). The landed first
+cut was then read as a design review of its own, which added findings 18 to
+26. Each finding below gives the failing case, its severity, the fix that the
+design carries and the test or run that covers it. A run is named by its bench
+and corner in the sign-off configuration, and a design note by its title.
+Where a part that would carry a finding is not built yet, the finding is
+listed in the pending list under that part.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +28,8 @@ that would carry a finding is not built yet, the finding is listed in
      - high
      - Resonator capacitor Cr from int2 into int1, Cr/Ci1 = 2.5e-3, which
        puts the noise-transfer zeros near 10 kHz.
-     - ``make loop`` (model/loop.py, tested by tests/test_loop.py) prints
-       SQNR with and without Cr: 71.3 dB without and 74.6 dB with
+     - ``make loop`` (the loop's difference equation, with its unit tests)
+       prints SQNR with and without Cr: 71.3 dB without and 74.6 dB with
        Cr/Ci1 = 2.5e-3, best of -6, -4 and -3 dBFS over 2^15 samples. The
        model's noiseless SQNR run and the model_sndr row are pending with
        the model.
@@ -37,37 +38,50 @@ that would carry a finding is not built yet, the finding is listed in
      - A lightly degenerated pair gives -55 to -72 dBc at 50 mV peak.
      - high
      - gm Rs about 5, pair at 45 uA a side with 0.15 V or more of
-       overdrive.
-     - preamp_thd at every corner, unmet: the run is dominated by an input
-       drift that the pd2nw clamp model produces (doc/notes/preamp-thd.md).
-       The DC sweep of G1's third-order coefficient is pending.
+       overdrive. Not reached yet: G1 runs at gm Rs of about 1.3.
+     - preamp_thd at every corner (unmet, -62.7 dBc at tt). g1_linearity
+       prints G1's third-order coefficient and HD3 at 50 mV peak, held by
+       the project's row g1_third_order (unmet, -71.6 dBc at tt). Three
+       trials are recorded in the notes "G1 trial: half the sink
+       degeneration", "G1 trial: larger source resistors" and "G1 trial:
+       shorter input pair".
    * - 3
      - Diode junction noise at 85 C is missing, and ngspice cannot show it
      - Zero-biased diodes have no shot noise in ngspice, so the noise deck
        would read about 1.8 uV low at ss_hot.
      - high
-     - Stacks of two diodes per direction, diode_pd2nw_05v5 with its n-well
-       at VSS, and a resistor of 1/g0 across each input's diodes in the
-       noise deck.
+     - A stack of two diode_pd2nw_05v5 toward VSS on each input, the lower
+       with its n-well at VSS, and one diode_pw2nd_05v5 from VSS. A stack in
+       that direction cannot be built, because the anode of diode_pw2nd_05v5
+       is the substrate (note "Start-up with the diode stacks"). The noise
+       deck puts a resistor of 1/g0 of a replica of the clamp across each
+       input.
      - preamp_noise at tt and ss_hot prints vn_uvrms and the junction share
-       vn_junction_uvrms on its own, as an estimate.
+       vn_junction_uvrms on its own, as an estimate (6.11 uV of 8.24 uV at
+       ss_hot, unmet).
    * - 4
      - The isolation figure could not be resolved below its own limit
      - Default tolerances and reading at the fall of PH2 give an error of
        several microvolts per reading.
      - high
-     - reltol 1e-6, vntol 1e-9, abstol 1e-15, int1 read late in PH1, and a
-       floor taken against a quiet run on the toggling run's time grid.
-     - isolation prints floor_uv and fails above 3 uV. The bench does not
-       finish yet at these tolerances, so this is unmet and listed.
+     - int1 read late in PH1, and a floor taken against a quiet run on the
+       toggling run's time grid. The tolerances are those the floor needs
+       (finding 23).
+     - isolation prints floor_uv at every corner and fails above 3 uV, held
+       also by the project's row isolation_floor (0.13 to 0.64 uV). The row
+       isolation_scale puts a known 30 aC into int1's summing node in the
+       floor run and must read 30 +/- 3 uV (30.16 uV at tt). The post
+       script's tests read a known 15 uV step as 30 uV.
    * - 5
      - The toggling and quiet isolation runs could decide differently
      - One flipped decision reads 0.8 V of difference.
      - medium
-     - Both runs in one ngspice process, int1's DAC driven by one fixed
-       bench pattern in both, and only the driver's data differs.
-     - isolation checks that both runs used the same DAC sequence (unmet
-       while the bench does not finish).
+     - All three runs in one ngspice process, int1's DAC driven by one fixed
+       bench pattern, and only the driver's data differs.
+     - isolation fails where a run's DAC sequence differs from the toggling
+       run's (a post-script test plants one). A copy of the tt run with the
+       driver held in both runs read 0.00 uV per cycle between them, and
+       0.04 uV against the floor run.
    * - 6
      - A DFT of 256 raw bits scatters by +/- 0.2 dB
      - Quantization noise alone moves the bin-1 level by 0.35 dB over start
@@ -75,30 +89,35 @@ that would carry a finding is not built yet, the finding is listed in
      - medium
      - A non-decimating sinc3 of length 16 ahead of the DFT, with its gain
        at 10 kHz divided out.
-     - tests/test_converter_post.py: 20 start states spread less than
+     - The converter post script's tests: 20 start states spread less than
        0.02 dB, and known errors of 0.5 dB and 6 dB read back.
    * - 7
      - Integrator 2 swings past the OTA's range
      - With Ci2 = 0.5 pF int2 reaches 0.47 V a side.
      - medium
      - Ci2 = 1 pF with Cs2 = 0.25 pF.
-     - converter at every corner. The run at 0.86 of full scale that logs
-       both integrator peaks is pending. modulator_check (a design deck)
-       read int2 peaks of 88 to 115 mV a side at 0.1 V DC input.
+     - converter prints int1_peak_mv and int2_peak_mv at every corner. The
+       converter at ss_cold at 0.89 of full scale read int2 at 728 mV a side
+       at the end of PH2, past the OTA's linear 0.35 V (unmet and pending,
+       note "Converter decisions and integrator swing at the corners").
    * - 8
      - G1's drain window closes at ff_cold
      - With an lvt pair, or its n-well at its sources, the pair leaves
        saturation at ff_cold with MIC at -50 mV.
      - medium
-     - The pair's n-well at VDD, pfet_01v8 without lvt.
-     - Pending: the operating-point run printing Vds - Vdsat of each G1
-       device at the four corners.
+     - The pair's n-well at VDD. The first cut keeps an lvt pair, because
+       the plain pfet_01v8 pair left no room in its source stack at ss_cold.
+     - g1_headroom prints the least Vds - Vdsat over G1's devices with MIC
+       50 mV below rest at the four corners, held to 50 mV by the project's
+       row g1_headroom (unmet, 49.8 mV at ff_cold on a folding sink, 51.5 mV
+       at ss_hot on the pair).
    * - 9
      - The gain spread left little room
      - With gm Rs = 2 the gain moves by up to 0.9 dB over corners.
      - medium
-     - gm Rs about 5.
-     - preamp_ac at every corner.
+     - gm Rs about 5 (not reached, as for finding 2).
+     - preamp_ac at every corner (14.79 to 15.73 dB, met). The crossings
+       outside CI are pending.
    * - 10
      - The SNDR budget had under 0.5 dB of margin
      - The preamp at its row limits and the OTA's sampled noise give
@@ -110,34 +129,33 @@ that would carry a finding is not built yet, the finding is listed in
      - The CPU ceilings did not fit 30 minutes
      - One pass came to 36 to 43 minutes on 8 cores.
      - medium
-     - Each bench's minutes key is its ceiling.
-     - .ci/run prints each bench's run time and the whole CI time (13
-       minutes on 8 cores for the CI run of commit c2b7dc8). The
-       converter needed RC delays in place of delay-cell chains and looser
-       time-step control to fit its 10 minutes
-       (doc/notes/converter-run-time.md).
+     - Each bench's cost is held by the count of its accepted time points
+       (finding 22).
+     - .ci/run prints each bench's run time and the whole CI time.
+       The README gives the time of the CI run behind its results table.
    * - 12
      - The start-up deck was too short
      - The row is read 20 us after a 5 us ramp.
      - low
      - The deck runs 25 us.
-     - startup at every corner.
+     - startup at every corner (7.5 to 21.1 mV, met).
    * - 13
      - Poly resistors and ngspice noise
      - A claim that res_high_po is noiseless in ngspice.
      - low
      - None needed. R1 and Rs share one width.
-     - Pending: a unit deck comparing .noise of one res_high_po with
-       4kT/R.
+     - res_noise compares .noise of an R1-sized res_high_po with 4kT/R of
+       its own value, held to 0.95 to 1.05 by the project's row
+       resistor_noise (1.000 at every corner).
    * - 14
      - Power-up charge on MIC outlasts the diodes
      - VDD ramping with both G1 inputs at 0 V pushes charge through the
        pair's gates. The zero-biased diodes take minutes to remove it when
        cold, and the offset at the modulator can exceed full scale.
      - high
-     - Long switches in g1 hold both inputs at VSS while INIT is asserted.
+     - Long switches in G1 hold both inputs at VSS while INIT is asserted.
        INIT must stay asserted until G1's bias has settled, about 7 us after
-       the supply ramp (doc/notes/preamp-g1-settling.md).
+       the supply ramp (note "G1 bias settling at power-up").
      - startup prints preamp_dm_mv, the preamp's differential output after
        INIT is released, held to 30 mV by the project's row
        startup_preamp_offset.
@@ -156,7 +174,7 @@ that would carry a finding is not built yet, the finding is listed in
      - high
      - The isolation bench drives int1 from the transistor-level preamp with
        its capsule, on the same pads.
-     - isolation at every corner, unmet while the bench does not finish.
+     - isolation at every corner (met on the schematic).
    * - 17
      - No run measured the preamp's untrimmed offset
      - A 2 uA difference between G1's sinks gives about 112 mV at the
@@ -165,3 +183,113 @@ that would carry a finding is not built yet, the finding is listed in
      - A fixed-seed mismatch run of the preamp's operating point.
      - preamp_offset prints offset_mv, held to +/- 30 mV at 3 sigma by the
        project's row preamp_offset.
+   * - 18
+     - The THD miss and the input drift were a kit-model artefact
+     - The kit's diode subcircuits give the junction a series resistance of
+       600e-12 ohm, whose internal node makes ngspice pump charge into a
+       high-impedance anode: 10 to 180 V/s of drift at G1's inputs, and
+       -29.7 dBc at tt.
+     - high
+     - ``rs_int=0`` on every diode instance.
+     - preamp_thd prints drift_v_per_s beside thd_dbc, held to +/- 0.046 V/s
+       by the project's row preamp_input_drift, the drift that would stay
+       under -74 dBc even unfitted (inside at every corner, not yet
+       converged at that level, so pending). The note "Preamp input drift"
+       has the runs.
+   * - 19
+     - G1's degeneration is far from the plan, and -62 dBc remains without
+       the artefact
+     - gm Rs about 1.3 and HD2 from the pair's signal-dependent gate
+       capacitance on the capsule divider.
+     - high
+     - More degeneration loop gain at the noise budget, lower junction
+       conductance and a pair sized between flicker noise and input
+       capacitance. Three trials did not meet THD and noise together, and
+       both rows stay pending with their best figures.
+     - preamp_thd and preamp_noise at every corner, g1_linearity and
+       g1_headroom, and the three trial notes of finding 2.
+   * - 20
+     - A1's common-mode loop read as positive feedback, through a second
+       path
+     - Output CM down pulled the summing nodes and A1's tail node down, so
+       the tail lost current and the outputs fell further: a return ratio
+       of about -343 at tt.
+     - high
+     - A cascode on A1's tail with its gate on VCM, so that the tail current
+       no longer follows the input common mode (note "A1 common-mode
+       loop").
+     - stability prints a1_cm_pm_deg at every corner (80.7 to 85.1 deg,
+       met). The forced-step check of the note reads a return ratio of
+       +791 at tt.
+   * - 21
+     - The driver delay was not the specification's inverter chain
+     - outdrv delayed the clock by a res_high_po into a MIM, which follows
+       the poly and MIM corners and can double an edge on bouncing rails.
+     - medium
+     - Two long-channel inverters between inv_1 and buf_1 (note "Output
+       driver delay from long-channel inverters").
+     - isolation's edge_delay_ns at every corner (5.15 to 11.61 ns, met),
+       with the post script failing on a doubled DOUT edge or flop clock.
+       outdrv_check times the driver alone on bouncing rails, held by the
+       project's rows outdrv_delay_early (4 ns) and outdrv_delay_late
+       (15 ns).
+   * - 22
+     - Bench time ceilings made CI fail by machine load
+     - On a busy 8-core machine converter at tt ran past 10 minutes and CI
+       ended SIGNOFF FAIL.
+     - high
+     - ``minutes`` is a time-out, three times the bench's idle run and at
+       most 30. Each transient bench prints its accepted time points.
+     - The project's rows startup_cost, isolation_cost, preamp_thd_cost
+       comparator_check_cost and
+       converter_cost hold each bench's count about a fifth above its
+       costliest corner.
+   * - 23
+     - The isolation tolerances of the plan could not run the core with the
+       preamp
+     - At reltol 1e-6 and abstol 1e-15 the bench stopped with "Timestep too
+       small" or ran past 8 minutes. The cause was the bench's start: OTA1's
+       CMFB node has no DC path and started at VSS, with OTA1's outputs at
+       VDD (note "Isolation bench starts with OTA1 at the rail").
+     - high
+     - A first operating point reads the settled CMFB bias, and the
+       transient starts from it. reltol 1e-5, vntol 1e-8 and abstol 1e-14,
+       two settle cycles and two measured.
+     - isolation at every corner and 4 mismatch samples (met, floor at most
+       0.94 uV). Halving reltol moved the charge difference by at most
+       0.70 uV, under a tenth of its window.
+   * - 24
+     - The schematics were not drawings
+     - Each leaf placed its devices on a grid joined only by net labels.
+     - medium
+     - Each leaf drawn as a circuit, with size reasons beside the devices.
+     - Every leaf but clkgen is drawn as a circuit. clkgen and the
+       datasheet's block figures are pending.
+   * - 25
+     - The converter's figure moved with its time-step control
+     - err_db at tt read -0.19 dB at reltol 2e-3 and trtol 15, and +0.13 dB
+       at ngspice's defaults.
+     - high
+     - Tolerances chosen by a convergence check.
+     - The converter runs at reltol 1e-3. Halving it at tt moved err_db
+       from -0.026 to -0.030 dB (note "Converter tolerances"). converter
+       prints mic_mvpp at every corner, and lag_cycles, held to 0 to 4 cycles
+       by the project's row converter_lag.
+   * - 26
+     - The comparator decided against the sign of int2 in a quarter of the
+       cycles
+     - The StrongARM's tail pulled its inner nodes to VSS within 2 ns, so
+       regeneration started from about 10 mV.
+     - high
+     - A double-tail latch: an input pair in weak inversion on a starved
+       tail integrates before a separate latch stage releases, and gates on
+       CMP feed the SR latch (note "Comparator decisions against the sign of
+       int2").
+     - comparator_check on bouncing rails at every corner: no wrong
+       decision of 20, and 1 mV decided in 2.2 to 4.1 ns, held by the
+       project's rows comparator_decisions and comparator_decide. converter
+       prints wrong_decisions and the fitted loop coefficients, held by
+       converter_decisions (unmet, 4 to 16, and not converged) and five
+       coefficient rows (int1_resonator_gain unmet at three corners).
+       ``make long`` runs 4200 cycles for the SNDR of a long record; it was
+       not run.

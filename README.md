@@ -8,7 +8,7 @@ This IP is the microphone input of a SKY130 microcontroller. An electret capsule
  2.5p shunt      |  clamp diodes,               ^   ^                ^                      |                 |
                     INIT switches                |   +-- Cr <---------+----------------------+                 |
                                                  +-- DAC: VREFP/VREFN by DP = PH2 & Y, DN = PH2 & !Y -----------+
- CLK --[clkgen: PH1 PH1E PH2 PH2E CMP DP DN]            Y, PH1E --[outdrv: RC delay, flop, pad driver]-- DOUT
+ CLK --[clkgen: PH1 PH1E PH2 PH2E CMP DP DN]            Y, PH1E --[outdrv: inverter delay, flop, pad driver]-- DOUT
 ```
 
 ## Ports
@@ -63,7 +63,7 @@ Pass the unit tests of the measurement scripts and the loop script:
 
     make tests
 
-`make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make loop` prints the SQNR of the loop with and without the resonator, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, runs the tests and the whole sign-off, and prints the pending list and each bench's run time.
+`make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, runs the tests and the whole sign-off, and prints the pending list and each bench's run time.
 
 ## Files
 
@@ -77,4 +77,11 @@ Pass the unit tests of the measurement scripts and the loop script:
 | tests/ | unit tests, planted faults (tests/faults) |
 | doc/ | the design review table and the design notes |
 
-benches/clkgen_check.sp and benches/modulator_check.sp are design decks for the clock block and the modulator on their own. The sign-off does not run them.
+The sign-off runs every bench listed in its configuration. A few decks are design aids that it does not run:
+
+| Deck | Use |
+|---|---|
+| benches/clkgen_check.sp | clock phases, comparator and driver on ideal supplies |
+| benches/modulator_check.sp | the modulator on its own at a DC input |
+| benches/a1_cm_step.sp | the forced step across A1's common-mode sense resistors |
+| benches/converter_long.sp | 4200 cycles of the whole circuit, run by `make long` (hours) for the SNDR of a long record |

@@ -13,7 +13,16 @@ The rule is that err_db at tt moves by less than 0.05 dB when reltol is halved. 
 | 1e-3 | -0.018 | 2.95 | 427.8 | 96.52 | 242,870 | 23.4 |
 | 5e-4 | none | | | | | over 30, stopped by the time-out |
 
-The check is therefore not met. The run at 5e-4 did not finish within 30 minutes, so no second err_db exists. For comparison, the comparator version just before (the same double tail with one clock for both stages) read err_db -0.022 at reltol 1e-3 (240,420 time points, 21.2 minutes), 0.004 dB from the final version.
+The check was not met on that circuit, because the run at 5e-4 did not finish within 30 minutes. For comparison, the comparator version just before (the same double tail with one clock for both stages) read err_db -0.022 at reltol 1e-3 (240,420 time points, 21.2 minutes), 0.004 dB from the final version.
+
+On the merged circuit (G1 with a pd2nw stack upwards and one pw2nd downwards, A1's tail cascode, the inverter-chain driver), the check was run again at tt. The run at 1e-3 went through `signoff sim`; the run at 5e-4 was an ngspice run of the same deck with only the tolerance changed, and the converter post script read its waves. Both shared the machine with six other simulations.
+
+| reltol | err_db | lag_cycles | wrong_decisions | int1_int2 | int1 fit residual, mV rms | tran_points | Wall minutes |
+|---|---|---|---|---|---|---|---|
+| 1e-3 | -0.026 | 2.99 | 16 | -2.41e-3 | 1.28 | 229,680 | about 21 |
+| 5e-4 | -0.030 | 3.00 | 3 | -2.59e-3 | 0.06 | 313,569 | about 24 |
+
+err_db moves by 0.004 dB, so the conversion figure is converged at 1e-3 by the rule above. The decision count and the fitted resonator coefficient are not: at 1e-3 the loop overloads at tt between 60 and 84 us (see the note on converter decisions and integrator swing at the corners), and at 5e-4 it does not. The deck stays at 1e-3, because at 5e-4 a loaded CI machine would bring the run close to its 30-minute time-out.
 
 The deck now costs about 760 accepted time points a cycle, against about 280 at the old setting, so the converter takes about 23 minutes at tt where the architecture aims at 10. Nothing was done yet to make the circuit cheaper to simulate. The note on whole-circuit run time puts most of these points on the supply ring after each clock edge.
 
@@ -36,7 +45,7 @@ The same deck at ff_cold, reltol 1e-3, finished in 25.2 minutes (239,990 time po
 | tran_points | 242,870 | 239,990 |
 | Wall minutes | 23.4 | 25.2 |
 
-ss_hot and ss_cold were not run with this deck.
+On the merged circuit the deck was run at all four corners; the note on converter decisions and integrator swing at the corners has those figures.
 
 ## Long run
 

@@ -6,7 +6,7 @@ converter at tt, 60 us runs copied from the sign-off deck: with the 10 kHz tone 
 
 ## Cause
 
-The same copy with both diode_pd2nw_05v5 clamps taken out of G1 drifts at 3 V/s. The drift is about ten times the 10 V/s that preamp_thd shows at 1 kHz (see preamp-thd.md), so it grows with the signal frequency, as a charge pumped through a capacitance would. A minimum zero-biased junction cannot rectify the 0.75 nA that this takes, so the current is taken to be an artefact of the kit's diode model in ngspice transients. This has not been proven.
+The same copy with both diode_pd2nw_05v5 clamps taken out of G1 drifts at 3 V/s. The drift is about ten times the 10 V/s that preamp_thd shows at 1 kHz (see the note on preamp distortion), so it grows with the signal frequency, as a charge pumped through a capacitance would. A minimum zero-biased junction cannot rectify the 0.75 nA that this takes, so the current is taken to be an artefact of the kit's diode model in ngspice transients. This has not been proven.
 
 ## Fix
 

@@ -2,9 +2,9 @@
 
 ## Benches
 
-The capsule now reaches MIC through the package pad of the bench fixtures (2 nH bond wire, 2 pF on the die side), as every other pad does. The pad is placed in preamp_ac, preamp_noise, preamp_thd, preamp_offset, g1_headroom, startup, isolation, the A1 part of stability and the A1 common-mode step deck. The converter deck still ties the capsule straight to MIC.
+The capsule now reaches MIC through the package pad of the bench fixtures (2 nH bond wire, 2 pF on the die side), as every other pad does. The pad is placed in preamp_ac, preamp_noise, preamp_offset, g1_headroom, startup, isolation, the A1 part of stability and the A1 common-mode step deck. The converter and preamp_thd decks still tie the capsule straight to MIC, for the cost given under Distortion run.
 
-The preamp benches are loaded by int1_sc itself, in place of the earlier copy of its sampling switches and capacitors. OTA1 is left out, and int1's summing nodes are tied to VCMI and its outputs and resonator inputs to VCM, where OTA1 and OTA2 hold them. The AC and noise decks (preamp_ac, preamp_noise and the A1 loops of stability) hold int1 in PH1 with DC levels on the phase nets, because PH1 is where the preamp charges Cs1 and an AC analysis cannot clock the switches. The distortion deck runs clkgen from a 50 ohm clock through its own pad, with a fixed DAC pattern of alternating bits on clkgen's Y input, so that every PH2 dumps the sampled charge into VCMI and the DAC sets the top plates for the next PH1. The deck also prints mic_mvpp, the peak-to-peak swing of MIC on the die side over the kept record.
+The AC and noise benches are loaded by int1_sc itself, in place of the earlier copy of its sampling switches and capacitors. OTA1 is left out, and int1's summing nodes are tied to VCMI and its outputs and resonator inputs to VCM, where OTA1 and OTA2 hold them. The AC and noise decks (preamp_ac, preamp_noise and the A1 loops of stability) hold int1 in PH1 with DC levels on the phase nets, because PH1 is where the preamp charges Cs1 and an AC analysis cannot clock the switches. A distortion deck with clkgen from a 50 ohm clock through its own pad and a fixed DAC pattern of alternating bits on clkgen's Y input was tried as well (see Distortion run). preamp_thd prints mic_mvpp, the peak-to-peak swing of MIC over the kept record.
 
 The pad's 2 pF adds to the capacitance at MIC, so the capsule's transfer to MIC at 1 kHz drops from 0.355 to 0.276 at tt. The distortion deck sets its amplitude on the die side and is not affected. The converter's source amplitude must rise by the same ratio (1.284) to keep 100 mVpp on MIC.
 
@@ -79,4 +79,4 @@ With int1_sc and clkgen as its load, preamp_thd at tt did not finish within its 
 | ss_cold | -55.91 | 0.0017 | 287547 | 2.4 |
 | ff_cold | -55.68 | -0.0006 | 349452 | 2.7 |
 
-The cost has to come down before the row can be judged, for example by finding which node sets the time step in the clocked run.
+The earlier deck with only the pad added did not finish within its 8-minute time-out at tt either (a `signoff sim` run on the merged preamp). preamp_thd therefore keeps the earlier stand-in of int1's sampling input, clocked by bench phases, and the capsule straight on MIC, and the figures above stand for it. The cost of the pad and of the clocked load has to come down before either can go into the distortion run, for example by finding which node sets the time step.

@@ -10,4 +10,4 @@ dlygate4sd3_1 delays only about 0.27 ns per stage at ff_cold, which is roughly a
 
 ## Fix
 
-Each phase was given 13 gap cells and three cells between its early and late phases, and the output driver 13 delay cells. At ff_cold the non-overlap became 4.19 ns (3.36 ns to the early phase), the early phase led by 0.80 ns and the driver delay was 4.80 ns. The delay cells were later replaced by RC sections (see converter-run-time.md), which give 4.9 ns of non-overlap, 0.83 ns of early-phase margin and about 5.6 ns of driver delay at ff_cold.
+Each phase was given 13 gap cells and three cells between its early and late phases, and the output driver 13 delay cells. At ff_cold the non-overlap became 4.19 ns (3.36 ns to the early phase), the early phase led by 0.80 ns and the driver delay was 4.80 ns. The delay cells were later replaced by RC sections (see the note on whole-circuit run time), which give 4.9 ns of non-overlap, 0.83 ns of early-phase margin and about 5.6 ns of driver delay at ff_cold.

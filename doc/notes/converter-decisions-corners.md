@@ -1,0 +1,30 @@
+# Converter decisions and integrator swing at the corners
+
+## What failed
+
+The converter, run with `signoff sim` at the four corners on the merged circuit (double-tail comparator, G1 with a pd2nw stack upwards and one pw2nd downwards, A1's tail cascode, the inverter-chain driver), meets the conversion row everywhere but still makes decisions against the sign of int2, and its fitted resonator coefficient misses its 5% window at three corners.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| err_db | -0.026 | -0.017 | 0.017 | 0.008 |
+| lag_cycles | 2.99 | 3.01 | 1.76 | 1.53 |
+| idd_ua | 418.9 | 417.6 | 408.0 | 428.9 |
+| mic_mvpp | 96.5 | 94.8 | 96.3 | 97.7 |
+| wrong_decisions | 16 | 4 | 6 | 15 |
+| int1_int2 (design -2.5e-3) | -2.41e-3 | -3.08e-3 | -2.79e-3 | -2.27e-3 |
+| int1_fit_rms_mv | 1.28 | 0.09 | 0.12 | 0.22 |
+| int1, largest sample a side at the end of PH2, mV | 721 | 354 | 415 | 366 |
+| int2, largest sample a side at the end of PH2, mV | 815 | 182 | 422 | 267 |
+| tran_points | 229680 | 220960 | 212670 | 230300 |
+
+The other fitted coefficients (int1 against its input and the bit, int2 against int1 and the bit) stay within 0.3% of design at every corner. At tt the loop overloads between 60 and 84 us, with int2 swinging from rail to rail, and recovers by 92 us. The fit residual at tt is ten times that of the other corners for this reason.
+
+The run that the design review asks for under its finding 7, the converter at ss_cold with 165 mV at the source (-0.99 dBFS, 0.89 of full scale by the run's own expected level), read err_db -0.015, 2 decisions against int2, int1 at 476 mV and int2 at 728 mV a side at the end of PH2. int2 is far past the OTA's linear 0.35 V a side, and so is int1 at every corner.
+
+## Cause
+
+Not found, and partly numerical: at tt with reltol halved to 5e-4 the same deck made 3 decisions against int2, with no overload and a fit residual of 0.06 mV (see the note on converter tolerances). The comparator meets its own check on bouncing rails at every corner, with no wrong decision and 2.2 to 4.1 ns to decide 1 mV, so the wrong bits come from the whole circuit, where Y was seen to change at the fall of CMP on clear inputs (see the note on comparator decisions against the sign of int2). Each wrong bit pushes both integrators the wrong way, and a run of them can overload the loop, as at tt. The swing of int1 and int2 beyond the plan's figures may follow from the same bits. The resonator coefficient comes from a 5 fF Cr whose switch junctions and wire load are a large part of it, so it follows the MIM and junction corners.
+
+## Fix
+
+Open. The rows converter_decisions and int1_resonator_gain stay in the pending list, and so does the integrator swing. The wave files of these runs were read with a short script that sampled both outputs of each integrator 5 ns before each rise of CMP, from 20 us on.
