@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all netlists bench typical long tests loop signoff clean
+.PHONY: all netlists layout bench typical long tests loop signoff clean
 
 all: netlists
 
@@ -20,6 +20,18 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && xschem -n -s -q -x --rcfile ./xschemrc --tcl 'set undo_type memory' -o ../build/xschem -N $*.spice $*.sch > ../build/xschem/$*.log 2>&1 || { echo "xschem failed on $*"; cat ../build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat ../build/xschem/$*.log; exit 1; }
 	@if grep -nE '(^|\s)net[0-9]+(\s|$$)' $@; then echo "$*: a pin is left on an unnamed net"; rm -f $@; exit 1; fi
+
+# Draw the core cells in Magic, one Tcl script a cell
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(patsubst %,build/gds/%.gds,$(DRAWN))
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { echo "magic failed on $*"; cat $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/gds/$*.log; exit 1; }
 
 # Run one bench at one corner
 bench: netlists
