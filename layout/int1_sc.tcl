@@ -1,0 +1,295 @@
+# int1_sc layout
+
+# Draw a rectangle in microns
+proc rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    box values [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
+    paint $layer
+}
+
+# Draw a square centred on a point
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Draw one via with its landing pads
+array set via_cut {1 0.26 2 0.28 3 0.32 4 1.18}
+array set via_low {1 0.32 2 0.5 3 0.5 4 1.18}
+array set via_high {1 0.32 2 0.5 3 0.5 4 1.6}
+proc via {level x y} {
+    global via_cut via_low via_high
+    square m$level $x $y $via_low($level)
+    square m[expr {$level + 1}] $x $y $via_high($level)
+    square via$level $x $y $via_cut($level)
+}
+
+# Stack vias from one metal to another
+proc stack {x y from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        via $m $x $y
+    }
+}
+
+# Place a cell by its origin
+proc place {cell name x y {orient ""}} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    if {$orient eq ""} {
+        set inst [getcell $cell child 0 0]
+    } else {
+        set inst [getcell $cell $orient child 0 0]
+    }
+    select cell $inst
+    identify $name
+    select clear
+}
+
+# Label a port on metal
+proc pin {name layer x y} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+    port make
+}
+
+# Make the kit's devices
+puts "int1_sc: generating devices"
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11 l 11]
+set cr [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.4 l 1.4]
+set guard {botc 0 viagl 100 viagr 100}
+set dev(NL) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15 {*}$guard]
+set dev(PL) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 {*}$guard]
+set dev(N2) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 {*}$guard]
+set dev(N42) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 {*}$guard]
+
+# Gate pad height, source and drain offset, guard ring side offset
+array set gate_y {NL 0.62 PL 1.14 N2 1.12 N42 0.33}
+array set sd_dx {NL 0.22 PL 0.32 N2 0.22 N42 0.22}
+array set ring_dx {NL 0.79 PL 0.89 N2 0.79 N42 0.79}
+
+cellname create int1_sc
+load int1_sc
+tech unlock *
+
+# Array geometry
+set pitch 15.0
+set axis 67.5
+set row_y {0 18.2 42.8 67.4 85.6}
+set pattern {"" ABBABAAB ABBABAAB BAABABBA ""}
+set row_nets {{} {SUM OUT} {T B} {SUM OUT} {}}
+array set track {
+    0,SUMP 7.5 0,SUMN 10.7
+    1,OUTP 25.7 1,OUTN 28.9 1,TP 32.1 1,TN 35.3
+    2,BP 50.3 2,BN 53.5 2,SUMP 56.7 2,SUMN 59.9
+    3,OUTP 74.9 3,OUTN 78.1
+}
+array set join_x {TP -10 BP -13 SUMP -16 OUTP -19 TN 145 BN 148 SUMN 151 OUTN 154}
+
+# Place the unit array with its dummy ring
+puts "int1_sc: placing the capacitor array"
+array set count {}
+for {set r 0} {$r < 5} {incr r} {
+    set y [lindex $row_y $r]
+    for {set c 0} {$c < 10} {incr c} {
+        set x [expr {$c * $pitch}]
+        set s [expr {$c < 5 ? 1 : -1}]
+        set orient [expr {$s > 0 ? "" : "h"}]
+        if {$r == 0 || $r == 4 || $c == 0 || $c == 9} {
+            place $unit CDUM_${r}_$c $x $y $orient
+            rect m4 [expr {$x - 5.0 * $s}] [expr {$y - 0.6}] [expr {$x + 6.41 * $s}] [expr {$y + 0.6}]
+            continue
+        }
+        set side [expr {[string index [lindex $pattern $r] [expr {$c - 1}]] eq "A" ? "P" : "N"}]
+        lassign [lindex $row_nets $r] top bot
+        set kind [expr {$top eq "T" ? "CS" : "CI"}]
+        incr count($kind$side)
+        place $unit $kind$side$count($kind$side) $x $y $orient
+        set top_net [expr {$top eq "T" ? "T$side" : "SUM$side"}]
+        set bot_net [expr {$bot eq "B" ? "B$side" : "OUT$side"}]
+
+        # Run the top plate down and the bottom plate up to their tracks
+        set xt [expr {$x - 0.73 * $s}]
+        set yt $track([expr {$r - 1}],$top_net)
+        rect m4 [expr {$xt - 0.6}] [expr {$yt - 0.59}] [expr {$xt + 0.6}] [expr {$y - 5.0}]
+        via 4 $xt $yt
+        lappend tx([expr {$r - 1}],$top_net) $xt
+        set xb [expr {$x + 6.17 * $s}]
+        set yb $track($r,$bot_net)
+        rect m4 [expr {$xb - 0.6}] [expr {$y + 5.0}] [expr {$xb + 0.6}] [expr {$yb + 0.59}]
+        via 4 $xb $yb
+        lappend tx($r,$bot_net) $xb
+    }
+}
+
+# Tie the dummy ring together on metal4
+set y0 [lindex $row_y 0]
+set y4 [lindex $row_y 4]
+foreach y [list $y0 $y4] {
+    rect m4 -6.0 [expr {$y - 0.6}] 141.0 [expr {$y + 0.6}]
+}
+foreach xd {-0.73 135.73} {
+    rect m4 [expr {$xd - 0.6}] [expr {$y0 - 0.6}] [expr {$xd + 0.6}] [expr {$y4 + 0.6}]
+}
+
+# Draw the channel tracks on metal5 out to the join lines
+puts "int1_sc: routing the array"
+foreach key [array names tx] {
+    lassign [split $key ,] ch net
+    set xs [concat $tx($key) $join_x($net)]
+    set y $track($key)
+    rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.8}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 0.8}]
+    via 4 $join_x($net) $y
+    lappend join_y($net) $y
+}
+
+# Switch rows
+set ysw -18.0
+set sd_track {TP 0 TN 0 RTP 0 RTN 0 BP 1 BN 1 RBP 1 RBN 1 VINP 2 VINN 2 RESP 2 RESN 2
+    VCMI 3 VREFP 4 VREFN 5 VCM 6 SUMP 7 SUMN 8}
+set gate_track {PH1 0 PH1B 1 DP 2 DPB 3 DN 4 DNB 5 PH1E 6 PH2 7 PH2B 8}
+proc sd_y {net} {
+    global sd_track ysw
+    return [expr {$ysw - 3.0 - 0.8 * [dict get $sd_track $net]}]
+}
+proc gate_y_of {net} {
+    global gate_track ysw
+    return [expr {$ysw + 3.0 + 0.8 * [dict get $gate_track $net]}]
+}
+array set mirror {VINP VINN TP TN BP BN SUMP SUMN SUMN SUMP RESP RESN RTP RTN RBP RBN
+    VREFP VREFN VREFN VREFP}
+proc other {net} {
+    global mirror
+    if {[info exists mirror($net)]} { return $mirror($net) }
+    return $net
+}
+
+# P-side row from the outer edge inward; the N side mirrors it
+set switches {
+    MNINP NL PH1 VINP TP
+    MPINP PL PH1B VINP TP
+    MNDPP NL DP VREFP TP
+    MPDPP PL DPB VREFP TP
+    MNDNP NL DN VREFN TP
+    MPDNP PL DNB VREFN TP
+    MNEP N2 PH1E VCMI BP
+    MNSP N2 PH2 SUMP BP
+    MNRSP NL PH1 RESP RTP
+    MPRSP PL PH1B RESP RTP
+    MNRCP NL PH2 VCM RTP
+    MPRCP PL PH2B VCM RTP
+    MREP N42 PH1E VCMI RBP
+    MRSP N42 PH2 SUMN RBP
+}
+
+puts "int1_sc: placing the switches"
+set i 0
+foreach {name type gate left right} $switches {
+    set xp [expr {$axis - 8.0 - 3.0 * (13 - $i)}]
+    set d $sd_dx($type)
+    foreach {side x l_net r_net} [list P $xp $left $right N [expr {2 * $axis - $xp}] [other $right] [other $left]] {
+        set inst [string range $name 0 end-1]$side
+        place $dev($type) $inst $x $ysw
+
+        # Take source and drain down to their tracks
+        foreach {xt net} [list [expr {$x - $d}] $l_net [expr {$x + $d}] $r_net] {
+            set yt [sd_y $net]
+            rect m1 [expr {$xt - 0.115}] [expr {$yt - 0.16}] [expr {$xt + 0.115}] [expr {$ysw - 0.3}]
+            via 1 $xt $yt
+            lappend seg($net) $xt
+        }
+
+        # Take the gate up to its track
+        set yg [gate_y_of $gate]
+        rect m1 [expr {$x - 0.145}] [expr {$ysw + $gate_y($type)}] [expr {$x + 0.145}] [expr {$yg + 0.16}]
+        via 1 $x $yg
+        lappend seg($gate) $x
+
+        # Tie the guard ring to its rail
+        set yr [expr {$type eq "PL" ? $ysw + 0.45 : $ysw - 0.45}]
+        via 1 [expr {$x - $ring_dx($type)}] $yr
+        via 1 [expr {$x + $ring_dx($type)}] $yr
+    }
+    incr i
+}
+
+# Place the resonator capacitors either side of the axis
+puts "int1_sc: placing the resonator capacitors"
+place $cr CRP [expr {$axis - 4.0}] $ysw
+place $cr CRN [expr {$axis + 4.0}] $ysw h
+foreach {xt tnet xb bnet} [list [expr {$axis - 4.73}] RTP [expr {$axis - 2.63}] RBP \
+                                [expr {$axis + 4.73}] RTN [expr {$axis + 2.63}] RBN] {
+    foreach {x net} [list $xt $tnet $xb $bnet] {
+        set yt [sd_y $net]
+        rect m4 [expr {$x - 0.3}] [expr {$yt - 0.25}] [expr {$x + 0.3}] $ysw
+        stack $x $yt 2 4
+        lappend seg($net) $x
+    }
+}
+
+# Bring the array nets down to the switch tracks
+foreach net {TP BP SUMP TN BN SUMN OUTP OUTN} {
+    set x $join_x($net)
+    set ys $join_y($net)
+    if {$net in {OUTP OUTN}} {
+        set ylo [tcl::mathfunc::min {*}$ys]
+    } else {
+        set ylo [sd_y $net]
+        stack $x $ylo 2 4
+        lappend seg($net) $x
+    }
+    rect m4 [expr {$x - 0.7}] [expr {$ylo - 0.7}] [expr {$x + 0.7}] [expr {[tcl::mathfunc::max {*}$ys] + 0.7}]
+}
+
+# Draw the switch tracks on metal2
+puts "int1_sc: routing the switches"
+foreach net [array names seg] {
+    if {[dict exists $gate_track $net]} {
+        set y [gate_y_of $net]
+    } else {
+        set y [sd_y $net]
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$seg($net)] - 0.25}] [expr {$y - 0.16}] \
+        [expr {[tcl::mathfunc::max {*}$seg($net)] + 0.25}] [expr {$y + 0.16}]
+}
+
+# Supply rails through the guard rings
+rect m2 18.0 [expr {$ysw - 0.61}] 117.0 [expr {$ysw - 0.29}]
+rect m2 18.0 [expr {$ysw + 0.29}] 117.0 [expr {$ysw + 0.61}]
+
+# Guard ring of substrate taps round the array
+puts "int1_sc: drawing the array guard ring"
+set ring {-8.0 -7.5 143.0 93.5}
+lassign $ring gx1 gy1 gx2 gy2
+foreach {layer half} {psubdiff 0.25 locali 0.165 psubdiffcont 0.085} {
+    rect $layer [expr {$gx1 - $half}] [expr {$gy1 - $half}] [expr {$gx2 + $half}] [expr {$gy1 + $half}]
+    rect $layer [expr {$gx1 - $half}] [expr {$gy2 - $half}] [expr {$gx2 + $half}] [expr {$gy2 + $half}]
+    rect $layer [expr {$gx1 - $half}] [expr {$gy1 - $half}] [expr {$gx1 + $half}] [expr {$gy2 + $half}]
+    rect $layer [expr {$gx2 - $half}] [expr {$gy1 - $half}] [expr {$gx2 + $half}] [expr {$gy2 + $half}]
+}
+
+# Tie the dummy ring and the guard ring to VSS
+rect m4 [expr {$axis - 0.3}] [expr {$ysw - 0.7}] [expr {$axis + 0.3}] 0.6
+stack $axis [expr {$ysw - 0.45}] 2 4
+square m1 $axis $gy1 0.35
+square viali $axis $gy1 0.17
+stack $axis $gy1 1 4
+
+# Label the ports
+puts "int1_sc: labelling ports"
+pin VSS metal2 18.3 [expr {$ysw - 0.45}]
+pin VDD metal2 18.3 [expr {$ysw + 0.45}]
+foreach net {VINP VINN RESP RESN VCMI VREFP VREFN VCM SUMP SUMN} {
+    pin $net metal2 [expr {[tcl::mathfunc::min {*}$seg($net)] - 0.1}] [sd_y $net]
+}
+foreach net {PH1 PH1B PH1E PH2 PH2B DP DPB DN DNB} {
+    pin $net metal2 [expr {[tcl::mathfunc::min {*}$seg($net)] - 0.1}] [gate_y_of $net]
+}
+pin OUTP metal4 $join_x(OUTP) 50.0
+pin OUTN metal4 $join_x(OUTN) 50.0
+
+puts "int1_sc: writing int1_sc.gds"
+gds write int1_sc.gds
+quit -noprompt
