@@ -79,10 +79,11 @@ set axis 67.5
 set row_y {0 18.2 42.8 67.4 85.6}
 set pattern {"" ABBABAAB ABBABAAB BAABABBA ""}
 set row_nets {{} {SUM OUT} {T B} {SUM OUT} {}}
+# Channel tracks; each side's nets lie in mirrored order so that they see the same neighbours
 array set track {
     0,SUMP 7.5 0,SUMN 10.7
-    1,OUTP 25.7 1,OUTN 28.9 1,TP 32.1 1,TN 35.3
-    2,BP 50.3 2,BN 53.5 2,SUMP 56.7 2,SUMN 59.9
+    1,OUTP 25.7 1,TP 28.9 1,TN 32.1 1,OUTN 35.3
+    2,BP 50.3 2,SUMP 53.5 2,SUMN 56.7 2,BN 59.9
     3,OUTP 74.9 3,OUTN 78.1
 }
 array set join_x {TP -10 BP -13 SUMP -16 OUTP -19 TN 145 BN 148 SUMN 151 OUTN 154}
