@@ -58,6 +58,8 @@ proc pin {name layer x y} {
 puts "int1_sc: generating devices"
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11 l 11]
 set cr [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.4 l 1.4]
+# Put the gate contact on top only, so that sources and drains leave downward,
+# and metal on the guard rings' sides for the supply rails
 set guard {botc 0 viagl 100 viagr 100}
 set dev(NL) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15 {*}$guard]
 set dev(PL) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 {*}$guard]
@@ -71,7 +73,6 @@ array set ring_dx {NL 0.79 PL 0.89 N2 0.79 N42 0.79}
 
 cellname create int1_sc
 load int1_sc
-tech unlock *
 
 # Array geometry
 set pitch 15.0
@@ -97,6 +98,7 @@ for {set r 0} {$r < 5} {incr r} {
         set x [expr {$c * $pitch}]
         set s [expr {$c < 5 ? 1 : -1}]
         set orient [expr {$s > 0 ? "" : "h"}]
+        # Short each dummy's plates; the ring ties them to VSS below
         if {$r == 0 || $r == 4 || $c == 0 || $c == 9} {
             place $unit CDUM_${r}_$c $x $y $orient
             rect m4 [expr {$x - 5.0 * $s}] [expr {$y - 0.6}] [expr {$x + 6.41 * $s}] [expr {$y + 0.6}]
@@ -110,7 +112,9 @@ for {set r 0} {$r < 5} {incr r} {
         set top_net [expr {$top eq "T" ? "T$side" : "SUM$side"}]
         set bot_net [expr {$bot eq "B" ? "B$side" : "OUT$side"}]
 
-        # Run the top plate down and the bottom plate up to their tracks
+        # Run the top plate down and the bottom plate up to their tracks.
+        # The unit's top plate is centred 0.73 um left of its origin and its
+        # bottom-plate contact strip 6.17 um right, mirrored on the right half.
         set xt [expr {$x - 0.73 * $s}]
         set yt $track([expr {$r - 1}],$top_net)
         rect m4 [expr {$xt - 0.6}] [expr {$yt - 0.59}] [expr {$xt + 0.6}] [expr {$y - 5.0}]
@@ -262,8 +266,7 @@ rect m2 18.0 [expr {$ysw + 0.29}] 117.0 [expr {$ysw + 0.61}]
 
 # Guard ring of substrate taps round the array
 puts "int1_sc: drawing the array guard ring"
-set ring {-8.0 -7.5 143.0 93.5}
-lassign $ring gx1 gy1 gx2 gy2
+lassign {-8.0 -7.5 143.0 93.5} gx1 gy1 gx2 gy2
 foreach {layer half} {psubdiff 0.25 locali 0.165 psubdiffcont 0.085} {
     rect $layer [expr {$gx1 - $half}] [expr {$gy1 - $half}] [expr {$gx2 + $half}] [expr {$gy1 + $half}]
     rect $layer [expr {$gx1 - $half}] [expr {$gy2 - $half}] [expr {$gx2 + $half}] [expr {$gy2 + $half}]
