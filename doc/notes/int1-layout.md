@@ -20,7 +20,7 @@ Magic's kit extraction adds about 12 fF across the plates of every unit on top o
 
 ## Figures
 
-These come from `signoff run signoff/int1_sc.toml` at commit a553281, which ended SIGNOFF PASS with DRC clean in KLayout and Magic and LVS matching 54 devices and 23 ports.
+These come from `signoff run signoff/int1_sc.toml` at commit 4f7c4a2, which ended SIGNOFF PASS with DRC clean in KLayout and Magic and LVS matching 54 devices and 23 ports.
 
 | Figure | Value |
 |---|---|
