@@ -106,10 +106,4 @@ N 530 70 530 140 {lab=VSS}
 N 500 140 530 140 {lab=VSS}
 C {devices/lab_pin.sym} 500 140 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {pad stage, 15 mA, 1.5 ns edge into 22 pF at tt} 560 -120 0 0 0.25 0.25 {}
-N 540 0 700 0 {lab=DOUT}
-N 700 0 1160 0 {lab=DOUT}
-C {devices/capa.sym} 700 60 0 0 {name=cw_dout m=1 value=50f footprint=1206 device="ceramic capacitor"}
-N 700 0 700 30 {lab=DOUT}
-N 700 90 700 140 {lab=VSS}
-C {devices/lab_pin.sym} 700 140 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to the pad} 730 70 0 0 0.25 0.25 {}
+N 540 0 1160 0 {lab=DOUT}
