@@ -100,58 +100,6 @@ C {lab_pin.sym} 980 820 0 0 {name=l104 sig_type=std_logic lab=L2N}
 C {lab_pin.sym} 980 860 0 0 {name=l105 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1100 840 0 0 {name=l106 sig_type=std_logic lab=DNB}
 T {DAC gate complement} 1130 870 0 0 0.25 0.25 {}
-C {capa.sym} 1040 960 0 0 {name=cw_ph1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 930 0 0 {name=l107 sig_type=std_logic lab=PH1}
-C {lab_pin.sym} 1040 990 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 990 0 0 0.25 0.25 {}
-C {capa.sym} 1040 1080 0 0 {name=cw_ph1b m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 1050 0 0 {name=l109 sig_type=std_logic lab=PH1B}
-C {lab_pin.sym} 1040 1110 0 0 {name=l110 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 1110 0 0 0.25 0.25 {}
-C {capa.sym} 1040 1200 0 0 {name=cw_ph1e m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 1170 0 0 {name=l111 sig_type=std_logic lab=PH1E}
-C {lab_pin.sym} 1040 1230 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 1230 0 0 0.25 0.25 {}
-C {capa.sym} 1040 1320 0 0 {name=cw_ph1eb m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 1290 0 0 {name=l113 sig_type=std_logic lab=PH1EB}
-C {lab_pin.sym} 1040 1350 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 1350 0 0 0.25 0.25 {}
-C {capa.sym} 1040 1440 0 0 {name=cw_ph2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 1410 0 0 {name=l115 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 1040 1470 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 1470 0 0 0.25 0.25 {}
-C {capa.sym} 1040 1560 0 0 {name=cw_ph2b m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 1530 0 0 {name=l117 sig_type=std_logic lab=PH2B}
-C {lab_pin.sym} 1040 1590 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 1590 0 0 0.25 0.25 {}
-C {capa.sym} 1040 1680 0 0 {name=cw_ph2e m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 1650 0 0 {name=l119 sig_type=std_logic lab=PH2E}
-C {lab_pin.sym} 1040 1710 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 1710 0 0 0.25 0.25 {}
-C {capa.sym} 1040 1800 0 0 {name=cw_ph2eb m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 1770 0 0 {name=l121 sig_type=std_logic lab=PH2EB}
-C {lab_pin.sym} 1040 1830 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 1830 0 0 0.25 0.25 {}
-C {capa.sym} 1040 1920 0 0 {name=cw_cmp m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 1890 0 0 {name=l123 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 1040 1950 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 1950 0 0 0.25 0.25 {}
-C {capa.sym} 1040 2040 0 0 {name=cw_dp m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 2010 0 0 {name=l125 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 1040 2070 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 2070 0 0 0.25 0.25 {}
-C {capa.sym} 1040 2160 0 0 {name=cw_dpb m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 2130 0 0 {name=l127 sig_type=std_logic lab=DPB}
-C {lab_pin.sym} 1040 2190 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 2190 0 0 0.25 0.25 {}
-C {capa.sym} 1040 2280 0 0 {name=cw_dn m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 2250 0 0 {name=l129 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1040 2310 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 2310 0 0 0.25 0.25 {}
-C {capa.sym} 1040 2400 0 0 {name=cw_dnb m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 2370 0 0 {name=l131 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 1040 2430 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {wire-load estimate, route to both integrators} 1130 2430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -400 1000 0 0 {name=Rgap1
 L=27.5
 model=res_high_po_0p35
