@@ -122,12 +122,12 @@ proc draw_phase {n} {
     place_mim Clead$n 17.5 -8.5 7
 
     puts "clkgen: wiring phase $n"
-    # Gate output G_0 to the gap resistor
+    # Wire G_0 to the gap resistor
     via 3.9 0.6 li m2
     rect metal2 3.8 -1.7 4.0 0.6
     via 3.9 -1.7 m1 m2
 
-    # G_13_RC from the gap resistor to its capacitor and the restoring buffer
+    # Wire G_13_RC to its capacitor and buffer
     via 4.875 1.17 li m2
     rect metal2 4.775 -0.55 4.975 1.17
     via 4.875 -0.55 m2 m3
@@ -139,7 +139,7 @@ proc draw_phase {n} {
     via 32.8 -3.3 m3 m4
     rect metal4 32.55 -5.3 33.05 -3.3
 
-    # G_13 to both early drivers and the lead resistor
+    # Wire G_13 to the early drivers and lead resistor
     via 5.805 1.2 li m1
     via 7.67 1.195 li m1
     via 10.6 1.2 li m1
@@ -149,7 +149,7 @@ proc draw_phase {n} {
     rect metal2 8.2 -3.75 8.4 0.6
     via 8.3 -3.75 m1 m2
 
-    # L_RC from the lead resistor to its capacitor and the restoring buffer
+    # Wire L_RC to its capacitor and buffer
     via 19.2 -3.75 m1 m2
     rect metal2 19.0 -3.91 19.4 -3.1
     via 19.2 -3.3 m2 m4
@@ -160,7 +160,7 @@ proc draw_phase {n} {
     rect metal2 6.2 -1.25 6.4 1.17
     via 6.3 1.17 li m2
 
-    # L to both late drivers and the phase's own loads
+    # Wire L to the late drivers and their loads
     via 7.185 1.2 li m1
     via 13.16 1.195 li m1
     via 16.1 1.2 li m1
@@ -170,11 +170,11 @@ proc draw_phase {n} {
     rect metal1 7.025 1.85 [expr {$last + 0.16}] 2.15
     foreach x [concat {7.185 13.16 16.1} $loads] { rect metal1 [expr {$x - 0.16}] 1.2 [expr {$x + 0.16}] 2.15 }
 
-    # Phase outputs, all alike
+    # Bring the phase outputs up alike
     foreach x {9.14 12.16 17.68} { via $x 1.2 li m2 }
     via 14.66 1.2 li m3
 
-    # Feedback from this phase into the other phase's gate
+    # Feed this phase back to the other gate
     if {$n == 1} { set column 2.2 } else { set column 3.0 }
     rect metal3 [expr {$column - 0.2}] 1.0 14.86 1.4
     via $column 1.2 m2 m3
@@ -183,7 +183,7 @@ proc draw_phase {n} {
     rect metal1 [expr {$column - 0.16}] 4.08 3.64 4.4
     via 3.48 4.24 li m1
 
-    # Clock into this phase's gate, on the track nearest the shared rail
+    # Clock this phase's gate
     if {$n == 1} {
         via 2.52 2.0 li m1
         rect metal1 2.36 1.85 4.5 2.15
@@ -194,7 +194,7 @@ proc draw_phase {n} {
     via 4.34 1.2 li m1
 
     puts "clkgen: tying rings and plates of phase $n"
-    # VSS bus along the row's VGND rail
+    # Run a VSS bus along the VGND rail
     rect metal1 0 -0.6 36.0 -0.1
     foreach x {12.65 25.0} {
         rect metal1 [expr {$x - 0.15}] -1.075 [expr {$x + 0.15}] -0.1
@@ -204,7 +204,7 @@ proc draw_phase {n} {
     pad mcon 12.65 -2.44 0.17 0.17
     pad mcon 12.65 -3.01 0.17 0.17
 
-    # Bottom plates to VSS
+    # Tie the bottom plates to VSS
     rect metal3 21.9 -12.2 23.1 -4.8
     rect metal3 34.9 -10.3 36.0 -9.7
     via 35.7 -10.0 m2 m3
@@ -219,7 +219,7 @@ draw_phase 1
 draw_phase 2
 
 puts "clkgen: wiring the clock input"
-# CK from the input buffer to the inverter and, across the rail, to the phase 2 gate
+# Wire CK to the inverter and the phase 2 gate
 via 0.675 0.6 li m1
 via 2.045 0.6 li m1
 rect metal1 0.515 0.44 2.205 0.76
@@ -227,24 +227,24 @@ via 1.0 0.6 m1 m2
 rect metal2 0.9 0.6 1.1 3.44
 via 1.0 3.44 m1 m2
 
-# Y to the four DAC gates
+# Wire Y to the DAC gates
 foreach {x y} {20.49 4.24 22.55 4.24 26.2 4.265 27.39 4.3} { via $x $y li m3 }
 rect metal3 20.29 4.04 27.59 4.5
 
-# L2N to the two DN gates
+# Wire L2N to the DN gates
 via 18.905 4.24 li m1
 via 25.29 4.265 li m1
 via 28.21 4.3 li m1
 rect metal1 18.745 4.69 28.37 4.99
 foreach x {18.905 25.29 28.21} { rect metal1 [expr {$x - 0.16}] 4.08 [expr {$x + 0.16}] 4.99 }
 
-# DAC and strobe outputs
+# Bring up the DAC and strobe outputs
 foreach {x y} {19.17 1.2 21.41 4.24 24.155 4.24 26.87 4.27 29.14 4.24} { via $x $y li m2 }
 
-# VGND rails of both rows joined at the right
+# Join both VGND rails at the right
 rect metal2 35.5 -0.35 35.9 5.79
 
-# CLK input
+# Bring up the CLK input
 via 1.57 1.17 li m2
 
 puts "clkgen: labelling the ports"

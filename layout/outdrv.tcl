@@ -68,21 +68,21 @@ place_device pfet_01v8 MPD2 6 3.4 w 1 l 3.5 nf 1
 place_device nfet_01v8 MN1 12 -6.17 w 4 l 0.15 nf 8
 place_device pfet_01v8 MP1 12 3.4 w 4 l 0.15 nf 16
 
-# Merge the wells of the row and the PMOS devices
+# Merge the PMOS wells with the row's
 rect nwell -0.265 2.835 21.085 9.325
 
 puts "outdrv: wiring the delay chain"
-# PH1E into the first inverter
+# Feed PH1E to the input inverter
 via 0.945 1.195 li m1
 rect metal1 -0.6 1.035 1.105 1.355
 
-# D_0 to the first long inverter
+# Wire D_0 to the first long inverter
 via 1.42 1.2 li m2
 via 1.42 -1.11 m1 m2
 via 1.42 3.91 m1 m2
 rect metal2 1.32 -1.11 1.52 3.91
 
-# D_1 to the second long inverter
+# Wire D_1 to the second long inverter
 via 4.36 -1.595 m1 m2
 via 4.36 4.73 m1 m2
 rect metal2 4.26 -1.595 4.46 4.73
@@ -93,7 +93,7 @@ rect metal2 7.5 -1.11 7.7 3.91
 via 7.6 2.0 m2 m3
 rect metal3 4.36 1.83 7.6 2.17
 
-# D_2 to the edge buffer
+# Wire D_2 to the edge buffer
 via 6.57 -1.595 m1 m2
 via 6.57 4.73 m1 m2
 rect metal2 6.47 -1.595 6.67 4.73
@@ -101,21 +101,21 @@ via 6.57 1.17 m2 m3
 via 2.115 1.17 li m3
 rect metal3 2.115 1.0 6.57 1.34
 
-# PHD into the flop clock
+# Clock the flop from PHD
 via 3.045 1.2 li m1
 via 3.485 1.2 li m1
 rect metal1 2.885 1.04 3.645 1.36
 
-# Y into the flop data
+# Bring Y to the flop
 via 4.78 0.9 li m2
 
-# Q into the predriver
+# Wire Q to the predriver
 via 10.41 1.2 li m1
 via 11.0 1.2 li m1
 rect metal1 10.25 1.04 11.16 1.36
 
 puts "outdrv: tying sources and guard rings"
-# Long inverter sources to their rings
+# Tie long inverter sources to their rings
 foreach {x y} {0 4.73 0 -1.595} {
     via $x $y li m1
     rect metal1 -0.085 [expr {$y - 0.16}] 0.685 [expr {$y + 0.16}]
@@ -125,7 +125,7 @@ foreach {x y} {10.93 4.73 10.93 -1.595} {
     rect metal1 10.245 [expr {$y - 0.16}] 11.015 [expr {$y + 0.16}]
 }
 
-# Long inverter rings to the rails
+# Tie long inverter rings to the rails
 foreach x {2.6 8.6} {
     pad mcon $x 3.4 0.17 0.17
     rect metal1 [expr {$x - 0.3}] 2.9 [expr {$x + 0.3}] 3.515
@@ -134,13 +134,13 @@ foreach x {2.6 8.6} {
 }
 
 puts "outdrv: wiring the pad stage"
-# QB to both gate rows
+# Wire QB to both gate rows
 via 12.58 1.2 li m2
 via 12.58 -1.04 m1 m2
 via 12.58 3.91 m1 m2
 rect metal2 12.48 -1.04 12.68 3.91
 
-# Gate rows and side links
+# Join the gate rows
 rect metal1 12.42 3.795 21.01 4.025
 rect metal1 13.145 8.435 21.01 8.665
 rect metal1 20.53 3.795 21.01 8.665
@@ -148,7 +148,7 @@ rect metal1 12.42 -1.225 17.09 -0.995
 rect metal1 12.665 -5.775 17.09 -5.545
 rect metal1 16.69 -5.775 17.09 -0.995
 
-# Drains to DOUT on metal2
+# Join the drains to DOUT on metal2
 rect metal2 12.92 1.2 19.9 1.6
 for {set k 1} {$k < 16} {incr k 2} {
     set x [expr {12.57 + 0.48 * $k}]
@@ -161,7 +161,7 @@ for {set k 1} {$k < 8} {incr k 2} {
     foreach y {-5.0 -4.2 -2.6 -1.8} { finger_via $x $y m2 }
 }
 
-# Sources to the rails on metal3
+# Tie the sources to the rails on metal3
 for {set k 0} {$k <= 16} {incr k 2} { finger_via [expr {12.57 + 0.48 * $k}] 6.23 m3 }
 for {set k 0} {$k <= 8} {incr k 2} { finger_via [expr {12.57 + 0.48 * $k}] -3.385 m3 }
 rect metal3 11.8 6.03 20.45 6.43
