@@ -1,0 +1,421 @@
+# Integrator OTA layout
+
+puts "ota: placing devices"
+load ota -force
+snap internal
+
+# Paint helpers, in microns
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc via1 {x y} {
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+}
+proc via2 {x y} {
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    rect metal2 [expr {$x-0.19}] [expr {$y-0.14}] [expr {$x+0.19}] [expr {$y+0.14}]
+    rect metal3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+}
+proc via3 {x y} {
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect metal4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+proc tie {x y} {
+    rect viali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    via1 $x $y
+}
+proc m2 {y x1 x2} { rect metal2 [expr {min($x1,$x2)-0.16}] [expr {$y-0.13}] [expr {max($x1,$x2)+0.16}] [expr {$y+0.13}] }
+proc m3 {x y1 y2} { rect metal3 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}] }
+proc m1v {x y1 y2} { rect metal1 [expr {$x-0.13}] [expr {min($y1,$y2)-0.13}] [expr {$x+0.13}] [expr {max($y1,$y2)+0.13}] }
+
+# Place a kit MOSFET by its left guard-ring line and top guard-ring line
+proc dev {name type w l nf xl ytop} {
+    global D
+    set c [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf topc 0 botc 1]
+    set fb [cellname list property $c FIXED_BBOX]
+    set hx [expr {[lindex $fb 2]/200.0}]
+    set hy [expr {[lindex $fb 3]/200.0}]
+    set cx [expr {$xl+$hx}]
+    set cy [expr {$ytop-$hy}]
+    box ${cx}um ${cy}um ${cx}um ${cy}um
+    getcell $c child 0 0
+    identify $name
+    set pitch [expr {$l+0.29}]
+    set bot [expr {$ytop-0.475-$w}]
+    set D($name,cx) $cx
+    set D($name,nf) $nf
+    set D($name,pitch) $pitch
+    set D($name,pad) [expr {$bot - ([string match n* $type] ? 0.275 : 0.32)}]
+    set D($name,half) [expr {max(0.145, $l/2.0-0.02)}]
+    set D($name,bot) $bot
+    return [expr {$cx+$hx}]
+}
+proc sx {name k} {
+    global D
+    return [expr {$D($name,cx) + ($k - $D($name,nf)/2.0)*$D($name,pitch)}]
+}
+proc fx {name f} {
+    global D
+    return [expr {$D($name,cx) + ($f - ($D($name,nf)-1)/2.0)*$D($name,pitch)}]
+}
+# Via every stripe of one parity onto the strap at y
+proc strap {name parity y} {
+    global D
+    for {set k $parity} {$k <= $D($name,nf)} {incr k 2} { via1 [sx $name $k] $y }
+}
+# Gate bar over all fingers of the named devices, at their pad line
+proc bar {first last {x1 {}} {x2 {}}} {
+    global D
+    set y $D($first,pad)
+    set a [expr {[fx $first 0] - $D($first,half)}]
+    set b [expr {[fx $last [expr {$D($last,nf)-1}]] + $D($last,half)}]
+    if {$x1 ne {}} { set a [expr {min($a,$x1)}] }
+    if {$x2 ne {}} { set b [expr {max($b,$x2)}] }
+    rect metal1 $a [expr {$y-0.115}] $b [expr {$y+0.115}]
+}
+# Join the drain stripe of a diode to its gate bar
+proc diode {name k} {
+    global D
+    set x [sx $name $k]
+    rect metal1 [expr {$x-0.115}] [expr {$D($name,pad)-0.115}] [expr {$x+0.115}] [expr {$D($name,bot)+0.1}]
+}
+
+# Strap levels inside a row, from its top guard-ring line
+proc lv {ytop k} { return [expr {$ytop-0.685-0.6*($k-1)}] }
+
+# Rows: PMOS on VDD, input pair on TAIL, NMOS on VSS
+set Y1 0.0
+set Y2 -9.2
+set Y3 -16.8
+
+# Guard rings of unequal height may not overlap in part, so such neighbours
+# keep a gap and each ring gets its own ties.
+set gap 0.6
+set x 0.0
+foreach {n w l nf g} {MPC 2 2 1 0  MPB 6 0.5 2 1  MP3 6 0.5 1 0  MP4 6 0.5 2 0  MPCP 6 0.5 4 0  MPSP 6 0.5 4 0
+                      MPT 6 0.5 8 0  MPSN 6 0.5 4 0  MPCN 6 0.5 4 0} {
+    if {$g} { lappend r1sides $x; set x [expr {$x+$gap}] }
+    lappend r1sides $x
+    set x [dev X$n pfet_01v8 $w $l $nf $x $Y1]
+}
+lappend r1sides $x
+set x [expr {$x+$gap}]
+lappend r1sides $x
+set xchain $x
+foreach n {MSABP MRABP MRABN MSABN} {
+    set x [dev X$n pfet_01v8 0.42 0.15 1 $x $Y1]
+}
+# Fill the gaps between well pieces of the PMOS row
+rect nwell [lindex $r1sides 1] 0.265 [lindex $r1sides 2] -3.575
+rect nwell [expr {$xchain-$gap}] 0.265 $xchain -1.995
+
+set xpair [expr {($D(XMPT,cx)) - 7.02}]
+set x $xpair
+foreach n {M1A M2A M2B M1B} {
+    lappend r2sides $x
+    set x [dev X$n pfet_01v8_lvt 5 0.5 3 $x $Y2]
+}
+lappend r2sides $x
+
+set r3devs {MNC 0.42 4 1 0  MN2 1 2 1 1  MN1 2 2 1 1  MNB 2 2 1 0  MNR 2 1 1 0
+            MNCP 4 0.5 1 1  MNSP 4 1 2 0  MNSN 4 1 2 0  MNCN 4 0.5 1 0}
+set x [expr {$xchain - $gap}]
+foreach {n w l nf g} $r3devs {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $l nf $nf topc 0 botc 1]
+    set x [expr {$x - [lindex [cellname list property $cell FIXED_BBOX] 2]/100.0 - $g*$gap}]
+}
+foreach {n w l nf g} $r3devs {
+    if {$g} { lappend r3sides $x; set x [expr {$x+$gap}] }
+    lappend r3sides $x
+    set x [dev X$n nfet_01v8 $w $l $nf $x $Y3]
+}
+lappend r3sides $x
+set x [expr {$x+$gap}]
+foreach n {MSAP MRAP MRAN MSAN MSBP MRBP MRBN MSBN} {
+    set x [dev X$n nfet_01v8 0.42 0.15 1 $x $Y3]
+}
+
+puts "ota: placing capacitors"
+set capy -32.5
+foreach {n w cx} {CCP 7 6.0  CRP 5 15.86  CRN 5 24.72  CCN 7 34.58} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+    set cy [expr {$capy - $w/2.0 - 0.2}]
+    box ${cx}um ${cy}um ${cx}um ${cy}um
+    getcell $cell child 0 0
+    identify X$n
+    set C($n,top) [expr {$cx - 1.0}]
+    set C($n,bot) [expr {$cx + $w/2.0 + 0.6}]
+    set C($n,cy) $cy
+}
+
+puts "ota: wiring the PMOS row"
+# VDD straps and well ties
+set y [lv $Y1 1]
+m2 $y 0 $xchain
+foreach n {MPC MPB MP3 MP4 MPSP MPT MPSN} { strap X$n 0 $y }
+foreach s $r1sides { tie $s $y }
+# Bias drains, each on its own level out to its column
+set c(VBPC) [sx XMN2 1]
+set c(VBP) [sx XMN1 1]
+set c(VBNC) [sx XMNC 0]
+set c(VBN) [sx XMNR 1]
+set c(TAIL) [sx XMPT 1]
+set c(OUTP) [sx XMNCP 0]
+set c(OUTN) [sx XMNCN 1]
+set c(FP) [expr {([sx XMNCP 1]+[sx XMNSP 1])/2}]
+set c(FN) [sx XM1B 3]
+foreach {n k net} {MPC 2 VBPC  MPB 3 VBP  MP3 4 VBNC  MP4 5 VBN} {
+    set y [lv $Y1 $k]
+    strap X$n 1 $y
+    m2 $y [sx X$n 1] $c($net)
+    via2 $c($net) $y
+}
+bar XMPC XMPC {} [expr {[sx XMPC 1]+0.115}]
+diode XMPC 1
+# Tail, load and cascode drains
+set y [lv $Y1 2]
+strap XMPT 1 $y
+m2 $y [sx XMPT 1] [sx XMPT 7]
+via2 $c(TAIL) $y
+set y [lv $Y1 6]
+strap XMPCP 0 $y
+strap XMPSP 1 $y
+m2 $y [sx XMPCP 0] [sx XMPSP 3]
+strap XMPSN 1 $y
+strap XMPCN 0 $y
+m2 $y [sx XMPSN 1] [sx XMPCN 4]
+set y [lv $Y1 7]
+strap XMPCP 1 $y
+m2 $y [sx XMPCP 1] $c(OUTP)
+via2 $c(OUTP) $y
+strap XMPCN 1 $y
+m2 $y [sx XMPCN 1] $c(OUTN)
+via2 $c(OUTN) $y
+# VBP gates and VBPC cascode gates
+set yg $D(XMPB,pad)
+bar XMPB XMP4
+bar XMPSP XMPSN
+bar XMPCP XMPCP
+bar XMPCN XMPCN
+m2 $yg [fx XMPB 0] [fx XMPSN 3]
+foreach n {MPB MP3 MP4 MPSP MPT MPSN} { via1 $D(X$n,cx) $yg }
+via2 $c(VBP) $yg
+set yc -7.9
+foreach n {MPCP MPCN} {
+    m1v $D(X$n,cx) $yg $yc
+    via1 $D(X$n,cx) $yc
+}
+m2 $yc $D(XMPCP,cx) $D(XMPCN,cx)
+via2 $c(VBPC) $yc
+# Switch chain: joins, columns and phase gates
+set y [lv $Y1 1]
+foreach {a b} {MSABP MRABP  MRABN MSABN} {
+    rect metal1 [sx X$a 1] [expr {$y-0.21}] [sx X$b 0] [expr {$y+0.21}]
+}
+rect metal1 [sx XMRABP 1] [expr {$y-0.21}] [sx XMRABN 0] [expr {$y+0.21}]
+set c(SENSEP) [sx XMSABP 0]
+set c(RAP) [expr {([sx XMSABP 1]+[sx XMRABP 0])/2}]
+set c(VCM) [expr {([sx XMRABP 1]+[sx XMRABN 0])/2}]
+set c(RAN) [expr {([sx XMRABN 1]+[sx XMSABN 0])/2}]
+set c(SENSEN) [sx XMSABN 1]
+foreach net {SENSEP RAP VCM RAN SENSEN} {
+    via1 $c($net) $y
+    via2 $c($net) $y
+}
+foreach {n yp} {MSABP -9.1  MRABP -8.5  MRABN -8.5  MSABN -9.1} {
+    m1v $D(X$n,cx) $D(X$n,pad) $yp
+    via1 $D(X$n,cx) $yp
+}
+m2 -8.5 $D(XMRABP,cx) [expr {$D(XMRABN,cx)+1.0}]
+m2 -9.1 $D(XMSABP,cx) [expr {$D(XMSABN,cx)+1.0}]
+
+puts "ota: wiring the input pair"
+set y [lv $Y2 1]
+m2 $y [lindex $r2sides 0] [lindex $r2sides end]
+foreach n {M1A M2A M2B M1B} { strap X$n 0 $y }
+foreach s $r2sides { tie $s $y }
+via2 $c(TAIL) $y
+set y [lv $Y2 2]
+strap XM1A 1 $y
+strap XM1B 1 $y
+m2 $y [sx XM1A 1] [sx XM1B 3]
+via2 $c(FN) $y
+set y [lv $Y2 3]
+strap XM2A 1 $y
+strap XM2B 1 $y
+m2 $y [sx XM2A 1] $c(FP)
+via2 $c(FP) $y
+# INN on the inner pair, INP on the outer pair
+bar XM2A XM2B
+set yg $D(XM2A,pad)
+m2 $yg $D(XM2A,cx) $D(XM2B,cx)
+via1 $D(XM2A,cx) $yg
+via1 $D(XM2B,cx) $yg
+set yinp -16.1
+foreach n {M1A M1B} {
+    bar X$n X$n
+    m1v $D(X$n,cx) $yg $yinp
+    via1 $D(X$n,cx) $yinp
+}
+m2 $yinp $D(XM1A,cx) $D(XM1B,cx)
+
+puts "ota: wiring the NMOS row"
+set y [lv $Y3 1]
+m2 $y [expr {[sx XMNC 1]}] [lindex $r3sides end]
+strap XMNC 1 $y
+foreach n {MN2 MN1 MNB MNR} { via1 [sx X$n 0] $y }
+strap XMNSP 0 $y
+strap XMNSN 0 $y
+foreach s [lrange $r3sides 1 end] { tie $s $y }
+# VBNC diode and its column
+via1 $c(VBNC) $y
+via2 $c(VBNC) $y
+diode XMNC 0
+# Bias and cascode drains up to their columns
+set y [lv $Y3 2]
+foreach {n k net} {MN2 1 VBPC  MN1 1 VBP  MNR 1 VBN  MNCP 0 OUTP  MNCN 1 OUTN} {
+    via1 [sx X$n $k] $y
+    via2 $c($net) $y
+}
+# Folding nodes
+set y [lv $Y3 3]
+via1 [sx XMNCP 1] $y
+via1 [sx XMNSP 1] $y
+m2 $y [sx XMNCP 1] [sx XMNSP 1]
+via2 $c(FP) $y
+set y [lv $Y3 4]
+via1 [sx XMNSN 1] $y
+via1 [sx XMNCN 0] $y
+m2 $y $c(FN) [sx XMNCN 0]
+via2 $c(FN) $y
+# IB mirror gates and the two diodes
+bar XMN1 XMNB [expr {$D(XMN2,cx)-0.13}] [expr {[sx XMNB 1]+0.115}]
+diode XMNB 1
+rect metal1 [expr {$D(XMN2,cx)-0.13}] $D(XMN1,pad) [expr {$D(XMN2,cx)+0.13}] $D(XMN2,pad)
+bar XMN2 XMN2
+bar XMNR XMNR {} [expr {[sx XMNR 1]+0.115}]
+diode XMNR 1
+# VBN out to the chain
+set yvbn [lv $Y3 5]
+via2 $c(VBN) $yvbn
+# Cascode and CMFB gates
+set yvbnc -22.7
+set ycmc -23.3
+bar XMNC XMNC [expr {[sx XMNC 0]-0.115}]
+m1v $D(XMNC,cx) $D(XMNC,pad) $yvbnc
+via1 $D(XMNC,cx) $yvbnc
+foreach n {MNCP MNCN} {
+    bar X$n X$n
+    m1v $D(X$n,cx) $D(X$n,pad) $yvbnc
+    via1 $D(X$n,cx) $yvbnc
+}
+m2 $yvbnc $D(XMNC,cx) $D(XMNCN,cx)
+bar XMNSP XMNSN
+set xs [lindex $r3sides 10]
+m1v $xs $D(XMNSP,pad) $ycmc
+via1 $xs $ycmc
+
+# Switch chains: SENSEP RAP VCM RAN SENSEN, then CMC RBP VBN RBN CMC
+set y [lv $Y3 1]
+foreach {a b} {MSAP MRAP  MRAP MRAN  MRAN MSAN  MSBP MRBP  MRBP MRBN  MRBN MSBN} {
+    rect metal1 [sx X$a 1] [expr {$y-0.21}] [sx X$b 0] [expr {$y+0.21}]
+}
+foreach net {SENSEP RAP VCM RAN SENSEN} {
+    via1 $c($net) $y
+    via2 $c($net) $y
+}
+set c(CMC1) [sx XMSBP 0]
+set c(RBP) [expr {([sx XMSBP 1]+[sx XMRBP 0])/2}]
+set c(VBNB) [expr {([sx XMRBP 1]+[sx XMRBN 0])/2}]
+set c(RBN) [expr {([sx XMRBN 1]+[sx XMSBN 0])/2}]
+set c(CMC2) [sx XMSBN 1]
+foreach net {CMC1 RBP RBN CMC2} {
+    via1 $c($net) $y
+    via2 $c($net) $y
+}
+via1 $c(VBNB) $y
+rect metal2 [expr {$c(VBNB)-0.13}] $yvbn [expr {$c(VBNB)+0.13}] $y
+m2 $yvbn $c(VBN) $c(VBNB)
+m2 $ycmc $xs $c(CMC2)
+via2 $c(CMC1) $ycmc
+via2 $c(CMC2) $ycmc
+foreach {n yp} {MSAP -24.5  MRAP -23.9  MRAN -23.9  MSAN -24.5  MSBP -24.5  MRBP -23.9  MRBN -23.9  MSBN -24.5} {
+    m1v $D(X$n,cx) $D(X$n,pad) $yp
+    via1 $D(X$n,cx) $yp
+}
+m2 -23.9 $D(XMRAP,cx) [expr {$D(XMRBN,cx)+1.0}]
+m2 -24.5 $D(XMSAP,cx) [expr {$D(XMSBN,cx)+1.0}]
+
+puts "ota: wiring the columns"
+m3 $c(VBPC) [lv $Y1 2] [lv $Y3 2]
+m3 $c(VBP) [lv $Y1 3] [lv $Y3 2]
+m3 $c(VBNC) [lv $Y1 4] [lv $Y3 1]
+m3 $c(VBN) [lv $Y1 5] $yvbn
+m3 $c(TAIL) [lv $Y1 2] [lv $Y2 1]
+m3 $c(OUTP) [lv $Y1 7] [lv $Y3 2]
+m3 $c(OUTN) [lv $Y1 7] [lv $Y3 2]
+m3 $c(FP) [lv $Y2 3] [lv $Y3 3]
+m3 $c(FN) [lv $Y2 2] [lv $Y3 4]
+m3 $c(VCM) [lv $Y1 1] [lv $Y3 1]
+
+# Capacitor feeds: column level, plate, and whether the plate is the top one
+foreach {net level cap top} {SENSEP -25.4 CCP 1  RAP -26.2 CRP 1  RAN -27.0 CRN 1  SENSEN -27.8 CCN 1
+                             CMC2 -28.6 CCN 0  RBP -29.4 CRP 0  RBN -30.2 CRN 0} {
+    set from [expr {$net in {SENSEP RAP RAN SENSEN} ? [lv $Y1 1] : [lv $Y3 1]}]
+    m3 $c($net) $from $level
+    via2 $c($net) $level
+    set xd [expr {$top ? $C($cap,top) : $C($cap,bot)}]
+    m2 $level $xd $c($net)
+    via2 $xd $level
+    if {$top} {
+        set yv [expr {$capy + 1.6}]
+        m3 $xd $level $yv
+        via3 $xd $yv
+        rect metal4 [expr {$xd-0.2}] $C($cap,cy) [expr {$xd+0.2}] $yv
+    } else {
+        m3 $xd $level [expr {$capy - 0.1}]
+    }
+}
+m3 $c(CMC1) [lv $Y3 1] -28.6
+via2 $c(CMC1) -28.6
+via2 $C(CCP,bot) -28.6
+m2 -28.6 $C(CCP,bot) $c(CMC1)
+m3 $C(CCP,bot) -28.6 [expr {$capy - 0.1}]
+
+puts "ota: labelling ports"
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+pin VDD metal2 1.0 [lv $Y1 1]
+pin VSS metal2 [expr {[lindex $r3sides 2]}] [lv $Y3 1]
+pin INP metal2 $D(XM1A,cx) $yinp
+pin INN metal2 $D(XM2A,cx) $D(XM2A,pad)
+pin OUTP metal3 $c(OUTP) -12.0
+pin OUTN metal3 $c(OUTN) -12.0
+pin SENSEP metal3 $c(SENSEP) -12.0
+pin SENSEN metal3 $c(SENSEN) -12.0
+pin VCM metal3 $c(VCM) -12.0
+pin IB metal1 [expr {$D(XMN2,cx)}] $D(XMN1,pad)
+pin PH1 metal2 [expr {$D(XMSBN,cx)+0.8}] -24.5
+pin PH1B metal2 [expr {$D(XMSABN,cx)+0.8}] -9.1
+pin PH2 metal2 [expr {$D(XMRBN,cx)+0.8}] -23.9
+pin PH2B metal2 [expr {$D(XMRABN,cx)+0.8}] -8.5
+# Label the CMFB gate and the cascode bias, which the benches reach
+box ${xs}um ${ycmc}um ${xs}um ${ycmc}um
+label CMC c metal2
+box $c(VBNB)um ${yvbn}um $c(VBNB)um ${yvbn}um
+label VBN c metal2
+
+puts "ota: checking and writing"
+select top cell
+drc check
+drc catchup
+puts "ota: Magic DRC errors [drc list count total]"
+gds write ota.gds
+quit -noprompt
