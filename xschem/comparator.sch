@@ -134,7 +134,3 @@ N 1320 420 1500 420 {}
 N 1320 560 1500 560 {}
 C {lab_pin.sym} 1320 420 0 0 {name=l46 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1320 560 0 0 {name=l47 sig_type=std_logic lab=YB}
-C {capa.sym} 1420 470 0 0 {name=cw_y m=1 value=10f footprint=1206 device="ceramic capacitor"}
-N 1420 420 1420 440 {}
-C {lab_pin.sym} 1420 500 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {wire load, Y to clkgen and outdrv} 1440 480 0 0 0.25 0.25 {}
