@@ -40,7 +40,24 @@ cl10 dpb 0 50f
 cl11 dn 0 50f
 cl12 dnb 0 50f
 
+* Phase routes to both integrators, estimated
+cr1 ph1 0 20f
+cr2 ph1b 0 20f
+cr3 ph1e 0 20f
+cr4 ph1eb 0 20f
+cr5 ph2 0 20f
+cr6 ph2b 0 20f
+cr7 ph2e 0 20f
+cr8 ph2eb 0 20f
+cr9 cmp 0 20f
+cr10 dp 0 20f
+cr11 dpb 0 20f
+cr12 dn 0 20f
+cr13 dnb 0 20f
+cwy y 0 10f
+
 * DOUT pad and board load
+cwdout dout 0 50f
 xpdout dout_board dout pad
 cbrd dout_board 0 20p
 

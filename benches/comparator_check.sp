@@ -23,21 +23,24 @@ Xpad_clk clk_board CLK pad
 
 * Strobe and DAC gates from the real clock block, with the phase-line loads of the modulator
 Xclkgen VDD VSS CLK Y PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CMP DP DPB DN DNB clkgen
-Cph1 PH1 VSS 30f
-Cph1b PH1B VSS 30f
-Cph1e PH1E VSS 40f
-Cph2 PH2 VSS 30f
-Cph2b PH2B VSS 30f
-Cdp DP VSS 20f
-Cdpb DPB VSS 20f
-Cdn DN VSS 20f
-Cdnb DNB VSS 20f
-Ccmp CMP VSS 10f
+Cph1 PH1 VSS 50f
+Cph1b PH1B VSS 50f
+Cph1e PH1E VSS 60f
+Cph1eb PH1EB VSS 20f
+Cph2 PH2 VSS 50f
+Cph2b PH2B VSS 50f
+Cph2e PH2E VSS 20f
+Cph2eb PH2EB VSS 20f
+Cdp DP VSS 40f
+Cdpb DPB VSS 40f
+Cdn DN VSS 40f
+Cdnb DNB VSS 40f
+Ccmp CMP VSS 30f
 
 * Driver toggling the DOUT pad with the decisions, the rails' bounce source
 Xdriver VDD VSS Y PH1E DOUT outdrv
-Cy Y VSS 10f
-Cdout DOUT VSS 30f
+Cy Y VSS 20f
+Cdout DOUT VSS 80f
 Xpad_dout dout_board DOUT pad
 Cload dout_board 0 20p
 

@@ -43,6 +43,24 @@ Xota1 VDD VSS S1N S1P O1P O1N O1P O1N VCM IB_OTA1 PH1 PH1B PH2 PH2B ota
 Xcomparator VDD VSS O1P O1N CMP Y YB comparator
 Xdecap VDD VSS decap
 
+* Phase routes from clkgen to both integrators, estimated
+Cph1 PH1 VSS 20f
+Cph1b PH1B VSS 20f
+Cph1e PH1E VSS 20f
+Cph1eb PH1EB VSS 20f
+Cph2 PH2 VSS 20f
+Cph2b PH2B VSS 20f
+Cph2e PH2E VSS 20f
+Cph2eb PH2EB VSS 20f
+Cdp DP VSS 20f
+Cdpb DPB VSS 20f
+Cdn DN VSS 20f
+Cdnb DNB VSS 20f
+Ccmp CMP VSS 20f
+
+* Comparator output route, estimated
+Cwire_y Y VSS 10f
+
 * Known charge into int1's summing node in PH2 of the third cycle, in the floor run only. A
 * nonzero inject_charge checks the bench's scale, which the post reads as scale_uv.
 Iinject 0 S1P pulse(0 {inject_charge * inject_now / 10n} 1250n 1n 1n 9n 1)
@@ -60,6 +78,7 @@ Vdac YDAC 0 pwl(0 0 255n 0 256n {vdd} 646n {vdd} 647n 0 1036n 0 1037n {vdd} 1427
 Vdata data_board 0 pulse(0 {vdd * toggle} 305n 1n 1n {period - 1n} {2 * period})
 Xdata_buf data_board VSS VSS VDD VDD DATA sky130_fd_sc_hd__buf_1
 Xoutdrv VDD VSS DATA PH1E DOUT outdrv
+Cwire_dout DOUT VSS 50f
 Xpad_dout dout_board DOUT pad
 Cload dout_board 0 20p
 
@@ -85,7 +104,10 @@ Ccopy copy_out 0 20p
 * Give the diode-held input nodes a defined operating point. At 1e13 the clamp diodes stall
 * the time step at the first clock edge under these tolerances.
 .option rshunt=1e11
-.options reltol={tolerance} vntol=1e-8 abstol=1e-14
+
+* Keep abstol at 1e-13. At 1e-14 the time step collapsed at ss_hot in G1's clamp diodes behind
+* the MIC pad, and the floor run still reads well under its limit at 1e-13.
+.options reltol={tolerance} vntol=1e-8 abstol=1e-13
 
 * Start int1 settled. OTA1's CMFB node has no DC path, so the operating point would leave it
 * at VSS with both outputs at VDD. It is held at VBN, its settled value, which a first op reads.

@@ -19,6 +19,7 @@ Vdata data_board 0 pulse(0 {vdd} 105n 1n 1n {period - 1n} {2 * period})
 Xdata_buf data_board VSS VSS VDD VDD DATA sky130_fd_sc_hd__buf_1
 
 Xoutdrv VDD VSS DATA PH1E DOUT outdrv
+Cwire_dout DOUT VSS 50f
 Xpad_dout dout_board DOUT pad
 Cload dout_board 0 20p
 

@@ -123,22 +123,6 @@ Rcm1b b_cm1 xota1b.cmc 1e9
 Ecm2b b_cm2 0 vol='(v(b_c2p)+v(b_c2n))/2 + v(xota2b.vbn) - v(b_vcm)'
 Rcm2b b_cm2 xota2b.cmc 1e9
 
-* Lone OTA held at a set differential output by an ideal high-gain loop, for gain and headroom
-Vddc vddc 0 {vdd}
-Vcmc c_vcm 0 0.9
-Ibc vddc c_ib 5u
-Vtgt c_tgt 0 0
-Einpc c_inp 0 vol='0.45 + 0.5*(v(c_tgt) - (v(c_outp)-v(c_outn)))'
-Einnc c_inn 0 vol='0.45 - 0.5*(v(c_tgt) - (v(c_outp)-v(c_outn)))'
-Vc_ph1 c_ph1 0 0
-Vc_ph1b c_ph1b 0 {vdd}
-Vc_ph2 c_ph2 0 {vdd}
-Vc_ph2b c_ph2b 0 0
-Xotac vddc 0 c_inp c_inn c_outp c_outn c_outp c_outn c_vcm c_ib c_ph1 c_ph1b c_ph2 c_ph2b ota
-Ecmc c_cm 0 vol='(v(c_outp)+v(c_outn))/2 + v(xotac.vbn) - v(c_vcm)'
-Rcmc c_cm xotac.cmc 1e9
-
-
 * A1 in the preamp, loops opened at its inputs and at its sense resistors
 
 * supplies through the package pads
@@ -196,8 +180,7 @@ set num_threads=1
 save v(a_x1p) v(a_x1n) v(a_o1p) v(a_o1n) v(a_c1p) v(a_c1n) v(a_x2p) v(a_x2n) v(a_o2p) v(a_o2n)
 save v(a_c2p) v(a_c2n) i(vd1ap) i(vd1an) i(vc1ap) i(vc1an) i(vd2ap) i(vd2an) i(vc2ap) i(vc2an) v(b_x1p)
 save v(b_x1n) v(b_o1p) v(b_o1n) v(b_c1p) v(b_c1n) v(b_x2p) v(b_x2n) v(b_o2p) v(b_o2n) v(b_c2p) v(b_c2n)
-save i(vd1bp) i(vd1bn) i(vc1bp) i(vc1bn) i(vd2bp) i(vd2bn) i(vc2bp) i(vc2bn) v(a_s1p) v(b_s1p) v(c_inp)
-save v(c_inn) v(c_outp) v(c_outn) i(vddc)
+save i(vd1bp) i(vd1bn) i(vc1bp) i(vc1bn) i(vd2bp) i(vd2bn) i(vc2bp) i(vc2bn) v(a_s1p) v(b_s1p)
 save v(SUMP) v(SUMN) v(GP) v(GN) v(OUTP) v(OUTN) v(xa1.senp) v(xa1.senn)
 op
 print v(a_o1p) v(a_o2p) v(b_o1p) v(b_o2p) v(a_s1p) v(b_s1p)
@@ -381,104 +364,6 @@ meas ac ph_ota2_cm_ph2 find phs_ota2_cm_ph2 at=fc_ota2_cm_ph2
 let pm_ota2_cm_ph2 = 180 + ph_ota2_cm_ph2
 let fc_mhz_ota2_cm_ph2 = fc_ota2_cm_ph2/1e6
 print pm_ota2_cm_ph2 fc_mhz_ota2_cm_ph2
-
-* OTA gain, headroom and current, centre and a full swing of 0.35 V a side
-alter vtgt dc=0.02
-op
-let ota_gain_db = 20*log10(0.02/abs(v(c_inp) - v(c_inn)))
-let ota_idd_ua = -i(vddc)*1e6
-let low_centre = 10
-let mg = abs(@m.xotac.xmnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnb.msky130_fd_pr__nfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmnc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmnr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnr.msky130_fd_pr__nfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmnsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnsp.msky130_fd_pr__nfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmnsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnsn.msky130_fd_pr__nfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmncp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmncp.msky130_fd_pr__nfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmncn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmncn.msky130_fd_pr__nfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmpsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpsp.msky130_fd_pr__pfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmpsn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpsn.msky130_fd_pr__pfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xmpcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpcn.msky130_fd_pr__pfet_01v8[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotac.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-let mg = abs(@m.xotac.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotac.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let low_centre = (low_centre + mg)/2 - abs(low_centre - mg)/2
-print ota_gain_db ota_idd_ua
-set centre_margin = "$&low_centre"
-alter vtgt dc=0.7
-op
-let ota_gain_swing_db = 20*log10(0.7/abs(v(c_inp) - v(c_inn)))
-let ota_out_high_v = v(c_outp)
-let ota_out_low_v = v(c_outn)
-let low_swing = 10
-let mg = abs(@m.xotac.xmnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnb.msky130_fd_pr__nfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmnc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmnr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnr.msky130_fd_pr__nfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmnsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnsp.msky130_fd_pr__nfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmnsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmnsn.msky130_fd_pr__nfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmncp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmncp.msky130_fd_pr__nfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmncn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmncn.msky130_fd_pr__nfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmpsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpsp.msky130_fd_pr__pfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmpsn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpsn.msky130_fd_pr__pfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xmpcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpcn.msky130_fd_pr__pfet_01v8[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotac.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let mg = abs(@m.xotac.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotac.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
-let low_centre = $centre_margin
-let ota_headroom_mv = 1000*((low_centre + low_swing)/2 - abs(low_centre - low_swing)/2)
-print ota_gain_swing_db ota_out_high_v ota_out_low_v ota_headroom_mv
 
 * A1 loops
 

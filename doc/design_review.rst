@@ -116,8 +116,10 @@ listed in the pending list under that part.
      - With gm Rs = 2 the gain moves by up to 0.9 dB over corners.
      - medium
      - gm Rs about 5 (not reached, as for finding 2).
-     - preamp_ac at every corner (14.79 to 15.73 dB, met). The crossings
-       outside CI are pending.
+     - preamp_ac at every corner (14.79 to 15.73 dB, met). At the
+       crossings outside CI the gain reads 13.29 dB at ff_hot_lv and
+       13.94 dB at ss_rc_low (note "Crossings of the specification's
+       ranges"), pending with gm Rs.
    * - 10
      - The SNDR budget had under 0.5 dB of margin
      - The preamp at its row limits and the OTA's sampled noise give
@@ -164,9 +166,14 @@ listed in the pending list under that part.
      - A layout that couples DOUT into a Cs1 bottom plate, or an LVS error,
        would pass every isolation row.
      - high
-     - A configuration of kind analog for the drawn core, with DRC, LVS and
-       the isolation rows on its extracted netlist.
-     - Pending with the drawn core.
+     - int1_sc, ota, comparator, clkgen and outdrv are drawn in Magic, each
+       with a configuration of kind analog that runs DRC, LVS, extraction
+       and one row on the cell alone. The sign-off configuration simulates
+       them from their extracted layout.
+     - signoff/int1_sc.toml, ota.toml, comparator.toml, clkgen.toml and
+       outdrv.toml in CI (DRC clean, LVS matched), and isolation at every
+       corner on the extracted core. A planted fault that leaves one Ci1
+       unit off its net is caught by LVS.
    * - 16
      - The isolation bench left out the preamp
      - Charge that a DOUT edge leaves on C1 is about half there at the next
@@ -174,7 +181,7 @@ listed in the pending list under that part.
      - high
      - The isolation bench drives int1 from the transistor-level preamp with
        its capsule, on the same pads.
-     - isolation at every corner (met on the schematic).
+     - isolation at every corner, on the extracted core.
    * - 17
      - No run measured the preamp's untrimmed offset
      - A 2 uA difference between G1's sinks gives about 112 mV at the
@@ -253,8 +260,10 @@ listed in the pending list under that part.
        VDD (note "Isolation bench starts with OTA1 at the rail").
      - high
      - A first operating point reads the settled CMFB bias, and the
-       transient starts from it. reltol 1e-5, vntol 1e-8 and abstol 1e-14,
-       two settle cycles and two measured.
+       transient starts from it. reltol 1e-5, vntol 1e-8 and abstol 1e-13,
+       two settle cycles and two measured. At abstol 1e-14 the bench stopped
+       at ss_hot in G1's clamp diodes behind the MIC pad (note "Isolation
+       bench stopped at ss_hot behind the MIC pad").
      - isolation at every corner and 4 mismatch samples (met, floor at most
        0.94 uV). Halving reltol moved the charge difference by at most
        0.70 uV, under a tenth of its window.
@@ -263,8 +272,9 @@ listed in the pending list under that part.
      - Each leaf placed its devices on a grid joined only by net labels.
      - medium
      - Each leaf drawn as a circuit, with size reasons beside the devices.
-     - Every leaf but clkgen is drawn as a circuit. clkgen and the
-       datasheet's block figures are pending.
+     - Every leaf is drawn as a circuit. clkgen's redrawn schematic was
+       compared with its old netlist by netgen. The datasheet's block
+       figures are pending.
    * - 25
      - The converter's figure moved with its time-step control
      - err_db at tt read -0.19 dB at reltol 2e-3 and trtol 15, and +0.13 dB

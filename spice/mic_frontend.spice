@@ -22,6 +22,6 @@ Cwire_vinn VINN VSS 20f
 Cwire_y Y VSS 10f
 Cwire_ph1e PH1E VSS 10f
 * DOUT runs to its pad
-Cwire_dout DOUT VSS 30f
+Cwire_dout DOUT VSS 80f
 
 .ends

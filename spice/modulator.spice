@@ -19,17 +19,22 @@ Xota2 VDD VSS S2N S2P O2P O2N O2P O2N VCM IB_OTA2 PH1 PH1B PH2 PH2B ota
 Xcomparator VDD VSS O2P O2N CMP Y YB comparator
 
 * Wire loads, estimated
-* phase lines run about 300 um along both integrators and OTAs
-Cwire_ph1 PH1 VSS 30f
-Cwire_ph1b PH1B VSS 30f
-Cwire_ph1e PH1E VSS 30f
-Cwire_ph2 PH2 VSS 30f
-Cwire_ph2b PH2B VSS 30f
-Cwire_dp DP VSS 20f
-Cwire_dpb DPB VSS 20f
-Cwire_dn DN VSS 20f
-Cwire_dnb DNB VSS 20f
-Cwire_cmp CMP VSS 10f
+* phase lines run about 300 um along both integrators and OTAs, with a branch to each
+Cwire_ph1 PH1 VSS 50f
+Cwire_ph1b PH1B VSS 50f
+Cwire_ph1e PH1E VSS 50f
+Cwire_ph1eb PH1EB VSS 20f
+Cwire_ph2 PH2 VSS 50f
+Cwire_ph2b PH2B VSS 50f
+Cwire_ph2e PH2E VSS 20f
+Cwire_ph2eb PH2EB VSS 20f
+Cwire_dp DP VSS 40f
+Cwire_dpb DPB VSS 40f
+Cwire_dn DN VSS 40f
+Cwire_dnb DNB VSS 40f
+Cwire_cmp CMP VSS 30f
+* comparator output to clkgen
+Cwire_y Y VSS 10f
 * summing nodes, a short run from the capacitor array to the OTA gates
 Cwire_s1p S1P VSS 10f
 Cwire_s1n S1N VSS 10f

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Results table for the README from a sign-off run"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+
+def read_limits(paths):
+    """Spec rows of the configurations, in their order, with their bounds and units."""
+    rows = {}
+    for path in paths:
+        data = tomllib.loads(Path(path).read_text())
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = spec
+    if not rows:
+        raise ValueError("no [[spec]] row in " + ", ".join(map(str, paths)))
+    return rows
+
+
+def read_pending(path):
+    """Row names that the pending list holds open."""
+    pending = set()
+    for line in Path(path).read_text().splitlines():
+        key = line.split(None, 1)[0] if line.strip() else ""
+        if key.count(":") == 2:
+            pending.add(key.split(":")[2])
+    return pending
+
+
+def read_values(path):
+    """Values of each row, keyed by where they were taken."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != COLUMNS:
+            raise ValueError(f"{path}: columns {reader.fieldnames}, expected {COLUMNS}")
+        for record in reader:
+            value = float(record["value"])
+            values.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
+    if not values:
+        raise ValueError(f"{path}: no values")
+    return values
+
+
+def number(value):
+    """Four significant figures, without an exponent where the magnitude allows."""
+    if abs(value) >= 1e4:
+        return f"{value:.0f}"
+    text = f"{value:.4g}"
+    return text if "e" not in text else f"{value:.3e}"
+
+
+def limit_text(spec):
+    low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
+    if low is not None and high is not None:
+        text = f"{number(low)} to {number(high)}"
+    elif low is not None:
+        text = f"at least {number(low)}"
+    elif high is not None:
+        text = f"at most {number(high)}"
+    else:
+        text = "recorded"
+    return f"{text} {unit}".strip()
+
+
+def table(limits, values, pending):
+    """Markdown table, one line per row, one column per corner."""
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Other runs | Netlist | Status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
+    for name, spec in limits.items():
+        cells = {corner: [] for corner in CORNERS}
+        other, netlists = [], set()
+        for where, value, netlist in values.get(name, []):
+            netlists.add(netlist)
+            corner = where.split(",")[0].strip()
+            if corner in cells and (where == corner or "3sigma" in where or "sigma" in where):
+                cells[corner].append(number(value))
+            else:
+                other.append(f"{where}: {number(value)}")
+        row = [", ".join(cells[corner]) for corner in CORNERS]
+        status = "pending" if name in pending else ("met" if name in values else "no figure")
+        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(row)
+                     + f" | {'; '.join(other)} | {', '.join(sorted(netlists))} | {status} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("pending", help="the pending list")
+    parser.add_argument("limits", nargs="+", help="configuration files with [[spec]] rows")
+    args = parser.parse_args()
+    print(f"reading {args.values}", file=sys.stderr)
+    print(table(read_limits(args.limits), read_values(args.values), read_pending(args.pending)))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,24 @@
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 14
+max = 16
+unit = "dB"
+
+[[spec]]
+name = "offset"
+figure = "dc.offset_mv"
+min = -30
+max = 30
+unit = "mV"
+
+[[spec]]
+name = "cost"
+figure = "tran.points"
+max = 276000
+
+[[spec]]
+name = "noise"
+figure = "noise.vn_uvrms"
+max = 5
+unit = "uVrms"

@@ -1,0 +1,59 @@
+"""Tests of the README's results table"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+import results_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "results"
+
+
+def make_table(values=CASES / "values.csv"):
+    limits = results_table.read_limits([CASES / "limits.toml"])
+    pending = results_table.read_pending(CASES / "pending")
+    return results_table.table(limits, results_table.read_values(values), pending)
+
+
+def line_of(table, name):
+    return next(line for line in table.splitlines() if line.startswith(f"| {name} |"))
+
+
+def test_corner_columns_keep_their_values():
+    cells = [cell.strip() for cell in line_of(make_table(), "gain").split("|")[1:-1]]
+    assert cells == ["gain", "14 to 16 dB", "15.5", "14.2", "", "", "tt sample 1: 15.1",
+                     "extracted, schematic", "met"]
+
+
+def test_three_sigma_pair_and_pending_status():
+    cells = [cell.strip() for cell in line_of(make_table(), "offset").split("|")[1:-1]]
+    assert cells[2] == "-21.5, 26.25"
+    assert cells[-1] == "pending"
+
+
+def test_counts_print_whole_and_missing_rows_say_so():
+    table = make_table()
+    assert "| 229675 |" in line_of(table, "cost")
+    assert line_of(table, "cost").split("|")[2].strip() == "at most 276000"
+    assert line_of(table, "noise").rstrip().endswith("| no figure |")
+
+
+def test_garbled_values_fail(tmp_path):
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,value\ngain,15.5\n")
+    with pytest.raises(ValueError):
+        make_table(garbled)
+    garbled.write_text("row,where,value,unit,netlist\ngain,tt,fifteen,dB,schematic\n")
+    with pytest.raises(ValueError):
+        make_table(garbled)
+
+
+def test_missing_values_fail():
+    result = subprocess.run([sys.executable, str(ROOT / "doc" / "results_table.py"),
+                             str(CASES / "absent.csv"), str(CASES / "pending"), str(CASES / "limits.toml")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0

@@ -63,19 +63,20 @@ Pass the unit tests of the measurement scripts and the loop script:
 
     make tests
 
-`make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, runs the tests and the whole sign-off, and prints the pending list and each bench's run time.
+`make layout` draws the core cells in Magic into build/gds, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
 
 ## Files
 
 | Folder | Holds |
 |---|---|
 | xschem/ | leaf schematics (g1, a1, prefb, ota, int1_sc, int2_sc, comparator, clkgen, outdrv, decap) and the xschemrc |
-| spice/ | the levels above: preamp, modulator, mic_frontend |
+| spice/ | the levels above: preamp, modulator, mic_frontend, with the estimated loads of the routes between blocks |
+| layout/ | one Magic Tcl script for each drawn cell (int1_sc, ota, comparator, clkgen, outdrv) |
 | benches/ | ngspice decks and their measurement scripts |
 | model/ | the loop's difference equation, which sets the loop coefficients |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| signoff/ | the sign-off configuration, the copy of the locked limits, a configuration of kind analog for each drawn cell, the pending list |
 | tests/ | unit tests, planted faults (tests/faults) |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the script that writes the results table |
 
 The sign-off runs every bench listed in its configuration. A few decks are design aids that it does not run:
 
@@ -84,4 +85,5 @@ The sign-off runs every bench listed in its configuration. A few decks are desig
 | benches/clkgen_check.sp | clock phases, comparator and driver on ideal supplies |
 | benches/modulator_check.sp | the modulator on its own at a DC input |
 | benches/a1_cm_step.sp | the forced step across A1's common-mode sense resistors |
+| benches/ota_headroom.sp | the OTA's gain and least Vds - Vdsat at the centre and at 0.35 V a side; it reads device operating points by their schematic names, so run it with `signoff sim benches/design.toml ota_headroom --schematic` |
 | benches/converter_long.sp | 4200 cycles of the whole circuit, run by `make long` (hours) for the SNDR of a long record |
