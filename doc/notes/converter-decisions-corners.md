@@ -28,3 +28,9 @@ Not found, and partly numerical: at tt with reltol halved to 5e-4 the same deck 
 ## Fix
 
 Open. The rows converter_decisions and int1_resonator_gain stay in the pending list, and so does the integrator swing. The wave files of these runs were read with a short script that sampled both outputs of each integrator 5 ns before each rise of CMP, from 20 us on.
+
+## On the extracted core
+
+With int1_sc, ota, comparator, clkgen and outdrv simulated from their extracted layouts (commit 9b77717, `signoff sim signoff/mic_frontend.toml converter --corner tt`), the converter at tt read err_db -0.020, idd_ua 423.6, lag_cycles 2.97, 229,370 time points, and 12 decisions against the sign of int2. The loop no longer overloads: int1 peaks at 493 mV and int2 at 415 mV a side. The fitted int1_int2 coefficient reads -2.96e-3, 18% above design, because the extracted wiring and the MIM extraction (see the pending item on MIM extraction) add to the 5 fF Cr. The other four coefficients stay within 0.3% of design.
+
+A run that saved the comparator's inner nodes over 120 cycles, to find why Y changes at the fall of CMP, stopped at its first line because the saved node names did not exist in the netlist. It was not repeated.
