@@ -171,9 +171,11 @@ listed in the pending list under that part.
        and one row on the cell alone. The sign-off configuration simulates
        them from their extracted layout.
      - signoff/int1_sc.toml, ota.toml, comparator.toml, clkgen.toml and
-       outdrv.toml in CI (DRC clean, LVS matched), and isolation at every
-       corner on the extracted core. A planted fault that leaves one Ci1
-       unit off its net is caught by LVS.
+       outdrv.toml in CI (DRC clean, LVS matched, each SIGNOFF PASS), and
+       isolation at every corner on the extracted core: met at tt and
+       ss_hot, charge difference 32.8 uV at ff_cold (unmet), and no figure
+       at ss_cold, where DOUT made three edges in one cycle (pending). A
+       planted fault that leaves one Ci1 unit off its net is caught by LVS.
    * - 16
      - The isolation bench left out the preamp
      - Charge that a DOUT edge leaves on C1 is about half there at the next
@@ -181,7 +183,7 @@ listed in the pending list under that part.
      - high
      - The isolation bench drives int1 from the transistor-level preamp with
        its capsule, on the same pads.
-     - isolation at every corner, on the extracted core.
+     - isolation at every corner, on the extracted core (see finding 15).
    * - 17
      - No run measured the preamp's untrimmed offset
      - A 2 uA difference between G1's sinks gives about 112 mV at the
@@ -264,9 +266,11 @@ listed in the pending list under that part.
        two settle cycles and two measured. At abstol 1e-14 the bench stopped
        at ss_hot in G1's clamp diodes behind the MIC pad (note "Isolation
        bench stopped at ss_hot behind the MIC pad").
-     - isolation at every corner and 4 mismatch samples (met, floor at most
-       0.94 uV). Halving reltol moved the charge difference by at most
-       0.70 uV, under a tenth of its window.
+     - isolation at every corner and 4 mismatch samples. On the schematic
+       all were met (floor at most 0.94 uV), and halving reltol moved the
+       charge difference by at most 0.70 uV, under a tenth of its window.
+       On the extracted core the floor reads at most 0.46 uV where the
+       bench gave a figure (see finding 15).
    * - 24
      - The schematics were not drawings
      - Each leaf placed its devices on a grid joined only by net labels.
@@ -299,7 +303,8 @@ listed in the pending list under that part.
        decision of 20, and 1 mV decided in 2.2 to 4.1 ns, held by the
        project's rows comparator_decisions and comparator_decide. converter
        prints wrong_decisions and the fitted loop coefficients, held by
-       converter_decisions (unmet, 4 to 16, and not converged) and five
-       coefficient rows (int1_resonator_gain unmet at three corners).
+       converter_decisions (unmet, 0 to 12 on the extracted core with no
+       figure at ss_hot, and not converged) and five coefficient rows
+       (int1_resonator_gain unmet).
        ``make long`` runs 4200 cycles for the SNDR of a long record; it was
        not run.

@@ -28,28 +28,62 @@ Assert INIT while the supply comes up and release it about 10 us after VDD is st
 
 ## Results
 
-Every figure below comes from the CI run of commit c2b7dc8 (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) on the schematic netlists with estimated wire loads (no layout exists yet), at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The bench that makes each figure is named in the table. The loop figure comes from `make loop`.
+Every figure below comes from the CI run of commit e4d9601 (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The drawn cells (int1_sc, ota, comparator, clkgen and outdrv) are simulated from their extracted layout wherever a bench places them, and the rest from their schematics. The Netlist column is the label that signoff gives each run, which reads "schematic" while any block of the run, kit standard cells included, comes from a schematic, so it reads "schematic" for every bench here, the extracted core notwithstanding. The preamp (g1, a1, prefb), int2_sc and decap are simulated from their schematics with estimated wire loads. A row's bench is the first part of its figure in signoff/mic_frontend.limits.toml. The table was written by doc/results_table.py from the run's spec/values.csv.
 
-| Figure | Bench | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|---|
-| Conversion error, dB | converter | +/- 0.5 | -0.19 | -0.09 | -0.03 | no figure | met at tt, ff_cold over its ceiling |
-| Supply current, uA | converter | 550 at tt | 419.9 | 413.7 | 408.7 | no figure | met |
-| Start-up common-mode error, mV | startup | 100 | 43.1 | 42.9 | 41.9 | 43.9 | met |
-| Preamp offset 10 us after INIT, mV | startup | +/- 30 | -0.55 | 1.02 | 0.22 | 1.39 | met |
-| Preamp gain at 1 kHz, dB | preamp_ac | 14 to 16 | 14.97 | 14.81 | 15.74 | 15.04 | met |
-| Preamp noise, 20 Hz to 20 kHz, uVrms | preamp_noise | 5 | 4.61 | 6.26 | | | missed at ss_hot |
-| Preamp THD at 100 mVpp, dBc | preamp_thd | -74 | -29.7 | -31.9 | -38.7 | no figure | missed |
-| Preamp offset, mean -/+ 3 sigma of 20 samples, mV | preamp_offset | +/- 30 | -21.4, 25.8 | -24.2, 29.5 | -24.4, 29.6 | -18.7, 22.2 | met |
-| A1 phase margin, deg | stability | 55 | 63.7 | 67.9 | 77.9 | 61.5 | met |
-| A1 common-mode phase margin, deg | stability | 55 | no figure | no figure | no figure | no figure | loop of the wrong sign |
-| OTA1 phase margin, worse phase, deg | stability | 55 | 96.6 | 107.7 | 109.3 | 91.1 | met |
-| OTA1 common-mode phase margin, deg | stability | 55 | 99.4 | 116.8 | 98.6 | 91.8 | met |
-| OTA2 phase margin, worse phase, deg | stability | 55 | 90.5 | 86.8 | 84.4 | 87.1 | met |
-| OTA2 common-mode phase margin, deg | stability | 55 | 73.9 | 76.1 | 76.4 | 72.5 | met |
-| Isolation delay, settling and charge | isolation | 4 ns, 0 ns, 30 uV | no figure | no figure | no figure | no figure | bench does not finish |
-| Loop SQNR in 20 kHz, plain and with Cr, dB | make loop | | 71.3 and 74.6 | | | | difference equation, no corners |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| conversion_typical | -0.5 to 0.5 dB | -0.0199 |  |  |  |  | schematic | met |
+| conversion | -0.5 to 0.5 dB |  |  |  |  |  |  | pending |
+| supply_current | at most 550 uA | 423.6 |  |  |  |  | schematic | met |
+| startup | at most 100 mV | 10.58 | 12.34 | 26.41 | 7.531 |  | schematic | met |
+| isolation_delay | at least 4 ns |  |  |  |  |  |  | pending |
+| isolation_settle | at least 0 ns |  |  |  |  |  |  | pending |
+| isolation_charge | at most 30 uV |  |  |  |  |  |  | pending |
+| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 17.95; tt sample 2: 18.05; tt sample 3: 17.83; tt sample 4: 18.59 | schematic | met |
+| preamp_noise | at most 5 uVrms | 5.055 | 7.856 |  |  |  | schematic | pending |
+| preamp_gain | 14 to 16 dB | 14.95 | 14.79 | 15.73 | 15.02 |  | schematic | met |
+| preamp_thd | at most -74 dBc | -62.68 | -42.73 | -55.91 | -55.68 |  | schematic | pending |
+| a1_pm | at least 55 deg | 64.32 | 70.33 | 81.44 | 61.5 |  | schematic | met |
+| a1_cm_pm | at least 55 deg | 82.98 | 84.92 | 83.95 | 80.46 |  | schematic | met |
+| ota1_pm | at least 55 deg | 92.11 | 98.24 | 101.2 | 89.06 |  | schematic | met |
+| ota1_cm_pm | at least 55 deg | 92.46 | 104.2 | 106.2 | 89.93 |  | schematic | met |
+| ota2_pm | at least 55 deg | 89.07 | 85.49 | 83.02 | 85.55 |  | schematic | met |
+| ota2_cm_pm | at least 55 deg | 78.17 | 81.27 | 81.01 | 77.21 |  | schematic | met |
+| model_sndr | at least 70 dB |  |  |  |  |  |  | pending |
+| model_agreement | -0.3 to 0.3 dB |  |  |  |  |  |  | pending |
+| supply_rejection | at least 60 dB |  |  |  |  |  |  | no figure |
+| decimator_bench | at most 0 |  |  |  |  |  |  | pending |
+| decimator_bench_length | at least 1000 |  |  |  |  |  |  | pending |
+| decimator_reset | at most 0 |  |  |  |  |  |  | pending |
+| decimator_routed | at most 0 |  |  |  |  |  |  | pending |
+| decimator_setup | at least 0 ns |  |  |  |  |  |  | pending |
+| decimator_hold | at least 0 ns |  |  |  |  |  |  | pending |
+| preamp_offset | -30 to 30 mV | -21.67, 26.39 | -24.51, 30.16 | -24.63, 30.25 | -18.93, 22.8 |  | schematic | pending |
+| startup_preamp_offset | -30 to 30 mV | 1.926 | -2.759 | 2.227 | 2.101 |  | schematic | met |
+| preamp_input_drift | -0.5 to 0.5 V/s | 0.003423 | 0.03589 | 0.001721 | -0.0005686 |  | schematic | met |
+| g1_headroom | at least 50 mV | 77.55 | 51.48 | 90.7 | 49.82 |  | schematic | pending |
+| g1_third_order | at most -76 dBc | -71.56 | -57.01 | -74.66 | -72.51 |  | schematic | pending |
+| resistor_noise | 0.95 to 1.05 | 1 | 1 | 1 | 1 |  | configured | met |
+| comparator_decisions | at most 0 | 0 | 0 | 0 | 0 |  | schematic | met |
+| comparator_decide | at most 20 ns | 5.954 | 7.869 | 6.769 | 4.497 |  | schematic | met |
+| converter_decisions | at most 0 |  |  |  |  |  |  | pending |
+| int1_vin_gain | 0.475 to 0.525 |  |  |  |  |  |  | pending |
+| int1_dac_gain | -0.21 to -0.19 |  |  |  |  |  |  | pending |
+| int1_resonator_gain | -0.002625 to -0.002375 |  |  |  |  |  |  | pending |
+| int2_int1_gain | 0.2375 to 0.2625 |  |  |  |  |  |  | pending |
+| int2_dac_gain | -0.105 to -0.095 |  |  |  |  |  |  | pending |
+| converter_lag | 0 to 4 cycles |  |  |  |  |  |  | pending |
+| isolation_floor | at most 3 uV |  |  |  |  |  |  | pending |
+| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=3e-17: 28.75 | schematic | met |
+| outdrv_delay_early | at least 4 ns | 9.673 | 14.67 | 12.84 | 6.317 |  | schematic | met |
+| outdrv_delay_late | at most 15 ns | 10.01 | 14.97 | 13.86 | 6.645 |  | schematic | met |
+| startup_cost | at most 26500 | 17167 | 16675 | 16785 | 20905 |  | schematic | met |
+| converter_cost | at most 276000 |  |  |  |  |  |  | pending |
+| preamp_thd_cost | at most 420000 | 324673 | 334143 | 287547 | 349452 |  | schematic | met |
+| comparator_check_cost | at most 165000 | 133449 | 118241 | 126528 | 147220 |  | schematic | met |
+| isolation_cost | at most 117000 |  |  |  |  |  |  | pending |
 
-The preamp noise row applies at tt and ss_hot only. The CI run took 13 minutes on 8 cores, and `.ci/run` prints each bench's run time. The model, the decimator and the drawn core are not built yet, so their rows have no figure. `signoff/pending` gives the reason for every row not met.
+A row marked pending is not met, or gave no figure at some corner, and `signoff/pending` gives its reason and best figure. A row that gave no figure at one corner shows none at any, because the run's values.csv leaves it out, and its pending line names the corners where it was met. The run logs under build/signoff/mic_frontend/spec hold those figures. The preamp noise row applies at tt and ss_hot only, and the supply current at tt. The model and the decimator are not built, so their rows have no figure. Each drawn cell also passed its own configuration in the same CI run, with DRC clean, LVS matched and its own row met. The CI run took 29 minutes on 8 cores, and `.ci/run` prints each bench's run time. The loop's SQNR in 20 kHz from `make loop` is 71.3 dB plain and 74.6 dB with Cr (difference equation, no corners). The crossings of the specification's ranges, run outside CI, are in the note "Crossings of the specification's ranges".
 
 ## Using the project
 
