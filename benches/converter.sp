@@ -46,6 +46,10 @@ Xcapsule source MIC capsule
 .param tolerance = 1e-3
 .option reltol={tolerance}
 
+* Tighten abstol to 1e-13. At the default 1e-12 the time step collapsed at node VSS at ss_hot
+* on the extracted core, with no event in the circuit at that instant.
+.option abstol=1e-13
+
 Xdut VDD VSS MIC CLK DOUT VCM VCMI VREFP VREFN IB_G1 IB_A1 IB_OTA1 IB_OTA2 INIT mic_frontend
 
 .control

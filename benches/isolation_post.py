@@ -10,6 +10,7 @@ SETTLE_V = 1e-3
 SETTLE_HOLD = 20e-9
 READ_BEFORE_EDGE = 3e-9
 SKIP_CYCLES = 1
+EDGE_BAND = 0.05
 FLOOR_LIMIT_UV = 3.0
 COLUMNS = ("ph1e", "dout", "vdd", "vss", "o1p", "o1n", "dp", "dn", "xoutdrv.phd")
 
@@ -51,6 +52,25 @@ def crossings(time, wave, level, direction):
             continue
         fraction = (level - wave[i]) / (wave[i + 1] - wave[i])
         result.append(time[i] + fraction * (time[i + 1] - time[i]))
+    return np.array(result)
+
+
+def logic_edges(time, wave, level, band):
+    """Times where wave crosses level on its way from one side of level +/- band to the other.
+
+    The pad's own LC rings on a slow output ramp, so the die node can cross the middle more than
+    once within one transition. Such wiggles count once, at the first crossing; a swing that
+    reaches across the band and back counts as two edges.
+    """
+    middle = crossings(time, wave, level, 0)
+    side = np.where(wave > level + band, 1, np.where(wave < level - band, -1, 0))
+    outside = np.nonzero(side)[0]
+    turns = np.nonzero(side[outside[1:]] != side[outside[:-1]])[0]
+    result = []
+    for turn in turns:
+        left, right = time[outside[turn]], time[outside[turn + 1]]
+        inside = middle[(middle >= left) & (middle <= right)]
+        result.append(inside[0])
     return np.array(result)
 
 
@@ -130,7 +150,7 @@ def figures(toggle, quiet, floor):
     """Edge delay, settle margin, charge difference and floor from the three runs."""
     level = 0.5 * np.median(toggle["vdd"] - toggle["vss"])
     sampling = crossings(toggle["time"], toggle["ph1e"], level, -1)
-    driver = crossings(toggle["time"], toggle["dout"], level, 0)
+    driver = logic_edges(toggle["time"], toggle["dout"], level, EDGE_BAND * 2 * level)
     if len(sampling) < SKIP_CYCLES + 3:
         raise BenchError("too few sampling edges (%d)" % len(sampling))
 

@@ -255,6 +255,34 @@ def test_doubled_driver_edge_fails():
         post.figures(toggle, quiet_of(toggle), quiet_of(toggle))
 
 
+def test_ringing_on_a_slow_edge_counts_once():
+    print("DOUT rises over 10 ns with 20 mV of 2.5 GHz ringing across the middle")
+    time = np.arange(0, 40e-9, 0.01e-9)
+    wave = VDD * np.clip((time - 10e-9) / 10e-9, 0, 1) + 0.02 * np.sin(2 * np.pi * 2.5e9 * time)
+    assert len(post.crossings(time, wave, 0.5 * VDD, 0)) > 1
+    edges = post.logic_edges(time, wave, 0.5 * VDD, 0.05 * VDD)
+    assert len(edges) == 1
+    assert abs(edges[0] - 15e-9) < 0.2e-9
+
+
+def test_runt_across_the_band_counts_twice():
+    print("DOUT high, then a 1 ns dip to 0.3 VDD, then high")
+    time = np.arange(0, 40e-9, 0.01e-9)
+    wave = np.where((time > 20e-9) & (time < 21e-9), 0.3 * VDD, VDD)
+    wave = np.where(time < 5e-9, 0.0, wave)
+    edges = post.logic_edges(time, wave, 0.5 * VDD, 0.05 * VDD)
+    assert len(edges) == 3
+    assert edges[1] < edges[2]
+    assert abs(edges[1] - 20e-9) < 0.02e-9
+
+
+def test_wiggle_inside_the_band_is_no_edge():
+    print("DOUT low with a 50 mV bump at the middle")
+    time = np.arange(0, 40e-9, 0.01e-9)
+    wave = np.where((time > 20e-9) & (time < 21e-9), 0.5 * VDD + 0.05, 0.5 * VDD - 0.2)
+    assert len(post.logic_edges(time, wave, 0.5 * VDD, 0.05 * VDD)) == 0
+
+
 def test_quiet_driver_moving_fails():
     print("quiet run with a DOUT edge in cycle 3")
     toggle = make_run()
