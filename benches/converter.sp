@@ -41,14 +41,11 @@ Xcapsule source MIC capsule
 * Give the diode-held input nodes a defined operating point
 .option rshunt=1e13
 
-* Time-step control at ngspice's defaults. At reltol 2e-3 and trtol 15 the steps across
-* the comparator's latch and the SR latch left decisions against int2's sign.
+* Time-step control at ngspice's default tolerances with Gear integration. Trapezoidal steps
+* of a nanosecond or two rang on the latch's stiff nodes and flipped decided latches in a
+* single step, and at ss_hot on the extracted core the step collapsed at node VSS.
 .param tolerance = 1e-3
-.option reltol={tolerance}
-
-* Tighten abstol to 1e-13. At the default 1e-12 the time step collapsed at node VSS at ss_hot
-* on the extracted core, with no event in the circuit at that instant.
-.option abstol=1e-13
+.option reltol={tolerance} method=gear abstol=1e-13
 
 Xdut VDD VSS MIC CLK DOUT VCM VCMI VREFP VREFN IB_G1 IB_A1 IB_OTA1 IB_OTA2 INIT mic_frontend
 

@@ -41,10 +41,9 @@ Xcapsule source MIC capsule
 * Give the diode-held input nodes a defined operating point
 .option rshunt=1e13
 
-* Time-step control at ngspice's defaults. At reltol 2e-3 and trtol 15 the steps across
-* the comparator's latch and the SR latch left decisions against int2's sign.
+* Time-step control as in the converter deck, Gear integration at the default tolerances
 .param tolerance = 1e-3
-.option reltol={tolerance}
+.option reltol={tolerance} method=gear abstol=1e-13
 
 Xdut VDD VSS MIC CLK DOUT VCM VCMI VREFP VREFN IB_G1 IB_A1 IB_OTA1 IB_OTA2 INIT mic_frontend
 

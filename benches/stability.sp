@@ -23,7 +23,7 @@ Xint1a vdd 0 a_vinp a_vinn a_s1p a_s1n a_o1p a_o1n a_vcm a_vcmi a_vrefp a_vrefn 
 + a_ph1 a_ph1b a_ph1 a_ph2 a_ph2b a_dp a_dpb a_dn a_dnb int1_sc
 Xota1a vdd 0 a_s1n a_s1p a_x1p a_x1n a_c1p a_c1n a_vcm a_ib1 a_ph1 a_ph1b a_ph2 a_ph2b ota
 Xint2a vdd 0 a_o1p a_o1n a_s2p a_s2n a_o2p a_o2n a_vcmi a_vrefp a_vrefn
-+ a_ph1 a_ph1b a_ph1 a_ph2 a_ph2b a_dp a_dpb a_dn a_dnb int2_sc
++ a_ph1 a_ph1b a_ph1 a_ph2 a_dp a_dpb a_dn a_dnb int2_sc
 Xota2a vdd 0 a_s2n a_s2p a_x2p a_x2n a_c2p a_c2n a_vcm a_ib2 a_ph1 a_ph1b a_ph2 a_ph2b ota
 * Wire-load estimates: summing nodes and integrator outputs
 Cwas1p a_s1p 0 10f
@@ -82,7 +82,7 @@ Xint1b vdd 0 b_vinp b_vinn b_s1p b_s1n b_o1p b_o1n b_vcm b_vcmi b_vrefp b_vrefn 
 + b_ph1 b_ph1b b_ph1 b_ph2 b_ph2b b_dp b_dpb b_dn b_dnb int1_sc
 Xota1b vdd 0 b_s1n b_s1p b_x1p b_x1n b_c1p b_c1n b_vcm b_ib1 b_ph1 b_ph1b b_ph2 b_ph2b ota
 Xint2b vdd 0 b_o1p b_o1n b_s2p b_s2n b_o2p b_o2n b_vcmi b_vrefp b_vrefn
-+ b_ph1 b_ph1b b_ph1 b_ph2 b_ph2b b_dp b_dpb b_dn b_dnb int2_sc
++ b_ph1 b_ph1b b_ph1 b_ph2 b_dp b_dpb b_dn b_dnb int2_sc
 Xota2b vdd 0 b_s2n b_s2p b_x2p b_x2n b_c2p b_c2n b_vcm b_ib2 b_ph1 b_ph1b b_ph2 b_ph2b ota
 * Wire-load estimates: summing nodes and integrator outputs
 Cwbs1p b_s1p 0 10f

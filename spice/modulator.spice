@@ -12,7 +12,7 @@ Xota1 VDD VSS S1N S1P O1P O1N O1P O1N VCM IB_OTA1 PH1 PH1B PH2 PH2B ota
 
 * Second integrator at a quarter of the first's gain
 Xint2 VDD VSS O1P O1N S2P S2N O2P O2N VCMI VREFP VREFN
-+ PH1 PH1B PH1E PH2 PH2B DP DPB DN DNB int2_sc
++ PH1 PH1B PH1E PH2 DP DPB DN DNB int2_sc
 Xota2 VDD VSS S2N S2P O2P O2N O2P O2N VCM IB_OTA2 PH1 PH1B PH2 PH2B ota
 
 * Quantizer on the second integrator

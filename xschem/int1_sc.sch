@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} -680 -820 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 -820 0 0 {name=l18 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 -820 0 0 {name=l19 sig_type=std_logic lab=PH1B}
 T {MNINP: input gate, 1 pF settles in under 5 ns} -1040 -670 0 0 0.2 0.2 {}
-T {MPINP: PMOS half, twice the NMOS width} -1040 -645 0 0 0.2 0.2 {}
+T {MPINP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 -645 0 0 0.2 0.2 {}
 N -860 -760 -860 -700 {lab=VINP}
 N -860 -700 -1100 -700 {lab=VINP}
 N -540 -850 -540 -900 {lab=TP}
@@ -138,8 +138,8 @@ N -300 -820 -240 -820 {lab=VDD}
 C {devices/lab_pin.sym} -240 -820 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 -820 0 0 {name=l22 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} -340 -820 0 0 {name=l23 sig_type=std_logic lab=DPB}
-T {MNDPP: DAC gate for Y = 1} -600 -670 0 0 0.2 0.2 {}
-T {MPDPP: PMOS half, twice the NMOS width} -600 -645 0 0 0.2 0.2 {}
+T {MNDPP: DAC gate for Y = 1, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -600 -670 0 0 0.2 0.2 {}
+T {MPDPP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 -645 0 0 0.2 0.2 {}
 N -420 -760 -420 -710 {lab=VREFP}
 C {devices/lab_pin.sym} -420 -710 0 1 {name=l24 sig_type=std_logic lab=VREFP}
 N -100 -850 -100 -900 {lab=TP}
@@ -153,8 +153,8 @@ N 140 -820 200 -820 {lab=VDD}
 C {devices/lab_pin.sym} 200 -820 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -140 -820 0 0 {name=l27 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 100 -820 0 0 {name=l28 sig_type=std_logic lab=DNB}
-T {MNDNP: DAC gate for Y = 0} -160 -670 0 0 0.2 0.2 {}
-T {MPDNP: PMOS half, twice the NMOS width} -160 -645 0 0 0.2 0.2 {}
+T {MNDNP: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -160 -670 0 0 0.2 0.2 {}
+T {MPDNP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 -645 0 0 0.2 0.2 {}
 N 20 -760 20 -710 {lab=VREFN}
 C {devices/lab_pin.sym} 20 -710 0 1 {name=l29 sig_type=std_logic lab=VREFN}
 N -980 -900 850 -900 {lab=TP}
@@ -174,14 +174,14 @@ N 1080 -730 1080 -780 {lab=BP}
 N 1080 -700 1140 -700 {lab=VSS}
 C {devices/lab_pin.sym} 1140 -700 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 -700 0 0 {name=l33 sig_type=std_logic lab=PH1E}
-T {MNEP: bottom plate to VCMI, opens first} 1020 -550 0 0 0.2 0.2 {}
+T {MNEP: bottom plate to VCMI, opens first, W = 2: 0.9 kOhm at 0.45 V at ss_cold} 1020 -550 0 0 0.2 0.2 {}
 N 1080 -670 1080 -610 {lab=VCMI}
 C {devices/lab_pin.sym} 1080 -610 0 1 {name=l34 sig_type=std_logic lab=VCMI}
 N 1340 -730 1340 -780 {lab=BP}
 N 1340 -700 1400 -700 {lab=VSS}
 C {devices/lab_pin.sym} 1400 -700 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 -700 0 0 {name=l36 sig_type=std_logic lab=PH2}
-T {MNSP: bottom plate to the summing node} 1280 -550 0 0 0.2 0.2 {}
+T {MNSP: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 1280 -550 0 0 0.2 0.2 {}
 N 1340 -670 1340 -620 {lab=SUMP}
 N 1340 -620 2800 -620 {lab=SUMP}
 N 1500 -620 1500 -1000 {lab=SUMP}
@@ -215,8 +215,8 @@ N -740 -360 -680 -360 {lab=VDD}
 C {devices/lab_pin.sym} -680 -360 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 -360 0 0 {name=l39 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 -360 0 0 {name=l40 sig_type=std_logic lab=PH1B}
-T {MNRSP: samples int2 in PH1} -1040 -210 0 0 0.2 0.2 {}
-T {MPRSP: PMOS half, twice the NMOS width} -1040 -185 0 0 0.2 0.2 {}
+T {MNRSP: samples int2 in PH1, W = 1 as the input gate} -1040 -210 0 0 0.2 0.2 {}
+T {MPRSP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 -185 0 0 0.2 0.2 {}
 N -860 -300 -860 -240 {lab=RESP}
 N -860 -240 -1100 -240 {lab=RESP}
 N -540 -390 -540 -440 {lab=RTP}
@@ -230,8 +230,8 @@ N -300 -360 -240 -360 {lab=VDD}
 C {devices/lab_pin.sym} -240 -360 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 -360 0 0 {name=l43 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} -340 -360 0 0 {name=l44 sig_type=std_logic lab=PH2B}
-T {MNRCP: returns the top plate to VCM in PH2} -600 -210 0 0 0.2 0.2 {}
-T {MPRCP: PMOS half, twice the NMOS width} -600 -185 0 0 0.2 0.2 {}
+T {MNRCP: returns the top plate to VCM in PH2, W = 1 as the input gate} -600 -210 0 0 0.2 0.2 {}
+T {MPRCP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 -185 0 0 0.2 0.2 {}
 N -420 -300 -420 -250 {lab=VCM}
 C {devices/lab_pin.sym} -420 -250 0 1 {name=l45 sig_type=std_logic lab=VCM}
 N -980 -440 -100 -440 {lab=RTP}
@@ -245,14 +245,14 @@ N 140 -270 140 -320 {lab=RBP}
 N 140 -240 200 -240 {lab=VSS}
 C {devices/lab_pin.sym} 200 -240 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 -240 0 0 {name=l49 sig_type=std_logic lab=PH1E}
-T {MREP: Cr bottom plate to VCMI} 80 -90 0 0 0.2 0.2 {}
+T {MREP: Cr bottom plate to VCMI, minimum W: 7 kOhm settles 5 fF in 35 ps, and its junction stays near 0.3 fF} 80 -90 0 0 0.2 0.2 {}
 N 140 -210 140 -150 {lab=VCMI}
 C {devices/lab_pin.sym} 140 -150 0 1 {name=l50 sig_type=std_logic lab=VCMI}
 N 420 -270 420 -320 {lab=RBP}
 N 420 -240 480 -240 {lab=VSS}
 C {devices/lab_pin.sym} 480 -240 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l52 sig_type=std_logic lab=PH2}
-T {MRSP: into the other summing node, for negative feedback} 360 -90 0 0 0.2 0.2 {}
+T {MRSP: into the other summing node, for negative feedback, minimum W as MREP} 360 -90 0 0 0.2 0.2 {}
 N 420 -210 420 -150 {lab=SUMN}
 C {devices/lab_pin.sym} 420 -150 0 1 {name=l53 sig_type=std_logic lab=SUMN}
 N -980 350 -980 300 {lab=TN}
@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} -680 380 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 380 0 0 {name=l56 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 380 0 0 {name=l57 sig_type=std_logic lab=PH1B}
 T {MNINN: input gate, 1 pF settles in under 5 ns} -1040 530 0 0 0.2 0.2 {}
-T {MPINN: PMOS half, twice the NMOS width} -1040 555 0 0 0.2 0.2 {}
+T {MPINN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 555 0 0 0.2 0.2 {}
 N -860 440 -860 500 {lab=VINN}
 N -860 500 -1100 500 {lab=VINN}
 N -540 350 -540 300 {lab=TN}
@@ -281,8 +281,8 @@ N -300 380 -240 380 {lab=VDD}
 C {devices/lab_pin.sym} -240 380 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 380 0 0 {name=l60 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} -340 380 0 0 {name=l61 sig_type=std_logic lab=DPB}
-T {MNDPN: DAC gate for Y = 1} -600 530 0 0 0.2 0.2 {}
-T {MPDPN: PMOS half, twice the NMOS width} -600 555 0 0 0.2 0.2 {}
+T {MNDPN: DAC gate for Y = 1, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -600 530 0 0 0.2 0.2 {}
+T {MPDPN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 555 0 0 0.2 0.2 {}
 N -420 440 -420 490 {lab=VREFN}
 C {devices/lab_pin.sym} -420 490 0 1 {name=l62 sig_type=std_logic lab=VREFN}
 N -100 350 -100 300 {lab=TN}
@@ -296,8 +296,8 @@ N 140 380 200 380 {lab=VDD}
 C {devices/lab_pin.sym} 200 380 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -140 380 0 0 {name=l65 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 100 380 0 0 {name=l66 sig_type=std_logic lab=DNB}
-T {MNDNN: DAC gate for Y = 0} -160 530 0 0 0.2 0.2 {}
-T {MPDNN: PMOS half, twice the NMOS width} -160 555 0 0 0.2 0.2 {}
+T {MNDNN: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -160 530 0 0 0.2 0.2 {}
+T {MPDNN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 555 0 0 0.2 0.2 {}
 N 20 440 20 490 {lab=VREFP}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l67 sig_type=std_logic lab=VREFP}
 N -980 300 850 300 {lab=TN}
@@ -317,14 +317,14 @@ N 1080 470 1080 420 {lab=BN}
 N 1080 500 1140 500 {lab=VSS}
 C {devices/lab_pin.sym} 1140 500 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 500 0 0 {name=l71 sig_type=std_logic lab=PH1E}
-T {MNEN: bottom plate to VCMI, opens first} 1020 650 0 0 0.2 0.2 {}
+T {MNEN: bottom plate to VCMI, opens first, W = 2: 0.9 kOhm at 0.45 V at ss_cold} 1020 650 0 0 0.2 0.2 {}
 N 1080 530 1080 590 {lab=VCMI}
 C {devices/lab_pin.sym} 1080 590 0 1 {name=l72 sig_type=std_logic lab=VCMI}
 N 1340 470 1340 420 {lab=BN}
 N 1340 500 1400 500 {lab=VSS}
 C {devices/lab_pin.sym} 1400 500 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 500 0 0 {name=l74 sig_type=std_logic lab=PH2}
-T {MNSN: bottom plate to the summing node} 1280 650 0 0 0.2 0.2 {}
+T {MNSN: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 1280 650 0 0 0.2 0.2 {}
 N 1340 530 1340 580 {lab=SUMN}
 N 1340 580 2800 580 {lab=SUMN}
 N 1500 580 1500 200 {lab=SUMN}
@@ -358,8 +358,8 @@ N -740 840 -680 840 {lab=VDD}
 C {devices/lab_pin.sym} -680 840 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 840 0 0 {name=l77 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 840 0 0 {name=l78 sig_type=std_logic lab=PH1B}
-T {MNRSN: samples int2 in PH1} -1040 990 0 0 0.2 0.2 {}
-T {MPRSN: PMOS half, twice the NMOS width} -1040 1015 0 0 0.2 0.2 {}
+T {MNRSN: samples int2 in PH1, W = 1 as the input gate} -1040 990 0 0 0.2 0.2 {}
+T {MPRSN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 1015 0 0 0.2 0.2 {}
 N -860 900 -860 960 {lab=RESN}
 N -860 960 -1100 960 {lab=RESN}
 N -540 810 -540 760 {lab=RTN}
@@ -373,8 +373,8 @@ N -300 840 -240 840 {lab=VDD}
 C {devices/lab_pin.sym} -240 840 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 840 0 0 {name=l81 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} -340 840 0 0 {name=l82 sig_type=std_logic lab=PH2B}
-T {MNRCN: returns the top plate to VCM in PH2} -600 990 0 0 0.2 0.2 {}
-T {MPRCN: PMOS half, twice the NMOS width} -600 1015 0 0 0.2 0.2 {}
+T {MNRCN: returns the top plate to VCM in PH2, W = 1 as the input gate} -600 990 0 0 0.2 0.2 {}
+T {MPRCN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 1015 0 0 0.2 0.2 {}
 N -420 900 -420 950 {lab=VCM}
 C {devices/lab_pin.sym} -420 950 0 1 {name=l83 sig_type=std_logic lab=VCM}
 N -980 760 -100 760 {lab=RTN}
@@ -388,13 +388,13 @@ N 140 930 140 880 {lab=RBN}
 N 140 960 200 960 {lab=VSS}
 C {devices/lab_pin.sym} 200 960 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 960 0 0 {name=l87 sig_type=std_logic lab=PH1E}
-T {MREN: Cr bottom plate to VCMI} 80 1110 0 0 0.2 0.2 {}
+T {MREN: Cr bottom plate to VCMI, minimum W: 7 kOhm settles 5 fF in 35 ps, and its junction stays near 0.3 fF} 80 1110 0 0 0.2 0.2 {}
 N 140 990 140 1050 {lab=VCMI}
 C {devices/lab_pin.sym} 140 1050 0 1 {name=l88 sig_type=std_logic lab=VCMI}
 N 420 930 420 880 {lab=RBN}
 N 420 960 480 960 {lab=VSS}
 C {devices/lab_pin.sym} 480 960 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 960 0 0 {name=l90 sig_type=std_logic lab=PH2}
-T {MRSN: into the other summing node, for negative feedback} 360 1110 0 0 0.2 0.2 {}
+T {MRSN: into the other summing node, for negative feedback, minimum W as MREP} 360 1110 0 0 0.2 0.2 {}
 N 420 990 420 1050 {lab=SUMP}
 C {devices/lab_pin.sym} 420 1050 0 1 {name=l91 sig_type=std_logic lab=SUMP}
