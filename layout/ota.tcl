@@ -47,6 +47,7 @@ proc dev {name type w l nf xl ytop} {
     set pitch [expr {$l+0.29}]
     set bot [expr {$ytop-0.475-$w}]
     set D($name,cx) $cx
+    set D($name,dir) 1
     set D($name,nf) $nf
     set D($name,pitch) $pitch
     set D($name,pad) [expr {$bot - ([string match n* $type] ? 0.275 : 0.32)}]
@@ -56,11 +57,21 @@ proc dev {name type w l nf xl ytop} {
 }
 proc sx {name k} {
     global D
-    return [expr {$D($name,cx) + ($k - $D($name,nf)/2.0)*$D($name,pitch)}]
+    return [expr {$D($name,cx) + $D($name,dir)*($k - $D($name,nf)/2.0)*$D($name,pitch)}]
 }
 proc fx {name f} {
     global D
-    return [expr {$D($name,cx) + ($f - ($D($name,nf)-1)/2.0)*$D($name,pitch)}]
+    return [expr {$D($name,cx) + $D($name,dir)*($f - ($D($name,nf)-1)/2.0)*$D($name,pitch)}]
+}
+# Mirror image of x about the axis of the differential core
+proc mx {x} {
+    global x0
+    return [expr {2*$x0 - $x}]
+}
+# Width of a kit MOSFET with its ring
+proc span {type w l nf} {
+    set c [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf topc 0 botc 1]
+    return [expr {[lindex [cellname list property $c FIXED_BBOX] 2]/100.0}]
 }
 # Via every stripe of one parity onto the strap at y
 proc strap {name parity y} {
@@ -71,8 +82,8 @@ proc strap {name parity y} {
 proc bar {first last {x1 {}} {x2 {}}} {
     global D
     set y $D($first,pad)
-    set a [expr {[fx $first 0] - $D($first,half)}]
-    set b [expr {[fx $last [expr {$D($last,nf)-1}]] + $D($last,half)}]
+    set a [expr {min([fx $first 0],[fx $last [expr {$D($last,nf)-1}]]) - $D($first,half)}]
+    set b [expr {max([fx $first 0],[fx $last [expr {$D($last,nf)-1}]]) + $D($last,half)}]
     if {$x1 ne {}} { set a [expr {min($a,$x1)}] }
     if {$x2 ne {}} { set b [expr {max($b,$x2)}] }
     rect metal1 $a [expr {$y-0.115}] $b [expr {$y+0.115}]
@@ -113,42 +124,60 @@ foreach n {MSABP MRABP MRABN MSABN} {
 rect nwell [lindex $r1sides 1] 0.265 [lindex $r1sides 2] -3.575
 rect nwell [expr {$xchain-$gap}] 0.265 $xchain -1.995
 
-set xpair [expr {($D(XMPT,cx)) - 7.02}]
-set x $xpair
+# Mirror axis of the core, and the span left and right of it
+set x0 $D(XMPT,cx)
+set xl [lindex $r1sides 5]
+set xr [mx $xl]
+
+# Input pair in ABBA order, the right quarters with their stripes mirrored
+set x [expr {$x0 - 7.02}]
 foreach n {M1A M2A M2B M1B} {
     lappend r2sides $x
     set x [dev X$n pfet_01v8_lvt 5 0.5 3 $x $Y2]
 }
 lappend r2sides $x
+set D(XM2B,dir) -1
+set D(XM1B,dir) -1
 
-set r3devs {MNC 0.42 4 1 0  MN2 1 2 1 1  MN1 2 2 1 1  MNB 2 2 1 0  MNR 2 1 1 0
-            MNCP 4 0.5 1 1  MNSP 4 1 2 0  MNSN 4 1 2 0  MNCN 4 0.5 1 0}
-set x [expr {$xchain - $gap}]
-foreach {n w l nf g} $r3devs {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $l nf $nf topc 0 botc 1]
-    set x [expr {$x - [lindex [cellname list property $cell FIXED_BBOX] 2]/100.0 - $g*$gap}]
+# NMOS row: bias devices, then the core centred on the axis
+set r3bias {MNC 0.42 4 1 0  MN2 1 2 1 1  MN1 2 2 1 1  MNB 2 2 1 0  MNR 2 1 1 0}
+set r3core {MNCP 4 0.5 1 1  MNSP 4 1 2 0  MNSN 4 1 2 0  MNCN 4 0.5 1 0}
+set core 0.0
+foreach {n w l nf g} $r3core { set core [expr {$core + [span nfet_01v8 $w $l $nf]}] }
+set x [expr {$x0 - $core/2.0}]
+foreach {n w l nf g} [concat $r3bias {MNCP 4 0.5 1 1}] {
+    if {$n ne "MNCP"} { set x [expr {$x - [span nfet_01v8 $w $l $nf]}] }
+    set x [expr {$x - $g*$gap}]
 }
-foreach {n w l nf g} $r3devs {
+foreach {n w l nf g} [concat $r3bias $r3core] {
     if {$g} { lappend r3sides $x; set x [expr {$x+$gap}] }
     lappend r3sides $x
     set x [dev X$n nfet_01v8 $w $l $nf $x $Y3]
 }
 lappend r3sides $x
-set x [expr {$x+$gap}]
-foreach n {MSAP MRAP MRAN MSAN MSBP MRBP MRBN MSBN} {
+
+# Switch chains nested about the VCM column, the A chain under the PMOS one
+set swidth [span nfet_01v8 0.42 0.15 1]
+set x [expr {$xchain - 2*$swidth}]
+foreach n {MSBP MRBP MSAP MRAP MRAN MSAN MRBN MSBN} {
     set x [dev X$n nfet_01v8 0.42 0.15 1 $x $Y3]
 }
+set xs [expr {($D(XMRAP,cx) + $D(XMRAN,cx))/2}]
 
+puts "ota: axis at $x0 um, switches about $xs um"
 puts "ota: placing capacitors"
 set capy -32.5
-foreach {n w cx} {CCP 7 6.0  CRP 5 15.86  CRN 5 24.72  CCN 7 34.58} {
+foreach {n w dx} {CCP 7 -14.29  CRP 5 -4.43  CRN 5 4.43  CCN 7 14.29} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+    set cx [expr {$xs + $dx}]
     set cy [expr {$capy - $w/2.0 - 0.2}]
     box ${cx}um ${cy}um ${cx}um ${cy}um
     getcell $cell child 0 0
     identify X$n
-    set C($n,top) [expr {$cx - 1.0}]
-    set C($n,bot) [expr {$cx + $w/2.0 + 0.6}]
+    set side [expr {$dx < 0 ? 1 : -1}]
+    if {$side < 0} { sideways }
+    set C($n,top) [expr {$cx - $side*1.0}]
+    set C($n,bot) [expr {$cx + $side*($w/2.0 + 0.6)}]
     set C($n,cy) $cy
 }
 
@@ -156,18 +185,23 @@ puts "ota: wiring the PMOS row"
 # VDD straps and well ties
 set y [lv $Y1 1]
 m2 $y 0 $xchain
+# Mirror the end of the VDD strap on the far side of the switch chain
+m2 $y [expr {2*$xs - $xchain}] [expr {2*$xs - $xchain + 0.6}]
 foreach n {MPC MPB MP3 MP4 MPSP MPT MPSN} { strap X$n 0 $y }
 foreach s $r1sides { tie $s $y }
-# Bias drains, each on its own level out to its column
-set c(VBPC) [sx XMN2 1]
-set c(VBP) [sx XMN1 1]
-set c(VBNC) [sx XMNC 0]
-set c(VBN) [sx XMNR 1]
-set c(TAIL) [sx XMPT 1]
+
+# Columns of the core, in mirrored pairs
 set c(OUTP) [sx XMNCP 0]
 set c(OUTN) [sx XMNCN 1]
 set c(FP) [expr {([sx XMNCP 1]+[sx XMNSP 1])/2}]
-set c(FN) [sx XM1B 3]
+set c(FN) [mx $c(FP)]
+set c(TAIL) $x0
+
+# Bias columns stay left of the core
+set c(VBPC) [sx XMN2 1]
+set c(VBP) [sx XMN1 1]
+set c(VBNC) [sx XMNC 0]
+set c(VBN) [expr {$c(VBP) - 0.9}]
 foreach {n k net} {MPC 2 VBPC  MPB 3 VBP  MP3 4 VBNC  MP4 5 VBN} {
     set y [lv $Y1 $k]
     strap X$n 1 $y
@@ -176,6 +210,7 @@ foreach {n k net} {MPC 2 VBPC  MPB 3 VBP  MP3 4 VBNC  MP4 5 VBN} {
 }
 bar XMPC XMPC {} [expr {[sx XMPC 1]+0.115}]
 diode XMPC 1
+
 # Tail, load and cascode drains
 set y [lv $Y1 2]
 strap XMPT 1 $y
@@ -193,15 +228,16 @@ strap XMPCP 1 $y
 m2 $y [sx XMPCP 1] $c(OUTP)
 via2 $c(OUTP) $y
 strap XMPCN 1 $y
-m2 $y [sx XMPCN 1] $c(OUTN)
+m2 $y [sx XMPCN 3] $c(OUTN)
 via2 $c(OUTN) $y
-# VBP gates and VBPC cascode gates
+
+# VBP gates and VBPC cascode gates, each line across the whole core
 set yg $D(XMPB,pad)
 bar XMPB XMP4
 bar XMPSP XMPSN
 bar XMPCP XMPCP
 bar XMPCN XMPCN
-m2 $yg [fx XMPB 0] [fx XMPSN 3]
+m2 $yg [fx XMPB 0] [fx XMPCN 3]
 foreach n {MPB MP3 MP4 MPSP MPT MPSN} { via1 $D(X$n,cx) $yg }
 via2 $c(VBP) $yg
 set yc -7.9
@@ -209,8 +245,9 @@ foreach n {MPCP MPCN} {
     m1v $D(X$n,cx) $yg $yc
     via1 $D(X$n,cx) $yc
 }
-m2 $yc $D(XMPCP,cx) $D(XMPCN,cx)
+m2 $yc $c(VBPC) [expr {$xr - 0.3}]
 via2 $c(VBPC) $yc
+
 # Switch chain: joins, columns and phase gates
 set y [lv $Y1 1]
 foreach {a b} {MSABP MRABP  MRABN MSABN} {
@@ -230,8 +267,11 @@ foreach {n yp} {MSABP -9.1  MRABP -8.5  MRABN -8.5  MSABN -9.1} {
     m1v $D(X$n,cx) $D(X$n,pad) $yp
     via1 $D(X$n,cx) $yp
 }
-m2 -8.5 $D(XMRABP,cx) [expr {$D(XMRABN,cx)+1.0}]
-m2 -9.1 $D(XMSABP,cx) [expr {$D(XMSABN,cx)+1.0}]
+# Run each phase line as far past the first gate as past the last
+foreach {yp a b} {-8.5 XMRABP XMRABN  -9.1 XMSABP XMSABN} {
+    set end [expr {$D($b,cx)+1.0}]
+    m2 $yp [expr {2*$xs - $end}] $end
+}
 
 puts "ota: wiring the input pair"
 set y [lv $Y2 1]
@@ -239,29 +279,38 @@ m2 $y [lindex $r2sides 0] [lindex $r2sides end]
 foreach n {M1A M2A M2B M1B} { strap X$n 0 $y }
 foreach s $r2sides { tie $s $y }
 via2 $c(TAIL) $y
-set y [lv $Y2 2]
-strap XM1A 1 $y
-strap XM1B 1 $y
-m2 $y [sx XM1A 1] [sx XM1B 3]
-via2 $c(FN) $y
-set y [lv $Y2 3]
-strap XM2A 1 $y
-strap XM2B 1 $y
-m2 $y [sx XM2A 1] $c(FP)
-via2 $c(FP) $y
-# INN on the inner pair, INP on the outer pair
-bar XM2A XM2B
-set yg $D(XM2A,pad)
-m2 $yg $D(XM2A,cx) $D(XM2B,cx)
-via1 $D(XM2A,cx) $yg
-via1 $D(XM2B,cx) $yg
-set yinp -16.1
-foreach n {M1A M1B} {
-    bar X$n X$n
-    m1v $D(X$n,cx) $yg $yinp
-    via1 $D(X$n,cx) $yinp
+
+# FN and FP straps of equal length, each between two TAIL straps
+foreach {n k} {M1A 4  M1B 4  M2A 2  M2B 2} { strap X$n 1 [lv $Y2 $k] }
+foreach k {2 4} { m2 [lv $Y2 $k] [sx XM1A 1] [sx XM1B 1] }
+via2 $c(FN) [lv $Y2 4]
+via2 $c(FP) [lv $Y2 2]
+foreach k {3 5} {
+    set y [lv $Y2 $k]
+    foreach n {M1A M2A M2B M1B} { strap X$n 0 $y }
+    m2 $y [lindex $r2sides 0] [lindex $r2sides end]
 }
-m2 $yinp $D(XM1A,cx) $D(XM1B,cx)
+
+# Gate tracks: INP low on the left and high on the right, INN the other way
+# round, so both see the NMOS row over half their length.
+set yu -15.6
+set yl -16.1
+foreach {n yt} [list M1A $yl M2A $yu M2B $yl M1B $yu] {
+    bar X$n X$n
+    m1v $D(X$n,cx) $D(X$n,pad) $yt
+    via1 $D(X$n,cx) $yt
+}
+set xa $D(XM1A,cx)
+set xb $D(XM1B,cx)
+m2 $yl $xa $x0
+rect metal2 [expr {$x0-0.13}] $yl [expr {$x0+0.13}] $yu
+m2 $yu $x0 $xb
+m2 $yu $xa [expr {$x0-0.5}]
+via2 [expr {$x0-0.5}] $yu
+m3 [expr {$x0-0.5}] $yu $yl
+rect metal3 [expr {$x0-0.5}] [expr {$yl-0.17}] [expr {$x0+0.5}] [expr {$yl+0.17}]
+via2 [expr {$x0+0.5}] $yl
+m2 $yl [expr {$x0+0.5}] $xb
 
 puts "ota: wiring the NMOS row"
 set y [lv $Y3 1]
@@ -271,27 +320,30 @@ foreach n {MN2 MN1 MNB MNR} { via1 [sx X$n 0] $y }
 strap XMNSP 0 $y
 strap XMNSN 0 $y
 foreach s [lrange $r3sides 1 end] { tie $s $y }
+
 # VBNC diode and its column
 via1 $c(VBNC) $y
 via2 $c(VBNC) $y
 diode XMNC 0
+
 # Bias and cascode drains up to their columns
 set y [lv $Y3 2]
-foreach {n k net} {MN2 1 VBPC  MN1 1 VBP  MNR 1 VBN  MNCP 0 OUTP  MNCN 1 OUTN} {
+foreach {n k net} {MN2 1 VBPC  MN1 1 VBP  MNCP 0 OUTP  MNCN 1 OUTN} {
     via1 [sx X$n $k] $y
     via2 $c($net) $y
 }
-# Folding nodes
+
+# Folding nodes, on one level
 set y [lv $Y3 3]
 via1 [sx XMNCP 1] $y
 via1 [sx XMNSP 1] $y
 m2 $y [sx XMNCP 1] [sx XMNSP 1]
 via2 $c(FP) $y
-set y [lv $Y3 4]
 via1 [sx XMNSN 1] $y
 via1 [sx XMNCN 0] $y
-m2 $y $c(FN) [sx XMNCN 0]
+m2 $y [sx XMNSN 1] [sx XMNCN 0]
 via2 $c(FN) $y
+
 # IB mirror gates and the two diodes
 bar XMN1 XMNB [expr {$D(XMN2,cx)-0.13}] [expr {[sx XMNB 1]+0.115}]
 diode XMNB 1
@@ -299,10 +351,16 @@ rect metal1 [expr {$D(XMN2,cx)-0.13}] $D(XMN1,pad) [expr {$D(XMN2,cx)+0.13}] $D(
 bar XMN2 XMN2
 bar XMNR XMNR {} [expr {[sx XMNR 1]+0.115}]
 diode XMNR 1
-# VBN out to the chain
+
+# VBN from its column to MNR and on to the B chain
 set yvbn [lv $Y3 5]
 via2 $c(VBN) $yvbn
-# Cascode and CMFB gates
+via1 [sx XMNR 1] [lv $Y3 2]
+rect metal2 [expr {[sx XMNR 1]-0.13}] $yvbn [expr {[sx XMNR 1]+0.13}] [lv $Y3 2]
+
+# Cascode and CMFB gates, each line across the whole core
+set xnl [lindex $r3sides 8]
+set xnr [mx $xnl]
 set yvbnc -22.7
 set ycmc -23.3
 bar XMNC XMNC [expr {[sx XMNC 0]-0.115}]
@@ -313,15 +371,14 @@ foreach n {MNCP MNCN} {
     m1v $D(X$n,cx) $D(X$n,pad) $yvbnc
     via1 $D(X$n,cx) $yvbnc
 }
-m2 $yvbnc $D(XMNC,cx) $D(XMNCN,cx)
+m2 $yvbnc $D(XMNC,cx) $xnr
 bar XMNSP XMNSN
-set xs [lindex $r3sides 10]
-m1v $xs $D(XMNSP,pad) $ycmc
-via1 $xs $ycmc
+m1v $x0 $D(XMNSP,pad) $ycmc
+via1 $x0 $ycmc
 
-# Switch chains: SENSEP RAP VCM RAN SENSEN, then CMC RBP VBN RBN CMC
+# Switch chains: CMC RBP VBN, SENSEP RAP VCM RAN SENSEN, VBN RBN CMC
 set y [lv $Y3 1]
-foreach {a b} {MSAP MRAP  MRAP MRAN  MRAN MSAN  MSBP MRBP  MRBP MRBN  MRBN MSBN} {
+foreach {a b} {MSAP MRAP  MRAP MRAN  MRAN MSAN  MSBP MRBP  MRBN MSBN} {
     rect metal1 [sx X$a 1] [expr {$y-0.21}] [sx X$b 0] [expr {$y+0.21}]
 }
 foreach net {SENSEP RAP VCM RAN SENSEN} {
@@ -330,25 +387,30 @@ foreach net {SENSEP RAP VCM RAN SENSEN} {
 }
 set c(CMC1) [sx XMSBP 0]
 set c(RBP) [expr {([sx XMSBP 1]+[sx XMRBP 0])/2}]
-set c(VBNB) [expr {([sx XMRBP 1]+[sx XMRBN 0])/2}]
 set c(RBN) [expr {([sx XMRBN 1]+[sx XMSBN 0])/2}]
 set c(CMC2) [sx XMSBN 1]
 foreach net {CMC1 RBP RBN CMC2} {
     via1 $c($net) $y
     via2 $c($net) $y
 }
-via1 $c(VBNB) $y
-rect metal2 [expr {$c(VBNB)-0.13}] $yvbn [expr {$c(VBNB)+0.13}] $y
-m2 $yvbn $c(VBN) $c(VBNB)
-m2 $ycmc $xs $c(CMC2)
+foreach {n k} {XMRBP 1  XMRBN 0} {
+    set xv [sx $n $k]
+    via1 $xv $y
+    rect metal2 [expr {$xv-0.13}] $yvbn [expr {$xv+0.13}] $y
+}
+# Run VBN past the B chain as far as it enters it, to cross both halves alike
+m2 $yvbn $c(VBN) [expr {2*$xs - $c(CMC1) + 0.5}]
+# Run CMC as far over the SENSEN feed as it runs over the SENSEP one
+m2 $ycmc $xnl [expr {2*$xs - $C(CCP,top) + 0.5}]
 via2 $c(CMC1) $ycmc
 via2 $c(CMC2) $ycmc
 foreach {n yp} {MSAP -24.5  MRAP -23.9  MRAN -23.9  MSAN -24.5  MSBP -24.5  MRBP -23.9  MRBN -23.9  MSBN -24.5} {
     m1v $D(X$n,cx) $D(X$n,pad) $yp
     via1 $D(X$n,cx) $yp
 }
-m2 -23.9 $D(XMRAP,cx) [expr {$D(XMRBN,cx)+1.0}]
-m2 -24.5 $D(XMSAP,cx) [expr {$D(XMSBN,cx)+1.0}]
+foreach {yp a b} {-23.9 XMRBP XMRBN  -24.5 XMSBP XMSBN} {
+    m2 $yp [expr {$D($a,cx)-1.0}] [expr {$D($b,cx)+1.0}]
+}
 
 puts "ota: wiring the columns"
 m3 $c(VBPC) [lv $Y1 2] [lv $Y3 2]
@@ -358,13 +420,13 @@ m3 $c(VBN) [lv $Y1 5] $yvbn
 m3 $c(TAIL) [lv $Y1 2] [lv $Y2 1]
 m3 $c(OUTP) [lv $Y1 7] [lv $Y3 2]
 m3 $c(OUTN) [lv $Y1 7] [lv $Y3 2]
-m3 $c(FP) [lv $Y2 3] [lv $Y3 3]
-m3 $c(FN) [lv $Y2 2] [lv $Y3 4]
+m3 $c(FP) [lv $Y2 2] [lv $Y3 3]
+m3 $c(FN) [lv $Y2 4] [lv $Y3 3]
 m3 $c(VCM) [lv $Y1 1] [lv $Y3 1]
 
-# Capacitor feeds: column level, plate, and whether the plate is the top one
-foreach {net level cap top} {SENSEP -25.4 CCP 1  RAP -26.2 CRP 1  RAN -27.0 CRN 1  SENSEN -27.8 CCN 1
-                             CMC2 -28.6 CCN 0  RBP -29.4 CRP 0  RBN -30.2 CRN 0} {
+# Capacitor feeds in mirrored pairs: level, plate, and whether it is the top one
+foreach {net level cap top} {SENSEP -25.4 CCP 1  SENSEN -25.4 CCN 1  CMC1 -26.2 CCP 0  CMC2 -26.2 CCN 0
+                             RAP -27.0 CRP 1  RAN -27.0 CRN 1  RBP -27.8 CRP 0  RBN -27.8 CRN 0} {
     set from [expr {$net in {SENSEP RAP RAN SENSEN} ? [lv $Y1 1] : [lv $Y3 1]}]
     m3 $c($net) $from $level
     via2 $c($net) $level
@@ -380,11 +442,6 @@ foreach {net level cap top} {SENSEP -25.4 CCP 1  RAP -26.2 CRP 1  RAN -27.0 CRN 
         m3 $xd $level [expr {$capy - 0.1}]
     }
 }
-m3 $c(CMC1) [lv $Y3 1] -28.6
-via2 $c(CMC1) -28.6
-via2 $C(CCP,bot) -28.6
-m2 -28.6 $C(CCP,bot) $c(CMC1)
-m3 $C(CCP,bot) -28.6 [expr {$capy - 0.1}]
 
 puts "ota: labelling ports"
 proc pin {name layer x y} {
@@ -394,8 +451,8 @@ proc pin {name layer x y} {
 }
 pin VDD metal2 1.0 [lv $Y1 1]
 pin VSS metal2 [expr {[lindex $r3sides 2]}] [lv $Y3 1]
-pin INP metal2 $D(XM1A,cx) $yinp
-pin INN metal2 $D(XM2A,cx) $D(XM2A,pad)
+pin INP metal2 $D(XM1A,cx) $yl
+pin INN metal2 $D(XM2A,cx) $yu
 pin OUTP metal3 $c(OUTP) -12.0
 pin OUTN metal3 $c(OUTN) -12.0
 pin SENSEP metal3 $c(SENSEP) -12.0
@@ -407,9 +464,9 @@ pin PH1B metal2 [expr {$D(XMSABN,cx)+0.8}] -9.1
 pin PH2 metal2 [expr {$D(XMRBN,cx)+0.8}] -23.9
 pin PH2B metal2 [expr {$D(XMRABN,cx)+0.8}] -8.5
 # Label the CMFB gate and the cascode bias, which the benches reach
-box ${xs}um ${ycmc}um ${xs}um ${ycmc}um
+box ${x0}um ${ycmc}um ${x0}um ${ycmc}um
 label CMC c metal2
-box $c(VBNB)um ${yvbn}um $c(VBNB)um ${yvbn}um
+box $c(VBN)um ${yvbn}um $c(VBN)um ${yvbn}um
 label VBN c metal2
 
 puts "ota: checking and writing"

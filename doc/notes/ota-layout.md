@@ -1,6 +1,6 @@
 # OTA layout
 
-The OTA is drawn in three rows of kit MOSFETs, each device with its own guard ring from the kit's generator. The PMOS row sits in a VDD well, the input pair in its own well on TAIL, and every NMOS in one row whose rings all go to VSS. The input pair is split into four quarters in ABBA order, and the load, cascode and CMFB switch devices are mirrored about the tail. Source and drain straps run in metal2 across the fingers, links between rows in metal3, and the four CMFB capacitors sit below the NMOS row. The schematic is unchanged, and each device keeps its W, L and finger count.
+The OTA is drawn in three rows of kit MOSFETs, each device with its own guard ring from the kit's generator. The PMOS row sits in a VDD well, the input pair in its own well on TAIL, and every NMOS in one row whose rings all go to VSS. The input pair is split into four quarters in ABBA order. The load, cascode and CMFB switch devices, the NMOS core and every route of a differential net are mirrored about the centre of the tail device, and the switch chains and the four CMFB capacitors are mirrored about the VCM column. Source and drain straps run in metal2 across the fingers, links between rows in metal3, and the four CMFB capacitors sit below the NMOS row. The schematic is unchanged, and each device keeps its W, L and finger count.
 
 ## Guard rings of unequal height
 
@@ -58,15 +58,56 @@ The stub from their gate bar down to the CMC strap was placed by its index in th
 
 The stub uses the line between MNSP and MNSN. LVS then matched.
 
+## Mirrored routes
+
+### What failed
+
+The C-only extraction gave the two halves of each differential pair different wiring capacitance, by up to 2.8 fF on OUTP against OUTN. The isolation bench turns such a difference to VSS and VDD on the summing nodes and outputs into a differential charge, and it read 32.8 uV against its 30 uV limit at ff_cold on the extracted core.
+
+### Cause
+
+Only the PMOS row and the input pair were centred on the tail. The NMOS core sat 6.7 um right of that axis, so the OUTP, OUTN, FP and FN columns had no mirror partners, and the VBN column ran down between them. FP and FN had straps of different length on different levels, INP ran alone along the edge of the NMOS row while INN stayed inside the pair, and bias lines ended part way across the core. The capacitors were centred 19.5 um left of the switch chains, so SENSEP, RAP and RBP had much longer feeds than their partners, each on its own level.
+
+### Fix
+
+The layout now has two mirror axes, the centre of MPT for the core and the VCM column for the switches and capacitors.
+
+- The NMOS core (MNCP, MNSP, MNSN, MNCN) is centred on MPT, with the bias devices to its left. Every bias column stays left of the core, and the VBP, VBPC, VBNC and CMC lines run across its whole width.
+- The right-hand quarters of the input pair (M2B, M1B) are wired with their stripes in mirrored order. FN and FP have straps of equal length, each between two TAIL straps, and the TAIL column sits on the axis.
+- The gate tracks of INP and INN change places at the axis, so each runs next to the NMOS row for half its length.
+- The B switch chain is split around the A chain, the capacitors are centred under the VCM column with CRN and CCN flipped, and each P/N pair of feeds shares a level.
+- The phase lines, VBN and CMC run as far past the last switch column as past the first, and a short VDD stub mirrors the end of the PMOS row's VDD strap.
+
+Device sizes, finger counts, guard rings and the schematic are unchanged. The cell grew from 2005.6 to 2434.8 um2, mostly for the capacitors under the switches.
+
+The table gives each pair's wiring capacitance in fF, P side first, before and after. It was made with `signoff extract signoff/ota.toml ota --to build/ext` and `python3 layout/pairs.py build/ext/ota.spice`, which also prints the parts to PH1, PH1B, PH2 and PH2B and flags any part that differs by more than 3% or 0.3 fF, whichever is larger.
+
+| Pair | Part | Before | After |
+|---|---|---|---|
+| OUTP / OUTN | total | 9.36 / 6.61 | 7.75 / 7.76 |
+| OUTP / OUTN | to VSS | 0.64 / 0.93 | 0.72 / 0.93 |
+| OUTP / OUTN | to VDD | 0.92 / 0.45 | 0.61 / 0.61 |
+| INP / INN | total | 5.80 / 4.96 | 6.64 / 6.60 |
+| INP / INN | to VSS | 0.95 / 0.24 | 0.66 / 0.56 |
+| INP / INN | to VDD | 0.015 / 0.014 | 0.015 / 0.014 |
+| fp / fn | total | 10.39 / 11.85 | 11.93 / 12.22 |
+| fp / fn | to tail | 4.83 / 5.77 | 6.85 / 7.12 |
+| SENSEP / SENSEN | total | 13.52 / 11.88 | 11.76 / 11.65 |
+| SENSEP / SENSEN | to cmc | 5.33 / 6.34 | 5.63 / 5.62 |
+| SENSEP / SENSEN | to VSS | 3.18 / 2.14 | 2.60 / 2.80 |
+| pcp / pcn | total | 10.71 / 9.39 | 9.79 / 9.65 |
+| rap / ran | total | 11.44 / 10.77 | 9.09 / 9.08 |
+| rbp / rbn | total | 10.42 / 9.22 | 7.45 / 7.45 |
+
+Every part is now within tolerance. The largest remaining differences are OUTN's 0.20 fF more to VSS, where OUTP is partly shielded by the bias columns left of the core, and pcp's 0.22 fF more to VDD. These are from the neighbours of the core, which are not mirrored, and not from the routes. The isolation bench was not rerun on this layout.
+
 ## Figures
 
-The run `signoff run signoff/ota.toml` at commit b7783eb ended SIGNOFF PASS. The cell's area is 2005.6 um2 and its extracted wiring capacitance is 232.0 fF. The DC gain at 0.4 V differential output in PH2, on the extracted netlist, is 63.14 dB at tt, 62.69 dB at ss_hot, 64.54 dB at ss_cold and 63.02 dB at ff_cold.
-
-The wiring is not symmetric everywhere. OUTP carries 9.4 fF and OUTN 6.6 fF, FP 10.4 fF and FN 11.9 fF, INP 5.8 fF and INN 5.0 fF. These are small against the integrator capacitors, and the loop margins on the extracted OTA stay within about 5 degrees of the schematic's, as the table below shows. A second cut should still mirror the output and folding-node routes.
+The run `signoff run signoff/ota.toml -j 1` on the mirrored layout ended SIGNOFF PASS, with Magic and KLayout DRC clean and LVS matched. The cell's area is 2434.8 um2 and its extracted wiring capacitance is 229.3 fF. The DC gain at 0.4 V differential output in PH2, on the extracted netlist, is 63.14 dB at tt, 62.69 dB at ss_hot, 64.54 dB at ss_cold and 63.02 dB at ff_cold.
 
 ## Loop margins with the drawn OTA
 
-You cannot run the stability bench on the extracted OTA as it stands, because its lone-OTA headroom section probes 40 devices by their schematic names (for example `@m.xotac.xmnb...`), and the extracted netlist renumbers the devices. With those probes replaced by a constant in a scratch copy of the bench and of the models configuration, the extracted OTA gave these phase margins in degrees, schematic in brackets.
+You cannot run the stability bench on the extracted OTA as it stands, because its lone-OTA headroom section probes 40 devices by their schematic names (for example `@m.xotac.xmnb...`), and the extracted netlist renumbers the devices. With those probes replaced by a constant in a scratch copy of the bench and of the models configuration, the extracted OTA of the first cut, before the routes were mirrored, gave these phase margins in degrees, schematic in brackets. They have not been measured on the mirrored layout.
 
 | Corner | ota1_pm | ota1_cm_pm | ota2_pm | ota2_cm_pm |
 |---|---|---|---|---|
