@@ -80,14 +80,60 @@ set axis 67.5
 set row_y {0 18.2 42.8 67.4 85.6}
 set pattern {"" ABBABAAB ABBABAAB BAABABBA ""}
 set row_nets {{} {SUM OUT} {T B} {SUM OUT} {}}
-# Channel tracks; each side's nets lie in mirrored order so that they see the same neighbours
+# Channel tracks of the left half; the right half takes the mirror image with the sides exchanged
 array set track {
     0,SUMP 7.5 0,SUMN 10.7
-    1,OUTP 25.7 1,TP 28.9 1,TN 32.1 1,OUTN 35.3
-    2,BP 50.3 2,SUMP 53.5 2,SUMN 56.7 2,BN 59.9
-    3,OUTP 74.9 3,OUTN 78.1
+    1,OUTP 25.7 1,OUTN 28.9 1,TP 32.1 1,TN 35.3
+    2,BP 50.3 2,BN 53.5 2,SUMP 56.7 2,SUMN 59.9
+    3,OUTN 74.9 3,OUTP 78.1
 }
 array set join_x {TP -10 BP -13 SUMP -16 OUTP -19 TN 145 BN 148 SUMN 151 OUTN 154}
+
+# Each pair changes places on the axis, where one net bridges under the other.
+# The bridging side alternates between the two channels of SUM and of OUT so
+# that the extra metal4 of each crossing is paid once by each side.
+array set bridge {0 SUMP 1 {OUTN TP} 2 {BN SUMN} 3 OUTP}
+set reach 3.4
+
+# Exchange the sides of a net
+array set mirror {}
+foreach {p n} {VINP VINN TP TN BP BN SUMP SUMN OUTP OUTN RESP RESN RTP RTN RBP RBN VREFP VREFN} {
+    set mirror($p) $n
+    set mirror($n) $p
+}
+proc other {net} {
+    global mirror
+    if {[info exists mirror($net)]} { return $mirror($net) }
+    return $net
+}
+
+# Find the track of a net at a point of a channel
+proc track_y {ch net x} {
+    global track axis
+    if {$x > $axis} { set net [other $net] }
+    return $track($ch,$net)
+}
+
+# Join two track halves across the axis, straight on the track layer or
+# bridged on the layer next to it
+proc cross {track_layer bridge_layer level y1 y2 track_half bridge_half reach} {
+    global axis
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    if {$reach == 0} {
+        rect $track_layer [expr {$axis - $track_half}] [expr {$ya - $track_half}] \
+            [expr {$axis + $track_half}] [expr {$yb + $track_half}]
+        return
+    }
+    set x1 [expr {$axis - $reach}]
+    set x2 [expr {$axis + $reach}]
+    via $level $x1 $y1
+    via $level $x2 $y2
+    rect $bridge_layer $x1 [expr {$y1 - $bridge_half}] $axis [expr {$y1 + $bridge_half}]
+    rect $bridge_layer [expr {$axis - $bridge_half}] [expr {$ya - $bridge_half}] \
+        [expr {$axis + $bridge_half}] [expr {$yb + $bridge_half}]
+    rect $bridge_layer $axis [expr {$y2 - $bridge_half}] $x2 [expr {$y2 + $bridge_half}]
+}
 
 # Place the unit array with its dummy ring
 puts "int1_sc: placing the capacitor array"
@@ -116,14 +162,19 @@ for {set r 0} {$r < 5} {incr r} {
         # The unit's top plate is centred 0.73 um left of its origin and its
         # bottom-plate contact strip 6.17 um right, mirrored on the right half.
         set xt [expr {$x - 0.73 * $s}]
-        set yt $track([expr {$r - 1}],$top_net)
+        set yt [track_y [expr {$r - 1}] $top_net $xt]
         rect m4 [expr {$xt - 0.6}] [expr {$yt - 0.59}] [expr {$xt + 0.6}] [expr {$y - 5.0}]
         via 4 $xt $yt
         lappend tx([expr {$r - 1}],$top_net) $xt
         set xb [expr {$x + 6.17 * $s}]
-        set yb $track($r,$bot_net)
+        set yb [track_y $r $bot_net $xb]
         rect m4 [expr {$xb - 0.6}] [expr {$y + 5.0}] [expr {$xb + 0.6}] [expr {$yb + 0.59}]
-        via 4 $xb $yb
+
+        # Land the stubs beside the axis on the metal4 bridge where their net
+        # bridges, because a via there would meet the other net's metal5
+        if {$bot_net ni $bridge($r) || abs($xb - $axis) > $reach} {
+            via 4 $xb $yb
+        }
         lappend tx($r,$bot_net) $xb
     }
 }
@@ -138,16 +189,26 @@ foreach xd {-0.73 135.73} {
     rect m4 [expr {$xd - 0.6}] [expr {$y0 - 0.6}] [expr {$xd + 0.6}] [expr {$y4 + 0.6}]
 }
 
-# Draw the channel tracks on metal5 out to the join lines
+# Draw the channel tracks on metal5 in two halves, out to the join line on the net's side
 puts "int1_sc: routing the array"
 foreach key [array names tx] {
     lassign [split $key ,] ch net
-    set xs [concat $tx($key) $join_x($net)]
-    set y $track($key)
-    rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.8}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 0.8}]
-    via 4 $join_x($net) $y
-    lappend join_y($net) $y
+    set gap [expr {$net in $bridge($ch) ? $reach : 0}]
+    set join_side [expr {[string index $net end] eq "P" ? -1 : 1}]
+    foreach half {-1 1} {
+        set xs [list [expr {$axis + $half * $gap}]]
+        foreach x $tx($key) {
+            if {($x - $axis) * $half >= $gap} { lappend xs $x }
+        }
+        if {$half == $join_side} { lappend xs $join_x($net) }
+        set y [track_y $ch $net [expr {$axis + $half}]]
+        set y_half($half) $y
+        rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.8}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 0.8}]
+    }
+    cross m5 m4 4 $y_half(-1) $y_half(1) 0.8 0.3 $gap
+    via 4 $join_x($net) $y_half($join_side)
+    lappend join_y($net) $y_half($join_side)
 }
 
 # Switch rows
@@ -155,20 +216,14 @@ set ysw -18.0
 set sd_track {TP 0 TN 0 RTP 0 RTN 0 BP 1 BN 1 RBP 1 RBN 1 VINP 2 VINN 2 RESP 2 RESN 2
     VCMI 3 VREFP 4 VREFN 5 VCM 6 SUMP 7 SUMN 8}
 set gate_track {PH1 0 PH1B 1 DP 2 DPB 3 DN 4 DNB 5 PH1E 6 PH2 7 PH2B 8}
-proc sd_y {net} {
-    global sd_track ysw
+proc sd_y {net {x 0}} {
+    global sd_track ysw axis
+    if {$x > $axis} { set net [other $net] }
     return [expr {$ysw - 3.0 - 0.8 * [dict get $sd_track $net]}]
 }
 proc gate_y_of {net} {
     global gate_track ysw
     return [expr {$ysw + 3.0 + 0.8 * [dict get $gate_track $net]}]
-}
-array set mirror {VINP VINN TP TN BP BN SUMP SUMN SUMN SUMP RESP RESN RTP RTN RBP RBN
-    VREFP VREFN VREFN VREFP}
-proc other {net} {
-    global mirror
-    if {[info exists mirror($net)]} { return $mirror($net) }
-    return $net
 }
 
 # P-side row from the outer edge inward; the N side mirrors it
@@ -200,7 +255,7 @@ foreach {name type gate left right} $switches {
 
         # Take source and drain down to their tracks
         foreach {xt net} [list [expr {$x - $d}] $l_net [expr {$x + $d}] $r_net] {
-            set yt [sd_y $net]
+            set yt [sd_y $net $xt]
             rect m1 [expr {$xt - 0.115}] [expr {$yt - 0.16}] [expr {$xt + 0.115}] [expr {$ysw - 0.3}]
             via 1 $xt $yt
             lappend seg($net) $xt
@@ -227,7 +282,7 @@ place $cr CRN [expr {$axis + 4.0}] $ysw h
 foreach {xt tnet xb bnet} [list [expr {$axis - 4.73}] RTP [expr {$axis - 2.63}] RBP \
                                 [expr {$axis + 4.73}] RTN [expr {$axis + 2.63}] RBN] {
     foreach {x net} [list $xt $tnet $xb $bnet] {
-        set yt [sd_y $net]
+        set yt [sd_y $net $x]
         rect m4 [expr {$x - 0.3}] [expr {$yt - 0.25}] [expr {$x + 0.3}] $ysw
         stack $x $yt 2 4
         lappend seg($net) $x
@@ -241,23 +296,41 @@ foreach net {TP BP SUMP TN BN SUMN OUTP OUTN} {
     if {$net in {OUTP OUTN}} {
         set ylo [tcl::mathfunc::min {*}$ys]
     } else {
-        set ylo [sd_y $net]
+        set ylo [sd_y $net $x]
         stack $x $ylo 2 4
         lappend seg($net) $x
     }
     rect m4 [expr {$x - 0.7}] [expr {$ylo - 0.7}] [expr {$x + 0.7}] [expr {[tcl::mathfunc::max {*}$ys] + 0.7}]
 }
 
-# Draw the switch tracks on metal2
+# Draw the switch tracks on metal2.
+# SUMP and VREFP bridge on metal3 where their pairs change places on the axis.
 puts "int1_sc: routing the switches"
 foreach net [array names seg] {
+    set xs $seg($net)
     if {[dict exists $gate_track $net]} {
-        set y [gate_y_of $net]
+        set y_left [gate_y_of $net]
+        set y_right $y_left
     } else {
-        set y [sd_y $net]
+        set y_left [sd_y $net]
+        set y_right [sd_y $net [expr {2 * $axis}]]
     }
-    rect m2 [expr {[tcl::mathfunc::min {*}$seg($net)] - 0.25}] [expr {$y - 0.16}] \
-        [expr {[tcl::mathfunc::max {*}$seg($net)] + 0.25}] [expr {$y + 0.16}]
+    if {$y_left == $y_right} {
+        set halves [list $y_left $xs]
+    } else {
+        set gap [expr {$net in {SUMP VREFP} ? 1.0 : 0}]
+        set left [list [expr {$axis - $gap}]]
+        set right [list [expr {$axis + $gap}]]
+        foreach x $xs {
+            if {$x < $axis} { lappend left $x } else { lappend right $x }
+        }
+        set halves [list $y_left $left $y_right $right]
+        cross m2 m3 2 $y_left $y_right 0.16 0.15 $gap
+    }
+    foreach {y part} $halves {
+        rect m2 [expr {[tcl::mathfunc::min {*}$part] - 0.25}] [expr {$y - 0.16}] \
+            [expr {[tcl::mathfunc::max {*}$part] + 0.25}] [expr {$y + 0.16}]
+    }
 }
 
 # Supply rails through the guard rings
@@ -286,7 +359,8 @@ puts "int1_sc: labelling ports"
 pin VSS metal2 18.3 [expr {$ysw - 0.45}]
 pin VDD metal2 18.3 [expr {$ysw + 0.45}]
 foreach net {VINP VINN RESP RESN VCMI VREFP VREFN VCM SUMP SUMN} {
-    pin $net metal2 [expr {[tcl::mathfunc::min {*}$seg($net)] - 0.1}] [sd_y $net]
+    set x [expr {[tcl::mathfunc::min {*}$seg($net)] - 0.1}]
+    pin $net metal2 $x [sd_y $net $x]
 }
 foreach net {PH1 PH1B PH1E PH2 PH2B DP DPB DN DNB} {
     pin $net metal2 [expr {[tcl::mathfunc::min {*}$seg($net)] - 0.1}] [gate_y_of $net]
