@@ -76,7 +76,7 @@ Magic's kit extraction adds about 12 fF across the plates of every unit on top o
 
 ## Figures
 
-These come from `signoff run signoff/int1_sc.toml -j 1` on the mirrored routes, which ended SIGNOFF PASS with DRC clean in KLayout and Magic and LVS matching 54 devices and 23 ports. The schematic figure comes from `signoff sim signoff/int1_sc.toml int1_ratio --corner tt --schematic`.
+These come from `signoff run signoff/int1_sc.toml -j 1` at commit 0dbc786, which ended SIGNOFF PASS with DRC clean in KLayout and Magic and LVS matching 54 devices and 23 ports. The schematic figure comes from `signoff sim signoff/int1_sc.toml int1_ratio --corner tt --schematic`.
 
 | Figure | Value |
 |---|---|
