@@ -59,3 +59,17 @@ Converter at tt, reltol 1e-3, last 256 cycles (242,870 time points, 23.4 minutes
 | err_db | -0.018 | |
 
 Halving reltol moved decide_ns at tt by under 0.01 ns and kick_mv by 0.002 mV. clkgen_check, isolation and startup were not rerun with this comparator, and the converter was not run at ss_hot or ss_cold.
+
+## Latch flips under trapezoidal steps
+
+The cause of the remaining flips was found on the extracted core. A copy of the converter deck at tt (reltol 1e-3, 2 ns step limit) saved the comparator's inner nodes from 3 us on. In each flagged cycle the latch had decided within 5 ns of the strobe and held OUTP and OUTN at the rails for 180 ns. Then, in one accepted step of about 1.6 ns just before the fall of CMP, OUTP went from 1.80 V to 0.61 V and OUTN from 0 V to 0.92 V, with DI1, DI2 and the tail at VSS and CMP still high. Nothing in the circuit moves at that instant, so this is no physical event. The trapezoidal rule does not damp the fast, stiff modes of a latch at rail when it takes steps far longer than their time constants, and the die supplies in the same runs alternate in sign from step to step. Such a step can end with the latch in its other state, and the SR latch then passes the wrong bit to the DAC.
+
+The same deck was run with only the integration method changed, over the cycles from 5 to 40 us (about 90 decisions). A decision counts as wrong or flipped where the bit in mid-PH2 disagrees with the sign of int2 at the strobe or Y changes at the fall of CMP.
+
+| Integration | Wrong or flipped decisions | int2 at the strobe in those cycles, mV | Accepted time points |
+|---|---|---|---|
+| trapezoidal (ngspice default) | 6 | -4.2, +57.3, -22.9, +57.4, +373.3, +450.0 | 87,579 to 54 us |
+| trapezoidal, xmu 0.45 | 11 | from -252.2 to +355.0 | 42,864 to 40 us |
+| Gear, order 2 | 2 | -1.2, +0.7 | 62,491 to 40 us |
+
+With Gear integration the only disagreements are at about 1 mV, which is inside the comparator's kick and the int2 settling at the strobe. The converter deck and its long copy therefore run with `method=gear`. The other benches keep the trapezoidal rule and were not rerun with Gear.
