@@ -95,18 +95,33 @@ foreach {n w g} {M10 0.42 1  M5 0.84 0  M12 0.84 0  M6 0.84 1  M11 0.42 0} {
 rect nwell [expr {$xp+1.58}] [expr {$Yp+0.265}] [expr {$xp+1.58+$gap}] [expr {$Yp-1.73-0.265}]
 rect nwell [expr {$xp+4*1.58+$gap}] [expr {$Yp+0.265}] [expr {$xp+4*1.58+2*$gap}] [expr {$Yp-1.73-0.265}]
 
-# Standard cells, the gating NANDs' inputs centred about the axis of the pair
+# Standard cells mirrored about the axis, the right half flipped
 set xm $D(XM7,cx)
-set xs [expr {$xm - (4.365+8.505)/2}]
-set x $xs
-foreach {n cell} {TAP1 tapvpwrvgnd_1  CLKB inv_1  CLKD buf_1  GATEP nand2_1  SET nand2_1
-                  RST nand2_1  GATEN nand2_1  TAP2 tapvpwrvgnd_1} {
-    box ${x}um ${Ys}um ${x}um ${Ys}um
-    getcell sky130_fd_sc_hd__$cell child 0 0
+set x [expr {$xm - 5.06}]
+foreach {n cell flip} {TAP1 tapvpwrvgnd_1 0  CLKB inv_1 1  TAP2 tapvpwrvgnd_1 0  GATEP nand2_1 0  SET nand2_1 0
+                       RST nand2_1 1  GATEN nand2_1 1  TAP3 tapvpwrvgnd_1 0  CLKD buf_1 0  TAP4 tapvpwrvgnd_1 0} {
+    set width [expr {$cell eq "tapvpwrvgnd_1" ? 0.46 : 1.38}]
+    set S($n) [list $x $width $flip]
+    if {$flip} {
+        box [expr {$x+$width}]um ${Ys}um [expr {$x+$width}]um ${Ys}um
+        getcell sky130_fd_sc_hd__$cell h child 0 0
+    } else {
+        box ${x}um ${Ys}um ${x}um ${Ys}um
+        getcell sky130_fd_sc_hd__$cell child 0 0
+    }
     identify x[string tolower $n]
-    set x [expr {$x + ($cell eq "tapvpwrvgnd_1" ? 0.46 : 1.38)}]
+    set x [expr {$x + $width}]
 }
-set xe $x
+# Find a pin from its offset in the unflipped cell
+proc at {n dx} {
+    global S
+    lassign $S($n) x width flip
+    return [expr {$flip ? $x + $width - $dx : $x + $dx}]
+}
+proc mirror {x} {
+    global xm
+    return [expr {2*$xm - $x}]
+}
 
 puts "comparator: wiring the PMOS row"
 set pA [expr {$Yp+0.8}]
@@ -132,12 +147,12 @@ via2 $col(VDDL) $pB
 # latch, so that the strobe edges couple equally into both halves.
 set col(DI1) [sx XM10 0]
 set col(DI2) [sx XM11 1]
-set col(OUTP) [expr {$xs + 4.365}]
-set col(OUTN) [expr {$xs + 8.505}]
-set col(CMPB) $xm
+set col(OUTP) [expr {([lindex $nsides 5] + [lindex $nsides 6])/2}]
+set col(OUTN) [mirror $col(OUTP)]
+set col(CMPBL) [expr {$xm - 1.6}]
+set col(CMPBR) [expr {$xm + 1.6}]
 set col(CMPDL) [expr {$col(DI1) - 1.2}]
 set col(CMPDR) [expr {$col(DI2) + 1.2}]
-set col(CMPD) [expr {$xs + 2.98}]
 up XM10 0 $pC
 via2 $col(DI1) $pC
 up XM11 1 $pC
@@ -149,16 +164,31 @@ up XM6 1 $pC
 m2 $pC [sx XM6 1] $col(OUTN)
 via2 $col(OUTN) $pC
 
-# Latch gates cross-coupled, strobe gates below
+# Cross two straps on the axis, the first bridging in metal3 over the second
+proc cross {y1 y2 x1 x2 x3 x4} {
+    global xm
+    set d 0.5
+    m2 $y1 $x1 [expr {$xm-$d}]
+    via2 [expr {$xm-$d}] $y1
+    m3 [expr {$xm-$d}] $y1 $y2
+    rect metal3 [expr {$xm-$d-0.17}] [expr {$y2-0.17}] [expr {$xm+$d+0.17}] [expr {$y2+0.17}]
+    via2 [expr {$xm+$d}] $y2
+    m2 $y2 [expr {$xm+$d}] $x2
+    m2 $y2 $x3 $xm
+    rect metal2 [expr {$xm-0.13}] [expr {min($y1,$y2)}] [expr {$xm+0.13}] [expr {max($y1,$y2)}]
+    m2 $y1 $xm $x4
+}
+
+# Latch gates cross-coupled. The straps swap levels on the axis, so that
+# neither latch output lies nearer the PMOS row than the other.
 set p1 [expr {$Yn+4.9}]
 set p2 [expr {$Yn+4.3}]
 set p3 [expr {$Yn+3.7}]
 set p4 [expr {$Yn+3.1}]
 down XM5 $p1
-m2 $p1 $D(XM5,cx) $col(OUTN)
-via2 $col(OUTN) $p1
-down XM6 $p2
-m2 $p2 $D(XM6,cx) $col(OUTP)
+down XM6 $p1
+cross $p1 $p2 $D(XM5,cx) $col(OUTN) $col(OUTP) $D(XM6,cx)
+via2 $col(OUTN) $p2
 via2 $col(OUTP) $p2
 down XM10 $p3
 down XM11 $p3
@@ -167,7 +197,9 @@ m2 $p3 $D(XM11,cx) $col(CMPDR)
 via2 $col(CMPDL) $p3
 via2 $col(CMPDR) $p3
 down XM12 $p4
-via2 $col(CMPB) $p4
+m2 $p4 $col(CMPBL) $col(CMPBR)
+via2 $col(CMPBL) $p4
+via2 $col(CMPBR) $p4
 
 puts "comparator: wiring the NMOS row"
 set n1 [expr {$Yn+0.7}]
@@ -217,47 +249,62 @@ foreach y [list $c2 $c5] {
     via2 $col(VSSR) $y
 }
 down XM3 $c3
-m2 $c3 $D(XM3,cx) $col(OUTN)
-via2 $col(OUTN) $c3
-down XM4 $c4
-m2 $c4 $col(OUTP) $D(XM4,cx)
+down XM4 $c3
+cross $c3 $c4 $D(XM3,cx) $col(OUTN) $col(OUTP) $D(XM4,cx)
+via2 $col(OUTN) $c4
 via2 $col(OUTP) $c4
 down XM7 $c6
 m2 $c6 $col(CMPDL) $col(CMPDR)
-foreach net {CMPD CMPDL CMPDR} { via2 $col($net) $c6 }
+foreach net {CMPDL CMPDR} { via2 $col($net) $c6 }
 foreach n {M1 M2} { m1v $D(X$n,cx) $D(X$n,pad) [expr {$D(X$n,pad)-0.5}] }
 
 puts "comparator: wiring the standard cells"
-# Pins: offset from the row start, pin height, strap level
+# Pins: cell, offset in the unflipped cell, pin height, strap level
 set sCMP [expr {$Ys+0.55}]
 set sSR [expr {$Ys+1.19}]
 set sYB [expr {$Ys+1.6}]
-set sY [expr {$Ys+2.0}]
-foreach {dx py y} {0.905 1.19 0.55  2.07 1.19 0.55  3.445 1.19 0.55  7.585 1.19 0.55
-                   3.905 1.19 1.19  5.745 1.19 1.19  7.125 1.19 1.19  8.045 1.19 1.19
-                   4.825 1.19 1.6   6.665 1.19 1.6
-                   5.285 1.19 2.0   6.205 1.19 2.0
-                   1.365 1.19 2.0   2.98 2.04 2.04  4.365 1.19 2.0  8.505 1.19 2.0} {
-    set x [expr {$xs+$dx}]
+set sY [expr {$Ys+2.05}]
+set sCMPD [expr {$Ys+2.04}]
+foreach {n dx py y} {CLKB 0.445 1.19 0.55  GATEP 0.225 1.19 0.55  GATEN 0.225 1.19 0.55  CLKD 0.23 1.19 0.55
+                     GATEP 0.685 1.19 1.19  SET 1.145 1.19 1.19  RST 1.145 1.19 1.19  GATEN 0.685 1.19 1.19
+                     SET 0.225 1.19 1.6  RST 0.225 1.19 1.6
+                     SET 0.685 1.19 2.05  RST 0.685 1.19 2.05
+                     GATEP 1.145 1.19 2.05  GATEN 1.145 1.19 2.05
+                     CLKB 0.905 1.19 1.19  CLKD 1.14 2.04 2.04} {
+    set x [at $n $dx]
     mcon $x [expr {$Ys+$py}]
     m1v $x [expr {$Ys+$py}] [expr {$Ys+$y}]
     via1 $x [expr {$Ys+$y}]
 }
-m2 $sCMP [expr {$xs+0.905}] [expr {$xs+7.585}]
-m2 $sSR [expr {$xs+3.905}] [expr {$xs+5.745}]
-m2 $sSR [expr {$xs+7.125}] [expr {$xs+8.045}]
-m2 $sYB [expr {$xs+4.825}] [expr {$xs+6.665}]
-m2 $sY [expr {$xs+5.285}] [expr {$xs+6.205}]
-foreach net {OUTP OUTN} { via2 $col($net) $sY }
-via2 $col(CMPD) [expr {$Ys+2.04}]
-# Take the inverted strobe over the supply rail to the axis
-set xinv [expr {$xs + 1.365}]
+
+# Join the strobe, the gating outputs and the latch outputs
+set xcmp [at CLKB 0.445]
+m2 $sCMP $xcmp [mirror $xcmp]
+m2 $sSR [at GATEP 0.685] [at SET 1.145]
+m2 $sSR [at RST 1.145] [at GATEN 0.685]
+cross $sY $sYB [at SET 0.685] [at RST 0.225] [at SET 0.225] [at RST 0.685]
+# Run YB 0.3 um past its pin towards OUTP. The metal3 bridge gives Y about
+# 0.08 fF more wiring than YB, and this stub brings the totals together.
+m2 $sYB [at SET 0.225] [expr {[at SET 0.225] - 0.3}]
+foreach {net n} {OUTP GATEP  OUTN GATEN} {
+    m2 $sY $col($net) [at $n 1.145]
+    via2 $col($net) $sY
+}
+
+# Take the inverted strobe over the supply rail to both of its columns
+set xinv [at CLKB 0.905]
 set sCMPB [expr {$Ys+2.72}]
-via2 $xinv $sY
-m3 $xinv $sY $sCMPB
+via2 $xinv $sSR
+m3 $xinv $sSR $sCMPB
 via2 $xinv $sCMPB
-m2 $sCMPB $xinv [expr {2*$xm - $xinv}]
-via2 $col(CMPB) $sCMPB
+m2 $sCMPB $xinv [mirror $xinv]
+foreach net {CMPBL CMPBR} { via2 $col($net) $sCMPB }
+
+# Take the delayed strobe to its right column, with a mirrored stub on the left
+set xbuf [at CLKD 1.14]
+m2 $sCMPD $xbuf $col(CMPDR)
+m2 $sCMPD [mirror $xbuf] $col(CMPDL)
+foreach net {CMPDL CMPDR} { via2 $col($net) $sCMPD }
 # Rails to the supply columns
 rect metal1 [expr {$col(VDDL)-0.2}] [expr {$Ys+2.48}] [expr {$col(VDD)+0.2}] [expr {$Ys+2.96}]
 rect metal1 [expr {$col(VDDL)-0.2}] [expr {$Ys-0.24}] [expr {$col(VDD)+0.2}] [expr {$Ys+0.24}]
@@ -277,11 +324,11 @@ m3 $col(DI1) $pC $c1
 m3 $col(DI2) $pC $c1
 m3 $col(OUTP) $pC $sY
 m3 $col(OUTN) $pC $sY
-m3 $col(CMPD) $c6 [expr {$Ys+2.04}]
-m3 $col(CMPDL) $p3 $c6
-m3 $col(CMPDR) $p3 $c6
-m3 $col(CMPB) $p4 $sCMPB
-foreach net {VDD VSS DI1 DI2 OUTP OUTN CMPD CMPDL CMPDR CMPB} { puts [format "comparator: column %s at %.3f um" $net $col($net)] }
+m3 $col(CMPDL) $p3 $sCMPD
+m3 $col(CMPDR) $p3 $sCMPD
+m3 $col(CMPBL) $p4 $sCMPB
+m3 $col(CMPBR) $p4 $sCMPB
+foreach net {VDD VSS DI1 DI2 OUTP OUTN CMPDL CMPDR CMPBL CMPBR} { puts [format "comparator: column %s at %.3f um" $net $col($net)] }
 
 puts "comparator: labelling ports"
 proc pin {name layer x y} {
@@ -293,9 +340,9 @@ pin VDD metal2 [expr {$xp+0.5}] $pB
 pin VSS metal2 [expr {[lindex $nsides 0]+0.2}] $n1
 pin INP metal1 $D(XM1,cx) [expr {$D(XM1,pad)-0.3}]
 pin INN metal1 $D(XM2,cx) [expr {$D(XM2,pad)-0.3}]
-pin CMP metal2 [expr {$xs+1.5}] $sCMP
-pin Y metal2 [expr {$xs+5.75}] $sY
-pin YB metal2 [expr {$xs+5.75}] $sYB
+pin CMP metal2 $xm $sCMP
+pin Y metal2 [at SET 0.685] $sY
+pin YB metal2 [at SET 0.225] $sYB
 
 puts "comparator: checking and writing"
 select top cell
