@@ -94,4 +94,4 @@ The script takes the cell's mirror map and tolerance from the netlist's subcircu
 
 ## Figures
 
-The run `signoff run signoff/comparator.toml -j 1` on the mirrored latch ended SIGNOFF PASS with DRC clean in KLayout and Magic and LVS matching 34 devices and 7 ports. The cell's area is 458.7 um2 and its extracted wiring capacitance is 64.1 fF. The comparator_small bench made no wrong decision at any of the four corners.
+The run `signoff run signoff/comparator.toml -j 1` at commit 40e4df2 ended SIGNOFF PASS with DRC clean in KLayout and Magic and LVS matching 34 devices and 7 ports. The cell's area is 458.7 um2 and its extracted wiring capacitance is 64.1 fF. The comparator_small bench made no wrong decision at any of the four corners.
