@@ -10,6 +10,11 @@ CELLS = {
                   ("rtp", "rtn"), ("VINP", "VINN"), ("RESP", "RESN"), ("VREFP", "VREFN")],
         "share": 0.02, "floor": 0.3, "totals": False,
     },
+    "ota": {
+        "pairs": [("OUTP", "OUTN"), ("INP", "INN"), ("fp", "fn"), ("SENSEP", "SENSEN"), ("pcp", "pcn"),
+                  ("rap", "ran"), ("rbp", "rbn")],
+        "share": 0.03, "floor": 0.3, "totals": True,
+    },
     "comparator": {
         "pairs": [("outp", "outn"), ("di1", "di2"), ("setb", "rstb"), ("Y", "YB"), ("INP", "INN"),
                   ("xgatep_a_113_47", "xgaten_a_113_47"), ("xset_a_113_47", "xrst_a_113_47")],

@@ -9,6 +9,8 @@ INT1_PAIRS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("bp", "bn"), ("tp", "tn"), ("
               ("rtp", "rtn"), ("VINP", "VINN"), ("RESP", "RESN"), ("VREFP", "VREFN")]
 COMPARATOR_PAIRS = [("outp", "outn"), ("di1", "di2"), ("setb", "rstb"), ("Y", "YB"), ("INP", "INN"),
                     ("xgatep_a_113_47", "xgaten_a_113_47"), ("xset_a_113_47", "xrst_a_113_47")]
+OTA_PAIRS = [("OUTP", "OUTN"), ("INP", "INN"), ("fp", "fn"), ("SENSEP", "SENSEN"), ("pcp", "pcn"),
+             ("rap", "ran"), ("rbp", "rbn")]
 
 
 def netlist(cell, pairs, extra=()):
@@ -70,8 +72,18 @@ def test_comparator_cross_pair_is_mirrored(tmp_path):
     assert "| outp-YB | outn-Y | 0.20 | 0.20 | +0.00 | yes |" in result.stdout
 
 
+def test_ota_totals_and_floor(tmp_path):
+    print("ota: balanced pairs pass, 0.4 fF more from INN to VSS fails in both orders")
+    result = run(tmp_path, "ota", netlist("ota", OTA_PAIRS))
+    assert result.returncode == 0
+    assert "| INP-total | INN-total | 2.00 | 2.00 |" in result.stdout
+    for net in ("INP", "INN"):
+        result = run(tmp_path, "ota", netlist("ota", OTA_PAIRS, [f"Cx {net} VSS 0.4e-15"]))
+        assert result.returncode == 1
+
+
 def test_unknown_cell_fails(tmp_path):
     print("a cell without a mirror map")
-    result = run(tmp_path, "ota", netlist("ota", [("OUTP", "OUTN")]))
+    result = run(tmp_path, "outdrv", netlist("outdrv", [("OUTP", "OUTN")]))
     assert result.returncode != 0
-    assert "no mirror map for cell ota" in result.stderr
+    assert "no mirror map for cell outdrv" in result.stderr

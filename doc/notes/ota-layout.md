@@ -80,7 +80,7 @@ The layout now has two mirror axes, the centre of MPT for the core and the VCM c
 
 Device sizes, finger counts, guard rings and the schematic are unchanged. The cell grew from 2005.6 to 2434.8 um2, mostly for the capacitors under the switches.
 
-The table gives each pair's wiring capacitance in fF, P side first, before and after. It was made with `signoff extract signoff/ota.toml ota --to build/ext` and `python3 layout/pairs.py build/ext/ota.spice`, which also prints the parts to PH1, PH1B, PH2 and PH2B and flags any part that differs by more than 3% or 0.3 fF, whichever is larger.
+The table gives each pair's wiring capacitance in fF, P side first, before and after. It was made with `signoff extract signoff/ota.toml ota --to build/ext` and `python3 layout/pair_caps.py build/ext/ota.spice`, which also prints every part between nets and flags any pair that differs by more than 3% or 0.3 fF, whichever is larger.
 
 | Pair | Part | Before | After |
 |---|---|---|---|
