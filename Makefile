@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all netlists layout bench typical long tests loop signoff clean
+.PHONY: all netlists layout pictures bench typical long tests loop signoff clean
 
 all: netlists
 
@@ -26,6 +26,10 @@ DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(patsubst %,build/gds/%.gds,$(DRAWN))
+
+# Draw the core cells' PNGs for the datasheet
+pictures: layout
+	$(PYTHON_EXE) doc/layout_png.py build/gds doc
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds

@@ -97,7 +97,19 @@ Pass the unit tests of the measurement scripts and the loop script:
 
     make tests
 
-`make layout` draws the core cells in Magic into build/gds, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
+`make layout` draws the core cells in Magic into build/gds, `make pictures` renders them into the PNGs below, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
+
+## Layout
+
+The five core cells are drawn in Magic by the scripts in layout/. The pictures below are generated files, drawn by doc/layout_png.py (`make pictures`) from the GDS that `make layout` writes, with the kit's KLayout layer colours. The integrator, the OTA and the comparator are drawn with their two halves mirrored, which `python3 layout/pair_caps.py` checks on an extraction (`signoff extract signoff/CELL.toml CELL --to build/ext`).
+
+| Cell | Picture |
+|---|---|
+| int1_sc | ![int1_sc](doc/layout_int1_sc.png) |
+| ota | ![ota](doc/layout_ota.png) |
+| comparator | ![comparator](doc/layout_comparator.png) |
+| clkgen | ![clkgen](doc/layout_clkgen.png) |
+| outdrv | ![outdrv](doc/layout_outdrv.png) |
 
 ## Files
 
@@ -105,12 +117,12 @@ Pass the unit tests of the measurement scripts and the loop script:
 |---|---|
 | xschem/ | leaf schematics (g1, a1, prefb, ota, int1_sc, int2_sc, comparator, clkgen, outdrv, decap) and the xschemrc |
 | spice/ | the levels above: preamp, modulator, mic_frontend, with the estimated loads of the routes between blocks |
-| layout/ | one Magic Tcl script for each drawn cell (int1_sc, ota, comparator, clkgen, outdrv) |
+| layout/ | one Magic Tcl script for each drawn cell (int1_sc, ota, comparator, clkgen, outdrv), and pair_caps.py, which compares the extracted wiring of the two halves of int1_sc, ota and comparator |
 | benches/ | ngspice decks and their measurement scripts |
 | model/ | the loop's difference equation, which sets the loop coefficients |
 | signoff/ | the sign-off configuration, the copy of the locked limits, a configuration of kind analog for each drawn cell, the pending list |
 | tests/ | unit tests, planted faults (tests/faults) |
-| doc/ | the design review table, the design notes and the script that writes the results table |
+| doc/ | the design review table, the design notes, the script that writes the results table, and the layout PNGs with the script that draws them |
 
 The sign-off runs every bench listed in its configuration. A few decks are design aids that it does not run:
 

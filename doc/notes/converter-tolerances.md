@@ -2,7 +2,9 @@
 
 ## Choice
 
-The converter deck runs at ngspice's default time-step control (reltol 1e-3, trtol 7) with a 2 ns step limit. The earlier setting, reltol 2e-3 with trtol 15, moved err_db by 0.33 dB against the defaults (design review, Review of the first landing, finding 25), and in 120-cycle copies of the deck it left the comparator's latch and the SR latch flipping inside single 2 ns steps (see the note on comparator decisions against the sign of int2). The tolerance is a deck parameter (`tolerance`), so you can run the convergence check with `--at tolerance=5e-4`.
+The converter deck runs at ngspice's default tolerances (reltol 1e-3, trtol 7) with a 2 ns step limit, Gear integration and abstol 1e-13. The earlier setting, reltol 2e-3 with trtol 15, moved err_db by 0.33 dB against the defaults (design review, Review of the first landing, finding 25), and in 120-cycle copies of the deck it left the comparator's latch and the SR latch flipping inside single 2 ns steps. Under the trapezoidal rule such flips remained at the default tolerances, and Gear integration removed them (see the note on comparator decisions against the sign of int2, section on latch flips under trapezoidal steps). At ss_hot on the extracted core the trapezoidal run stopped at 9.64 us with "Timestep too small" at node VSS, and so did a copy with gmin 1e-14, while copies with Gear integration or with abstol 1e-13 ran through that point.
+
+The tolerance is a deck parameter (`tolerance`), so you can run the convergence check with `--at tolerance=5e-4`. At tt that run takes more than the bench's 30-minute time-out on a loaded machine, so the check below ran the same deck in ngspice directly.
 
 ## Convergence check
 
@@ -25,6 +27,19 @@ On the merged circuit (G1 with a pd2nw stack upwards and one pw2nd downwards, A1
 err_db moves by 0.004 dB, so the conversion figure is converged at 1e-3 by the rule above. The decision count and the fitted resonator coefficient are not: at 1e-3 the loop overloads at tt between 60 and 84 us (see the note on converter decisions and integrator swing at the corners), and at 5e-4 it does not. The deck stays at 1e-3, because at 5e-4 a loaded CI machine would bring the run close to its 30-minute time-out.
 
 The deck now costs about 760 accepted time points a cycle, against about 280 at the old setting, so the converter takes about 23 minutes at tt where the architecture aims at 10. Nothing was done yet to make the circuit cheaper to simulate. The note on whole-circuit run time puts most of these points on the supply ring after each clock edge.
+
+## With Gear integration
+
+On the extracted core with the int1_sc, OTA and comparator routes mirrored, the converter deck at tt with Gear integration was run in ngspice directly at both tolerances, and the converter post script read the waves.
+
+| reltol | err_db | lag_cycles | wrong_decisions | int1_int2 | int1 fit residual, mV rms | tran_points | Wall minutes |
+|---|---|---|---|---|---|---|---|
+| 1e-3 | -0.0226 | 2.98 | 0 | -3.59e-3 | 0.050 | 214,856 | 25.6, beside two to four other runs |
+| 5e-4 | -0.0222 | 2.98 | 0 | -3.32e-3 | 0.055 | 313,482 | 39, beside five other runs |
+
+err_db moves by 0.0004 dB and the decision count not at all, so both are converged at 1e-3. The fitted resonator coefficient moves by 8%, so it is not. The run at 5e-4 took longer than the bench's 30-minute time-out, which is why it ran outside `signoff sim`.
+
+The deck costs about 25 minutes at tt on a quiet machine, whatever the integration: a 14 us copy took 166 s with Gear and abstol 1e-13, 162 s with Gear alone and 172 s with the trapezoidal rule (20,546, 20,652 and 21,802 time points). A 30 ohm resistor between the driver and the DOUT pad left it at 175 s. Beside seven other simulations on eight cores the whole deck ran past 30 minutes at three corners, so CI runs the sign-off on six cores.
 
 ## Figures at ff_cold
 

@@ -17,6 +17,18 @@ The four mismatch samples at tt read 17.8 to 18.6 uV. The charge difference at f
 
 Not found. The driver's delay grew by about 2 ns at every corner, so its edge lands later in the sampling phase. The charge difference doubled at tt and nearly tripled at ff_cold, while the two sides of int1_sc and of the OTA carry unequal route capacitance (8.8 fF from OUTP to TP against 12.3 fF from OUTN to TN in int1_sc, and 9.4 fF on OUTP against 6.6 fF on OUTN in the OTA). Rail bounce that meets unequal capacitance on the two sides becomes a differential charge, which is what the row measures. The extra DOUT edges at ss_cold have not been read from the waveforms.
 
+## Three DOUT edges at ss_cold
+
+The ss_cold waveforms show one slow DOUT rise of about 10 ns into the 20 pF board load, on which the die node rings at about 2.5 GHz with 5 to 10 mV. That is the DOUT pad's own 2 nH against its 2 pF, with the output PMOS in saturation as a high-impedance source, so the ring is hardly damped. Where the ramp crosses the middle of the supply the ring took it across three times within 0.3 ns. The board side of the pad is smooth.
+
+The post script now counts an edge of DOUT only when the node passes from one side of a band of 5% of the supply about the middle to the other, and it times the edge at its first crossing of the middle. A wiggle inside the band counts once, and a runt that crosses the band and back still counts as two edges; both cases are in its tests. With that count, `signoff sim signoff/mic_frontend.toml isolation --corner ss_cold` on commit 9aa7801 read edge_delay_ns 12.73, settle margin 371 ns, charge difference 2.02 uV and floor 0.15 uV, and 1.83 to 3.22 uV over the four mismatch samples.
+
+## Charge difference at ff_cold
+
+The routes of int1_sc and of the OTA were then mirrored (see the int1_sc and OTA layout notes, section Mirrored routes). Each change alone made the figure at ff_cold worse or left it: 35.39 uV with int1_sc mirrored and 33.15 uV with the OTA mirrored, against 32.79 uV before. Unequal route capacitance is therefore not the cause.
+
+A copy of the ff_cold run (OTA mirrored, int1_sc not yet) saved both plates of Cs1, the summing nodes, the outputs and the phases of the toggling and the quiet run. In it PH1E falls at 796.75 ns, PH1 1 ns later, and PH2 rises at 803.6 ns, while the DOUT edge comes at 803.1 ns, so at ff_cold the driver switches exactly as PH2 closes. During the edge the summing nodes differ by 1.2 mV between the runs and recover within 100 ns. The difference of int1's output after one cycle was -1.1 uV for the falling edge at 803 ns and -16.7 uV for the rising edge at 1194 ns, with the DAC in the other state. The output common mode of int1 differs between the runs by 26 to 61 uV and carries over from cycle to cycle, which points at the OTA's switched-capacitor common-mode feedback, whose capacitors keep a disturbance for several cycles, converted to a differential error by what is left unequal between the halves.
+
 ## Fix
 
-Open. The next steps are to read the ss_cold waveforms of DOUT and the driver's inner node, and to mirror the routes of int1_sc's channels and the OTA's outputs. The isolation rows stay in the pending list.
+Open for the charge difference at ff_cold, which stays in the pending list. The next steps are to read the OTA's common-mode feedback capacitors in the two runs, and to move the driver's edge away from the rise of PH2 at ff_cold within the delay window.
