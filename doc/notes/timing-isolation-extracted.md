@@ -25,7 +25,7 @@ The post script now counts an edge of DOUT only when the node passes from one si
 
 ## Charge difference at ff_cold
 
-The routes of int1_sc and of the OTA were then mirrored (see the int1_sc and OTA layout notes, section Mirrored routes). Each change alone made the figure at ff_cold worse or left it: 35.39 uV with int1_sc mirrored and 33.15 uV with the OTA mirrored, against 32.79 uV before. Unequal route capacitance is therefore not the cause.
+The routes of int1_sc and of the OTA were then mirrored (see the int1_sc and OTA layout notes, section Mirrored routes). Each change alone made the figure at ff_cold worse or left it: 35.39 uV with int1_sc mirrored and 33.15 uV with the OTA mirrored, against 32.79 uV before, and 35.88 uV with int1_sc, the OTA and the comparator all mirrored (`signoff sim signoff/mic_frontend.toml isolation --corner ff_cold --samples 0`). Unequal route capacitance is therefore not the cause.
 
 A copy of the ff_cold run (OTA mirrored, int1_sc not yet) saved both plates of Cs1, the summing nodes, the outputs and the phases of the toggling and the quiet run. In it PH1E falls at 796.75 ns, PH1 1 ns later, and PH2 rises at 803.6 ns, while the DOUT edge comes at 803.1 ns, so at ff_cold the driver switches exactly as PH2 closes. During the edge the summing nodes differ by 1.2 mV between the runs and recover within 100 ns. The difference of int1's output after one cycle was -1.1 uV for the falling edge at 803 ns and -16.7 uV for the rising edge at 1194 ns, with the DAC in the other state. The output common mode of int1 differs between the runs by 26 to 61 uV and carries over from cycle to cycle, which points at the OTA's switched-capacitor common-mode feedback, whose capacitors keep a disturbance for several cycles, converted to a differential error by what is left unequal between the halves.
 
