@@ -34,3 +34,21 @@ Open. The rows converter_decisions and int1_resonator_gain stay in the pending l
 With int1_sc, ota, comparator, clkgen and outdrv simulated from their extracted layouts (commit 9b77717, `signoff sim signoff/mic_frontend.toml converter --corner tt`), the converter at tt read err_db -0.020, idd_ua 423.6, lag_cycles 2.97, 229,370 time points, and 12 decisions against the sign of int2. The loop no longer overloads: int1 peaks at 493 mV and int2 at 415 mV a side. The fitted int1_int2 coefficient reads -2.96e-3, 18% above design, because the extracted wiring and the MIM extraction (see the pending item on MIM extraction) add to the 5 fF Cr. The other four coefficients stay within 0.3% of design.
 
 A run that saved the comparator's inner nodes over 120 cycles, to find why Y changes at the fall of CMP, stopped at its first line because the saved node names did not exist in the netlist. It was not repeated.
+
+## With Gear integration and the mirrored core
+
+With the converter deck on Gear integration (see the note on comparator decisions against the sign of int2, section on latch flips) and int1_sc, the OTA and the comparator drawn with mirrored halves, the deck was run at each corner in ngspice directly, outside `signoff sim`, and the converter post script read its waves.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| err_db | -0.023 | -0.018 | 0.047 | -0.024 |
+| lag_cycles | 2.98 | 2.97 | 3.18 | 2.98 |
+| mic_mvpp | 96.5 | 94.8 | 96.4 | 97.7 |
+| wrong_decisions | 0 | 2 | 3 | 0 |
+| int2 at the strobe in those cycles, mV | | -1.66, -3.41 | -3.45, -1.11, -1.01 | |
+| int1_int2 (design -2.5e-3) | -3.59e-3 | -3.58e-3 | -3.49e-3 | -3.08e-3 |
+| int1_fit_rms_mv | 0.050 | 0.040 | 0.074 | 0.054 |
+| tran_points | 214,856 | 193,968 | 204,445 | 233,551 |
+| Wall minutes, beside two other runs | 25.6 | 23.7 | 25.0 | 27.2 |
+
+The loop no longer overloads at any corner, and the fit residuals are under 0.1 mV. The decisions left against the sign of int2 all lie within 3.5 mV of zero, and at both slow corners int2 was negative while the bit was high. Before the comparator was mirrored, the three misses at ss_hot (the tree of commit 9aa7801 with Gear integration) were all of the other sign, at 1.26, 1.58 and 2.94 mV. This points at a comparator offset of about 3 mV in the loop at the slow corners that follows the layout, which comparator_small, with its own source, does not show. The converter_decisions row stays in the pending list, and so does int1_resonator_gain, whose fitted coefficient stays about 40% above design.
