@@ -30,6 +30,8 @@ Assert INIT while the supply comes up and release it about 10 us after VDD is st
 
 Every figure below comes from the CI run of commit e4d9601 (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The drawn cells (int1_sc, ota, comparator, clkgen and outdrv) are simulated from their extracted layout wherever a bench places them, and the rest from their schematics. The Netlist column is the label that signoff gives each run, which reads "schematic" while any block of the run, kit standard cells included, comes from a schematic, so it reads "schematic" for every bench here, the extracted core notwithstanding. The preamp (g1, a1, prefb), int2_sc and decap are simulated from their schematics with estimated wire loads. A row's bench is the first part of its figure in signoff/mic_frontend.limits.toml. The table was written by doc/results_table.py from the run's spec/values.csv.
 
+A later CI run, of commit 030c27b (the converter on Gear integration, int1_sc, the OTA and the comparator drawn with mirrored halves), ended SIGNOFF FAIL because all four converter runs reached their 30-minute time-out. Its other rows matched the pending list, and the converter figures of that circuit, from ngspice runs outside signoff, are in doc/notes (converter decisions and integrator swing at the corners).
+
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | conversion_typical | -0.5 to 0.5 dB | -0.0199 |  |  |  |  | schematic | met |

@@ -19,3 +19,17 @@ The abort came from the KLU solver. Under the ngspice compatibility mode that si
 - The benches drive CLK from a 50 ohm source, as a microcontroller pin would.
 - clkgen and outdrv now make their delays with res_high_po and cap_mim_m3_1 RC sections, each followed by a buf_1. clkgen_check still meets its figures: non-overlap 7.0 ns at tt, 4.9 ns at ff_cold, 12.7 ns at ss_cold, and a driver delay of 7.7 to 8.1 ns at tt, 5.6 ns at ff_cold and 11.1 to 12.3 ns at ss_cold.
 - The converter and startup decks set `reltol=2e-3 trtol=15`. This brings a cycle from about 800 to about 280 time points. The decks use the default solver.
+
+## Time-out in CI with Gear integration and the mirrored core
+
+### What failed
+
+The clean-clone CI run of commit 030c27b, with the sign-off on six cores, stopped all four converter runs at their 30-minute time-out, so the converter rows gave no figure and the sign-off failed. The same deck had finished in ngspice directly in 23.7 to 27.2 minutes with two other runs beside it (see the note on converter decisions and integrator swing at the corners), and the CI run of e4d9601, with the trapezoidal rule and the routes not yet mirrored, finished in at most 25.3 minutes with eight runs on eight cores.
+
+### Cause
+
+Not found. A 14 us copy at tt cost within 4% under either integration and with or without abstol 1e-13, so neither change alone explains a slowdown of a fifth or more under load. The accepted time points fell (214,856 at tt against 229,370 before), so each point costs more on a loaded machine.
+
+### Fix
+
+Open. The converter needs to be cheaper to simulate, not given a longer time-out, which is already at its cap.
