@@ -45,7 +45,9 @@ Xcapsule source MIC capsule
 * of a nanosecond or two rang on the latch's stiff nodes and flipped decided latches in a
 * single step, and at ss_hot on the extracted core the step collapsed at node VSS.
 .param tolerance = 1e-3
-.option reltol={tolerance} method=gear abstol=1e-13
+* KLU solves the same equations as the default sparse solver in about three quarters of the
+* time; it breaks only .noise, which this deck does not run.
+.option reltol={tolerance} method=gear abstol=1e-13 klu
 
 Xdut VDD VSS MIC CLK DOUT VCM VCMI VREFP VREFN IB_G1 IB_A1 IB_OTA1 IB_OTA2 INIT mic_frontend
 

@@ -43,7 +43,9 @@ Xcapsule source MIC capsule
 
 * Time-step control as in the converter deck, Gear integration at the default tolerances
 .param tolerance = 1e-3
-.option reltol={tolerance} method=gear abstol=1e-13
+* KLU solves the same equations as the default sparse solver in about three quarters of the
+* time; it breaks only .noise, which this deck does not run.
+.option reltol={tolerance} method=gear abstol=1e-13 klu
 
 Xdut VDD VSS MIC CLK DOUT VCM VCMI VREFP VREFN IB_G1 IB_A1 IB_OTA1 IB_OTA2 INIT mic_frontend
 
