@@ -38,15 +38,15 @@ build/gds/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/gds/$*.log; exit 1; }
 
 # Run one bench at one corner
-bench: netlists
+bench: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the whole circuit at typical
-typical: netlists
+typical: netlists layout
 	signoff sim $(CONFIG) converter --corner tt
 
 # Run 4200 cycles of the whole circuit at typical for its SNDR, outside CI (hours)
-long: netlists
+long: netlists layout
 	signoff sim benches/converter_long.toml converter_long --corner tt --out build/signoff/long -j 1
 
 tests:
@@ -55,7 +55,7 @@ tests:
 loop:
 	python3 model/loop.py
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 clean:
