@@ -52,3 +52,19 @@ With the converter deck on Gear integration (see the note on comparator decision
 | Wall minutes, beside two other runs | 25.6 | 23.7 | 25.0 | 27.2 |
 
 The loop no longer overloads at any corner, and the fit residuals are under 0.1 mV. The decisions left against the sign of int2 all lie within 3.5 mV of zero, and at both slow corners int2 was negative while the bit was high. Before the comparator was mirrored, the three misses at ss_hot (the tree of commit 9aa7801 with Gear integration) were all of the other sign, at 1.26, 1.58 and 2.94 mV. This points at a comparator offset of about 3 mV in the loop at the slow corners that follows the layout, which comparator_small, with its own source, does not show. The converter_decisions row stays in the pending list, and so does int1_resonator_gain, whose fitted coefficient stays about 40% above design.
+
+## With the KLU solver
+
+The same deck on the KLU solver (see the note on whole-circuit run time) gave these figures. tt and ss_cold were run in ngspice directly, ss_hot and ff_cold with `signoff sim signoff/mic_frontend.toml converter --corner ss_hot,ff_cold --samples 0`, all on commit 7b82907.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| err_db | -0.0225 | -0.0177 | -0.0386 | -0.0243 |
+| lag_cycles | 2.98 | 2.98 | 1.60 | 2.98 |
+| wrong_decisions | 0 | 2 | 0 | 0 |
+| int1_int2 (design -2.5e-3) | -3.45e-3 | -3.68e-3 | -3.42e-3 | -3.23e-3 |
+| tran_points | 214,663 | 193,860 | 204,645 | 235,628 |
+
+At ss_hot the two misses were at +1.76 mV with the bit low and at -3.06 mV with the bit high, so they are of both signs, and each repeated the bit of the cycle before. Other decisions of that run were right at -1.60 mV against a high bit before and at +2.27 mV against a low bit before, so a plain offset or a plain hysteresis does not explain them either. At ss_cold the run wrote every accepted point, and the comparator decided right down to -0.52 mV at the strobe. In that run int2 moved by 0.3 to 0.5 mV in the 3 ns before the strobe, as PH1 opens onto the second integrator's neighbours.
+
+The earlier reading of a 3 mV offset that follows the layout does not hold: with the sparse solver the misses at ss_cold were 3, with KLU none, and the misses at ss_hot changed sign. The errors are of the order of the disturbance on int2 at the strobe and of the comparator's memory of its last decision at ss_hot. The row stays in the pending list.

@@ -32,4 +32,10 @@ Not found. A 14 us copy at tt cost within 4% under either integration and with o
 
 ### Fix
 
-Open. The converter needs to be cheaper to simulate, not given a longer time-out, which is already at its cap.
+The converter decks now solve with KLU (`.option klu`). A 3 us copy at tt took 39 s with KLU against 52 to 56 s with the default sparse solver, for the same 6,860 accepted points, and KLU's settled integrator outputs agreed with the sparse solver's within 0.1 mV over the first eight cycles. The earlier abort under KLU during the supply ramp came from the clamp diodes' `rs_int`, which every diode now sets to zero; with it gone, KLU ran through the ramp at all four corners.
+
+The whole deck, run with seven other simulations on the eight cores, took 22.6 minutes at tt and 22.8 at ss_cold (ngspice directly), and 20.6 at ss_hot and 23.7 at ff_cold (`signoff sim signoff/mic_frontend.toml converter --corner ss_hot,ff_cold --samples 0`). At tt the device load took 921 s of the 1,355 s analysis and the matrix factor 199 s, over 983,923 iterations and 214,663 accepted points, so the transistors' own evaluation now dominates. The sparse-solver run of the same deck at tt, started alongside, had not finished at its 30-minute time-out.
+
+The figures did not move at tt (err_db -0.0225 against -0.0226, and no decision against int2 in either run). At ss_cold, where the loop's trajectory is more sensitive, err_db moved from 0.047 to -0.039 dB and lag_cycles from 3.18 to 1.60, and the wrong decisions from 3 to 0 (see the note on converter decisions and integrator swing at the corners). Both differences are well inside the conversion limit of 0.5 dB and the lag window.
+
+Where a converter step costs its time is shown by a KLU run at ss_cold that wrote the accepted points: about 605 points a cycle, of which some 150 are the 2 ns step cap between events and the rest about 30 to 60 points at each of the dozen clock, phase, comparator and driver edges of a cycle. The step cap was left in place, so the figures are not bought with a coarser step.
