@@ -84,5 +84,16 @@ let vn_uvrms = 1e6 * sqrt(area_all)
 let vn_amp_uvrms = 1e6 * sqrt(area_amp)
 let vn_junction_uvrms = 1e6 * sqrt(area_all - area_amp)
 print vn_uvrms vn_amp_uvrms vn_junction_uvrms
+
+* write the gain and the input-referred densities for the datasheet
+setplot new
+let frequency = real(noise1.frequency)
+let gain_db = 10 * log10(ac1.h2)
+let density_amp_nv = 1e9 * sqrt(noise1.onoise_spectrum^2 / ac1.h2)
+let density_all_nv = 1e9 * sqrt(noise3.onoise_spectrum^2 / ac1.h2)
+setscale frequency
+set wr_singlescale
+set wr_vecnames
+wrdata preamp_noise_curves.txt gain_db density_amp_nv density_all_nv
 .endc
 .end

@@ -68,3 +68,13 @@ The same deck on the KLU solver (see the note on whole-circuit run time) gave th
 At ss_hot the two misses were at +1.76 mV with the bit low and at -3.06 mV with the bit high, so they are of both signs, and each repeated the bit of the cycle before. Other decisions of that run were right at -1.60 mV against a high bit before and at +2.27 mV against a low bit before, so a plain offset or a plain hysteresis does not explain them either. At ss_cold the run wrote every accepted point, and the comparator decided right down to -0.52 mV at the strobe. In that run int2 moved by 0.3 to 0.5 mV in the 3 ns before the strobe, as PH1 opens onto the second integrator's neighbours.
 
 The earlier reading of a 3 mV offset that follows the layout does not hold: with the sparse solver the misses at ss_cold were 3, with KLU none, and the misses at ss_hot changed sign. The errors are of the order of the disturbance on int2 at the strobe and of the comparator's memory of its last decision at ss_hot. The row stays in the pending list.
+
+## The misses at ss_hot are numerical
+
+A copy of the ss_hot run (the deck of commit 7b82907, on KLU) wrote every accepted point of the comparator's inner nodes, the SR latch and the phases. It repeats the two misses of the CI run. In the miss at 103.805 us int2 reads +1.69 mV at the strobe and stays between +1.18 and +1.90 mV while the comparator works. The input stage does its job: DI2 stays above DI1 by 1.5 mV at 2.7 ns, 12 mV at 4.9 ns and 16.6 mV at 6 ns after the strobe, and the latch outputs follow it, OUTP 5 mV above OUTN at 6.07 ns, which is the right decision.
+
+The next accepted point is 1.64 ns later, and there OUTP - OUTN reads -171 mV. The points after it alternate in sign (+67, -37, +21, -13, +17 mV over 1 ns steps) until the step shrinks at 13.5 ns and the latch settles low, against int2. The other miss at 119.04 us has the same pattern from -3 mV at 5.33 ns (-47, +236, -124, +101, -80, +68, -65, then high). A regenerating latch is an unstable mode with a time constant of about 0.15 ns; Gear's backward differences applied with a step of about ten time constants damp it with a sign change each step, so the step, not the circuit, picks the bit. The step is long there because the outputs creep up smoothly until regeneration starts, so nothing warns the error control in advance. A correct decision of the same run (112.399 us, -5.2 mV) took steps of 1.1 to 1.2 ns at the same moment and came out right only because its imbalance was larger.
+
+With the sparse solver at the same corner the misses fell on other cycles, and with KLU at ss_cold on none, which fits a numerical cause that depends on where each step lands. Physically, 5 mV of imbalance at the onset resolves in about 0.9 ns.
+
+The fix that the circuit can carry is a comparator whose latch starts on a clock edge of its own (a double-tail comparator, where a delayed strobe enables the latch once the input stage has built its imbalance): the edge is a breakpoint, so the time step is short exactly when the latch starts, and the input stage is also isolated from the latch's kickback. A tighter reltol or a smaller step cap everywhere would cost more than the converter's 30-minute time-out allows. The row stays pending.

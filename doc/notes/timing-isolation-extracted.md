@@ -29,6 +29,10 @@ The routes of int1_sc and of the OTA were then mirrored (see the int1_sc and OTA
 
 A copy of the ff_cold run (OTA mirrored, int1_sc not yet) saved both plates of Cs1, the summing nodes, the outputs and the phases of the toggling and the quiet run. In it PH1E falls at 796.75 ns, PH1 1 ns later, and PH2 rises at 803.6 ns, while the DOUT edge comes at 803.1 ns, so at ff_cold the driver switches exactly as PH2 closes. During the edge the summing nodes differ by 1.2 mV between the runs and recover within 100 ns. The difference of int1's output after one cycle was -1.1 uV for the falling edge at 803 ns and -16.7 uV for the rising edge at 1194 ns, with the DAC in the other state. The output common mode of int1 differs between the runs by 26 to 61 uV and carries over from cycle to cycle, which points at the OTA's switched-capacitor common-mode feedback, whose capacitors keep a disturbance for several cycles, converted to a differential error by what is left unequal between the halves.
 
+### Wider non-overlap gap
+
+To test whether the coincidence with the rise of PH2 sets the figure, a copy of the ff_cold isolation run (commit 7b82907) had both gap capacitors of the extracted clkgen enlarged from 10 by 10 um to 14 by 14 um, which moves PH2E and PH2 about twice as far behind the fall of PH1, while the driver's edge stays 6.31 ns after the fall of PH1E. The charge difference read 33.49 uV against 35.88 uV for the unchanged copy run beside it, with floors of 0.07 and 0.19 uV. Moving PH2 away from the driver's edge therefore removes less than a tenth of the difference, and the clkgen was left as drawn.
+
 ## Fix
 
 Open for the charge difference at ff_cold, which stays in the pending list. The next steps are to read the OTA's common-mode feedback capacitors in the two runs, and to move the driver's edge away from the rise of PH2 at ff_cold within the delay window.
