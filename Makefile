@@ -49,6 +49,17 @@ typical: netlists layout
 long: netlists layout
 	signoff sim benches/converter_long.toml converter_long --corner tt --out build/signoff/long -j 1
 
+.PHONY: decimator flow
+
+# Lint the decimator and run its testbench around the model in Icarus
+decimator:
+	verilator --lint-only -Wall rtl/decimator.sv
+	tb/decimator.sh
+
+# Take the decimator through the stock flow at the slow and fast corners
+flow:
+	flow/decimator_flow.sh
+
 tests:
 	python3 -m pytest -q tests
 

@@ -95,6 +95,11 @@ Run the whole circuit at typical and print its figures:
 
     make typical
 
+Lint the decimator and run its testbench around the model in Icarus, then take it through the stock flow into build/flow:
+
+    make decimator
+    make flow
+
 Pass the unit tests of the measurement scripts and the loop script:
 
     make tests
@@ -120,6 +125,9 @@ The five core cells are drawn in Magic by the scripts in layout/. The pictures b
 | xschem/ | leaf schematics (g1, a1, prefb, ota, int1_sc, int2_sc, comparator, clkgen, outdrv, decap) and the xschemrc |
 | spice/ | the levels above: preamp, modulator, mic_frontend, with the estimated loads of the routes between blocks |
 | layout/ | one Magic Tcl script for each drawn cell (int1_sc, ota, comparator, clkgen, outdrv), and pair_caps.py, which compares the extracted wiring of the two halves of int1_sc, ota and comparator |
+| rtl/ | the sinc3 decimator by 64 (decimator.sv) |
+| tb/ | the decimator's testbench around the model, with its reset test, and the script that runs it in Icarus |
+| flow/ | the script, design configuration and constraints that take the decimator through the stock OpenROAD flow, and the script that reads the flow's reports |
 | benches/ | ngspice decks and their measurement scripts |
 | model/ | the loop's difference equation, which sets the loop coefficients |
 | signoff/ | the sign-off configuration, the copy of the locked limits, a configuration of kind analog for each drawn cell, the pending list |
