@@ -1,11 +1,13 @@
 // Sinc3 decimator by 64
 
+// The word is two's complement, but its port is declared without 'signed',
+// which the stock flow's netlist reader refuses on a port.
 module decimator (
-    input  logic               clk,
-    input  logic               reset,
-    input  logic               din,
-    output logic signed [18:0] dout,
-    output logic               dout_valid
+    input  logic        clk,
+    input  logic        reset,
+    input  logic        din,
+    output logic [18:0] dout,
+    output logic        dout_valid
 );
 
   // Every register is 20 bits wide and wraps. A word spans -2^18 to +2^18, which
