@@ -10,6 +10,26 @@ from pathlib import Path
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
+# What each bench simulates, as the datasheet marks it
+SOURCES = {
+    "converter": "extracted core, schematic preamp",
+    "startup": "extracted core, schematic preamp",
+    "isolation": "extracted core, schematic preamp",
+    "comparator_check": "extracted",
+    "outdrv_check": "extracted",
+    "preamp_ac": "schematic, extracted int1_sc load",
+    "preamp_noise": "schematic, extracted int1_sc load",
+    "preamp_thd": "schematic",
+    "preamp_offset": "schematic",
+    "g1_headroom": "schematic",
+    "g1_linearity": "schematic",
+    "res_noise": "schematic",
+    "stability": "schematic A1, extracted OTA",
+    "model": "model",
+    "decimator": "RTL in Icarus",
+    "decimator_flow": "routed netlist",
+}
+
 
 def read_limits(paths):
     """Spec rows of the configurations, in their order, with their bounds and units."""
@@ -69,10 +89,18 @@ def limit_text(spec):
     return f"{text} {unit}".strip()
 
 
-def table(limits, values, pending):
+def source_of(spec, sources):
+    """What the row's bench simulates, from the bench part of its figure."""
+    bench = spec["figure"].split(".")[0]
+    if bench not in sources:
+        raise ValueError(f"row {spec['name']}: no source is known for bench {bench}")
+    return sources[bench]
+
+
+def table(limits, values, pending, sources=SOURCES):
     """Markdown table, one line per row, one column per corner."""
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Other runs | Netlist | Status |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Other runs | Source | Netlist | Status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|---|"]
     for name, spec in limits.items():
         cells = {corner: [] for corner in CORNERS}
         other, netlists = [], set()
@@ -86,7 +114,7 @@ def table(limits, values, pending):
         row = [", ".join(cells[corner]) for corner in CORNERS]
         status = "pending" if name in pending else ("met" if name in values else "no figure")
         lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(row)
-                     + f" | {'; '.join(other)} | {', '.join(sorted(netlists))} | {status} |")
+                     + f" | {'; '.join(other)} | {source_of(spec, sources)} | {', '.join(sorted(netlists))} | {status} |")
     return "\n".join(lines)
 
 

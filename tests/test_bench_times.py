@@ -13,11 +13,11 @@ sys.path.insert(0, os.path.join(HERE, "..", ".ci"))
 import bench_times  # noqa: E402
 
 
-def make_run(folder, bench, run, seconds, finished=True):
+def make_run(folder, bench, run, seconds, finished=True, command="ngspice -b run.sp"):
     path = folder / bench / run
     path.mkdir(parents=True)
     start = time.time() - 1000
-    (path / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    (path / "run.log.cmd").write_text(command + "\n")
     (path / "run.log").write_text(bench_times.END_MARK + "\n" if finished else "tran running\n")
     os.utime(path / "run.log.cmd", (start, start))
     os.utime(path / "run.log", (start + seconds, start + seconds))
@@ -68,3 +68,14 @@ def test_unfinished_run_is_counted(tmp_path):
     assert result.returncode == 0
     row = result.stdout.splitlines()[1].split()
     assert row[:3] == ["converter", "2", "1"]
+
+
+def test_command_bench_prints_a_dash(tmp_path):
+    print("a command bench beside a deck")
+    make_run(tmp_path, "converter", "tt", 420)
+    make_run(tmp_path, "decimator", "tt", 30, finished=False, command="bash tb/decimator.sh")
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    rows = {line.split()[0]: line.split() for line in result.stdout.splitlines()[1:]}
+    assert rows["decimator"][2] == "-"
+    assert rows["converter"][2] == "0"

@@ -13,10 +13,13 @@ import results_table  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "results"
 
 
-def make_table(values=CASES / "values.csv"):
+SOURCES = {"ac": "schematic", "dc": "schematic", "tran": "extracted core", "noise": "model"}
+
+
+def make_table(values=CASES / "values.csv", sources=SOURCES):
     limits = results_table.read_limits([CASES / "limits.toml"])
     pending = results_table.read_pending(CASES / "pending")
-    return results_table.table(limits, results_table.read_values(values), pending)
+    return results_table.table(limits, results_table.read_values(values), pending, sources)
 
 
 def line_of(table, name):
@@ -26,7 +29,14 @@ def line_of(table, name):
 def test_corner_columns_keep_their_values():
     cells = [cell.strip() for cell in line_of(make_table(), "gain").split("|")[1:-1]]
     assert cells == ["gain", "14 to 16 dB", "15.5", "14.2", "", "", "tt sample 1: 15.1",
-                     "extracted, schematic", "met"]
+                     "schematic", "extracted, schematic", "met"]
+
+
+def test_source_follows_the_bench_and_an_unknown_bench_fails():
+    assert line_of(make_table(), "cost").split("|")[-4].strip() == "extracted core"
+    assert line_of(make_table(), "noise").split("|")[-4].strip() == "model"
+    with pytest.raises(ValueError, match="no source"):
+        make_table(sources={"ac": "schematic"})
 
 
 def test_three_sigma_pair_and_pending_status():
@@ -57,3 +67,11 @@ def test_missing_values_fail():
                              str(CASES / "absent.csv"), str(CASES / "pending"), str(CASES / "limits.toml")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_every_bench_of_the_project_has_a_source():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "mic_frontend.toml").read_text())
+    benches = [bench["name"] for bench in config["bench"]]
+    assert benches, "the configuration lists no bench"
+    assert set(benches) <= set(results_table.SOURCES)

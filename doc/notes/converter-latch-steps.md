@@ -1,0 +1,17 @@
+# Latches flipped by long time steps in the converter run
+
+## What failed
+
+The CI run of commit 909a7f9 drew the converter at tt with one runt on DOUT: at 61.414 us the board side of the pad fell from 1.8 V to 1.06 V and came back within about 3 ns, while Y and the flip-flop's data stayed high. No other corner showed one (the waves of ss_hot, ss_cold and ff_cold were searched for a crossing of 20% to 80% of the supply that returns to the same side). At ss_hot the same run made two decisions against the sign of int2 (see the note on converter decisions and integrator swing at the corners, last section).
+
+## Cause
+
+Numerical, in both cases. A copy of the tt run (the deck of commit 7b82907 on KLU, which repeats the runt) saved the driver's inner nodes. 2.1 ns before the flip-flop's clock PHD rises, with PHD, the flip-flop's inner clock nodes and its data all still, the slave latch of sky130_fd_sc_hd__dfxtp_1 changed state inside one accepted step of 0.25 ns, after a step of 0.8 ns: its storage node went from 1.80 V to 0.47 V and Q from 1.80 V to 0.59 V. The clock edge 1.7 ns later wrote the latch back to 1, so Q made a 2 ns pulse and the pad driver pulled DOUT down for that long. In the comparator at ss_hot a single step of 1.6 ns across the start of regeneration turned a correct 5 mV lead of the latch into -171 mV.
+
+The error control lets these steps through because it judges each step by the charge of each device, and the default charge tolerance, chgtol = 1e-14 C, is larger than the whole charge of a small node (1 fF at 1.8 V holds 1.8e-15 C). The storage nodes of a standard-cell latch and the outputs of the comparator's latch are such nodes, so their truncation error is never what limits the step.
+
+The same copy shows a physical effect worth knowing: D_2, the output of the second long-channel inverter of the driver's delay chain, is pulled to -0.37 V below VSS for about 5 ns while D_1 falls, through the gate-drain capacitance of its 3.5 um devices. That forward-biases its NMOS drain junction by 0.37 V, which injects little current but is not clean.
+
+## Fix
+
+Open. A 3 us copy of the converter at tt (KLU) took 6,861 accepted points and 34 s with the default chgtol, 10,263 points and 56 s with chgtol 1e-15, and 14,090 points and 74 s with chgtol 1e-16. A tolerance that sees the small nodes would therefore take the converter from about 24 to between 36 and 50 minutes under load, past its 30-minute time-out. The circuit fix for the comparator is a latch that starts on a clock edge of its own, where the step is short anyway (see the converter decisions note). The flip-flop's flip does not change a bit of the stream, which the converter's post script samples at the rise of CLK, and no isolation run has shown an extra DOUT edge. The runt and the two misses stay recorded here and under converter_decisions in the pending list.
