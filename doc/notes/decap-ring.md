@@ -15,7 +15,7 @@ benches/decap_ring.sp places the whole circuit on its pads as the converter benc
 | ss_cold | 147.2 | 10.8 |
 | ff_cold | 130.0 | 5.7 |
 
-The circuit's own capacitance on the rails sets the fast mode with the pads' 4 nH, and the 24.6 ohm branch damps it, so the ring is down by 60 dB in 11 ns or less at every corner, well inside the plan's 50 ns. The peak is large because the 79 pF sits behind 24.6 ohm, so the first nanosecond of a kick is carried by the circuit's own capacitance. The isolation bench's rows judge what that does to the sampled charge.
+The ring is down by 60 dB in 11 ns or less at every corner, well inside the plan's 50 ns. The peak is large because the 79 pF sits behind 24.6 ohm, so the first nanosecond of a kick is carried mostly by the circuit's own capacitance on the rails (10 mA for 1 ns into 24.6 ohm alone would be 246 mV). The waveform itself was not written out, so whether the decay rings or is monotonic was not read. The isolation bench's rows judge what that does to the sampled charge.
 
 ## Fix
 
