@@ -2,6 +2,8 @@
 
 This IP is the microphone input of a SKY130 microcontroller. An electret capsule on the MIC pin becomes a 1-bit stream at 2.56 MHz on DOUT. A gm-opamp-RC preamplifier gives 15 dB of gain, a second-order single-bit switched-capacitor delta-sigma modulator converts its output at an oversampling ratio of 64 for a 20 kHz band, and a delayed driver puts each bit on the pad at least 4 ns after the falling sampling edge. Analog and digital share one 1.8 V pad pair with no regulator, so the driver's bounce must die out before the next sample (time-domain noise isolation). The clock, the references and the bias currents come from the microcontroller.
 
+The datasheet, doc/datasheet.md, gives the pins, the operating conditions, how to use the IP, every figure with its limit and source, and the main plots.
+
 ```
  capsule          MIC                 VINP/VINN                                              Y
  2.5p series ----+--[G1 gm]==[A1 + R1||C1]===[int1: Cs1, Ci1, OTA]===[int2: Cs2, Ci2, OTA]==+==[comparator]==+
@@ -132,7 +134,7 @@ The five core cells are drawn in Magic by the scripts in layout/. The pictures b
 | model/ | the loop's difference equation, which sets the loop coefficients |
 | signoff/ | the sign-off configuration, the copy of the locked limits, a configuration of kind analog for each drawn cell, the pending list |
 | tests/ | unit tests, planted faults (tests/faults) |
-| doc/ | the design review table, the design notes, the script that writes the results table, and the layout PNGs with the script that draws them |
+| doc/ | the datasheet, the design review table, the design notes, the script that writes the results table, and the PNG plots with the scripts that draw them (layout_png.py, plot_preamp.py, plot_converter.py) |
 
 The sign-off runs every bench listed in its configuration. A few decks are design aids that it does not run:
 
