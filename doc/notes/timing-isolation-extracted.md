@@ -33,6 +33,10 @@ A copy of the ff_cold run (OTA mirrored, int1_sc not yet) saved both plates of C
 
 To test whether the coincidence with the rise of PH2 sets the figure, a copy of the ff_cold isolation run (commit 7b82907) had both gap capacitors of the extracted clkgen enlarged from 10 by 10 um to 14 by 14 um, which moves PH2E and PH2 about twice as far behind the fall of PH1, while the driver's edge stays 6.31 ns after the fall of PH1E. The charge difference read 33.49 uV against 35.88 uV for the unchanged copy run beside it, with floors of 0.07 and 0.19 uV. Moving PH2 away from the driver's edge therefore removes less than a tenth of the difference, and the clkgen was left as drawn.
 
+### Slower driver edge
+
+A second copy of the same run had two of the four fingers of each device of the driver's gate inverter (the inv_4 that drives the 64 and 32 um output devices) removed from the extracted outdrv, which halves the gate drive and slows the DOUT edge. The driver's edge moved to 6.56 ns after the fall of PH1E, and the charge difference read 35.65 uV against 35.88 uV, with a floor of 0.16 uV. The edge rate, and with it the size of the bounce, is therefore not what sets the figure either. What is left to read is the coupling that depends on DOUT's level rather than on its edge, and the OTA's common-mode feedback over several cycles.
+
 ## Fix
 
 Open for the charge difference at ff_cold, which stays in the pending list. The next steps are to read the OTA's common-mode feedback capacitors in the two runs, and to move the driver's edge away from the rise of PH2 at ff_cold within the delay window.
