@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all netlists layout pictures bench typical long tests loop signoff clean
+.PHONY: all netlists layout pictures schematics bench typical long tests loop signoff clean
 
 all: netlists
 
@@ -30,6 +30,12 @@ layout: $(patsubst %,build/gds/%.gds,$(DRAWN))
 # Draw the core cells' PNGs for the datasheet
 pictures: layout
 	$(PYTHON_EXE) doc/layout_png.py build/gds doc
+
+# Draw the redrawn leaf schematics' PNGs for the datasheet
+DRAWN_SCHEMATICS := comparator
+
+schematics:
+	doc/schematic_png.sh doc $(DRAWN_SCHEMATICS)
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
