@@ -32,10 +32,10 @@ pictures: layout
 	$(PYTHON_EXE) doc/layout_png.py build/gds doc
 
 # Draw the redrawn leaf schematics' PNGs for the datasheet
-DRAWN_SCHEMATICS := comparator
+DRAWN_SCHEMATICS := comparator outdrv
 
 schematics:
-	doc/schematic_png.sh doc $(DRAWN_SCHEMATICS)
+	python3 doc/schematic_png.py doc $(DRAWN_SCHEMATICS)
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds

@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -900 -260 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -900 260 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} 240 200 0 0 {name=p3 lab=Y}
+C {devices/iopin.sym} -900 -160 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -900 160 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 70 0 0 {name=p3 lab=Y}
 C {devices/ipin.sym} -900 0 0 0 {name=p4 lab=PH1E}
-C {devices/opin.sym} 1160 0 0 0 {name=p5 lab=DOUT}
-C {devices/lab_pin.sym} -900 -260 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -900 260 0 1 {name=l2 sig_type=std_logic lab=VSS}
-T {Delayed output driver} -900 -400 0 0 0.4 0.4 {}
-T {DOUT changes a fixed delay after the fall of PH1E, so that its rail bounce has died out before the next sample.} -900 -340 0 0 0.25 0.25 {}
+C {devices/opin.sym} 700 0 0 0 {name=p5 lab=DOUT}
+N -900 -160 540 -160 {lab=VDD}
+N -900 160 540 160 {lab=VSS}
+T {Delayed output driver} -900 -340 0 0 0.4 0.4 {}
+T {DOUT changes a fixed delay after the fall of PH1E, so that its rail bounce has died out before the next sample.} -900 -280 0 0 0.25 0.25 {}
 N -900 0 -780 0 {lab=PH1E}
 C {sky130_stdcells/inv_1.sym} -740 0 0 0 {name=xin VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 N -700 0 -620 0 {lab=D_0}
@@ -28,21 +28,19 @@ N -600 70 -580 70 {lab=D_0}
 N -540 -40 -540 0 {lab=D_1}
 N -540 0 -540 40 {lab=D_1}
 N -540 0 -500 0 {lab=D_1}
-N -540 -100 -540 -140 {lab=VDD}
+N -540 -100 -540 -160 {lab=VDD}
 N -540 -70 -510 -70 {lab=VDD}
 N -510 -70 -510 -140 {lab=VDD}
 N -540 -140 -510 -140 {lab=VDD}
-C {devices/lab_pin.sym} -540 -140 0 0 {name=l4 sig_type=std_logic lab=VDD}
-N -540 100 -540 140 {lab=VSS}
+N -540 100 -540 160 {lab=VSS}
 N -540 70 -510 70 {lab=VSS}
 N -510 70 -510 140 {lab=VSS}
 N -540 140 -510 140 {lab=VSS}
-C {devices/lab_pin.sym} -540 140 0 0 {name=l5 sig_type=std_logic lab=VSS}
 N -500 0 -460 0 {lab=D_1}
 C {devices/lab_pin.sym} -480 0 0 0 {name=l6 sig_type=std_logic lab=D_1}
-T {L = 3.5 um, self-loaded by the next gate:} -620 170 0 0 0.25 0.25 {}
-T {about 2.7 ns per stage at tt, 4 ns or more} -620 195 0 0 0.25 0.25 {}
-T {from PH1E to DOUT at ff_cold, 15 ns or less at ss_cold} -620 220 0 0 0.25 0.25 {}
+T {L = 3.5 um, self-loaded by the next gate:} -620 190 0 0 0.25 0.25 {}
+T {about 2.7 ns per stage at tt, 4 ns or more} -620 215 0 0 0.25 0.25 {}
+T {from PH1E to DOUT at ff_cold, 15 ns or less at ss_cold} -620 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -70 0 0 {name=MPD2 L=3.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -400 70 0 0 {name=MND2 L=3.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -460 0 -440 0 {lab=D_1}
@@ -53,28 +51,26 @@ N -440 70 -420 70 {lab=D_1}
 N -380 -40 -380 0 {lab=D_2}
 N -380 0 -380 40 {lab=D_2}
 N -380 0 -340 0 {lab=D_2}
-N -380 -100 -380 -140 {lab=VDD}
+N -380 -100 -380 -160 {lab=VDD}
 N -380 -70 -350 -70 {lab=VDD}
 N -350 -70 -350 -140 {lab=VDD}
 N -380 -140 -350 -140 {lab=VDD}
-C {devices/lab_pin.sym} -380 -140 0 0 {name=l7 sig_type=std_logic lab=VDD}
-N -380 100 -380 140 {lab=VSS}
+N -380 100 -380 160 {lab=VSS}
 N -380 70 -350 70 {lab=VSS}
 N -350 70 -350 140 {lab=VSS}
 N -380 140 -350 140 {lab=VSS}
-C {devices/lab_pin.sym} -380 140 0 0 {name=l8 sig_type=std_logic lab=VSS}
 N -340 0 -300 0 {lab=D_2}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l9 sig_type=std_logic lab=D_2}
-T {PMOS 1 um wide to balance the two edges} -360 -170 0 0 0.25 0.25 {}
+T {PMOS 1 um wide to balance the two edges} -360 -200 0 0 0.25 0.25 {}
 C {sky130_stdcells/buf_1.sym} -260 0 0 0 {name=xphd VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 N -220 0 -100 0 {lab=PHD}
 N -100 0 -100 -10 {lab=PHD}
 N -100 -10 -90 -10 {lab=PHD}
 C {devices/lab_pin.sym} -160 0 0 0 {name=l10 sig_type=std_logic lab=PHD}
-T {sharp clock edge for the flop} -300 40 0 0 0.25 0.25 {}
+T {sharp clock edge for the flop} -310 -60 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfxtp_1.sym} 0 0 0 0 {name=xff VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-N 240 200 -120 200 {lab=Y}
-N -120 200 -120 10 {lab=Y}
+N -200 70 -120 70 {lab=Y}
+N -120 70 -120 10 {lab=Y}
 N -120 10 -90 10 {lab=Y}
 T {takes Y on the delayed edge} -60 60 0 0 0.25 0.25 {}
 N 90 -10 200 -10 {lab=Q}
@@ -95,15 +91,13 @@ N 440 70 460 70 {lab=QB}
 N 500 -40 500 0 {lab=DOUT}
 N 500 0 500 40 {lab=DOUT}
 N 500 0 540 0 {lab=DOUT}
-N 500 -100 500 -140 {lab=VDD}
+N 500 -100 500 -160 {lab=VDD}
 N 500 -70 530 -70 {lab=VDD}
 N 530 -70 530 -140 {lab=VDD}
 N 500 -140 530 -140 {lab=VDD}
-C {devices/lab_pin.sym} 500 -140 0 0 {name=l13 sig_type=std_logic lab=VDD}
-N 500 100 500 140 {lab=VSS}
+N 500 100 500 160 {lab=VSS}
 N 500 70 530 70 {lab=VSS}
 N 530 70 530 140 {lab=VSS}
 N 500 140 530 140 {lab=VSS}
-C {devices/lab_pin.sym} 500 140 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {pad stage, 15 mA, 1.5 ns edge into 22 pF at tt} 560 -120 0 0 0.25 0.25 {}
-N 540 0 1160 0 {lab=DOUT}
+T {pad stage, 15 mA, 1.5 ns edge into 22 pF at tt} 560 -130 0 0 0.25 0.25 {}
+N 540 0 700 0 {lab=DOUT}
