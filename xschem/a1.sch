@@ -222,7 +222,6 @@ C {devices/lab_pin.sym} 980 580 0 0 {name=l17 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 580 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 580 0 1 {name=l20 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 1300 200 0 1 {name=l21 sig_type=std_logic lab=O1P}
 T {Miller, sets GBW} 1470 280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 390 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {Miller zero} 1470 380 0 0 0.2 0.2 {}
@@ -243,8 +242,6 @@ C {devices/lab_pin.sym} 1880 300 0 0 {name=l31 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1880 450 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {triode sense} 1820 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1960 450 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1840 450 0 0 {name=l34 sig_type=std_logic lab=SENP}
-C {devices/lab_pin.sym} 2000 450 0 1 {name=l35 sig_type=std_logic lab=SENN}
 C {devices/lab_pin.sym} 1880 160 0 0 {name=l36 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 2280 100 0 1 {name=l37 sig_type=std_logic lab=VDD}
 T {branch R diode} 2300 145 0 0 0.2 0.2 {}
@@ -310,6 +307,8 @@ N 1220 420 1220 550 {lab=OUTN}
 N 1260 100 1300 100 {lab=O1P}
 N 1300 100 1300 200 {lab=O1P}
 N 1300 200 1440 200 {lab=O1P}
+N 660 230 1300 230 {lab=O1P}
+N 1300 230 1300 200 {lab=O1P}
 N 1440 200 1440 260 {lab=O1P}
 N 1440 320 1440 360 {lab=ZN}
 N 1220 420 1440 420 {lab=OUTN}
@@ -326,6 +325,13 @@ N 1920 380 1960 380 {lab=TS}
 N 1960 380 1960 420 {lab=TS}
 N 1880 480 1880 800 {lab=VSS}
 N 1960 480 1960 800 {lab=VSS}
+N 1680 330 1800 330 {lab=SENP}
+N 1800 330 1800 450 {lab=SENP}
+N 1800 450 1840 450 {lab=SENP}
+N 1680 530 1680 570 {lab=SENN}
+N 1680 570 2040 570 {lab=SENN}
+N 2040 570 2040 450 {lab=SENN}
+N 2040 450 2000 450 {lab=SENN}
 N 2280 0 2280 70 {lab=VDD}
 N 2240 100 2240 160 {lab=CMR}
 N 2240 160 2280 160 {lab=CMR}
