@@ -77,10 +77,10 @@ N 400 -400 400 -460 {lab=G1_13}
 N 400 -460 700 -460 {lab=G1_13}
 N 400 -400 700 -400 {lab=G1_13}
 C {sky130_stdcells/buf_4.sym} 740 -460 0 0 {name=xe1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {drives bottom-plate switches of Cs1 and Cs2} 930 -470 0 0 0.25 0.25 {}
+T {drives bottom-plate switches of Cs1 and Cs2} 990 -470 0 0 0.25 0.25 {}
 N 780 -460 900 -460 {lab=PH1E}
 C {sky130_stdcells/inv_4.sym} 740 -400 0 0 {name=xeb1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {complement of early phase} 930 -410 0 0 0.25 0.25 {}
+T {complement of early phase} 990 -410 0 0 0.25 0.25 {}
 N 780 -400 900 -400 {lab=PH1EB}
 C {sky130_fd_pr/res_high_po_0p35.sym} 470 -300 3 0 {name=Rlead1
 L=9.2
@@ -109,17 +109,17 @@ N 640 -300 670 -300 {lab=L1}
 C {devices/lab_pin.sym} 655 -300 0 0 {name=l14 sig_type=std_logic lab=L1}
 N 670 -300 700 -300 {lab=L1}
 C {sky130_stdcells/buf_4.sym} 740 -300 0 0 {name=xp1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {drives top-plate gates of both integrators} 930 -310 0 0 0.25 0.25 {}
+T {drives top-plate gates of both integrators} 990 -310 0 0 0.25 0.25 {}
 N 780 -300 900 -300 {lab=PH1}
 N 670 -300 670 -240 {lab=L1}
 N 670 -240 700 -240 {lab=L1}
 C {sky130_stdcells/inv_4.sym} 740 -240 0 0 {name=xpb1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {complement for transmission gates} 930 -250 0 0 0.25 0.25 {}
+T {complement for transmission gates} 990 -250 0 0 0.25 0.25 {}
 N 780 -240 900 -240 {lab=PH1B}
 N 670 -240 670 -180 {lab=L1}
 N 670 -180 700 -180 {lab=L1}
 C {sky130_stdcells/buf_2.sym} 740 -180 0 0 {name=xcmp VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {comparator strobe, rises with PH1} 930 -190 0 0 0.25 0.25 {}
+T {comparator strobe, rises with PH1} 990 -190 0 0 0.25 0.25 {}
 N 780 -180 900 -180 {lab=CMP}
 C {sky130_stdcells/nor2_1.sym} 0 300 0 0 {name=xnor2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {cross-coupled gate, waits for PH1 low} -60 360 0 0 0.25 0.25 {}
@@ -158,10 +158,10 @@ N 400 520 400 580 {lab=G2_13}
 N 400 580 700 580 {lab=G2_13}
 N 400 520 700 520 {lab=G2_13}
 C {sky130_stdcells/buf_4.sym} 740 580 0 0 {name=xe2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {drives bottom-plate switches of Cs1 and Cs2} 930 570 0 0 0.25 0.25 {}
+T {drives bottom-plate switches of Cs1 and Cs2} 440 630 0 0 0.25 0.25 {}
 N 780 580 900 580 {lab=PH2E}
 C {sky130_stdcells/inv_4.sym} 740 520 0 0 {name=xeb2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {complement of early phase} 930 510 0 0 0.25 0.25 {}
+T {complement of early phase} 500 470 0 0 0.25 0.25 {}
 N 780 520 900 520 {lab=PH2EB}
 C {sky130_fd_pr/res_high_po_0p35.sym} 470 300 3 0 {name=Rlead2
 L=9.2
@@ -190,12 +190,12 @@ N 640 300 670 300 {lab=L2}
 C {devices/lab_pin.sym} 655 300 0 0 {name=l24 sig_type=std_logic lab=L2}
 N 670 300 700 300 {lab=L2}
 C {sky130_stdcells/buf_4.sym} 740 300 0 0 {name=xp2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {drives top-plate gates of both integrators} 930 290 0 0 0.25 0.25 {}
+T {drives top-plate gates of both integrators} 990 290 0 0 0.25 0.25 {}
 N 780 300 900 300 {lab=PH2}
 N 670 300 670 360 {lab=L2}
 N 670 360 700 360 {lab=L2}
 C {sky130_stdcells/inv_4.sym} 740 360 0 0 {name=xpb2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {complement for transmission gates} 930 350 0 0 0.25 0.25 {}
+T {complement for transmission gates} 990 350 0 0 0.25 0.25 {}
 N 780 360 900 360 {lab=PH2B}
 N 670 300 670 240 {lab=L2}
 N 670 240 1000 240 {lab=L2}

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -700 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -700 520 0 0 {name=p2 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} -560 -120 0 0 {name=R1 L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_5p73.sym} -400 -120 0 0 {name=R2 L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_5p73.sym} -240 -120 0 0 {name=R3 L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_5p73.sym} -80 -120 0 0 {name=R4 L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {iopin.sym} -700 -200 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -700 520 0 1 {name=p2 lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -620 -120 0 0 {name=R1 L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} -420 -120 0 0 {name=R2 L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} -220 -120 0 0 {name=R3 L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} -20 -120 0 0 {name=R4 L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=M1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 220 60 0 0 {name=M2 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 340 60 0 0 {name=M3 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -35,23 +35,23 @@ C {sky130_fd_pr/nfet_01v8.sym} 1180 360 0 0 {name=M22 L=20 W=20 nf=1 mult=1 ad="
 C {sky130_fd_pr/nfet_01v8.sym} 1300 360 0 0 {name=M23 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 360 0 0 {name=M24 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Damped supply decoupling} -700 -400 0 0 0.4 0.4 {}
-N -700 -200 -80 -200 {lab=VDD}
-N -560 -150 -560 -200 {lab=VDD}
-N -560 -90 -560 -40 {lab=VDC}
-N -580 -120 -600 -120 {lab=VSS}
-C {devices/lab_pin.sym} -600 -120 0 0 {name=l1 sig_type=std_logic lab=VSS}
-N -400 -150 -400 -200 {lab=VDD}
-N -400 -90 -400 -40 {lab=VDC}
-N -420 -120 -440 -120 {lab=VSS}
-C {devices/lab_pin.sym} -440 -120 0 0 {name=l2 sig_type=std_logic lab=VSS}
-N -240 -150 -240 -200 {lab=VDD}
-N -240 -90 -240 -40 {lab=VDC}
-N -260 -120 -280 -120 {lab=VSS}
-C {devices/lab_pin.sym} -280 -120 0 0 {name=l3 sig_type=std_logic lab=VSS}
-N -80 -150 -80 -200 {lab=VDD}
-N -80 -90 -80 -40 {lab=VDC}
-N -100 -120 -120 -120 {lab=VSS}
-C {devices/lab_pin.sym} -120 -120 0 0 {name=l4 sig_type=std_logic lab=VSS}
+N -700 -200 -20 -200 {lab=VDD}
+N -620 -150 -620 -200 {lab=VDD}
+N -620 -90 -620 -40 {lab=VDC}
+N -640 -120 -660 -120 {lab=VSS}
+C {devices/lab_pin.sym} -660 -120 0 0 {name=l1 sig_type=std_logic lab=VSS}
+N -420 -150 -420 -200 {lab=VDD}
+N -420 -90 -420 -40 {lab=VDC}
+N -440 -120 -460 -120 {lab=VSS}
+C {devices/lab_pin.sym} -460 -120 0 0 {name=l2 sig_type=std_logic lab=VSS}
+N -220 -150 -220 -200 {lab=VDD}
+N -220 -90 -220 -40 {lab=VDC}
+N -240 -120 -260 -120 {lab=VSS}
+C {devices/lab_pin.sym} -260 -120 0 0 {name=l3 sig_type=std_logic lab=VSS}
+N -20 -150 -20 -200 {lab=VDD}
+N -20 -90 -20 -40 {lab=VDC}
+N -40 -120 -60 -120 {lab=VSS}
+C {devices/lab_pin.sym} -60 -120 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {R1 to R4: damping, 4 in parallel near critical for the pad loop} -700 -300 0 0 0.25 0.25 {}
 N 80 60 80 -40 {lab=VDC}
 N 120 30 140 30 {lab=VSS}
@@ -175,10 +175,10 @@ N 1460 330 1460 440 {lab=VSS}
 N 1440 360 1460 360 {lab=VSS}
 N 1440 390 1440 440 {lab=VSS}
 N 120 440 1520 440 {lab=VSS}
-N -560 -40 1400 -40 {lab=VDC}
+N -620 -40 1400 -40 {lab=VDC}
 N 0 -40 0 260 {lab=VDC}
 N 0 260 1400 260 {lab=VDC}
-C {devices/lab_pin.sym} -160 -40 0 1 {name=l5 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} -120 -40 0 1 {name=l5 sig_type=std_logic lab=VDC}
 N 1520 140 1520 520 {lab=VSS}
 N 1520 520 -700 520 {lab=VSS}
 T {M1 to M24: gate capacitance, 24 of 3.3 pF each} 120 170 0 0 0.25 0.25 {}
