@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} -680 -340 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 -340 0 0 {name=l17 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 -340 0 0 {name=l18 sig_type=std_logic lab=PH1B}
 T {MNINP: input gate as in int1, 0.25 pF settles faster than its 1 pF} -1040 -190 0 0 0.2 0.2 {}
-T {MPINP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 -165 0 0 0.2 0.2 {}
+T {MPINP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 -170 0 0 0.2 0.2 {}
 N -860 -280 -860 -220 {lab=VINP}
 N -860 -220 -1100 -220 {lab=VINP}
 N -540 -370 -540 -420 {lab=TP}
@@ -102,8 +102,8 @@ N -300 -340 -240 -340 {lab=VDD}
 C {devices/lab_pin.sym} -240 -340 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 -340 0 0 {name=l21 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} -340 -340 0 0 {name=l22 sig_type=std_logic lab=DPB}
-T {MNDPP: DAC gate for Y = 1, W = 1: 4.2 kOhm at VREFP at ss_cold, 1.1 ns on the 0.25 pF Cs2} -600 -190 0 0 0.2 0.2 {}
-T {MPDPP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 -165 0 0 0.2 0.2 {}
+T {MNDPP: DAC gate for Y = 1, W = 1: 4.2 kOhm at VREFP at ss_cold, 1.1 ns on the 0.25 pF Cs2} -600 -145 0 0 0.2 0.2 {}
+T {MPDPP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 -125 0 0 0.2 0.2 {}
 N -420 -280 -420 -230 {lab=VREFP}
 C {devices/lab_pin.sym} -420 -230 0 1 {name=l23 sig_type=std_logic lab=VREFP}
 N -100 -370 -100 -420 {lab=TP}
@@ -117,8 +117,8 @@ N 140 -340 200 -340 {lab=VDD}
 C {devices/lab_pin.sym} 200 -340 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -140 -340 0 0 {name=l26 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 100 -340 0 0 {name=l27 sig_type=std_logic lab=DNB}
-T {MNDNP: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 1.1 ns on the 0.25 pF Cs2} -160 -190 0 0 0.2 0.2 {}
-T {MPDNP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 -165 0 0 0.2 0.2 {}
+T {MNDNP: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 1.1 ns on the 0.25 pF Cs2} -160 -100 0 0 0.2 0.2 {}
+T {MPDNP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 -80 0 0 0.2 0.2 {}
 N 20 -280 20 -230 {lab=VREFN}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l28 sig_type=std_logic lab=VREFN}
 N -980 -420 400 -420 {lab=TP}
@@ -139,7 +139,7 @@ N 900 -250 900 -300 {lab=BP}
 N 900 -220 960 -220 {lab=VSS}
 C {devices/lab_pin.sym} 960 -220 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 -220 0 0 {name=l35 sig_type=std_logic lab=PH2}
-T {MNSP: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 840 -70 0 0 0.2 0.2 {}
+T {MNSP: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 920 -120 0 0 0.2 0.2 {}
 N 900 -190 900 -140 {lab=SUMP}
 N 900 -140 1700 -140 {lab=SUMP}
 N 1040 -140 1040 -520 {lab=SUMP}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} -680 460 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 460 0 0 {name=l38 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 460 0 0 {name=l39 sig_type=std_logic lab=PH1B}
 T {MNINN: input gate as in int1, 0.25 pF settles faster than its 1 pF} -1040 610 0 0 0.2 0.2 {}
-T {MPINN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 635 0 0 0.2 0.2 {}
+T {MPINN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 630 0 0 0.2 0.2 {}
 N -860 520 -860 580 {lab=VINN}
 N -860 580 -1100 580 {lab=VINN}
 N -540 430 -540 380 {lab=TN}
@@ -180,8 +180,8 @@ N -300 460 -240 460 {lab=VDD}
 C {devices/lab_pin.sym} -240 460 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 460 0 0 {name=l42 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} -340 460 0 0 {name=l43 sig_type=std_logic lab=DPB}
-T {MNDPN: DAC gate for Y = 1, W = 1: 4.2 kOhm at VREFP at ss_cold, 1.1 ns on the 0.25 pF Cs2} -600 610 0 0 0.2 0.2 {}
-T {MPDPN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 635 0 0 0.2 0.2 {}
+T {MNDPN: DAC gate for Y = 1, W = 1: 4.2 kOhm at VREFP at ss_cold, 1.1 ns on the 0.25 pF Cs2} -600 655 0 0 0.2 0.2 {}
+T {MPDPN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 675 0 0 0.2 0.2 {}
 N -420 520 -420 570 {lab=VREFN}
 C {devices/lab_pin.sym} -420 570 0 1 {name=l44 sig_type=std_logic lab=VREFN}
 N -100 430 -100 380 {lab=TN}
@@ -195,8 +195,8 @@ N 140 460 200 460 {lab=VDD}
 C {devices/lab_pin.sym} 200 460 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -140 460 0 0 {name=l47 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 100 460 0 0 {name=l48 sig_type=std_logic lab=DNB}
-T {MNDNN: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 1.1 ns on the 0.25 pF Cs2} -160 610 0 0 0.2 0.2 {}
-T {MPDNN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 635 0 0 0.2 0.2 {}
+T {MNDNN: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 1.1 ns on the 0.25 pF Cs2} -160 700 0 0 0.2 0.2 {}
+T {MPDNN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 720 0 0 0.2 0.2 {}
 N 20 520 20 570 {lab=VREFP}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l49 sig_type=std_logic lab=VREFP}
 N -980 380 400 380 {lab=TN}
@@ -210,14 +210,14 @@ N 620 550 620 500 {lab=BN}
 N 620 580 680 580 {lab=VSS}
 C {devices/lab_pin.sym} 680 580 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 580 0 0 {name=l53 sig_type=std_logic lab=PH1E}
-T {MNEN: bottom plate to VCMI, opens first, W = 2: 0.9 kOhm at 0.45 V at ss_cold} 560 730 0 0 0.2 0.2 {}
+T {MNEN: bottom plate to VCMI, opens first, W = 2: 0.9 kOhm at 0.45 V at ss_cold} 560 760 0 0 0.2 0.2 {}
 N 620 610 620 670 {lab=VCMI}
 C {devices/lab_pin.sym} 620 670 0 1 {name=l54 sig_type=std_logic lab=VCMI}
 N 900 550 900 500 {lab=BN}
 N 900 580 960 580 {lab=VSS}
 C {devices/lab_pin.sym} 960 580 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 580 0 0 {name=l56 sig_type=std_logic lab=PH2}
-T {MNSN: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 840 730 0 0 0.2 0.2 {}
+T {MNSN: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 920 680 0 0 0.2 0.2 {}
 N 900 610 900 660 {lab=SUMN}
 N 900 660 1700 660 {lab=SUMN}
 N 1040 660 1040 280 {lab=SUMN}
