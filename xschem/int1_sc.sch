@@ -153,8 +153,8 @@ N 140 -820 200 -820 {lab=VDD}
 C {devices/lab_pin.sym} 200 -820 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -140 -820 0 0 {name=l27 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 100 -820 0 0 {name=l28 sig_type=std_logic lab=DNB}
-T {MNDNP: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -160 -670 0 0 0.2 0.2 {}
-T {MPDNP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 -645 0 0 0.2 0.2 {}
+T {MNDNP: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -160 -620 0 0 0.2 0.2 {}
+T {MPDNP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 -600 0 0 0.2 0.2 {}
 N 20 -760 20 -710 {lab=VREFN}
 C {devices/lab_pin.sym} 20 -710 0 1 {name=l29 sig_type=std_logic lab=VREFN}
 N -980 -900 850 -900 {lab=TP}
@@ -181,7 +181,7 @@ N 1340 -730 1340 -780 {lab=BP}
 N 1340 -700 1400 -700 {lab=VSS}
 C {devices/lab_pin.sym} 1400 -700 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 -700 0 0 {name=l36 sig_type=std_logic lab=PH2}
-T {MNSP: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 1280 -550 0 0 0.2 0.2 {}
+T {MNSP: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 1280 -525 0 0 0.2 0.2 {}
 N 1340 -670 1340 -620 {lab=SUMP}
 N 1340 -620 2800 -620 {lab=SUMP}
 N 1500 -620 1500 -1000 {lab=SUMP}
@@ -252,7 +252,7 @@ N 420 -270 420 -320 {lab=RBP}
 N 420 -240 480 -240 {lab=VSS}
 C {devices/lab_pin.sym} 480 -240 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l52 sig_type=std_logic lab=PH2}
-T {MRSP: into the other summing node, for negative feedback, minimum W as MREP} 360 -90 0 0 0.2 0.2 {}
+T {MRSP: into the other summing node, for negative feedback, minimum W as MREP} 360 -65 0 0 0.2 0.2 {}
 N 420 -210 420 -150 {lab=SUMN}
 C {devices/lab_pin.sym} 420 -150 0 1 {name=l53 sig_type=std_logic lab=SUMN}
 N -980 350 -980 300 {lab=TN}
@@ -296,8 +296,8 @@ N 140 380 200 380 {lab=VDD}
 C {devices/lab_pin.sym} 200 380 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -140 380 0 0 {name=l65 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 100 380 0 0 {name=l66 sig_type=std_logic lab=DNB}
-T {MNDNN: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -160 530 0 0 0.2 0.2 {}
-T {MPDNN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 555 0 0 0.2 0.2 {}
+T {MNDNN: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -160 580 0 0 0.2 0.2 {}
+T {MPDNN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 600 0 0 0.2 0.2 {}
 N 20 440 20 490 {lab=VREFP}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l67 sig_type=std_logic lab=VREFP}
 N -980 300 850 300 {lab=TN}
@@ -324,7 +324,7 @@ N 1340 470 1340 420 {lab=BN}
 N 1340 500 1400 500 {lab=VSS}
 C {devices/lab_pin.sym} 1400 500 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 500 0 0 {name=l74 sig_type=std_logic lab=PH2}
-T {MNSN: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 1280 650 0 0 0.2 0.2 {}
+T {MNSN: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 1280 675 0 0 0.2 0.2 {}
 N 1340 530 1340 580 {lab=SUMN}
 N 1340 580 2800 580 {lab=SUMN}
 N 1500 580 1500 200 {lab=SUMN}
@@ -395,6 +395,6 @@ N 420 930 420 880 {lab=RBN}
 N 420 960 480 960 {lab=VSS}
 C {devices/lab_pin.sym} 480 960 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 960 0 0 {name=l90 sig_type=std_logic lab=PH2}
-T {MRSN: into the other summing node, for negative feedback, minimum W as MREP} 360 1110 0 0 0.2 0.2 {}
+T {MRSN: into the other summing node, for negative feedback, minimum W as MREP} 360 1135 0 0 0.2 0.2 {}
 N 420 990 420 1050 {lab=SUMP}
 C {devices/lab_pin.sym} 420 1050 0 1 {name=l91 sig_type=std_logic lab=SUMP}
