@@ -106,7 +106,7 @@ Pass the unit tests of the measurement scripts and the loop script:
 
     make tests
 
-`make layout` draws the core cells in Magic into build/gds, `make pictures` renders them into the PNGs below, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
+`make layout` draws the core cells in Magic into build/gds, `make pictures` renders them into the PNGs below, `make schematics` renders the leaf schematics into doc/schematic_CELL.png, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
 
 ## Layout
 
@@ -119,6 +119,22 @@ The five core cells are drawn in Magic by the scripts in layout/. The pictures b
 | comparator | ![comparator](doc/layout_comparator.png) |
 | clkgen | ![clkgen](doc/layout_clkgen.png) |
 | outdrv | ![outdrv](doc/layout_outdrv.png) |
+
+## Schematics
+
+Each leaf schematic is drawn as a circuit, with the signal from left to right, VDD at the top, VSS at the bottom and the reason for each size beside its device. The pictures below are generated files, drawn by doc/schematic_png.py (`make schematics`) from the schematics in xschem/ with xschem and ImageMagick. The wide cells (int2_sc, ota, int1_sc, a1, clkgen) come out as overviews at 900 pixels, so open the schematic in xschem to read their device labels. The G1 schematic is not rendered, because its degeneration resistors, CMFB loads and input clamps are drawn too close together to read (see the note "Schematic drawings").
+
+| Cell | Picture |
+|---|---|
+| comparator | ![comparator](doc/schematic_comparator.png) |
+| prefb | ![prefb](doc/schematic_prefb.png) |
+| decap | ![decap](doc/schematic_decap.png) |
+| outdrv | ![outdrv](doc/schematic_outdrv.png) |
+| int2_sc | ![int2_sc](doc/schematic_int2_sc.png) |
+| ota | ![ota](doc/schematic_ota.png) |
+| int1_sc | ![int1_sc](doc/schematic_int1_sc.png) |
+| a1 | ![a1](doc/schematic_a1.png) |
+| clkgen | ![clkgen](doc/schematic_clkgen.png) |
 
 ## Files
 
@@ -134,7 +150,7 @@ The five core cells are drawn in Magic by the scripts in layout/. The pictures b
 | model/ | the loop's difference equation, which sets the loop coefficients |
 | signoff/ | the sign-off configuration, the copy of the locked limits, a configuration of kind analog for each drawn cell, the pending list |
 | tests/ | unit tests, planted faults (tests/faults) |
-| doc/ | the datasheet, the design review table, the design notes, the script that writes the results table, and the PNG plots with the scripts that draw them (layout_png.py, plot_preamp.py, plot_converter.py) |
+| doc/ | the datasheet, the design review table, the design notes, the script that writes the results table, and the PNG plots with the scripts that draw them (layout_png.py, schematic_png.py, plot_preamp.py, plot_converter.py) |
 
 The sign-off runs every bench listed in its configuration. A few decks are design aids that it does not run:
 

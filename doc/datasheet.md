@@ -66,6 +66,22 @@ The two integrators' differential outputs and the bit over twelve cycles of the 
 
 MODEL_PLOTS
 
+### Schematics
+
+The leaf cells, rendered from their xschem schematics by doc/schematic_png.py (`make schematics`). G1 is not rendered yet.
+
+| Cell | Picture |
+|---|---|
+| comparator | ![comparator](schematic_comparator.png) |
+| prefb | ![prefb](schematic_prefb.png) |
+| decap | ![decap](schematic_decap.png) |
+| outdrv | ![outdrv](schematic_outdrv.png) |
+| int2_sc | ![int2_sc](schematic_int2_sc.png) |
+| ota | ![ota](schematic_ota.png) |
+| int1_sc | ![int1_sc](schematic_int1_sc.png) |
+| a1 | ![a1](schematic_a1.png) |
+| clkgen | ![clkgen](schematic_clkgen.png) |
+
 ### Layout
 
 The drawn core cells, rendered from the GDS that `make layout` writes by doc/layout_png.py (`make pictures`).
