@@ -9,9 +9,9 @@ C {devices/iopin.sym} 40 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 40 900 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 880 440 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} 2400 440 0 1 {name=p4 lab=INN}
-C {devices/opin.sym} 3140 260 0 0 {name=p5 lab=OUTP}
-C {devices/opin.sym} 3140 320 0 0 {name=p6 lab=OUTN}
-C {devices/ipin.sym} 3060 500 0 0 {name=p7 lab=VCM}
+C {devices/opin.sym} 3260 260 0 0 {name=p5 lab=OUTP}
+C {devices/opin.sym} 3260 320 0 0 {name=p6 lab=OUTN}
+C {devices/ipin.sym} 3160 500 0 1 {name=p7 lab=VCM}
 C {devices/ipin.sym} 120 620 0 0 {name=p8 lab=IB}
 C {devices/ipin.sym} 880 820 0 0 {name=p9 lab=INIT}
 C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MB0
@@ -214,17 +214,17 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2520 300 0 0 {name=RCM1
+C {sky130_fd_pr/res_high_po_1p41.sym} 2400 300 0 0 {name=RCM1
 L=433.54
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2600 300 0 1 {name=RCM2
+C {sky130_fd_pr/res_high_po_1p41.sym} 2660 300 0 1 {name=RCM2
 L=433.54
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 650 0 0 {name=MCT
+C {sky130_fd_pr/nfet_01v8.sym} 2860 650 0 0 {name=MCT
 W=12.8
 L=8
 nf=1
@@ -238,7 +238,7 @@ nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 500 0 1 {name=MCM2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3020 500 0 1 {name=MCM2
 W=4
 L=1
 nf=1
@@ -252,7 +252,7 @@ nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 100 0 1 {name=MCL2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3020 100 0 1 {name=MCL2
 W=25.6
 L=16
 nf=1
@@ -315,8 +315,8 @@ W=49.8
 L=49.8
 MF=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 3100 260 0 1 {name=l1 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 3100 320 0 1 {name=l2 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 3220 260 0 1 {name=l1 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 3220 320 0 1 {name=l2 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 920 820 0 1 {name=l3 sig_type=std_logic lab=INIT}
 T {bias input diode, 5 uA, large for flicker} 20 820 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 760 0 1 {name=l4 sig_type=std_logic lab=VSS}
@@ -415,26 +415,26 @@ C {devices/lab_pin.sym} 2100 600 0 1 {name=l74 sig_type=std_logic lab=INIT}
 C {devices/lab_pin.sym} 2220 585 0 1 {name=l75 sig_type=std_logic lab=MUN}
 T {5 pF, equals the capsule} 2340 520 0 0 0.2 0.2 {}
 T {CM sense, light load on the summing node} 2440 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2500 300 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2620 300 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2520 270 0 0 {name=l78 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 2600 270 0 1 {name=l79 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2680 300 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2400 270 0 0 {name=l78 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 2660 270 0 1 {name=l79 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 2560 380 0 0 {name=l80 sig_type=std_logic lab=CMS}
 T {CMFB diode, dumps} 2660 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2760 100 0 1 {name=l81 sig_type=std_logic lab=VDD}
 T {CMFB pair, lvt for tail headroom} 2640 560 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2760 500 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2760 300 0 0 {name=l83 sig_type=std_logic lab=CMD}
-T {CMFB diode, mirrors into the loads} 2940 160 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2880 100 0 0 {name=l84 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2880 500 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2880 300 0 1 {name=l86 sig_type=std_logic lab=PCMFB}
-T {CMFB tail, 8 uA} 2760 710 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2820 650 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2760 300 0 1 {name=l83 sig_type=std_logic lab=CMD}
+T {CMFB diode, mirrors into the loads} 3060 160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3000 100 0 0 {name=l84 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3000 500 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3000 300 0 1 {name=l86 sig_type=std_logic lab=PCMFB}
+T {CMFB tail, 8 uA} 2820 710 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2880 650 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2850 580 0 0 {name=l88 sig_type=std_logic lab=CMT}
-C {devices/lab_pin.sym} 2780 650 0 0 {name=l89 sig_type=std_logic lab=IB}
-N 3140 260 3100 260 {lab=OUTP}
-N 3140 320 3100 320 {lab=OUTN}
+C {devices/lab_pin.sym} 2840 650 0 0 {name=l89 sig_type=std_logic lab=IB}
+N 3260 260 3220 260 {lab=OUTP}
+N 3260 320 3220 320 {lab=OUTN}
 N 880 820 920 820 {lab=INIT}
 N 120 620 120 700 {lab=IB}
 N 120 700 120 730 {lab=IB}
@@ -551,33 +551,33 @@ N 2220 585 2220 610 {lab=MUN}
 N 2220 670 2220 900 {lab=VSS}
 N 2320 440 2320 490 {lab=INN}
 N 2320 550 2320 900 {lab=VSS}
-N 2520 330 2520 380 {lab=CMS}
-N 2520 380 2560 380 {lab=CMS}
-N 2560 380 2600 380 {lab=CMS}
-N 2600 380 2600 330 {lab=CMS}
+N 2400 330 2400 380 {lab=CMS}
+N 2400 380 2560 380 {lab=CMS}
+N 2560 380 2660 380 {lab=CMS}
+N 2660 380 2660 330 {lab=CMS}
 N 2760 0 2760 70 {lab=VDD}
 N 2720 100 2720 180 {lab=CMD}
 N 2720 180 2760 180 {lab=CMD}
 N 2760 130 2760 180 {lab=CMD}
 N 2760 180 2760 300 {lab=CMD}
 N 2760 300 2760 470 {lab=CMD}
-N 2600 380 2680 380 {lab=CMS}
+N 2660 380 2680 380 {lab=CMS}
 N 2680 380 2680 500 {lab=CMS}
 N 2680 500 2720 500 {lab=CMS}
-N 2880 0 2880 70 {lab=VDD}
-N 2920 100 2920 180 {lab=PCMFB}
-N 2920 180 2880 180 {lab=PCMFB}
-N 2880 130 2880 180 {lab=PCMFB}
-N 2880 180 2880 300 {lab=PCMFB}
-N 2880 300 2880 470 {lab=PCMFB}
-N 3060 500 2920 500 {lab=VCM}
+N 3000 0 3000 70 {lab=VDD}
+N 3040 100 3040 180 {lab=PCMFB}
+N 3040 180 3000 180 {lab=PCMFB}
+N 3000 130 3000 180 {lab=PCMFB}
+N 3000 180 3000 300 {lab=PCMFB}
+N 3000 300 3000 470 {lab=PCMFB}
+N 3160 500 3040 500 {lab=VCM}
 N 2760 530 2760 580 {lab=CMT}
 N 2760 580 2820 580 {lab=CMT}
 N 2820 580 2850 580 {lab=CMT}
-N 2850 580 2880 580 {lab=CMT}
-N 2880 580 2880 530 {lab=CMT}
-N 2820 580 2820 620 {lab=CMT}
-N 2820 680 2820 900 {lab=VSS}
+N 2850 580 3000 580 {lab=CMT}
+N 3000 580 3000 530 {lab=CMT}
+N 2880 580 2880 620 {lab=CMT}
+N 2880 680 2880 900 {lab=VSS}
 N 40 0 120 0 {lab=VDD}
 N 120 0 280 0 {lab=VDD}
 N 280 0 440 0 {lab=VDD}
@@ -587,7 +587,7 @@ N 760 0 1260 0 {lab=VDD}
 N 1260 0 1600 0 {lab=VDD}
 N 1600 0 1940 0 {lab=VDD}
 N 1940 0 2760 0 {lab=VDD}
-N 2760 0 2880 0 {lab=VDD}
+N 2760 0 3000 0 {lab=VDD}
 N 40 900 120 900 {lab=VSS}
 N 120 900 280 900 {lab=VSS}
 N 280 900 440 900 {lab=VSS}

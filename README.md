@@ -122,7 +122,7 @@ The five core cells are drawn in Magic by the scripts in layout/. The pictures b
 
 ## Schematics
 
-Each leaf schematic is drawn as a circuit, with the signal from left to right, VDD at the top, VSS at the bottom and the reason for each size beside its device. The pictures below are generated files, drawn by doc/schematic_png.py (`make schematics`) from the schematics in xschem/ with xschem and ImageMagick. The wide cells (int2_sc, ota, int1_sc, a1, clkgen) come out as overviews at 900 pixels, so open the schematic in xschem to read their device labels. The G1 schematic is not rendered, because its degeneration resistors, CMFB loads and input clamps are drawn too close together to read (see the note "Schematic drawings").
+Each leaf schematic is drawn as a circuit, with the signal from left to right, VDD at the top, VSS at the bottom and the reason for each size beside its device. The pictures below are generated files, drawn by doc/schematic_png.py (`make schematics`) from the schematics in xschem/ with xschem and ImageMagick. The wide cells (int2_sc, ota, int1_sc, a1, clkgen) come out as overviews at 900 pixels, so open the schematic in xschem to read their device labels. The G1 schematic is not rendered, because its degeneration resistors and input clamps are drawn too close together to read (see the note "Schematic drawings").
 
 | Cell | Picture |
 |---|---|

@@ -16,12 +16,12 @@ The comparator was redrawn whole on this branch. It reads from the inputs on the
 | ota | none, already a circuit drawing | yes |
 | int1_sc | switch notes staggered so that they no longer overlap | yes |
 | a1 | first-stage output O1P and the sense nets SENP and SENN wired instead of joined by labels | yes |
-| g1 | none | no |
+| g1 | CMFB loads, pair and sense resistors spaced apart, ports moved out of their way | no |
 | clkgen | phase notes moved off the output port labels | yes |
 
 The labels that still join nets are clock phases and bias lines: CMP, CMPB and CMPD in the comparator, CMC and TB in a1, VBP, VBPC, VBN, VBNC and CMC in the OTA, and PBIAS, NBIAS, NCAS, PCAS and PCMFB in G1.
 
-G1 is not done. Its degeneration resistors (RSPA to RSPD and RSNA to RSND), its CMFB loads (MCL1, MCL2), its sense resistors (RCM1, RCM2) and the input clamps with MIP and MIN are drawn so close that their device texts overlap. Spreading the resistor quads apart also runs them into the texts of the cascode loads above and below, so the core of G1 needs a wider drawing, which was not made.
+G1 is not done. Its CMFB block now reads clearly, but the degeneration resistors (RSPA to RSPD and RSNA to RSND) and the input clamps (DUP1, DUP2, DWP and MIP, and their N side) are drawn so close that their device texts overlap, and the notes of the cascode column run into them. Spreading the resistor quads apart runs them into the texts of the PMOS cascodes beside them, and the clamps need about 100 units more than the 450 between the PCAS column and the NMOS cascode gates, so the core of G1 needs a wider drawing, which was not made.
 
 ## Netlist check
 
