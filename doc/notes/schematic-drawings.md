@@ -50,6 +50,6 @@ netgen reported no property errors for any cell. No simulation was run, because 
 
 ## Pictures
 
-`make schematics` runs doc/schematic_png.py, which exports each listed cell from xschem to SVG with the light colour scheme (`set dark_colorscheme 0`, with darker `light_colors`) and converts it with /usr/local/bin/convert to doc/schematic_CELL.png, 900 pixels wide. The script frames the drawing from the schematic file itself, because xschem's full view cuts off the end of long text lines when it runs without X. ImageMagick's own SVG renderer needs three workarounds, which the script applies: the font is named (DejaVu-Sans), or the renderer stops at the first text, and each element's layer style is written onto the element, or the renderer draws every line one pixel wide and fails on a large drawing with "vector graphics nested too deeply".
+`make schematics` runs doc/schematic_png.py, which exports each listed cell from xschem to SVG with the light colour scheme (`set dark_colorscheme 0`, with darker `light_colors`) and converts it with /usr/local/bin/convert to doc/schematic_CELL.png, 900 pixels wide. The script frames the drawing from the schematic file itself, because xschem's full view cuts off the end of long text lines when it runs without X. ImageMagick's own SVG renderer needs three workarounds, which the script applies. The font is named (DejaVu-Sans), or the renderer stops at the first text. Each element's layer style is written onto the element, or the renderer fails on a large drawing with "vector graphics nested too deeply". Every line, arc and unfilled circle is redrawn as a filled band 3 schematic units wide, because the renderer fills shapes but draws no strokes, which would leave lines one pixel wide and the arcs of the gate symbols and the bubbles missing.
 
 The comparator, prefb, decap and outdrv read well at 900 pixels. The wide cells (int2_sc, ota, int1_sc, a1 and clkgen) show their structure at that size, but their device labels are too small to read, so you should open the schematic in xschem for the sizes.
