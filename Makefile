@@ -31,7 +31,7 @@ layout: $(patsubst %,build/gds/%.gds,$(DRAWN))
 pictures: layout
 	$(PYTHON_EXE) doc/layout_png.py build/gds doc
 
-# Draw the redrawn leaf schematics' PNGs for the datasheet
+# Render the leaf schematics into PNGs for the datasheet
 DRAWN_SCHEMATICS := comparator prefb decap outdrv int2_sc ota int1_sc a1 clkgen
 
 schematics:

@@ -24,25 +24,30 @@ SETTINGS = "set dark_colorscheme 0; set light_colors {%s}; set undo_type memory"
 
 def frame(schematic):
     """Area of the drawing in schematic units, with room for the end of each text line."""
-    xs, ys = [], []
     with open(schematic) as handle:
-        for line in handle:
-            if line.startswith("N "):
-                fields = line.split()
-                xs += [float(fields[1]), float(fields[3])]
-                ys += [float(fields[2]), float(fields[4])]
-            elif line.startswith("C {"):
-                fields = line.split("}", 1)[1].split()
-                x, y = float(fields[0]), float(fields[1])
-                xs += [x - 150, x + 150]
-                ys += [y - 150, y + 150]
-            elif line.startswith("T {"):
-                match = re.match(r"T \{([^}]*)\} (\S+) (\S+) \S+ \S+ (\S+) (\S+)", line)
-                if match:
-                    text, x, y, xsize, ysize = match.groups()
-                    x, y = float(x), float(y)
-                    xs += [x, x + len(text) * float(xsize) * 32]
-                    ys += [y, y + float(ysize) * 60]
+        content = handle.read()
+    xs, ys = [], []
+    for line in content.splitlines():
+        if line.startswith("N "):
+            fields = line.split()
+            xs += [float(fields[1]), float(fields[3])]
+            ys += [float(fields[2]), float(fields[4])]
+        elif line.startswith("C {"):
+            fields = line.split("}", 1)[1].split()
+            x, y = float(fields[0]), float(fields[1])
+            xs += [x - 150, x + 150]
+            ys += [y - 150, y + 150]
+
+    # Texts, some of them over several lines
+    texts = re.findall(r"^T \{([^}]*)\} (\S+) (\S+) \S+ \S+ (\S+) (\S+)", content, re.M)
+    if len(texts) != len(re.findall(r"^T \{", content, re.M)):
+        sys.exit("a text of %s is not understood" % schematic)
+    for text, x, y, xsize, ysize in texts:
+        lines = text.split("\n")
+        x, y = float(x), float(y)
+        xs += [x, x + max(len(line) for line in lines) * float(xsize) * 32]
+        ys += [y, y + len(lines) * float(ysize) * 60]
+
     if not xs:
         sys.exit("nothing to draw in " + schematic)
     return min(xs) - 40, min(ys) - 40, max(xs) + 40, max(ys) + 40
