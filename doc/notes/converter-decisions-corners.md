@@ -77,4 +77,4 @@ The next accepted point is 1.64 ns later, and there OUTP - OUTN reads -171 mV. T
 
 With the sparse solver at the same corner the misses fell on other cycles, and with KLU at ss_cold on none, which fits a numerical cause that depends on where each step lands. Physically, 5 mV of imbalance at the onset resolves in about 0.9 ns.
 
-The fix that the circuit can carry is a comparator whose latch starts on a clock edge of its own (a double-tail comparator, where a delayed strobe enables the latch once the input stage has built its imbalance): the edge is a breakpoint, so the time step is short exactly when the latch starts, and the input stage is also isolated from the latch's kickback. A tighter reltol or a smaller step cap everywhere would cost more than the converter's 30-minute time-out allows. The row stays pending.
+The fix that the circuit can carry is to enable the double-tail comparator's latch stage on a clock edge of its own, a few nanoseconds after the input stage starts, where today its tail switches on with CMPB at the start of integration and the latch starts by itself once DI1 and DI2 have fallen far enough. A latch that starts on an edge starts where the step is short anyway, and from a larger imbalance. A tighter reltol or a smaller step cap everywhere would cost more than the converter's 30-minute time-out allows. The row stays pending.

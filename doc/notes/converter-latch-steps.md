@@ -14,4 +14,4 @@ The same copy shows a physical effect worth knowing: D_2, the output of the seco
 
 ## Fix
 
-Open. A 3 us copy of the converter at tt (KLU) took 6,861 accepted points and 34 s with the default chgtol, 10,263 points and 56 s with chgtol 1e-15, and 14,090 points and 74 s with chgtol 1e-16. A tolerance that sees the small nodes would therefore take the converter from about 24 to between 36 and 50 minutes under load, past its 30-minute time-out. The circuit fix for the comparator is a latch that starts on a clock edge of its own, where the step is short anyway (see the converter decisions note). The flip-flop's flip does not change a bit of the stream, which the converter's post script samples at the rise of CLK, and no isolation run has shown an extra DOUT edge. The runt and the two misses stay recorded here and under converter_decisions in the pending list.
+Open. A 3 us copy of the converter at tt (KLU) took 6,861 accepted points and 34 s with the default chgtol, 10,263 points and 56 s with chgtol 1e-15, and 14,090 points and 74 s with chgtol 1e-16. A tolerance that sees the small nodes would therefore take the converter from about 24 to between 36 and 50 minutes under load, past its 30-minute time-out. The circuit fix for the comparator is a latch stage enabled on a delayed clock edge of its own, where the step is short anyway (see the note on converter decisions and integrator swing at the corners). The flip-flop's flip does not change a bit of the stream, which the converter's post script samples at the rise of CLK, and no isolation run has shown an extra DOUT edge. The runt and the two misses stay recorded here and under converter_decisions in the pending list.
