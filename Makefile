@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all netlists layout pictures bench typical long tests loop signoff clean
+.PHONY: all netlists layout pictures bench typical long tests loop model signoff clean
 
 all: netlists
 
@@ -54,6 +54,11 @@ tests:
 
 loop:
 	python3 model/loop.py
+
+# Run the model bench at one corner and keep the parameters that it extracted
+model: netlists layout
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/signoff/model-$(CORNER)
+	cp build/signoff/model-$(CORNER)/spec/model/$(CORNER)/params.txt model/params_$(CORNER).txt
 
 signoff: netlists layout
 	signoff run $(CONFIG)

@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""Model bench: block runs for the parameters, then the real-number model"""
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import extract  # noqa: E402
+import spectrum  # noqa: E402
+
+ROOT = extract.ROOT
+SOURCES = [os.path.join(ROOT, "model", "mic_frontend_model.sv"), os.path.join(ROOT, "model", "model_tb.sv")]
+LENGTH = 2 ** 16
+SETTLE = 4096
+TONE_BIN = 29
+LEVELS = (-40.0, -30.0, -20.0, -15.0, -12.0, -10.0, -8.0, -6.0, -5.0, -4.0, -3.0, -2.0, -1.0)
+QUIET_LEVELS = (-6.0, -4.0, -3.0)
+SUPPLY_PP = 0.1
+PSR_CYCLES = 2 ** 17
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def describe(views):
+    """Which blocks of the run are schematics and which extracted layout."""
+    groups = {}
+    for cell, view in sorted(views.items()):
+        groups.setdefault(view, []).append(cell)
+    return "; ".join(f"{view}: {', '.join(cells)}" for view, cells in sorted(groups.items()))
+
+
+def report(name, value, source):
+    print(f"{name} = {value:.6g}")
+    print(f"  ({name} from the {source})")
+
+
+class Model:
+    """The model compiled once in Icarus; each run rewrites its parameter file."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.params_path = os.path.join(folder, "run_params.txt")
+        self.binary = os.path.join(folder, "model_tb.vvp")
+        if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+            raise BenchError("Icarus Verilog (iverilog, vvp) is not installed")
+        command = ["iverilog", "-g2012", f'-DMODEL_PARAMS="{self.params_path}"', "-o", self.binary] + SOURCES
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
+
+    def run(self, params, name, amplitude=0.0, frequency=1e3, cycles=LENGTH, settle=SETTLE):
+        extract.write_params(self.params_path, params, "model/bench.py for the run " + name)
+        bits = os.path.join(self.folder, f"bits_{name}.txt")
+        if os.path.exists(bits):
+            os.remove(bits)
+        command = ["vvp", "-n", self.binary, f"+amplitude={amplitude:.9g}", f"+frequency={frequency:.9g}",
+                   f"+cycles={cycles}", f"+settle={settle}", f"+out={bits}"]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+        output = result.stdout + result.stderr
+        if result.returncode != 0 or "FATAL" in output.upper() or "ERROR" in output.upper():
+            raise BenchError(f"model run {name} failed:\n{output}")
+        stream = spectrum.read_bits(bits)
+        if len(stream) != cycles:
+            raise BenchError(f"model run {name} wrote {len(stream)} bits, expected {cycles}")
+        return stream
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", help="also copy the extracted parameters to this file")
+    arguments = parser.parse_args()
+    started = time.time()
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    corner = env["SIGNOFF_CORNER"]
+
+    # Block runs
+    params, info = extract.extract(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, float(env["SIGNOFF_TEMP"]))
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        views = extract.cell_views(handle.read())
+    print(f"model: blocks at {corner}: {describe(views)}")
+    for name, (value, source) in info.items():
+        report(name, float(value), source)
+    extracted = os.path.join(folder, "params.txt")
+    extract.write_params(extracted, params, f"model/bench.py at corner {corner} (make model CORNER={corner})")
+    if arguments.params:
+        shutil.copyfile(extracted, arguments.params)
+    print(f"model: parameters in {extracted}, {time.time() - started:.0f} s", flush=True)
+
+    # Level sweep with every noise source on
+    model = Model(folder)
+    full_scale = params["dac_level_v"]
+    frequency = TONE_BIN * extract.SAMPLE_RATE / LENGTH
+    source = "model, on " + describe(views)
+    sndr = []
+    for level in LEVELS:
+        amplitude = full_scale * 10 ** (level / 20) / params["preamp_gain"]
+        stream = model.run(params, f"level{level:+.0f}", amplitude, frequency)
+        value, _, read_level = spectrum.tone_figures(stream, TONE_BIN)
+        sndr.append(value)
+        print(f"model: {level:+.0f} dBFS asked, {read_level:+.2f} dBFS read, SNDR {value:.2f} dB", flush=True)
+    best, best_level = spectrum.peak(list(LEVELS), sndr)
+    print(f"model: peak SNDR at {best_level:+.0f} dBFS")
+    report("sndr_db", best, source)
+
+    # Noiseless runs: quantization alone, the harmonics' bins left out of the noise
+    quiet = dict(params, noise_on=0.0)
+    for level in QUIET_LEVELS:
+        amplitude = full_scale * 10 ** (level / 20) / params["preamp_gain"]
+        stream = model.run(quiet, f"quiet{level:+.0f}", amplitude, frequency)
+        _, value, _ = spectrum.tone_figures(stream, TONE_BIN)
+        report(f"sqnr_m{abs(level):.0f}_db", value, source + ", every noise source off")
+
+    # Supply square wave with MIC quiet, through the preamp's and the references' paths
+    ripple = dict(params, supply_vpp=SUPPLY_PP)
+    stream = model.run(ripple, "supply", 0.0, frequency, cycles=PSR_CYCLES)
+    line = spectrum.line_amplitude(stream, params["supply_hz"])
+    rejection = spectrum.rejection_db(SUPPLY_PP, line, full_scale)
+    print(f"model: {params['supply_hz']:.0f} Hz line in the stream {20 * math.log10(line):.1f} dBFS")
+    report("psr_db", rejection, source + ", supply path from the preamp's AC run, references fixed")
+    print(f"model: done in {time.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, extract.ExtractError, spectrum.SpectrumError, subprocess.TimeoutExpired,
+            OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

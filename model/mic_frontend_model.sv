@@ -1,0 +1,214 @@
+// Microphone front end, real-number model
+
+module mic_frontend_model #(
+    parameter string PARAMS = "model/params_tt.txt",
+    parameter int SEED = 1
+) (
+    input logic clk,
+    input logic reset,
+    input real mic,
+    output logic dout
+);
+
+    localparam real PI = 3.14159265358979;
+    localparam int FLICKER_SECTIONS = 12;
+    localparam real FLICKER_LOW_HZ = 1.0;
+    localparam real JUNCTION_CORNER_HZ = 1.0;
+
+    // Parameters, as the extraction writes them
+    real sample_rate_hz;
+    real preamp_gain, preamp_pole_hz, preamp_k2, preamp_k3;
+    real preamp_white_v2_hz, preamp_flicker_v2, preamp_junction_v2_hz;
+    real supply_gain, reference_gain, supply_vpp, supply_hz;
+    real cs1_ci1, cr_ci1, cs2_ci2;
+    real ota1_gain, ota2_gain, ota1_crossover_hz, ota2_crossover_hz, transfer_s;
+    real int1_noise_v2, int2_noise_v2;
+    real comparator_offset_v, comparator_hysteresis_v;
+    real dac_level_v;
+    real noise_on;
+
+    // Derived coefficients
+    real pole_step, white_sigma, junction_pole, junction_drive;
+    real flicker_pole [FLICKER_SECTIONS];
+    real flicker_drive [FLICKER_SECTIONS];
+    int flicker_interval [FLICKER_SECTIONS];
+    int junction_interval;
+    real int1_leak, int1_step, int2_leak, int2_step, int1_sigma, int2_sigma;
+
+    // State
+    real flicker_state [FLICKER_SECTIONS];
+    real junction_state, preamp_out, int1, int2;
+    logic last_bit;
+    longint unsigned cycle;
+    integer seed;
+
+    // Read one named parameter
+    task automatic set_param(input string name, input real value, inout int found);
+        found = 1;
+        if (name == "sample_rate_hz") sample_rate_hz = value;
+        else if (name == "preamp_gain") preamp_gain = value;
+        else if (name == "preamp_pole_hz") preamp_pole_hz = value;
+        else if (name == "preamp_k2") preamp_k2 = value;
+        else if (name == "preamp_k3") preamp_k3 = value;
+        else if (name == "preamp_white_v2_hz") preamp_white_v2_hz = value;
+        else if (name == "preamp_flicker_v2") preamp_flicker_v2 = value;
+        else if (name == "preamp_junction_v2_hz") preamp_junction_v2_hz = value;
+        else if (name == "supply_gain") supply_gain = value;
+        else if (name == "reference_gain") reference_gain = value;
+        else if (name == "supply_vpp") supply_vpp = value;
+        else if (name == "supply_hz") supply_hz = value;
+        else if (name == "cs1_ci1") cs1_ci1 = value;
+        else if (name == "cr_ci1") cr_ci1 = value;
+        else if (name == "cs2_ci2") cs2_ci2 = value;
+        else if (name == "ota1_gain") ota1_gain = value;
+        else if (name == "ota2_gain") ota2_gain = value;
+        else if (name == "ota1_crossover_hz") ota1_crossover_hz = value;
+        else if (name == "ota2_crossover_hz") ota2_crossover_hz = value;
+        else if (name == "transfer_s") transfer_s = value;
+        else if (name == "int1_noise_v2") int1_noise_v2 = value;
+        else if (name == "int2_noise_v2") int2_noise_v2 = value;
+        else if (name == "comparator_offset_v") comparator_offset_v = value;
+        else if (name == "comparator_hysteresis_v") comparator_hysteresis_v = value;
+        else if (name == "dac_level_v") dac_level_v = value;
+        else if (name == "noise_on") noise_on = value;
+        else found = 0;
+    endtask
+
+    localparam int REQUIRED = 26;
+
+    task automatic read_params();
+        int fd, fields, found, count;
+        string line, name, first;
+        real value;
+        count = 0;
+        fd = $fopen(PARAMS, "r");
+        if (fd == 0) $fatal(1, "mic_frontend_model: cannot open %s", PARAMS);
+        while ($fgets(line, fd)) begin
+            name = "";
+            fields = $sscanf(line, "%s %f", name, value);
+            if (fields <= 0 || name == "") continue;
+            first = name.substr(0, 0);
+            if (first == "#") continue;
+            if (fields != 2) $fatal(1, "mic_frontend_model: %s: no value in line '%s'", PARAMS, line);
+            set_param(name, value, found);
+            if (!found) $fatal(1, "mic_frontend_model: %s: unknown parameter %s", PARAMS, name);
+            count++;
+        end
+        $fclose(fd);
+        if (count != REQUIRED)
+            $fatal(1, "mic_frontend_model: %s holds %0d parameters, expected %0d", PARAMS, count, REQUIRED);
+    endtask
+
+    // Draw a unit normal number from the seeded generator
+    function automatic real gauss();
+        return $dist_normal(seed, 0, 1048576) / 1048576.0;
+    endfunction
+
+    // Find how often a section of this corner is updated, a power of two
+    // that keeps 64 updates in each of its time constants
+    function automatic int update_interval(input real corner);
+        int interval = 1;
+        while (interval * 128.0 * corner <= sample_rate_hz) interval *= 2;
+        return interval;
+    endfunction
+
+    // Set the coefficients of the difference equations
+    task automatic derive();
+        real ratio, corner, pole, alpha1, alpha2, settle1, settle2;
+        pole_step = 1.0 - $exp(-2.0 * PI * preamp_pole_hz / sample_rate_hz);
+
+        // Sections of the flicker bank, two a decade, each of variance K ln(r).
+        // A slow section is updated only every few samples and held between,
+        // which keeps its spectrum and saves random draws.
+        ratio = $sqrt(10.0);
+        for (int k = 0; k < FLICKER_SECTIONS; k++) begin
+            corner = FLICKER_LOW_HZ * ratio ** k;
+            flicker_interval[k] = update_interval(corner);
+            pole = $exp(-2.0 * PI * corner * flicker_interval[k] / sample_rate_hz);
+            flicker_pole[k] = pole;
+            flicker_drive[k] = $sqrt(noise_on * preamp_flicker_v2 * $ln(ratio) * (1.0 - pole * pole));
+        end
+        white_sigma = $sqrt(noise_on * preamp_white_v2_hz * sample_rate_hz / 2.0);
+
+        // Junction noise: a one-pole section whose tail is K / f^2
+        junction_interval = update_interval(JUNCTION_CORNER_HZ);
+        junction_pole = $exp(-2.0 * PI * JUNCTION_CORNER_HZ * junction_interval / sample_rate_hz);
+        junction_drive = $sqrt(noise_on * PI * preamp_junction_v2_hz / (2.0 * JUNCTION_CORNER_HZ)
+                               * (1.0 - junction_pole * junction_pole));
+
+        // Integrators with finite OTA gain and linear settling in PH2
+        alpha1 = cs1_ci1 + cr_ci1;
+        alpha2 = cs2_ci2;
+        settle1 = 1.0 - $exp(-2.0 * PI * ota1_crossover_hz * transfer_s);
+        settle2 = 1.0 - $exp(-2.0 * PI * ota2_crossover_hz * transfer_s);
+        int1_leak = (1.0 + 1.0 / ota1_gain) / (1.0 + (1.0 + alpha1) / ota1_gain);
+        int2_leak = (1.0 + 1.0 / ota2_gain) / (1.0 + (1.0 + alpha2) / ota2_gain);
+        int1_step = settle1 / (1.0 + (1.0 + alpha1) / ota1_gain);
+        int2_step = settle2 / (1.0 + (1.0 + alpha2) / ota2_gain);
+        int1_sigma = $sqrt(noise_on * int1_noise_v2);
+        int2_sigma = $sqrt(noise_on * int2_noise_v2);
+    endtask
+
+    initial begin
+        read_params();
+        derive();
+        seed = SEED;
+        dout = 0;
+    end
+
+    // Run one clock cycle of the loop
+    always @(posedge clk) begin
+        real preamp_noise, x, shaped, supply, dac, threshold, int1_next, int2_next;
+        longint half_periods;
+        logic decision;
+        if (reset) begin
+            // Start each noise section from its settled spread, since the slow ones
+            // would take seconds to get there from zero
+            for (int k = 0; k < FLICKER_SECTIONS; k++)
+                flicker_state[k] = flicker_drive[k] / $sqrt(1.0 - flicker_pole[k] ** 2) * gauss();
+            junction_state = junction_drive / $sqrt(1.0 - junction_pole ** 2) * gauss();
+            preamp_out = 0.0;
+            int1 = 0.0;
+            int2 = 0.0;
+            last_bit = 0;
+            cycle = 0;
+            dout <= 0;
+        end else begin
+            // Decide on int2 early in PH1
+            threshold = comparator_offset_v + (last_bit ? -0.5 : 0.5) * comparator_hysteresis_v;
+            decision = int2 >= threshold;
+            dout <= decision;
+
+            // Supply square wave and the DAC level that the references give
+            half_periods = longint'($floor(2.0 * supply_hz * cycle / sample_rate_hz));
+            supply = (half_periods % 2 == 0 ? 0.5 : -0.5) * supply_vpp;
+            dac = (decision ? 1.0 : -1.0) * (dac_level_v + reference_gain * supply);
+
+            // Preamp input noise, referred to MIC
+            preamp_noise = white_sigma * gauss();
+            for (int k = 0; k < FLICKER_SECTIONS; k++) begin
+                if (cycle % flicker_interval[k] == 0)
+                    flicker_state[k] = flicker_pole[k] * flicker_state[k] + flicker_drive[k] * gauss();
+                preamp_noise += flicker_state[k];
+            end
+            if (cycle % junction_interval == 0)
+                junction_state = junction_pole * junction_state + junction_drive * gauss();
+            preamp_noise += junction_state;
+
+            // Preamp: distortion on the MIC-referred level, gain, supply path, pole
+            x = mic + preamp_noise;
+            shaped = x + preamp_k2 * x * x + preamp_k3 * x * x * x;
+            preamp_out += pole_step * (preamp_gain * shaped + supply_gain * supply - preamp_out);
+
+            // Transfer in PH2, each integrator from its held input
+            int1_next = int1_leak * int1
+                + int1_step * (cs1_ci1 * (preamp_out + int1_sigma * gauss() - dac) - cr_ci1 * int2);
+            int2_next = int2_leak * int2 + int2_step * cs2_ci2 * (int1 + int2_sigma * gauss() - dac);
+            int1 = int1_next;
+            int2 = int2_next;
+            last_bit = decision;
+            cycle++;
+        end
+    end
+
+endmodule
