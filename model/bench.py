@@ -46,7 +46,7 @@ def describe(views):
 
 def report(name, value, source):
     print(f"{name} = {value:.6g}")
-    print(f"  ({name} from the {source})")
+    print(f"  {name} comes from the {source}")
 
 
 class Model:

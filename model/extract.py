@@ -484,7 +484,7 @@ def extract(header, netlist, folder, temperature):
     junction = fit_junction_noise(frequency, whole - amplifier)
     fitted = integrated_rms(frequency, white + flicker / frequency + junction / frequency ** 2)
     info["preamp_noise_uvrms"] = (printed["vn_uvrms"], preamp_view)
-    info["preamp_noise_fitted_uvrms"] = (fitted * 1e6, "fit of the " + preamp_view + " spectrum")
+    info["preamp_noise_fitted_uvrms"] = (fitted * 1e6, preamp_view + " spectrum, as the model's generators fit it")
 
     response = read_columns(os.path.join(folder, "preamp_gain.txt"), 3)
     gain_curve = response[:, 1] + 1j * response[:, 2]
@@ -518,8 +518,9 @@ def extract(header, netlist, folder, temperature):
     info["ota_gain_db"] = (20 * math.log10(ota_gain), ota_view)
     info["ota1_crossover_mhz"] = (crossover["fc_mhz_ota1_dm_ph2"], ota_view)
     info["ota2_crossover_mhz"] = (crossover["fc_mhz_ota2_dm_ph2"], ota_view)
-    info["int1_noise_uvrms"] = (math.sqrt(int1_noise) * 1e6, "estimate from .noise and kT/C")
-    info["int2_noise_uvrms"] = (math.sqrt(int2_noise) * 1e6, "estimate from .noise and kT/C")
+    estimate = "{} of {} with the {} of the OTA, an estimate from .noise in PH2 and kT/C in PH1"
+    info["int1_noise_uvrms"] = (math.sqrt(int1_noise) * 1e6, estimate.format(views["int1_sc"], "int1_sc", ota_view))
+    info["int2_noise_uvrms"] = (math.sqrt(int2_noise) * 1e6, estimate.format(views["int2_sc"], "int2_sc", ota_view))
 
     # Comparator: staircase up and down for its offset and hysteresis
     inputs = staircase()

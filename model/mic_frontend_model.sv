@@ -1,5 +1,7 @@
 // Microphone front end, real-number model
 
+`timescale 1ns / 1ps
+
 module mic_frontend_model #(
     parameter string PARAMS = "model/params_tt.txt",
     parameter int SEED = 1
@@ -83,7 +85,7 @@ module mic_frontend_model #(
         count = 0;
         fd = $fopen(PARAMS, "r");
         if (fd == 0) $fatal(1, "mic_frontend_model: cannot open %s", PARAMS);
-        while ($fgets(line, fd)) begin
+        while ($fgets(line, fd) != 0) begin
             name = "";
             fields = $sscanf(line, "%s %f", name, value);
             if (fields <= 0 || name == "") continue;
@@ -91,7 +93,7 @@ module mic_frontend_model #(
             if (first == "#") continue;
             if (fields != 2) $fatal(1, "mic_frontend_model: %s: no value in line '%s'", PARAMS, line);
             set_param(name, value, found);
-            if (!found) $fatal(1, "mic_frontend_model: %s: unknown parameter %s", PARAMS, name);
+            if (found == 0) $fatal(1, "mic_frontend_model: %s: unknown parameter %s", PARAMS, name);
             count++;
         end
         $fclose(fd);
@@ -187,11 +189,11 @@ module mic_frontend_model #(
             // Preamp input noise, referred to MIC
             preamp_noise = white_sigma * gauss();
             for (int k = 0; k < FLICKER_SECTIONS; k++) begin
-                if (cycle % flicker_interval[k] == 0)
+                if (cycle % longint'(flicker_interval[k]) == 0)
                     flicker_state[k] = flicker_pole[k] * flicker_state[k] + flicker_drive[k] * gauss();
                 preamp_noise += flicker_state[k];
             end
-            if (cycle % junction_interval == 0)
+            if (cycle % longint'(junction_interval) == 0)
                 junction_state = junction_pole * junction_state + junction_drive * gauss();
             preamp_noise += junction_state;
 

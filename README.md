@@ -85,7 +85,7 @@ A later CI run, of commit 030c27b (the converter on Gear integration, int1_sc, t
 | comparator_check_cost | at most 165000 | 133449 | 118241 | 126528 | 147220 |  | schematic | met |
 | isolation_cost | at most 117000 |  |  |  |  |  |  | pending |
 
-A row marked pending is not met, or gave no figure at some corner, and `signoff/pending` gives its reason and best figure. A row that gave no figure at one corner shows none at any, because the run's values.csv leaves it out, and its pending line names the corners where it was met. The run logs under build/signoff/mic_frontend/spec hold those figures. The preamp noise row applies at tt and ss_hot only, and the supply current at tt. The model and the decimator are not built, so their rows have no figure. Each drawn cell also passed its own configuration in the same CI run, with DRC clean, LVS matched and its own row met. The CI run took 29 minutes on 8 cores, and `.ci/run` prints each bench's run time. The loop's SQNR in 20 kHz from `make loop` is 71.3 dB plain and 74.6 dB with Cr (difference equation, no corners). The crossings of the specification's ranges, run outside CI, are in the note "Crossings of the specification's ranges".
+A row marked pending is not met, or gave no figure at some corner, and `signoff/pending` gives its reason and best figure. A row that gave no figure at one corner shows none at any, because the run's values.csv leaves it out, and its pending line names the corners where it was met. The run logs under build/signoff/mic_frontend/spec hold those figures. The preamp noise row applies at tt and ss_hot only, and the supply current at tt. The decimator is not built, so its rows have no figure. The model was built after that run, and its figures at the four corners, from `signoff sim` runs outside CI, are in the note on the real-number model. Each drawn cell also passed its own configuration in the same CI run, with DRC clean, LVS matched and its own row met. The CI run took 29 minutes on 8 cores, and `.ci/run` prints each bench's run time. The loop's SQNR in 20 kHz from `make loop` is 71.3 dB plain and 74.6 dB with Cr (difference equation, no corners). The crossings of the specification's ranges, run outside CI, are in the note "Crossings of the specification's ranges".
 
 ## Using the project
 
@@ -99,7 +99,7 @@ Pass the unit tests of the measurement scripts and the loop script:
 
     make tests
 
-`make layout` draws the core cells in Magic into build/gds, `make pictures` renders them into the PNGs below, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
+`make layout` draws the core cells in Magic into build/gds, `make pictures` renders them into the PNGs below, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator, `make model CORNER=tt` runs the real-number model on block runs at one corner and keeps its parameters in model/params_tt.txt, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
 
 ## Layout
 
@@ -121,7 +121,7 @@ The five core cells are drawn in Magic by the scripts in layout/. The pictures b
 | spice/ | the levels above: preamp, modulator, mic_frontend, with the estimated loads of the routes between blocks |
 | layout/ | one Magic Tcl script for each drawn cell (int1_sc, ota, comparator, clkgen, outdrv), and pair_caps.py, which compares the extracted wiring of the two halves of int1_sc, ota and comparator |
 | benches/ | ngspice decks and their measurement scripts |
-| model/ | the loop's difference equation, which sets the loop coefficients |
+| model/ | the loop's difference equation, which sets the loop coefficients, and the real-number SystemVerilog model of the front end with its testbench, its parameter extraction from block runs and its bench (`make model`) |
 | signoff/ | the sign-off configuration, the copy of the locked limits, a configuration of kind analog for each drawn cell, the pending list |
 | tests/ | unit tests, planted faults (tests/faults) |
 | doc/ | the design review table, the design notes, the script that writes the results table, and the layout PNGs with the script that draws them |
