@@ -55,9 +55,11 @@ tests:
 loop:
 	python3 model/loop.py
 
-# Run the model bench at one corner and keep the parameters that it extracted
+# Run the model bench at one corner and keep the parameters that it extracted.
+# A missed row makes signoff exit 1, which must not stop the copy; a failed block
+# run leaves no params.txt, which stops it.
 model: netlists layout
-	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/signoff/model-$(CORNER)
+	-signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/signoff/model-$(CORNER)
 	cp build/signoff/model-$(CORNER)/spec/model/$(CORNER)/params.txt model/params_$(CORNER).txt
 
 signoff: netlists layout

@@ -31,8 +31,10 @@ listed in the pending list under that part.
      - ``make loop`` (the loop's difference equation, with its unit tests)
        prints SQNR with and without Cr: 71.3 dB without and 74.6 dB with
        Cr/Ci1 = 2.5e-3, best of -6, -4 and -3 dBFS over 2^15 samples. The
-       model's noiseless SQNR run and the model_sndr row are pending with
-       the model.
+       model bench's noiseless runs (rows model_sqnr_m6, model_sqnr_m4,
+       model_sqnr_m3) read 73.3, 74.1 and 73.9 dB at tt and at least 73 dB
+       at every corner and level but -6 dBFS at ss_cold (72.7 dB, pending).
+       model_sndr is pending (64.9 dB at tt, note "Model SNDR").
    * - 2
      - G1 degenerated to only 2/gm cannot reach -74 dBc
      - A lightly degenerated pair gives -55 to -72 dBc at 50 mV peak.
@@ -126,7 +128,10 @@ listed in the pending list under that part.
        70.2 dB.
      - medium
      - Preamp held to the plan's own targets, OTA noise in the kT/C term.
-     - Pending with the model (model_sndr at ss_hot).
+     - model_sndr at every corner: 54.8 dB at ss_hot and 64.9 dB at tt,
+       pending, set by the preamp's distortion, with the first
+       integrator's sampled noise at about 28 uV in band against the
+       budget's 20 uV (note "Model SNDR").
    * - 11
      - The CPU ceilings did not fit 30 minutes
      - One pass came to 36 to 43 minutes on 8 cores.

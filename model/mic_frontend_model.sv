@@ -44,45 +44,45 @@ module mic_frontend_model #(
     longint unsigned cycle;
     integer seed;
 
-    // Read one named parameter
-    task automatic set_param(input string name, input real value, inout int found);
-        found = 1;
-        if (name == "sample_rate_hz") sample_rate_hz = value;
-        else if (name == "preamp_gain") preamp_gain = value;
-        else if (name == "preamp_pole_hz") preamp_pole_hz = value;
-        else if (name == "preamp_k2") preamp_k2 = value;
-        else if (name == "preamp_k3") preamp_k3 = value;
-        else if (name == "preamp_white_v2_hz") preamp_white_v2_hz = value;
-        else if (name == "preamp_flicker_v2") preamp_flicker_v2 = value;
-        else if (name == "preamp_junction_v2_hz") preamp_junction_v2_hz = value;
-        else if (name == "supply_gain") supply_gain = value;
-        else if (name == "reference_gain") reference_gain = value;
-        else if (name == "supply_vpp") supply_vpp = value;
-        else if (name == "supply_hz") supply_hz = value;
-        else if (name == "cs1_ci1") cs1_ci1 = value;
-        else if (name == "cr_ci1") cr_ci1 = value;
-        else if (name == "cs2_ci2") cs2_ci2 = value;
-        else if (name == "ota1_gain") ota1_gain = value;
-        else if (name == "ota2_gain") ota2_gain = value;
-        else if (name == "ota1_crossover_hz") ota1_crossover_hz = value;
-        else if (name == "ota2_crossover_hz") ota2_crossover_hz = value;
-        else if (name == "transfer_s") transfer_s = value;
-        else if (name == "int1_noise_v2") int1_noise_v2 = value;
-        else if (name == "int2_noise_v2") int2_noise_v2 = value;
-        else if (name == "comparator_offset_v") comparator_offset_v = value;
-        else if (name == "comparator_hysteresis_v") comparator_hysteresis_v = value;
-        else if (name == "dac_level_v") dac_level_v = value;
-        else if (name == "noise_on") noise_on = value;
-        else found = 0;
+    // Set one named parameter, and give its number from 1, or 0 for an unknown name
+    task automatic set_param(input string name, input real value, output int index);
+        if (name == "sample_rate_hz") begin sample_rate_hz = value; index = 1; end
+        else if (name == "preamp_gain") begin preamp_gain = value; index = 2; end
+        else if (name == "preamp_pole_hz") begin preamp_pole_hz = value; index = 3; end
+        else if (name == "preamp_k2") begin preamp_k2 = value; index = 4; end
+        else if (name == "preamp_k3") begin preamp_k3 = value; index = 5; end
+        else if (name == "preamp_white_v2_hz") begin preamp_white_v2_hz = value; index = 6; end
+        else if (name == "preamp_flicker_v2") begin preamp_flicker_v2 = value; index = 7; end
+        else if (name == "preamp_junction_v2_hz") begin preamp_junction_v2_hz = value; index = 8; end
+        else if (name == "supply_gain") begin supply_gain = value; index = 9; end
+        else if (name == "reference_gain") begin reference_gain = value; index = 10; end
+        else if (name == "supply_vpp") begin supply_vpp = value; index = 11; end
+        else if (name == "supply_hz") begin supply_hz = value; index = 12; end
+        else if (name == "cs1_ci1") begin cs1_ci1 = value; index = 13; end
+        else if (name == "cr_ci1") begin cr_ci1 = value; index = 14; end
+        else if (name == "cs2_ci2") begin cs2_ci2 = value; index = 15; end
+        else if (name == "ota1_gain") begin ota1_gain = value; index = 16; end
+        else if (name == "ota2_gain") begin ota2_gain = value; index = 17; end
+        else if (name == "ota1_crossover_hz") begin ota1_crossover_hz = value; index = 18; end
+        else if (name == "ota2_crossover_hz") begin ota2_crossover_hz = value; index = 19; end
+        else if (name == "transfer_s") begin transfer_s = value; index = 20; end
+        else if (name == "int1_noise_v2") begin int1_noise_v2 = value; index = 21; end
+        else if (name == "int2_noise_v2") begin int2_noise_v2 = value; index = 22; end
+        else if (name == "comparator_offset_v") begin comparator_offset_v = value; index = 23; end
+        else if (name == "comparator_hysteresis_v") begin comparator_hysteresis_v = value; index = 24; end
+        else if (name == "dac_level_v") begin dac_level_v = value; index = 25; end
+        else if (name == "noise_on") begin noise_on = value; index = 26; end
+        else index = 0;
     endtask
 
     localparam int REQUIRED = 26;
 
     task automatic read_params();
-        int fd, fields, found, count;
+        int fd, fields, index;
+        bit seen [1:REQUIRED];
         string line, name, first;
         real value;
-        count = 0;
+        foreach (seen[k]) seen[k] = 0;
         fd = $fopen(PARAMS, "r");
         if (fd == 0) $fatal(1, "mic_frontend_model: cannot open %s", PARAMS);
         while ($fgets(line, fd) != 0) begin
@@ -92,13 +92,14 @@ module mic_frontend_model #(
             first = name.substr(0, 0);
             if (first == "#") continue;
             if (fields != 2) $fatal(1, "mic_frontend_model: %s: no value in line '%s'", PARAMS, line);
-            set_param(name, value, found);
-            if (found == 0) $fatal(1, "mic_frontend_model: %s: unknown parameter %s", PARAMS, name);
-            count++;
+            set_param(name, value, index);
+            if (index == 0) $fatal(1, "mic_frontend_model: %s: unknown parameter %s", PARAMS, name);
+            if (seen[index]) $fatal(1, "mic_frontend_model: %s: %s given twice", PARAMS, name);
+            seen[index] = 1;
         end
         $fclose(fd);
-        if (count != REQUIRED)
-            $fatal(1, "mic_frontend_model: %s holds %0d parameters, expected %0d", PARAMS, count, REQUIRED);
+        foreach (seen[k])
+            if (!seen[k]) $fatal(1, "mic_frontend_model: %s lacks parameter number %0d of the model's list", PARAMS, k);
     endtask
 
     // Draw a unit normal number from the seeded generator

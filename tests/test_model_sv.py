@@ -138,14 +138,25 @@ def test_missing_parameter_fails(model):
     del values["cr_ci1"]
     result, _ = run(model, values, 0.0, cycles=16)
     print(result.stdout, result.stderr)
-    assert result.returncode != 0 or "FATAL" in (result.stdout + result.stderr).upper()
+    assert result.returncode != 0
+    assert "FATAL" in (result.stdout + result.stderr).upper()
 
 
 def test_unknown_parameter_fails(model):
     result, _ = run(model, ideal(), 0.0, cycles=16, extra_lines="cs3_ci3 0.1\n")
-    assert result.returncode != 0 or "FATAL" in (result.stdout + result.stderr).upper()
+    assert result.returncode != 0
+    assert "FATAL" in (result.stdout + result.stderr).upper()
 
 
 def test_value_missing_fails(model):
     result, _ = run(model, ideal(), 0.0, cycles=16, extra_lines="cs1_ci1\n")
-    assert result.returncode != 0 or "FATAL" in (result.stdout + result.stderr).upper()
+    assert result.returncode != 0
+    assert "FATAL" in (result.stdout + result.stderr).upper()
+
+
+def test_duplicate_parameter_fails(model):
+    values = ideal()
+    del values["cr_ci1"]
+    result, _ = run(model, values, 0.0, cycles=16, extra_lines="cs1_ci1 0.5\n")
+    assert result.returncode != 0
+    assert "FATAL" in (result.stdout + result.stderr).upper()

@@ -14,7 +14,7 @@ module mic_frontend_model #(parameter string PARAMS = "model/params_tt.txt", par
 | mic | in | MIC pin voltage in volts, read at each rising edge |
 | dout | out | the bit, updated on the rising edge; 1 means the input was above the DAC level |
 
-PARAMS names the parameter file and SEED seeds the noise generators ($dist_normal). The model stops with $fatal if the file is missing, holds an unknown name, a line without a value, or not exactly the 26 parameters below. It runs in Icarus (`iverilog -g2012`) and passes Verilator's lint. A run of 2^16 cycles takes about 3 s in Icarus.
+PARAMS names the parameter file and SEED seeds the noise generators ($dist_normal). The model stops with $fatal, and vvp exits with 1, if the file is missing or holds an unknown name, a name twice, a line without a value, or not every one of the 26 parameters below. It runs in Icarus (`iverilog -g2012`), and Verilator's lint (`verilator --lint-only --timing`) passes it without a warning. A run of 2^16 cycles takes 3 to 4 s in Icarus.
 
 ## Equations
 
@@ -93,3 +93,35 @@ You can run the bench at one corner and keep its parameters in model/params_CORN
 which calls `signoff sim signoff/mic_frontend.toml model --corner tt -j 1 --out build/signoff/model-tt`. The committed model/params_tt.txt is that file, for benches that use the model's default parameters.
 
 ## Results
+
+The runs below are of commit d47cd95, one corner each, by `make model CORNER=tt` (which runs `signoff sim signoff/mic_frontend.toml model --corner tt -j 1 --out build/signoff/model-tt`) and by `signoff sim signoff/mic_frontend.toml model --corner CORNER -j 1 --out build/try/model_CORNER` for the other three. In every run int1_sc, the OTA and the comparator were extracted layout, and g1, a1, prefb and int2_sc schematics.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Row |
+|---|---|---|---|---|---|
+| sndr_db (model) | 64.85 at -10 dBFS | 54.80 at -20 dBFS | 62.26 at -12 dBFS | 61.51 at -12 dBFS | at least 70, missed |
+| sqnr_m6_db (model, noiseless) | 73.31 | 73.06 | 72.68 | 73.45 | at least 73, missed at ss_cold |
+| sqnr_m4_db (model, noiseless) | 74.13 | 74.20 | 73.51 | 74.40 | at least 73, met |
+| sqnr_m3_db (model, noiseless) | 73.94 | 75.02 | 73.26 | 74.44 | at least 73, met |
+| psr_db (model) | 10.36 | 14.25 | 12.70 | 7.40 | stretch, at least 60, missed |
+
+The parameters behind them, as the bench prints them:
+
+| Parameter | tt | ss_hot | ss_cold | ff_cold | View |
+|---|---|---|---|---|---|
+| preamp gain, dB | 14.95 | 14.79 | 15.73 | 15.02 | schematic |
+| preamp pole, kHz | 298 | 229 | 243 | 402 | schematic |
+| preamp THD at 100 mVpp, dBc | -62.68 | -42.73 | -55.90 | -55.68 | schematic |
+| preamp noise, uVrms at MIC (fit) | 5.05 (5.09) | 7.86 (7.90) | 4.24 (4.28) | 4.49 (4.52) | schematic |
+| Cs1, Ci1, fF | 1047, 2085 | 1181, 2352 | 1181, 2352 | 923, 1836 | extracted layout |
+| Cr, fF | 5.82 | 7.05 | 7.05 | 4.79 | extracted layout |
+| Cs2, Ci2, fF | 249, 995 | 282, 1128 | 282, 1128 | 218, 870 | schematic |
+| OTA DC gain, dB | 63.1 | 62.7 | 64.5 | 63.0 | extracted layout |
+| OTA1, OTA2 crossover in PH2, MHz | 13.2, 40.7 | 12.0, 35.1 | 15.5, 44.2 | 16.1, 51.2 | extracted layout |
+| int1 sampled noise, uV per sample | 223 | 220 | 179 | 213 | estimate |
+| comparator offset, hysteresis, uV | -50, 0 | -50, 0 | -50, 0 | -50, 0 | extracted layout |
+
+The comparator figures are within one 100 uV step of the staircase: both thresholds lie between -0.1 mV and 0. The runs took 4.2 minutes at tt, 4.1 at ss_hot, 3.3 at ss_cold and 3.9 at ff_cold, about three of them in the block runs and most of those in the preamp_thd deck, two runs at a time on a machine that was busy with other simulations. The bench's `minutes` is 12.
+
+The SNDR rows miss at every corner, because of the preamp's distortion (see the note on the model's SNDR). The supply rejection is far from its stretch goal, because the preamp passes the supply into its output at about -0.3 V/V (see the note on the model's supply rejection).
+
+The planted fault tests/faults/int1_cs1_one_unit.patch (Cs1 drawn with one unit a side) was applied to a copy of commit c86ba67, whose model and extraction differ from d47cd95 only in the wording of the printed source lines and in casts for Verilator's lint, and the bench was run there at tt: Cs1 read 265.8 fF, sndr_db 59.88, sqnr_m6_db 59.73, sqnr_m4_db 64.18 and sqnr_m3_db 65.05. The fault is aimed at model_sndr, which fails without it, so signoff cannot count it as caught, and it is listed as a miss.
