@@ -17,7 +17,6 @@ BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 2.56e6
 PERIOD = 1 / SAMPLE_RATE
 SUPPLY_HZ = 217.0
-BAND = (20.0, 20e3)
 
 # PH2 lasts half a period less the two non-overlap gaps of 3 ns that the
 # clock budget allows, the time the integrators have to settle

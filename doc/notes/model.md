@@ -14,7 +14,7 @@ module mic_frontend_model #(parameter string PARAMS = "model/params_tt.txt", par
 | mic | in | MIC pin voltage in volts, read at each rising edge |
 | dout | out | the bit, updated on the rising edge; 1 means the input was above the DAC level |
 
-PARAMS names the parameter file and SEED seeds the noise generators ($dist_normal). The model stops with $fatal, and vvp exits with 1, if the file is missing or holds an unknown name, a name twice, a line without a value, or not every one of the 26 parameters below. It runs in Icarus (`iverilog -g2012`), and Verilator's lint (`verilator --lint-only --timing`) passes it without a warning. A run of 2^16 cycles takes 3 to 4 s in Icarus.
+PARAMS names the parameter file and SEED seeds the noise generators ($dist_normal). The model stops with $fatal, and vvp exits with 1, if the file is missing or holds an unknown name, a name twice, a line without a value, or not every one of the 26 parameters below. It runs in Icarus (`iverilog -g2012`), and Verilator's lint (`verilator --lint-only --timing`) passes it without a warning. A run of 2^16 cycles takes 3 to 4 s in Icarus. Icarus cannot hand a string parameter down from a parameter of the instantiating module, so give PARAMS as a literal or a macro, as model/model_tb.sv does with MODEL_PARAMS.
 
 ## Equations
 
@@ -82,7 +82,7 @@ The bench `model` in signoff/mic_frontend.toml is the command `python3 model/ben
 - the same model with noise_on 0 at -6, -4 and -3 dBFS, for sqnr_m6_db, sqnr_m4_db and sqnr_m3_db;
 - MIC quiet with a 100 mVpp, 217 Hz square wave on the supply over 2^17 cycles, for psr_db.
 
-A level in dBFS is the amplitude at the modulator input over dac_level_v, and the bench sets MIC to that amplitude over preamp_gain. The spectra (model/spectrum.py) take out the mean, apply a Hann window and count bins 1 to 512 as the band. The tone takes five bins. SNDR counts every other bin in band, and SQNR leaves out five bins around each of the second to fifth harmonics as well, so that it shows the quantization floor under the preamp's distortion. psr_db is the square wave's fundamental on the supply over the 217 Hz line in the stream, both in volts at the modulator input (stream amplitude times dac_level_v), so it is not divided by the preamp's gain.
+A level in dBFS is the amplitude at the modulator input over dac_level_v, and the bench sets MIC to that amplitude over preamp_gain. The spectra (model/spectrum.py) take out the mean, apply a Hann window and count bins 1 to 512 as the band. The tone takes five bins. SNDR counts every other bin in band, and SQNR leaves out five bins around each of the second to fifth harmonics as well, so that it shows the quantization floor under the preamp's distortion. psr_db is the square wave's fundamental on the supply over the 217 Hz line in the stream, the latter in volts at the modulator input (stream amplitude times dac_level_v), so the preamp's gain is not divided out.
 
 Every figure line is followed by a line that names its source: the model, on which blocks as schematic and which as extracted layout, or the block run and its view.
 
@@ -94,7 +94,7 @@ which calls `signoff sim signoff/mic_frontend.toml model --corner tt -j 1 --out 
 
 ## Results
 
-The runs below are of commit d47cd95, one corner each, by `make model CORNER=tt` (which runs `signoff sim signoff/mic_frontend.toml model --corner tt -j 1 --out build/signoff/model-tt`) and by `signoff sim signoff/mic_frontend.toml model --corner CORNER -j 1 --out build/try/model_CORNER` for the other three. In every run int1_sc, the OTA and the comparator were extracted layout, and g1, a1, prefb and int2_sc schematics.
+The runs below are of commit d47cd95, one corner each, by `make model CORNER=tt` (which runs `signoff sim signoff/mic_frontend.toml model --corner tt -j 1 --out build/signoff/model-tt`) and by `signoff sim signoff/mic_frontend.toml model --corner CORNER -j 1 --out build/try/model_CORNER` for the other three. In every run int1_sc, the OTA and the comparator were extracted layout, and g1, a1, prefb and int2_sc schematics. The ss_cold and ff_cold runs compiled the model with the parameter check of commit 0108553, which reads the same file. At commit 0108553, `signoff sim signoff/mic_frontend.toml model --corner tt -j 1 --out build/try/model` printed the same tt figures in 3.6 minutes.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Row |
 |---|---|---|---|---|---|
