@@ -124,4 +124,14 @@ The comparator figures are within one 100 uV step of the staircase: both thresho
 
 The SNDR rows miss at every corner, because of the preamp's distortion (see the note on the model's SNDR). The supply rejection is far from its stretch goal, because the preamp passes the supply into its output at about -0.3 V/V (see the note on the model's supply rejection).
 
-The planted fault tests/faults/int1_cs1_one_unit.patch (Cs1 drawn with one unit a side) was applied to a copy of commit c86ba67, whose model and extraction differ from d47cd95 only in the wording of the printed source lines and in casts for Verilator's lint, and the bench was run there at tt: Cs1 read 265.8 fF, sndr_db 59.88, sqnr_m6_db 59.73, sqnr_m4_db 64.18 and sqnr_m3_db 65.05. The fault is aimed at model_sndr, which fails without it, so signoff cannot count it as caught, and it is listed as a miss.
+The planted fault tests/faults/int1_cs1_one_unit.patch (Cs1 drawn with one unit a side) moves every model figure but the supply rejection. `signoff run signoff/mic_frontend.toml --only faults -j 2` at commit 0108553 ran the model bench on the faulted copy at the four corners:
+
+| Figure under the fault | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Cs1, fF | 265.8 | 299.1 | 299.1 | 234.7 |
+| sndr_db | 59.88 | 49.43 | 57.09 | 56.31 |
+| sqnr_m6_db | 59.73 | 60.67 | 59.31 | 59.96 |
+| sqnr_m4_db | 64.18 | 64.58 | 64.43 | 64.83 |
+| sqnr_m3_db | 65.05 | 65.78 | 66.01 | 65.75 |
+
+The same command then started the run of the whole specification without the fault, against which signoff judges a catch, and that run was stopped after 33 minutes, because it runs every bench at every corner, the 30-minute converter included. So signoff printed no verdict on the fault. The fault is aimed at model_sndr, which fails without it at every corner, so it cannot count as caught, and signoff/pending lists it as a miss. The rows model_sqnr_m4 and model_sqnr_m3 pass at every corner without the fault and fail at every corner with it, so a second entry of the same patch aimed at one of them would be caught, at the cost of four more model runs in CI.
