@@ -87,7 +87,7 @@ That run took 51 minutes on eight cores, with six simulations of its own and fou
 | comparator_check_cost | at most 165000 | 133296 | 118776 | 124353 | 147090 |  | schematic | met |
 | isolation_cost | at most 117000 | 93439 | 91525 | 97386 | 89331 |  | schematic | met |
 
-A row marked pending is not met, or gave no figure at some corner, and `signoff/pending` gives its reason and best figure. A row that gave no figure at one corner shows none at any, because the run's values.csv leaves it out, and its pending line names the corners where it was met. The run logs under build/signoff/mic_frontend/spec hold those figures. The preamp noise row applies at tt and ss_hot only, and the supply current at tt. The model and the decimator are not built, so their rows have no figure. Each drawn cell also passed its own configuration in the same CI run, with DRC clean, LVS matched and its own row met. The CI run took 29 minutes on 8 cores, and `.ci/run` prints each bench's run time. The loop's SQNR in 20 kHz from `make loop` is 71.3 dB plain and 74.6 dB with Cr (difference equation, no corners). The crossings of the specification's ranges, run outside CI, are in the note "Crossings of the specification's ranges".
+A row marked pending is not met, or gave no figure at some corner, and `signoff/pending` gives its reason and best figure. A row that gave no figure at one corner shows none at any, because the run's values.csv leaves it out, and its pending line names the corners where it was met. The run logs under build/signoff/mic_frontend/spec hold those figures. The preamp noise row applies at tt and ss_hot only, and the supply current at tt. The decimator is not built, so its rows have no figure. The model was built after that run, and its figures at the four corners, from `signoff sim` runs outside CI, are in the note on the real-number model. Each drawn cell also passed its own configuration in the same CI run, with DRC clean, LVS matched and its own row met. The CI run took 29 minutes on 8 cores, and `.ci/run` prints each bench's run time. The loop's SQNR in 20 kHz from `make loop` is 71.3 dB plain and 74.6 dB with Cr (difference equation, no corners). The crossings of the specification's ranges, run outside CI, are in the note "Crossings of the specification's ranges".
 
 ## Using the project
 
@@ -106,7 +106,7 @@ Pass the unit tests of the measurement scripts and the loop script:
 
     make tests
 
-`make layout` draws the core cells in Magic into build/gds, `make pictures` renders them into the PNGs below, `make schematics` renders the leaf schematics into doc/schematic_CELL.png, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
+`make layout` draws the core cells in Magic into build/gds, `make pictures` renders them into the PNGs below, `make schematics` renders the leaf schematics into doc/schematic_CELL.png, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator, `make model CORNER=tt` runs the real-number model on block runs at one corner and keeps its parameters in model/params_tt.txt, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
 
 ## Layout
 
@@ -147,7 +147,7 @@ Each leaf schematic is drawn as a circuit, with the signal from left to right, V
 | tb/ | the decimator's testbench around the model, with its reset test, and the script that runs it in Icarus |
 | flow/ | the script, design configuration and constraints that take the decimator through the stock OpenROAD flow, and the script that reads the flow's reports |
 | benches/ | ngspice decks and their measurement scripts |
-| model/ | the loop's difference equation, which sets the loop coefficients |
+| model/ | the loop's difference equation, which sets the loop coefficients, and the real-number SystemVerilog model of the front end with its testbench, its parameter extraction from block runs and its bench (`make model`) |
 | signoff/ | the sign-off configuration, the copy of the locked limits, a configuration of kind analog for each drawn cell, the pending list |
 | tests/ | unit tests, planted faults (tests/faults) |
 | doc/ | the datasheet, the design review table, the design notes, the script that writes the results table, and the PNG plots with the scripts that draw them (layout_png.py, schematic_png.py, plot_preamp.py, plot_converter.py) |

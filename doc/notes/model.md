@@ -1,0 +1,137 @@
+# Real-number model
+
+The model (model/mic_frontend_model.sv) runs the front end as difference equations, one step for each rising edge of CLK. It takes the MIC pin voltage as a real number and gives the bit on DOUT. Its loop is the one of model/loop.py, and every coefficient, level and noise size comes from block simulations at the corner, which the model bench runs before it runs the model.
+
+```
+module mic_frontend_model #(parameter string PARAMS = "model/params_tt.txt", parameter int SEED = 1)
+    (input logic clk, input logic reset, input real mic, output logic dout);
+```
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | in | 2.56 MHz, one loop step on each rising edge |
+| reset | in | synchronous, high: clears the integrators and the preamp, and starts each noise generator from its settled spread |
+| mic | in | MIC pin voltage in volts, read at each rising edge |
+| dout | out | the bit, updated on the rising edge; 1 means the input was above the DAC level |
+
+PARAMS names the parameter file and SEED seeds the noise generators ($dist_normal). The model stops with $fatal, and vvp exits with 1, if the file is missing or holds an unknown name, a name twice, a line without a value, or not every one of the 26 parameters below. It runs in Icarus (`iverilog -g2012`), and Verilator's lint (`verilator --lint-only --timing`) passes it without a warning. A run of 2^16 cycles takes 3 to 4 s in Icarus. Icarus cannot hand a string parameter down from a parameter of the instantiating module, so give PARAMS as a literal or a macro, as model/model_tb.sv does with MODEL_PARAMS.
+
+## Equations
+
+Each step n decides first, then moves the preamp and the two integrators, in the order of the circuit's cycle (decision early in PH1, transfer in PH2):
+
+```
+y[n]   = 1 if v2[n] >= Voff + (y[n-1] ? -h/2 : +h/2), else 0
+d[n]   = (2 y[n] - 1) (Vdac + Gref s[n])
+x[n]   = mic[n] + ew[n] + ef[n] + ej[n]
+u[n]   = x + k2 x^2 + k3 x^3
+p[n]   = p[n-1] + a (G u[n] + Gs s[n] - p[n-1]),     a = 1 - exp(-2 pi fp / fs)
+v1[n+1] = l1 v1[n] + g1 (c1 (p[n] + e1[n] - d[n]) - cr v2[n])
+v2[n+1] = l2 v2[n] + g2 c2 (v1[n] + e2[n] - d[n])
+```
+
+Here s[n] is the supply square wave (zero unless supply_vpp is set), p the preamp's differential output, v1 and v2 the integrators' differential outputs. Each integrator with OTA gain A, crossover fc of its loop in PH2 and input ratio alpha (c1 + cr for int1, c2 for int2) has
+
+```
+l = (1 + 1/A) / (1 + (1 + alpha)/A)
+g = (1 - exp(-2 pi fc t2)) / (1 + (1 + alpha)/A)
+```
+
+so the leak comes from the finite gain and the step loses the linear settling error of PH2. With A and fc far beyond need, the equations are exactly those of model/loop.py, and the unit tests check that the bits then agree with it bit for bit.
+
+The noise sources, all referred to where they enter:
+
+| Source | Generator |
+|---|---|
+| ew, preamp white noise at MIC | white, variance Sw fs / 2 |
+| ef, preamp flicker noise at MIC | twelve one-pole sections from 1 Hz up, two a decade, each of variance K ln(sqrt(10)); a section is updated once every power-of-two samples that keeps 64 to 128 updates in its time constant, and held between, which keeps its spectrum and saves random draws |
+| ej, junction share at MIC | one one-pole section at 1 Hz whose tail is Kj / f^2 in band |
+| e1, e2, sampled noise at each integrator input | white, the variance of one sample |
+
+## Parameters
+
+Every parameter is written by model/extract.py, which the bench calls. Capacitors are read from the netlist that signoff hands the bench ($SIGNOFF_NETLIST): each plate pair's MIM devices, at the value of one device of that size that ngspice gives at the corner, plus any extracted capacitance straight across the plates. Each capacitor is the mean of its P and N sides.
+
+| Name | Meaning | Source |
+|---|---|---|
+| sample_rate_hz | clock rate | 2.56 MHz |
+| preamp_gain | differential output over MIC at 1 kHz | AC run of the preamp_noise set-up (capsule, MIC pad, int1_sc held in PH1) |
+| preamp_pole_hz | -3 dB frequency of that gain | the same AC run |
+| preamp_k2, preamp_k3 | second- and third-order terms on the MIC level, with sign | preamp_thd deck as it stands (50 mV peak at MIC, clocked load), sampled at each fall of PH1E; the fit of its post script gives the harmonics, and their phase against the fundamental gives the signs |
+| preamp_white_v2_hz, preamp_flicker_v2 | Sw and K of the amplifier's input-referred density Sw + K / f | preamp_noise deck's own .noise run, fitted from 20 Hz to 20 kHz in relative error |
+| preamp_junction_v2_hz | Kj of the junction share Kj / f^2 | the same deck's run with 1/g0 across each input, less the amplifier alone, fitted to the same integral |
+| supply_gain | differential output over supply at 217 Hz, real part | the preamp AC run with the AC source on the supply pad |
+| reference_gain | VREFP - VREFN over supply | the same run; the references are fixed across supply corners, so it reads zero |
+| supply_vpp, supply_hz | the supply square wave | 0 (off) and 217 Hz; the bench sets 0.1 V for its supply run |
+| cs1_ci1, cr_ci1, cs2_ci2 | capacitor ratios | $SIGNOFF_NETLIST |
+| ota1_gain, ota2_gain | OTA DC gain | ota_gain deck; the loads are capacitive, so one run serves both OTAs |
+| ota1_crossover_hz, ota2_crossover_hz | crossover of each differential loop in PH2 under its load | stability deck as it stands |
+| transfer_s | settling time in PH2 | T/2 less two 3 ns gaps |
+| int1_noise_v2, int2_noise_v2 | variance of one sample at the integrator's input | 2kT/Cs for the sampling in PH1, plus the .noise of the differential voltage across Ci in the stability deck's PH2 copy, 100 kHz to 1 GHz, divided by (Cs/Ci)^2 |
+| comparator_offset_v, comparator_hysteresis_v | threshold and its shift against the last decision | comparator_small set-up with a staircase of 0.1 mV steps up from a low decision and down from a high one |
+| dac_level_v | DAC level, differential | VREFP - VREFN at the operating point of the preamp run |
+| noise_on | 1, or 0 for the noiseless runs | the bench |
+
+The sampled noise of PH2 is an estimate, because ngspice has no periodic noise analysis. It treats the integrated density as white from sample to sample, which also spreads the OTA's flicker between 100 kHz and fs/2 over the whole Nyquist band. The OTA's flicker noise below 100 kHz, A1's kick residue on C1, slewing, the integrators' swing limits and the comparator's noise are not modelled.
+
+## Model bench
+
+The bench `model` in signoff/mic_frontend.toml is the command `python3 model/bench.py`. It lists the blocks it simulates (g1, a1, prefb, ota, int1_sc, int2_sc, comparator), runs their decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that signoff gives, writes params.txt in its run folder, compiles the model once in Icarus, and runs it:
+
+- thirteen levels from -40 to -1 dBFS of a 1132.8 Hz tone (bin 29 of 2^16), each after 4096 cycles of settling, for sndr_db, the peak SNDR in 20 kHz;
+- the same model with noise_on 0 at -6, -4 and -3 dBFS, for sqnr_m6_db, sqnr_m4_db and sqnr_m3_db;
+- MIC quiet with a 100 mVpp, 217 Hz square wave on the supply over 2^17 cycles, for psr_db.
+
+A level in dBFS is the amplitude at the modulator input over dac_level_v, and the bench sets MIC to that amplitude over preamp_gain. The spectra (model/spectrum.py) take out the mean, apply a Hann window and count bins 1 to 512 as the band. The tone takes five bins. SNDR counts every other bin in band, and SQNR leaves out five bins around each of the second to fifth harmonics as well, so that it shows the quantization floor under the preamp's distortion. psr_db is the square wave's fundamental on the supply over the 217 Hz line in the stream, the latter in volts at the modulator input (stream amplitude times dac_level_v), so the preamp's gain is not divided out.
+
+Every figure line is followed by a line that names its source: the model, on which blocks as schematic and which as extracted layout, or the block run and its view.
+
+You can run the bench at one corner and keep its parameters in model/params_CORNER.txt with
+
+    make model CORNER=tt
+
+which calls `signoff sim signoff/mic_frontend.toml model --corner tt -j 1 --out build/signoff/model-tt`. The committed model/params_tt.txt is that file, for benches that use the model's default parameters.
+
+## Results
+
+The runs below are of commit d47cd95, one corner each, by `make model CORNER=tt` (which runs `signoff sim signoff/mic_frontend.toml model --corner tt -j 1 --out build/signoff/model-tt`) and by `signoff sim signoff/mic_frontend.toml model --corner CORNER -j 1 --out build/try/model_CORNER` for the other three. In every run int1_sc, the OTA and the comparator were extracted layout, and g1, a1, prefb and int2_sc schematics. The ss_cold and ff_cold runs compiled the model with the parameter check of commit 0108553, which reads the same file. At commit 0108553, `signoff sim signoff/mic_frontend.toml model --corner tt -j 1 --out build/try/model` printed the same tt figures in 3.6 minutes.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Row |
+|---|---|---|---|---|---|
+| sndr_db (model) | 64.85 at -10 dBFS | 54.80 at -20 dBFS | 62.26 at -12 dBFS | 61.51 at -12 dBFS | at least 70, missed |
+| sqnr_m6_db (model, noiseless) | 73.31 | 73.06 | 72.68 | 73.45 | at least 73, missed at ss_cold |
+| sqnr_m4_db (model, noiseless) | 74.13 | 74.20 | 73.51 | 74.40 | at least 73, met |
+| sqnr_m3_db (model, noiseless) | 73.94 | 75.02 | 73.26 | 74.44 | at least 73, met |
+| psr_db (model) | 10.36 | 14.25 | 12.70 | 7.40 | stretch, at least 60, missed |
+
+The parameters behind them, as the bench prints them:
+
+| Parameter | tt | ss_hot | ss_cold | ff_cold | View |
+|---|---|---|---|---|---|
+| preamp gain, dB | 14.95 | 14.79 | 15.73 | 15.02 | schematic |
+| preamp pole, kHz | 298 | 229 | 243 | 402 | schematic |
+| preamp THD at 100 mVpp, dBc | -62.68 | -42.73 | -55.90 | -55.68 | schematic |
+| preamp noise, uVrms at MIC (fit) | 5.05 (5.09) | 7.86 (7.90) | 4.24 (4.28) | 4.49 (4.52) | schematic |
+| Cs1, Ci1, fF | 1047, 2085 | 1181, 2352 | 1181, 2352 | 923, 1836 | extracted layout |
+| Cr, fF | 5.82 | 7.05 | 7.05 | 4.79 | extracted layout |
+| Cs2, Ci2, fF | 249, 995 | 282, 1128 | 282, 1128 | 218, 870 | schematic |
+| OTA DC gain, dB | 63.1 | 62.7 | 64.5 | 63.0 | extracted layout |
+| OTA1, OTA2 crossover in PH2, MHz | 13.2, 40.7 | 12.0, 35.1 | 15.5, 44.2 | 16.1, 51.2 | extracted layout |
+| int1 sampled noise, uV per sample | 223 | 220 | 179 | 213 | estimate |
+| comparator offset, hysteresis, uV | -50, 0 | -50, 0 | -50, 0 | -50, 0 | extracted layout |
+
+The comparator figures are within one 100 uV step of the staircase: both thresholds lie between -0.1 mV and 0. The runs took 4.2 minutes at tt, 4.1 at ss_hot, 3.3 at ss_cold and 3.9 at ff_cold, about three of them in the block runs and most of those in the preamp_thd deck, two runs at a time on a machine that was busy with other simulations. The bench's `minutes` is 12.
+
+The SNDR rows miss at every corner, because of the preamp's distortion (see the note on the model's SNDR). The supply rejection is far from its stretch goal, because the preamp passes the supply into its output at about -0.3 V/V (see the note on the model's supply rejection).
+
+The planted fault tests/faults/int1_cs1_one_unit.patch (Cs1 drawn with one unit a side) moves every model figure but the supply rejection. `signoff run signoff/mic_frontend.toml --only faults -j 2` at commit 0108553 ran the model bench on the faulted copy at the four corners:
+
+| Figure under the fault | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Cs1, fF | 265.8 | 299.1 | 299.1 | 234.7 |
+| sndr_db | 59.88 | 49.43 | 57.09 | 56.31 |
+| sqnr_m6_db | 59.73 | 60.67 | 59.31 | 59.96 |
+| sqnr_m4_db | 64.18 | 64.58 | 64.43 | 64.83 |
+| sqnr_m3_db | 65.05 | 65.78 | 66.01 | 65.75 |
+
+The same command then started the run of the whole specification without the fault, against which signoff judges a catch, and that run was stopped after 33 minutes, because it runs every bench at every corner, the 30-minute converter included. So signoff printed no verdict on the fault. The fault is aimed at model_sndr, which fails without it at every corner, so it cannot count as caught, and signoff/pending lists it as a miss. The rows model_sqnr_m4 and model_sqnr_m3 pass at every corner without the fault and fail at every corner with it, so a second entry of the same patch aimed at one of them would be caught, at the cost of four more model runs in CI.
