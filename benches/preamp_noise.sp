@@ -95,5 +95,7 @@ setscale frequency
 set wr_singlescale
 set wr_vecnames
 wrdata preamp_noise_curves.txt gain_db density_amp_nv density_all_nv
+unset wr_singlescale
+unset wr_vecnames
 .endc
 .end

@@ -64,7 +64,11 @@ The two integrators' differential outputs and the bit over twelve cycles of the 
 
 ![Integrators and bitstream](converter_waves.png)
 
-MODEL_PLOTS
+### Model
+
+SNDR in 20 kHz against the input level, and the output spectrum at the level of the peak, from the real-number model at ss_hot, its worst corner, with every parameter from the block runs at that corner (the model bench of the CI run of commit 9d8fc91, drawn by doc/plot_model.py from the bench's bit files). The preamp's distortion and noise at ss_hot set the peak of 54.8 dB at -20 dBFS, against the specification's 70 dB. The long transistor record at tt, which the model's SNDR at tt (64.9 dB) is to be set beside, has not finished (see the pending list).
+
+![Model SNDR and spectrum at ss_hot](model_ss_hot.png)
 
 ### Schematics
 
@@ -96,4 +100,10 @@ The drawn core cells, rendered from the GDS that `make layout` writes by doc/lay
 
 ## Limitations
 
-The pending list holds what is not met. In short: the preamp misses its THD (-62.7 dBc at tt, -42.7 dBc at ss_hot), its noise at ss_hot (7.9 uVrms) and its offset at the slow corners by a few tenths of a millivolt; the first integrator's sampled charge moves by 35.9 uV with the driver toggling at ff_cold, against 30 uV; the resonator coefficient reads 30 to 47% above design on the extracted core; and at ss_hot the converter makes two decisions against the sign of int2, which trace to the simulator's time step across the comparator's regeneration. The block schematics are not yet redrawn as circuit diagrams, so this datasheet does not show them.
+The pending list holds what is not met. In short:
+
+- The preamp misses its THD (-62.7 dBc at tt, -42.7 dBc at ss_hot), its noise at ss_hot (7.9 uVrms) and its offset at the slow corners by a few tenths of a millivolt. Through the model, these limit the peak SNDR to 54.8 to 64.9 dB against 70 dB, and the supply rejection is about 10 dB, because the supply reaches G1's two inputs through unequal loads.
+- The first integrator's sampled charge moves by 35.9 uV with the driver toggling at ff_cold, against 30 uV.
+- The resonator coefficient reads 30 to 47% above design on the extracted core.
+- At ss_hot the converter makes two decisions against the sign of int2, which trace to the simulator's time step across the comparator's regeneration.
+- G1's schematic is not redrawn, so this datasheet does not show it.
