@@ -48,7 +48,63 @@ Sample DOUT on the rising edge of CLK. Each bit leaves the driver 4 to 15 ns aft
 
 Each figure below names its source: the real-number model, the schematic, the extracted layout of the drawn core (int1_sc, ota, comparator, clkgen and outdrv) with the rest from its schematic, or the decimator's RTL and routed netlist. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). A row marked pending is not met, or gave no figure at some corner, and signoff/pending gives its reason and best figure.
 
-PERFORMANCE_TABLE
+The table is written by doc/results_table.py from spec/values.csv of the CI run of commit c01bb65 (`.ci/run` on a clean clone).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Source | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| conversion_typical | -0.5 to 0.5 dB | -0.0225 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| conversion | -0.5 to 0.5 dB | -0.0225 | -0.0177 | -0.0386 | -0.0243 |  | extracted core, schematic preamp | schematic | met |
+| supply_current | at most 550 uA | 429 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| startup | at most 100 mV | 10.56 | 12.35 | 26.14 | 7.462 |  | extracted core, schematic preamp | schematic | met |
+| isolation_delay | at least 4 ns | 9.652 | 14.59 | 12.73 | 6.308 |  | extracted core, schematic preamp | schematic | met |
+| isolation_settle | at least 0 ns | 373.9 | 369.8 | 371.1 | 375.9 |  | extracted core, schematic preamp | schematic | met |
+| isolation_charge | at most 30 uV | 18.82 | 1.219 | 2.474 | 35.88 |  | extracted core, schematic preamp | schematic | pending |
+| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 18.75; tt sample 2: 18.88; tt sample 3: 19.36; tt sample 4: 19.93 | extracted core, schematic preamp | schematic | met |
+| preamp_noise | at most 5 uVrms | 5.055 | 7.856 |  |  |  | schematic, extracted int1_sc load | schematic | pending |
+| preamp_gain | 14 to 16 dB | 14.95 | 14.79 | 15.73 | 15.02 |  | schematic, extracted int1_sc load | schematic | met |
+| preamp_thd | at most -74 dBc | -62.68 | -42.73 | -55.91 | -55.68 |  | schematic | schematic | pending |
+| a1_pm | at least 55 deg | 64.35 | 70.34 | 81.44 | 61.55 |  | schematic A1, extracted OTA | schematic | met |
+| a1_cm_pm | at least 55 deg | 82.99 | 84.94 | 83.96 | 80.48 |  | schematic A1, extracted OTA | schematic | met |
+| ota1_pm | at least 55 deg | 92 | 98.18 | 101.1 | 89.01 |  | schematic A1, extracted OTA | schematic | met |
+| ota1_cm_pm | at least 55 deg | 92.9 | 105.3 | 106.4 | 90.08 |  | schematic A1, extracted OTA | schematic | met |
+| ota2_pm | at least 55 deg | 88.92 | 85.4 | 82.95 | 85.39 |  | schematic A1, extracted OTA | schematic | met |
+| ota2_cm_pm | at least 55 deg | 77.97 | 81.03 | 80.98 | 77.07 |  | schematic A1, extracted OTA | schematic | met |
+| model_sndr | at least 70 dB | 64.85 | 54.8 | 62.26 | 61.51 |  | model | schematic | pending |
+| model_agreement | -0.3 to 0.3 dB |  |  |  |  |  | extracted core, schematic preamp |  | pending |
+| supply_rejection | at least 60 dB | 10.36 | 14.25 | 12.7 | 7.403 |  | model | schematic | met |
+| decimator_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
+| decimator_bench_length | at least 1000 | 2211 |  |  |  |  | RTL in Icarus | configured | met |
+| decimator_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
+| decimator_routed | at most 0 | 0 |  |  |  |  | routed netlist | configured | met |
+| decimator_setup | at least 0 ns | 146.9 |  |  |  |  | routed netlist | configured | met |
+| decimator_hold | at least 0 ns | 0.0911 |  |  |  |  | routed netlist | configured | met |
+| preamp_offset | -30 to 30 mV | -21.67, 26.39 | -24.51, 30.16 | -24.63, 30.25 | -18.93, 22.8 |  | schematic | schematic | pending |
+| startup_preamp_offset | -30 to 30 mV | 1.889 | 0.9845 | 2.141 | 3.412 |  | extracted core, schematic preamp | schematic | met |
+| preamp_input_drift | -0.5 to 0.5 V/s | 0.003423 | 0.03589 | 0.001721 | -0.0005686 |  | schematic | schematic | met |
+| g1_headroom | at least 50 mV | 77.55 | 51.48 | 90.7 | 49.82 |  | schematic | schematic | pending |
+| g1_third_order | at most -76 dBc | -71.56 | -57.01 | -74.66 | -72.51 |  | schematic | schematic | pending |
+| resistor_noise | 0.95 to 1.05 | 1 | 1 | 1 | 1 |  | schematic | configured | met |
+| comparator_decisions | at most 0 | 0 | 0 | 0 | 0 |  | extracted | schematic | met |
+| comparator_decide | at most 20 ns | 6.29 | 8.278 | 7.106 | 4.776 |  | extracted | schematic | met |
+| converter_decisions | at most 0 | 0 | 2 | 0 | 0 |  | extracted core, schematic preamp | schematic | pending |
+| int1_vin_gain | 0.475 to 0.525 | 0.5013 | 0.501 | 0.5007 | 0.5015 |  | extracted core, schematic preamp | schematic | met |
+| int1_dac_gain | -0.21 to -0.19 | -0.2008 | -0.2006 | -0.2004 | -0.201 |  | extracted core, schematic preamp | schematic | met |
+| int1_resonator_gain | -0.002625 to -0.002375 | -0.003447 | -0.003685 | -0.003423 | -0.00323 |  | extracted core, schematic preamp | schematic | pending |
+| int2_int1_gain | 0.2375 to 0.2625 | 0.2494 | 0.2497 | 0.2495 | 0.2494 |  | extracted core, schematic preamp | schematic | met |
+| int2_dac_gain | -0.105 to -0.095 | -0.1004 | -0.1003 | -0.1002 | -0.1004 |  | extracted core, schematic preamp | schematic | met |
+| converter_lag | 0 to 4 cycles | 2.984 | 2.982 | 1.597 | 2.976 |  | extracted core, schematic preamp | schematic | met |
+| isolation_floor | at most 3 uV | 0.00692 | 0.004093 | 0.01051 | 0.1858 |  | extracted core, schematic preamp | schematic | met |
+| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=3e-17: 28.77 | extracted core, schematic preamp | schematic | met |
+| outdrv_delay_early | at least 4 ns | 9.673 | 14.67 | 12.84 | 6.317 |  | extracted | schematic | met |
+| outdrv_delay_late | at most 15 ns | 10.01 | 14.97 | 13.86 | 6.645 |  | extracted | schematic | met |
+| model_sqnr_m6 | at least 73 dB | 73.31 | 73.06 | 72.68 | 73.45 |  | model | schematic | pending |
+| model_sqnr_m4 | at least 73 dB | 74.13 | 74.2 | 73.51 | 74.4 |  | model | schematic | met |
+| model_sqnr_m3 | at least 73 dB | 73.94 | 75.02 | 73.26 | 74.44 |  | model | schematic | met |
+| startup_cost | at most 26500 | 17007 | 16656 | 16827 | 20923 |  | extracted core, schematic preamp | schematic | met |
+| converter_cost | at most 276000 | 214663 | 193860 | 204645 | 235628 |  | extracted core, schematic preamp | schematic | met |
+| preamp_thd_cost | at most 420000 | 324673 | 334143 | 287547 | 349452 |  | schematic | schematic | met |
+| comparator_check_cost | at most 165000 | 133296 | 118776 | 124353 | 147090 |  | extracted | schematic | met |
+| isolation_cost | at most 117000 | 93439 | 91525 | 97386 | 89331 |  | extracted core, schematic preamp | schematic | met |
 
 ## Plots
 
@@ -66,7 +122,7 @@ The two integrators' differential outputs and the bit over twelve cycles of the 
 
 ### Model
 
-SNDR in 20 kHz against the input level, and the output spectrum at the level of the peak, from the real-number model at ss_hot, its worst corner, with every parameter from the block runs at that corner (the model bench of the CI run of commit 9d8fc91, drawn by doc/plot_model.py from the bench's bit files). The preamp's distortion and noise at ss_hot set the peak of 54.8 dB at -20 dBFS, against the specification's 70 dB. The long transistor record at tt, which the model's SNDR at tt (64.9 dB) is to be set beside, has not finished (see the pending list).
+SNDR in 20 kHz against the input level, and the output spectrum at the level of the peak, from the real-number model at ss_hot, its worst corner, with every parameter from the block runs at that corner (the model bench of the CI run of commit c01bb65, drawn by doc/plot_model.py from the bench's bit files). The preamp's distortion and noise at ss_hot set the peak of 54.8 dB at -20 dBFS, against the specification's 70 dB. The long transistor record at tt, which the model's SNDR at tt (64.9 dB) is to be set beside, has not finished (see the pending list).
 
 ![Model SNDR and spectrum at ss_hot](model_ss_hot.png)
 
