@@ -32,7 +32,7 @@ pictures: layout
 	$(PYTHON_EXE) doc/layout_png.py build/gds doc
 
 # Render the leaf schematics into PNGs for the datasheet
-DRAWN_SCHEMATICS := comparator prefb decap outdrv int2_sc ota int1_sc a1 clkgen
+DRAWN_SCHEMATICS := comparator prefb decap outdrv int2_sc ota int1_sc a1 clkgen g1
 
 schematics:
 	python3 doc/schematic_png.py doc $(DRAWN_SCHEMATICS)

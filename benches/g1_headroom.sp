@@ -59,129 +59,160 @@ print mic_step_mv
 let low = 10
 set worst = none
 let margin = abs(@m.xdut.xg1.xmb0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmb0.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin xmb0 $&margin"
 if margin < low
   let low = margin
   set worst = xmb0
 end
 let margin = abs(@m.xdut.xg1.xmb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmb1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin xmb1 $&margin"
 if margin < low
   let low = margin
   set worst = xmb1
 end
-let margin = abs(@m.xdut.xg1.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xg1.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xdut.xg1.xmb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmb2.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin xmb2 $&margin"
 if margin < low
   let low = margin
-  set worst = xmpb
+  set worst = xmb2
 end
-let margin = abs(@m.xdut.xg1.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xg1.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xdut.xg1.xmbx.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmbx.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin xmbx $&margin"
 if margin < low
   let low = margin
-  set worst = xmtail
+  set worst = xmbx
 end
-let margin = abs(@m.xdut.xg1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xdut.xg1.xmct.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmct.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin xmct $&margin"
 if margin < low
   let low = margin
-  set worst = xmp1
+  set worst = xmct
 end
-let margin = abs(@m.xdut.xg1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xdut.xg1.xmns.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmns.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin xmns $&margin"
 if margin < low
   let low = margin
-  set worst = xmp2
+  set worst = xmns
+end
+let margin = abs(@m.xdut.xg1.xmnx.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmnx.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin xmnx $&margin"
+if margin < low
+  let low = margin
+  set worst = xmnx
 end
 let margin = abs(@m.xdut.xg1.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin xmn1 $&margin"
 if margin < low
   let low = margin
   set worst = xmn1
 end
 let margin = abs(@m.xdut.xg1.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin xmn2 $&margin"
 if margin < low
   let low = margin
   set worst = xmn2
 end
-let margin = abs(@m.xdut.xg1.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xg1.xmps.msky130_fd_pr__pfet_01v8[vdsat])
-if margin < low
-  let low = margin
-  set worst = xmps
-end
-let margin = abs(@m.xdut.xg1.xmns.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmns.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < low
-  let low = margin
-  set worst = xmns
-end
 let margin = abs(@m.xdut.xg1.xmc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmc1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin xmc1 $&margin"
 if margin < low
   let low = margin
   set worst = xmc1
 end
 let margin = abs(@m.xdut.xg1.xmc2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmc2.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin xmc2 $&margin"
 if margin < low
   let low = margin
   set worst = xmc2
 end
+let margin = abs(@m.xdut.xg1.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xmpb $&margin"
+if margin < low
+  let low = margin
+  set worst = xmpb
+end
+let margin = abs(@m.xdut.xg1.xmps.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmps.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xmps $&margin"
+if margin < low
+  let low = margin
+  set worst = xmps
+end
+let margin = abs(@m.xdut.xg1.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xmpn $&margin"
+if margin < low
+  let low = margin
+  set worst = xmpn
+end
+let margin = abs(@m.xdut.xg1.xmpx.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xg1.xmpx.msky130_fd_pr__pfet_01v8[vdsat])
+echo "margin xmpx $&margin"
+if margin < low
+  let low = margin
+  set worst = xmpx
+end
+let margin = abs(@m.xdut.xg1.xmtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xmtail $&margin"
+if margin < low
+  let low = margin
+  set worst = xmtail
+end
+let margin = abs(@m.xdut.xg1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xmp1 $&margin"
+if margin < low
+  let low = margin
+  set worst = xmp1
+end
+let margin = abs(@m.xdut.xg1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xmp2 $&margin"
+if margin < low
+  let low = margin
+  set worst = xmp2
+end
 let margin = abs(@m.xdut.xg1.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xmpc1 $&margin"
 if margin < low
   let low = margin
   set worst = xmpc1
 end
 let margin = abs(@m.xdut.xg1.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xmpc2 $&margin"
 if margin < low
   let low = margin
   set worst = xmpc2
 end
 let margin = abs(@m.xdut.xg1.xml1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xml1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xml1 $&margin"
 if margin < low
   let low = margin
   set worst = xml1
 end
 let margin = abs(@m.xdut.xg1.xml2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xml2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xml2 $&margin"
 if margin < low
   let low = margin
   set worst = xml2
 end
-let margin = abs(@m.xdut.xg1.xmpn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xg1.xmpn.msky130_fd_pr__pfet_01v8[vdsat])
-if margin < low
-  let low = margin
-  set worst = xmpn
-end
-let margin = abs(@m.xdut.xg1.xmnx.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmnx.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < low
-  let low = margin
-  set worst = xmnx
-end
-let margin = abs(@m.xdut.xg1.xmb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmb2.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < low
-  let low = margin
-  set worst = xmb2
-end
-let margin = abs(@m.xdut.xg1.xmpx.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xg1.xmpx.msky130_fd_pr__pfet_01v8[vdsat])
-if margin < low
-  let low = margin
-  set worst = xmpx
-end
-let margin = abs(@m.xdut.xg1.xmct.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xg1.xmct.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < low
-  let low = margin
-  set worst = xmct
-end
-let margin = abs(@m.xdut.xg1.xmcm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmcm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin < low
-  let low = margin
-  set worst = xmcm1
-end
-let margin = abs(@m.xdut.xg1.xmcm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmcm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin < low
-  let low = margin
-  set worst = xmcm2
-end
 let margin = abs(@m.xdut.xg1.xmcl1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmcl1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xmcl1 $&margin"
 if margin < low
   let low = margin
   set worst = xmcl1
 end
 let margin = abs(@m.xdut.xg1.xmcl2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmcl2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin xmcl2 $&margin"
 if margin < low
   let low = margin
   set worst = xmcl2
+end
+let margin = abs(@m.xdut.xg1.xmcm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmcm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "margin xmcm1 $&margin"
+if margin < low
+  let low = margin
+  set worst = xmcm1
+end
+let margin = abs(@m.xdut.xg1.xmcm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xg1.xmcm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "margin xmcm2 $&margin"
+if margin < low
+  let low = margin
+  set worst = xmcm2
 end
 let min_margin_mv = 1000 * low
 print min_margin_mv

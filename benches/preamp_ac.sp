@@ -38,9 +38,19 @@ Xint1 VDD VSS OUTP OUTN VCMI VCMI VCM VCM VCM VCMI VREFP VREFN VCM VCM
 
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) v(MIC)
+save v(OUTP) v(OUTN) v(MIC) v(xdut.ref)
 ac lin 1 1k 1k
 let gain_db = db((v(OUTP) - v(OUTN)) / v(MIC))
-print gain_db
+let ref_follow = mag(v(xdut.ref) / v(MIC))
+print gain_db ref_follow
+
+* supply path at 217 Hz from the VDD pad to each input and to the output
+alter Vsrc acmag=0
+alter Vdd acmag=1
+ac lin 1 217 217
+let psr_mic_db = db(v(MIC))
+let psr_ref_db = db(v(xdut.ref))
+let psr_out_db = db(v(OUTP) - v(OUTN))
+print psr_mic_db psr_ref_db psr_out_db
 .endc
 .end

@@ -10,7 +10,7 @@ Xrefa a_vcm a_vcmi a_vrefp a_vrefn references
 Rinap vin_board a_vinp 200
 Rinan vin_board a_vinn 200
 Ib1a vdd a_ib1 5u
-Ib2a vdd a_ib2 5u
+Ib2a vdd a_ib2 2u
 Vaph1 a_ph1 0 {vdd}
 Vaph1b a_ph1b 0 0
 Vaph2 a_ph2 0 0
@@ -69,7 +69,7 @@ Xrefb b_vcm b_vcmi b_vrefp b_vrefn references
 Rinbp vin_board b_vinp 200
 Rinbn vin_board b_vinn 200
 Ib1b vdd b_ib1 5u
-Ib2b vdd b_ib2 5u
+Ib2b vdd b_ib2 2u
 Vbph1 b_ph1 0 0
 Vbph1b b_ph1b 0 {vdd}
 Vbph2 b_ph2 0 {vdd}

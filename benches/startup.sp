@@ -25,7 +25,7 @@ Xref VCM VCMI VREFP VREFN references
 Ib_g1 vdd_board IB_G1 5u
 Ib_a1 vdd_board IB_A1 5u
 Ib_ota1 vdd_board IB_OTA1 5u
-Ib_ota2 vdd_board IB_OTA2 5u
+Ib_ota2 vdd_board IB_OTA2 2u
 
 * INIT follows the supply up and is released once G1 has settled, 10 us after the ramp
 Vinit INIT 0 pwl(0 0 5u {vdd} 15u {vdd} 15.005u 0)

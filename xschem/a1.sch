@@ -21,16 +21,16 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M1
-W=40
-L=2
-nf=1
+W=80
+L=4
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 300 0 1 {name=M2
-W=40
-L=2
-nf=1
+W=80
+L=4
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -42,16 +42,16 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M3
-W=16
-L=2
-nf=1
+W=32
+L=4
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 640 100 0 1 {name=M4
-W=16
-L=2
-nf=1
+W=32
+L=4
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -84,12 +84,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 800 390 2 0 {name=RZP
-L=11.93
+L=25
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1440 390 2 0 {name=RZN
-L=11.93
+L=25
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -116,8 +116,8 @@ model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MPS
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_01v8
@@ -144,8 +144,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 100 0 0 {name=MPR
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_01v8
@@ -172,8 +172,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2560 100 0 0 {name=MPT
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_01v8
@@ -195,7 +195,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 140 620 0 1 {name=l1 sig_type=std_logic lab=VSS}
 T {bias input diode, 5 uA} 60 665 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l2 sig_type=std_logic lab=VSS}
-T {lvt pair, 8 uA, area for flicker} 300 345 0 0 0.2 0.2 {}
+T {lvt pair, 8 uA, 320 um2 a side against flicker} 300 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 300 0 1 {name=l4 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 280 360 0 1 {name=l5 sig_type=std_logic lab=INN}
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 520 580 0 1 {name=l7 sig_type=std_logic lab=VSS}
 T {tail, 4 x MNT, long for ratio accuracy} 560 625 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 480 580 0 0 {name=l8 sig_type=std_logic lab=TB}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l9 sig_type=std_logic lab=VDD}
-T {load, 2 x MPS} 300 145 0 0 0.2 0.2 {}
+T {load, 2 x MPS, 128 um2 against flicker} 300 145 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l11 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 660 100 0 1 {name=l12 sig_type=std_logic lab=CMC}
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 620 230 0 1 {name=l13 sig_type=std_logic lab=O1P}
 T {M2 and M4 mirror M1 and M3} 660 160 0 0 0.2 0.2 {}
 T {Miller, sets GBW} 830 280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 390 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {Miller zero, near 1/gm of M5} 830 380 0 0 0.2 0.2 {}
+T {Miller zero, 6 kohm: about twice 1/gm of M5, its zero meets the 2 pF sampling load} 830 380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l15 sig_type=std_logic lab=VDD}
 T {output stage, 20 uA, lvt for first-stage headroom} 900 145 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 580 0 1 {name=l16 sig_type=std_logic lab=VSS}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 1220 580 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 580 0 1 {name=l20 sig_type=std_logic lab=IB}
 T {Miller, sets GBW} 1470 280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 390 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {Miller zero} 1470 380 0 0 0.2 0.2 {}
+T {Miller zero, as RZP} 1470 380 0 0 0.2 0.2 {}
 T {M6, M8 mirror M5, M7} 1260 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1660 300 0 0 {name=l23 sig_type=std_logic lab=VSS}
 T {sense access, negligible pole} 1710 290 0 0 0.2 0.2 {}

@@ -9,10 +9,10 @@ C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=SUMP}
 C {devices/iopin.sym} -300 100 0 0 {name=p3 lab=SUMN}
 C {devices/iopin.sym} 680 220 0 1 {name=p4 lab=OUTP}
 C {devices/iopin.sym} 680 -140 0 1 {name=p5 lab=OUTN}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 -200 0 0 {name=R1P L=127.11 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 160 0 0 {name=R1N L=127.11 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -200 0 0 {name=C1P model=cap_mim_m3_1 W=94.8 L=94.8 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 160 0 0 {name=C1N model=cap_mim_m3_1 W=94.8 L=94.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -200 0 0 {name=R1P L=80.56 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 160 0 0 {name=R1N L=80.56 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -200 0 0 {name=C1P model=cap_mim_m3_1 W=118 L=118 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 160 0 0 {name=C1N model=cap_mim_m3_1 W=118 L=118 MF=1 spiceprefix=X}
 T {Preamp feedback} -300 -440 0 0 0.4 0.4 {}
 T {R1 || C1 from each summing node of A1 to the opposite output} -300 -380 0 0 0.25 0.25 {}
 N -300 -260 320 -260 {lab=SUMP}

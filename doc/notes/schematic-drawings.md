@@ -16,12 +16,12 @@ The comparator was redrawn whole on this branch. It reads from the inputs on the
 | ota | none, already a circuit drawing | yes |
 | int1_sc | switch notes staggered so that they no longer overlap | yes |
 | a1 | first-stage output O1P and the sense nets SENP and SENN wired instead of joined by labels | yes |
-| g1 | CMFB loads, pair and sense resistors spaced apart, ports moved out of their way | no |
+| g1 | bias, tail, CMFB, clamp and INIT groups drawn as wired circuits | yes |
 | clkgen | phase notes moved off the output port labels | yes |
 
-The labels that still join nets are clock phases and bias lines: CMP, CMPB and CMPD in the comparator, CMC and TB in a1, VBP, VBPC, VBN, VBNC and CMC in the OTA, and PBIAS, NBIAS, NCAS, PCAS and PCMFB in G1.
+The labels that still join nets are clock phases and bias lines: CMP, CMPB and CMPD in the comparator, CMC and TB in a1, VBP, VBPC, VBN, VBNC and CMC in the OTA, and PBIAS, NBIAS, NCAS, PCAS, PCMFB, IB, TAIL and INIT in G1.
 
-G1 is not done. Its CMFB block now reads clearly, but the degeneration resistors (RSPA to RSPD and RSNA to RSND) and the input clamps (DUP1, DUP2, DWP and MIP, and their N side) are drawn so close that their device texts overlap, and the notes of the cascode column run into them. Spreading the resistor quads apart runs them into the texts of the PMOS cascodes beside them, and the clamps need about 100 units more than the 450 between the PCAS column and the NMOS cascode gates, so the core of G1 needs a wider drawing, which was not made.
+G1 was redrawn after the other cells. The folding signal path keeps its mirrored columns, and the tail now hangs from the VDD rail above the pair, from RT1 and RT2 through MTAIL to the two quads of source resistors. The bias group on the left is drawn as mirror columns between the rails, with the PMOS devices and their degeneration at the top, the IB mirror at the bottom on a common gate line, and the PBIAS gate line across the top. The FX divider sits beside the cascode replica. Each input clamp is two chains of six wired diodes, one from the input down to VSS and one up from VSS to the input, with the INIT switch beside it, and the REF capacitor sits next to the INN switch. The CMFB pair is mirrored with its diode loads above and its tail below, fed by the sense resistors on its left. The internal nets of the diode chains and the degeneration nodes carry a single name tag each. The resistor quads are drawn 100 units apart, so the body labels still touch the text of the resistor beside them, as in the sink degeneration quads.
 
 ## Netlist check
 
@@ -46,10 +46,12 @@ The last run of all ten cells, on the schematics as committed, gave:
 | g1 | Circuits match uniquely | equal | equal |
 | clkgen | Circuits match uniquely | equal | equal |
 
+G1 was checked again after its redraw, against the netlist that `make netlists` wrote at commit 5570d09 before the edit. A script compared the two netlists device by device, by instance name, node order, model and parameters, and compared the `.subckt` line. It found every device and the port order identical, and netgen again reported "Circuits match uniquely".
+
 netgen reported no property errors for any cell. No simulation was run, because the netlists are unchanged.
 
 ## Pictures
 
 `make schematics` runs doc/schematic_png.py, which exports each listed cell from xschem to SVG with the light colour scheme (`set dark_colorscheme 0`, with darker `light_colors`) and converts it with /usr/local/bin/convert to doc/schematic_CELL.png, 900 pixels wide. The script frames the drawing from the schematic file itself, because xschem's full view cuts off the end of long text lines when it runs without X. ImageMagick's own SVG renderer needs three workarounds, which the script applies. The font is named (DejaVu-Sans), or the renderer stops at the first text. Each element's layer style is written onto the element, or the renderer fails on a large drawing with "vector graphics nested too deeply". Every line, arc and unfilled circle is redrawn as a filled band 3 schematic units wide, because the renderer fills shapes but draws no strokes, which would leave lines one pixel wide and the arcs of the gate symbols and the bubbles missing.
 
-The comparator, prefb, decap and outdrv read well at 900 pixels. The wide cells (int2_sc, ota, int1_sc, a1 and clkgen) show their structure at that size, but their device labels are too small to read, so you should open the schematic in xschem for the sizes.
+The comparator, prefb, decap and outdrv read well at 900 pixels. The wide cells (int2_sc, ota, int1_sc, a1, clkgen and g1) show their structure at that size, but their device labels are too small to read, so you should open the schematic in xschem for the sizes.

@@ -1,0 +1,21 @@
+# INIT settling of REF at ss_hot
+
+## What failed
+
+The sign-off run of commit 5570d09 read startup_preamp_offset at 30.26 mV at ss_hot, against 30 mV (tt 1.45, ss_cold 7.21, ff_cold -7.81 mV). A copy of the start-up deck at ss_hot, on the schematics, with MIC and REF written out showed G1's power-up pulling both inputs below VSS (MIC -349 mV and REF -146 mV at 9 us). The INIT switches then pulled them back with time constants of about 1.4 us on MIC and 2.3 us on REF, so at INIT's release (15 us) MIC sat at -4.8 mV and REF at -11.4 mV. The diodes hold that difference for far longer than the run, and the preamp's gain turns it into the output offset.
+
+## Cause
+
+REF's INIT switch (nfet_01v8, 0.42 um by 4 um) settles the 30 pF on REF more slowly than MIC's switch settles MIC. MIC's switch is 8 um long, because its off channel and drain junction set the junction share on MIC.
+
+## What was tried
+
+| REF switch | MIC switch | Run | Result at ss_hot |
+|---|---|---|---|
+| 4 um | 8 um | startup, OTA with transmission gates on its CMC side (commit 8f5c68a with REF at 4 um) | cm_err 9.37 mV, preamp_dm 23.68 mV, met |
+| 3 um | 8 um | startup, schematics | preamp_dm -5.46 mV |
+| 3 um | 8 um | startup, extracted core (CI run of 8f5c68a, and once by `signoff sim`) | ngspice did not get past the start of the run within its time-out, twice |
+| 3 um | 8 um | preamp_noise | 4.991 uV |
+| 2 um | 4 um | preamp_noise | 5.087 uV, over the 5 uV row |
+
+The offset at ss_hot fell from 30.26 mV to 23.68 mV with the OTA's common-mode switches mended (note on the OTA's CMC-side switches), with REF's switch unchanged at 4 um, so that size is kept. A 3 um switch would balance the two inputs better, but the whole circuit on the extracted core did not start at ss_hot with it in ngspice, and the cause of that stall was not traced.
