@@ -17,7 +17,7 @@ Xref VCM VCMI VREFP VREFN references
 Ib_g1 vdd_board IB_G1 5u
 Ib_a1 vdd_board IB_A1 5u
 Ib_ota1 vdd_board IB_OTA1 5u
-Ib_ota2 vdd_board IB_OTA2 5u
+Ib_ota2 vdd_board IB_OTA2 2u
 Vinit INIT 0 0
 Vsource source 0 0
 Xcapsule source mic_board capsule

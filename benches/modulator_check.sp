@@ -22,7 +22,7 @@ Xpad_clk clk_board CLK pad
 * References and bias currents from the board supply
 Xref VCM VCMI VREFP VREFN references
 Ib_ota1 vdd_board IB_OTA1 5u
-Ib_ota2 vdd_board IB_OTA2 5u
+Ib_ota2 vdd_board IB_OTA2 2u
 
 * Differential input about VCM behind 500 ohm a side
 Vinp inp_src 0 {0.9 + vin_diff/2}

@@ -1,4 +1,4 @@
-OTA gain and headroom at the centre and at 0.35 V a side
+OTA gain and headroom at the centre and at 0.35 V a side, gain at 0.4 V a side
 .include fixture.inc
 
 * OTA held at a set differential output by an ideal high-gain loop
@@ -116,5 +116,11 @@ let low_swing = (low_swing + mg)/2 - abs(low_swing - mg)/2
 let low_centre = $centre_margin
 let ota_headroom_mv = 1000*((low_centre + low_swing)/2 - abs(low_centre - low_swing)/2)
 print ota_gain_swing_db ota_out_high_v ota_out_low_v ota_headroom_mv
+
+* Gain at the integrator's full swing of 0.4 V a side
+alter vtgt dc=0.8
+op
+let ota_gain_full_db = 20*log10(0.8/abs(v(c_inp) - v(c_inn)))
+print ota_gain_full_db
 .endc
 .end

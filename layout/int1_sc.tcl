@@ -57,19 +57,21 @@ proc pin {name layer x y} {
 # Make the kit's devices
 puts "int1_sc: generating devices"
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11 l 11]
-set cr [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.4 l 1.4]
+set cr [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2.08 l 2.08]
 # Put the gate contact on top only, so that sources and drains leave downward,
 # and metal on the guard rings' sides for the supply rails
 set guard {botc 0 viagl 100 viagr 100}
 set dev(NL) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15 {*}$guard]
 set dev(PL) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 {*}$guard]
-set dev(N2) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 {*}$guard]
+set dev(NL2) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 {*}$guard]
+set dev(PL4) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 {*}$guard]
+set dev(N4) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 {*}$guard]
 set dev(N42) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 {*}$guard]
 
 # Gate pad height, source and drain offset, guard ring side offset
-array set gate_y {NL 0.62 PL 1.14 N2 1.12 N42 0.33}
-array set sd_dx {NL 0.22 PL 0.32 N2 0.22 N42 0.22}
-array set ring_dx {NL 0.79 PL 0.89 N2 0.79 N42 0.79}
+array set gate_y {NL 0.62 PL 1.14 NL2 1.12 PL4 2.14 N4 2.12 N42 0.33}
+array set sd_dx {NL 0.22 PL 0.32 NL2 0.22 PL4 0.32 N4 0.22 N42 0.22}
+array set ring_dx {NL 0.79 PL 0.89 NL2 0.79 PL4 0.89 N4 0.79 N42 0.79}
 
 cellname create int1_sc
 load int1_sc
@@ -77,22 +79,25 @@ load int1_sc
 # Array geometry
 set pitch 15.0
 set axis 67.5
-set row_y {0 18.2 42.8 67.4 85.6}
-set pattern {"" ABBABAAB ABBABAAB BAABABBA ""}
-set row_nets {{} {SUM OUT} {T B} {SUM OUT} {}}
+set row_y {0 18.2 42.8 67.4 92.0 116.6 141.2 159.4}
+set pattern {"" ABBABAAB ABBABAAB BAABABBA ABBABAAB BAABABBA BAABABBA ""}
+set row_nets {{} {SUM OUT} {T B} {SUM OUT} {SUM OUT} {T B} {SUM OUT} {}}
 # Channel tracks of the left half; the right half takes the mirror image with the sides exchanged
 array set track {
     0,SUMP 7.5 0,SUMN 10.7
     1,OUTP 25.7 1,OUTN 28.9 1,TP 32.1 1,TN 35.3
     2,BP 50.3 2,BN 53.5 2,SUMP 56.7 2,SUMN 59.9
-    3,OUTN 74.9 3,OUTP 78.1
+    3,OUTN 74.9 3,OUTP 78.1 3,SUMP 81.3 3,SUMN 84.5
+    4,OUTP 99.5 4,OUTN 102.7 4,TP 105.9 4,TN 109.1
+    5,BN 124.1 5,BP 127.3 5,SUMP 130.5 5,SUMN 133.7
+    6,OUTN 148.7 6,OUTP 151.9
 }
 array set join_x {TP -10 BP -13 SUMP -16 OUTP -19 TN 145 BN 148 SUMN 151 OUTN 154}
 
 # Each pair changes places on the axis, where one net bridges under the other.
 # The bridging side alternates between the two channels of SUM and of OUT so
 # that the extra metal4 of each crossing is paid once by each side.
-array set bridge {0 SUMP 1 {OUTN TP} 2 {BN SUMN} 3 OUTP}
+array set bridge {0 SUMP 1 {OUTN TP} 2 {BN SUMN} 3 {OUTP SUMP} 4 {OUTN TN} 5 {BP SUMN} 6 OUTP}
 set reach 3.4
 
 # Exchange the sides of a net
@@ -138,14 +143,14 @@ proc cross {track_layer bridge_layer level y1 y2 track_half bridge_half reach} {
 # Place the unit array with its dummy ring
 puts "int1_sc: placing the capacitor array"
 array set count {}
-for {set r 0} {$r < 5} {incr r} {
+for {set r 0} {$r < 8} {incr r} {
     set y [lindex $row_y $r]
     for {set c 0} {$c < 10} {incr c} {
         set x [expr {$c * $pitch}]
         set s [expr {$c < 5 ? 1 : -1}]
         set orient [expr {$s > 0 ? "" : "h"}]
         # Short each dummy's plates; the ring ties them to VSS below
-        if {$r == 0 || $r == 4 || $c == 0 || $c == 9} {
+        if {$r == 0 || $r == 7 || $c == 0 || $c == 9} {
             place $unit CDUM_${r}_$c $x $y $orient
             rect m4 [expr {$x - 5.0 * $s}] [expr {$y - 0.6}] [expr {$x + 6.41 * $s}] [expr {$y + 0.6}]
             continue
@@ -181,12 +186,12 @@ for {set r 0} {$r < 5} {incr r} {
 
 # Tie the dummy ring together on metal4
 set y0 [lindex $row_y 0]
-set y4 [lindex $row_y 4]
-foreach y [list $y0 $y4] {
+set y7 [lindex $row_y 7]
+foreach y [list $y0 $y7] {
     rect m4 -6.0 [expr {$y - 0.6}] 141.0 [expr {$y + 0.6}]
 }
 foreach xd {-0.73 135.73} {
-    rect m4 [expr {$xd - 0.6}] [expr {$y0 - 0.6}] [expr {$xd + 0.6}] [expr {$y4 + 0.6}]
+    rect m4 [expr {$xd - 0.6}] [expr {$y0 - 0.6}] [expr {$xd + 0.6}] [expr {$y7 + 0.6}]
 }
 
 # Draw the channel tracks on metal5 in two halves, out to the join line on the net's side
@@ -228,14 +233,14 @@ proc gate_y_of {net} {
 
 # P-side row from the outer edge inward; the N side mirrors it
 set switches {
-    MNINP NL PH1 VINP TP
-    MPINP PL PH1B VINP TP
-    MNDPP NL DP VREFP TP
-    MPDPP PL DPB VREFP TP
-    MNDNP NL DN VREFN TP
-    MPDNP PL DNB VREFN TP
-    MNEP N2 PH1E VCMI BP
-    MNSP N2 PH2 SUMP BP
+    MNINP NL2 PH1 VINP TP
+    MPINP PL4 PH1B VINP TP
+    MNDPP NL2 DP VREFP TP
+    MPDPP PL4 DPB VREFP TP
+    MNDNP NL2 DN VREFN TP
+    MPDNP PL4 DNB VREFN TP
+    MNEP N4 PH1E VCMI BP
+    MNSP N4 PH2 SUMP BP
     MNRSP NL PH1 RESP RTP
     MPRSP PL PH1B RESP RTP
     MNRCP NL PH2 VCM RTP
@@ -268,7 +273,7 @@ foreach {name type gate left right} $switches {
         lappend seg($gate) $x
 
         # Tie the guard ring to its rail
-        set yr [expr {$type eq "PL" ? $ysw + 0.45 : $ysw - 0.45}]
+        set yr [expr {[string index $type 0] eq "P" ? $ysw + 0.45 : $ysw - 0.45}]
         via 1 [expr {$x - $ring_dx($type)}] $yr
         via 1 [expr {$x + $ring_dx($type)}] $yr
     }
@@ -279,8 +284,8 @@ foreach {name type gate left right} $switches {
 puts "int1_sc: placing the resonator capacitors"
 place $cr CRP [expr {$axis - 4.0}] $ysw
 place $cr CRN [expr {$axis + 4.0}] $ysw h
-foreach {xt tnet xb bnet} [list [expr {$axis - 4.73}] RTP [expr {$axis - 2.63}] RBP \
-                                [expr {$axis + 4.73}] RTN [expr {$axis + 2.63}] RBN] {
+foreach {xt tnet xb bnet} [list [expr {$axis - 4.73}] RTP [expr {$axis - 2.29}] RBP \
+                                [expr {$axis + 4.73}] RTN [expr {$axis + 2.29}] RBN] {
     foreach {x net} [list $xt $tnet $xb $bnet] {
         set yt [sd_y $net $x]
         rect m4 [expr {$x - 0.3}] [expr {$yt - 0.25}] [expr {$x + 0.3}] $ysw
@@ -339,7 +344,7 @@ rect m2 18.0 [expr {$ysw + 0.29}] 117.0 [expr {$ysw + 0.61}]
 
 # Guard ring of substrate taps round the array
 puts "int1_sc: drawing the array guard ring"
-lassign {-8.0 -7.5 143.0 93.5} gx1 gy1 gx2 gy2
+lassign {-8.0 -7.5 143.0 167.3} gx1 gy1 gx2 gy2
 foreach {layer half} {psubdiff 0.25 locali 0.165 psubdiffcont 0.085} {
     rect $layer [expr {$gx1 - $half}] [expr {$gy1 - $half}] [expr {$gx2 + $half}] [expr {$gy1 + $half}]
     rect $layer [expr {$gx1 - $half}] [expr {$gy2 - $half}] [expr {$gx2 + $half}] [expr {$gy2 + $half}]

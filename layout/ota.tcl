@@ -106,23 +106,34 @@ set Y3 -16.8
 # Guard rings of unequal height may not overlap in part, so such neighbours
 # keep a gap and each ring gets its own ties.
 set gap 0.6
+set chain_shift 7.0
+
+# Pitch of the resistor row, whose units share their guard-ring sides
+set rpitch 1.48
+set rdx [expr {$rpitch/2.0}]
 set x 0.0
-foreach {n w l nf g} {MPC 2 2 1 0  MPB 6 0.5 2 1  MP3 6 0.5 1 0  MP4 6 0.5 2 0  MPCP 6 0.5 4 0  MPSP 6 0.5 4 0
-                      MPT 6 0.5 8 0  MPSN 6 0.5 4 0  MPCN 6 0.5 4 0} {
+foreach {n w l nf g} {MPC 2 2 1 0  MPB 6 0.5 2 1  MP3 6 0.5 1 0  MP4 6 0.5 2 0  MPCP 6 0.5 6 0  MPSP 6 0.5 6 0
+                      MPT 6 0.5 16 0  MPSN 6 0.5 6 0  MPCN 6 0.5 6 0} {
     if {$g} { lappend r1sides $x; set x [expr {$x+$gap}] }
     lappend r1sides $x
     set x [dev X$n pfet_01v8 $w $l $nf $x $Y1]
 }
 lappend r1sides $x
-set x [expr {$x+$gap}]
-lappend r1sides $x
+set xwell $x
+# The switch chains stand clear of the NMOS core, which is wider than the PMOS row
+set x [expr {$x+$gap+$chain_shift}]
 set xchain $x
-foreach n {MSABP MRABP MRABN MSABN} {
+# Start the chain two switches early, so that the B PMOS stand over their NMOS partners
+set pwidth [span pfet_01v8 0.42 0.15 1]
+set xbchain [expr {$xchain - 2*$pwidth}]
+lappend r1sides $xbchain
+set x $xbchain
+foreach n {MSBBP MRBBP MSABP MRABP MRABN MSABN MRBBN MSBBN} {
     set x [dev X$n pfet_01v8 0.42 0.15 1 $x $Y1]
 }
 # Fill the gaps between well pieces of the PMOS row
 rect nwell [lindex $r1sides 1] 0.265 [lindex $r1sides 2] -3.575
-rect nwell [expr {$xchain-$gap}] 0.265 $xchain -1.995
+rect nwell $xwell 0.265 $xchain -1.995
 
 # Mirror axis of the core, and the span left and right of it
 set x0 $D(XMPT,cx)
@@ -140,12 +151,12 @@ set D(XM2B,dir) -1
 set D(XM1B,dir) -1
 
 # NMOS row: bias devices, then the core centred on the axis
-set r3bias {MNC 0.42 4 1 0  MN2 1 2 1 1  MN1 2 2 1 1  MNB 2 2 1 0  MNR 2 1 1 0}
-set r3core {MNCP 4 0.5 1 1  MNSP 4 1 2 0  MNSN 4 1 2 0  MNCN 4 0.5 1 0}
+set r3bias {MNC 0.42 4.5 1 0  MN2 1 2 1 1  MN1 2 2 1 1  MNB 2 2 1 0  MNR 4 2 1 1}
+set r3core {MNCP 4 0.5 3 0  MNSP 4 2 7 0  MNSN 4 2 7 0  MNCN 4 0.5 3 0}
 set core 0.0
 foreach {n w l nf g} $r3core { set core [expr {$core + [span nfet_01v8 $w $l $nf]}] }
 set x [expr {$x0 - $core/2.0}]
-foreach {n w l nf g} [concat $r3bias {MNCP 4 0.5 1 1}] {
+foreach {n w l nf g} [concat $r3bias {MNCP 4 0.5 3 0}] {
     if {$n ne "MNCP"} { set x [expr {$x - [span nfet_01v8 $w $l $nf]}] }
     set x [expr {$x - $g*$gap}]
 }
@@ -184,16 +195,17 @@ foreach {n w dx} {CCP 7 -14.29  CRP 5 -4.43  CRN 5 4.43  CCN 7 14.29} {
 puts "ota: wiring the PMOS row"
 # VDD straps and well ties
 set y [lv $Y1 1]
-m2 $y 0 $xchain
+m2 $y 0 $xbchain
 # Mirror the end of the VDD strap on the far side of the switch chain
-m2 $y [expr {2*$xs - $xchain}] [expr {2*$xs - $xchain + 0.6}]
+m2 $y [expr {2*$xs - $xbchain}] [expr {2*$xs - $xbchain + 0.6}]
 foreach n {MPC MPB MP3 MP4 MPSP MPT MPSN} { strap X$n 0 $y }
 foreach s $r1sides { tie $s $y }
 
 # Columns of the core, in mirrored pairs
-set c(OUTP) [sx XMNCP 0]
-set c(OUTN) [sx XMNCN 1]
-set c(FP) [expr {([sx XMNCP 1]+[sx XMNSP 1])/2}]
+# Output columns at the inner edge of the cascodes, under the PMOS cascodes
+set c(OUTP) [expr {[sx XMNCP 3] + 0.06}]
+set c(OUTN) [mx $c(OUTP)]
+set c(FP) [expr {([sx XMNCP 3]+[sx XMNSP 1])/2}]
 set c(FN) [mx $c(FP)]
 set c(TAIL) $x0
 
@@ -214,21 +226,21 @@ diode XMPC 1
 # Tail, load and cascode drains
 set y [lv $Y1 2]
 strap XMPT 1 $y
-m2 $y [sx XMPT 1] [sx XMPT 7]
+m2 $y [sx XMPT 1] [sx XMPT 15]
 via2 $c(TAIL) $y
 set y [lv $Y1 6]
 strap XMPCP 0 $y
 strap XMPSP 1 $y
-m2 $y [sx XMPCP 0] [sx XMPSP 3]
+m2 $y [sx XMPCP 0] [sx XMPSP 5]
 strap XMPSN 1 $y
 strap XMPCN 0 $y
-m2 $y [sx XMPSN 1] [sx XMPCN 4]
+m2 $y [sx XMPSN 1] [sx XMPCN 6]
 set y [lv $Y1 7]
 strap XMPCP 1 $y
-m2 $y [sx XMPCP 1] $c(OUTP)
+m2 $y [expr {min([sx XMPCP 1], $c(OUTP))}] [expr {max([sx XMPCP 5], $c(OUTP))}]
 via2 $c(OUTP) $y
 strap XMPCN 1 $y
-m2 $y [sx XMPCN 3] $c(OUTN)
+m2 $y [expr {min([sx XMPCN 1], $c(OUTN))}] [expr {max([sx XMPCN 5], $c(OUTN))}]
 via2 $c(OUTN) $y
 
 # VBP gates and VBPC cascode gates, each line across the whole core
@@ -237,9 +249,10 @@ bar XMPB XMP4
 bar XMPSP XMPSN
 bar XMPCP XMPCP
 bar XMPCN XMPCN
-m2 $yg [fx XMPB 0] [fx XMPCN 3]
+m2 $yg [fx XMPB 0] [mx [fx XMPB 0]]
 foreach n {MPB MP3 MP4 MPSP MPT MPSN} { via1 $D(X$n,cx) $yg }
-via2 $c(VBP) $yg
+# MPB's drain joins its gate bar in place, because the VBP column now stands left of the row
+diode XMPB 1
 set yc -7.9
 foreach n {MPCP MPCN} {
     m1v $D(X$n,cx) $yg $yc
@@ -250,7 +263,7 @@ via2 $c(VBPC) $yc
 
 # Switch chain: joins, columns and phase gates
 set y [lv $Y1 1]
-foreach {a b} {MSABP MRABP  MRABN MSABN} {
+foreach {a b} {MSABP MRABP  MRABN MSABN  MSBBP MRBBP  MRBBN MSBBN} {
     rect metal1 [sx X$a 1] [expr {$y-0.21}] [sx X$b 0] [expr {$y+0.21}]
 }
 rect metal1 [sx XMRABP 1] [expr {$y-0.21}] [sx XMRABN 0] [expr {$y+0.21}]
@@ -263,32 +276,36 @@ foreach net {SENSEP RAP VCM RAN SENSEN} {
     via1 $c($net) $y
     via2 $c($net) $y
 }
-foreach {n yp} {MSABP -9.1  MRABP -8.5  MRABN -8.5  MSABN -9.1} {
+foreach {n yp} {MSABP -9.1  MRABP -8.5  MRABN -8.5  MSABN -9.1  MSBBP -9.1  MRBBP -8.5  MRBBN -8.5  MSBBN -9.1} {
     m1v $D(X$n,cx) $D(X$n,pad) $yp
     via1 $D(X$n,cx) $yp
 }
 # Run each phase line as far past the first gate as past the last
-foreach {yp a b} {-8.5 XMRABP XMRABN  -9.1 XMSABP XMSABN} {
+foreach {yp a b} {-8.5 XMRBBP XMRBBN  -9.1 XMSBBP XMSBBN} {
     set end [expr {$D($b,cx)+1.0}]
     m2 $yp [expr {2*$xs - $end}] $end
 }
 
 puts "ota: wiring the input pair"
+# TAIL straps run out over the FP and FN columns, so that they screen both fold lines alike
+set xtl [expr {min([lindex $r2sides 0], $c(FP) - 0.5)}]
+set xtr [mx $xtl]
 set y [lv $Y2 1]
-m2 $y [lindex $r2sides 0] [lindex $r2sides end]
+m2 $y $xtl $xtr
 foreach n {M1A M2A M2B M1B} { strap X$n 0 $y }
 foreach s $r2sides { tie $s $y }
 via2 $c(TAIL) $y
 
 # FN and FP straps of equal length, each between two TAIL straps
 foreach {n k} {M1A 4  M1B 4  M2A 2  M2B 2} { strap X$n 1 [lv $Y2 $k] }
-foreach k {2 4} { m2 [lv $Y2 $k] [sx XM1A 1] [sx XM1B 1] }
+m2 [lv $Y2 2] $c(FP) [sx XM1B 1]
+m2 [lv $Y2 4] [sx XM1A 1] $c(FN)
 via2 $c(FN) [lv $Y2 4]
 via2 $c(FP) [lv $Y2 2]
 foreach k {3 5} {
     set y [lv $Y2 $k]
     foreach n {M1A M2A M2B M1B} { strap X$n 0 $y }
-    m2 $y [lindex $r2sides 0] [lindex $r2sides end]
+    m2 $y $xtl $xtr
 }
 
 # Gate tracks: INP low on the left and high on the right, INN the other way
@@ -316,9 +333,7 @@ puts "ota: wiring the NMOS row"
 set y [lv $Y3 1]
 m2 $y [expr {[sx XMNC 1]}] [lindex $r3sides end]
 strap XMNC 1 $y
-foreach n {MN2 MN1 MNB MNR} { via1 [sx X$n 0] $y }
-strap XMNSP 0 $y
-strap XMNSN 0 $y
+foreach n {MN2 MN1 MNB} { via1 [sx X$n 0] $y }
 foreach s [lrange $r3sides 1 end] { tie $s $y }
 
 # VBNC diode and its column
@@ -328,21 +343,36 @@ diode XMNC 0
 
 # Bias and cascode drains up to their columns
 set y [lv $Y3 2]
-foreach {n k net} {MN2 1 VBPC  MN1 1 VBP  MNCP 0 OUTP  MNCN 1 OUTN} {
+foreach {n k net} {MN2 1 VBPC  MN1 1 VBP} {
     via1 [sx X$n $k] $y
     via2 $c($net) $y
 }
+strap XMNCP 0 $y
+m2 $y [sx XMNCP 0] $c(OUTP)
+via2 $c(OUTP) $y
+strap XMNCN 1 $y
+m2 $y $c(OUTN) [sx XMNCN 3]
+via2 $c(OUTN) $y
 
 # Folding nodes, on one level
 set y [lv $Y3 3]
-via1 [sx XMNCP 1] $y
-via1 [sx XMNSP 1] $y
-m2 $y [sx XMNCP 1] [sx XMNSP 1]
+strap XMNCP 1 $y
+strap XMNSP 1 $y
+m2 $y [sx XMNCP 1] [sx XMNSP 7]
 via2 $c(FP) $y
-via1 [sx XMNSN 1] $y
-via1 [sx XMNCN 0] $y
-m2 $y [sx XMNSN 1] [sx XMNCN 0]
+# With an odd finger count the N sink takes its drains on the even stripes, as the mirror of the P sink
+strap XMNSN 0 $y
+strap XMNCN 0 $y
+m2 $y [sx XMNSN 0] [sx XMNCN 2]
 via2 $c(FN) $y
+
+# Sink sources onto their degeneration straps, one level down
+set ysr [lv $Y3 4]
+strap XMNSP 0 $ysr
+m2 $ysr [sx XMNSP 0] [expr {max([sx XMNSP 6], $x0 - $rdx)}]
+strap XMNSN 1 $ysr
+m2 $ysr [expr {min([sx XMNSN 1], $x0 + $rdx)}] [sx XMNSN 7]
+via1 [sx XMNR 0] $ysr
 
 # IB mirror gates and the two diodes
 bar XMN1 XMNB [expr {$D(XMN2,cx)-0.13}] [expr {[sx XMNB 1]+0.115}]
@@ -398,6 +428,21 @@ foreach {n k} {XMRBP 1  XMRBN 0} {
     via1 $xv $y
     rect metal2 [expr {$xv-0.13}] $yvbn [expr {$xv+0.13}] $y
 }
+# Drop the B chain PMOS onto the NMOS columns
+set y1 [lv $Y1 1]
+foreach x [list [sx XMSBBP 0] [expr {([sx XMSBBP 1]+[sx XMRBBP 0])/2}] \
+               [expr {([sx XMRBBN 1]+[sx XMSBBN 0])/2}] [sx XMSBBN 1]] {
+    via1 $x $y1
+    via2 $x $y1
+}
+foreach {n k} {XMRBBP 1  XMRBBN 0} {
+    set xv [sx $n $k]
+    via1 $xv $y1
+    via2 $xv $y1
+    m3 $xv $y1 $y
+    via2 $xv $y
+}
+
 # Run VBN past the B chain as far as it enters it, to cross both halves alike
 m2 $yvbn $c(VBN) [expr {2*$xs - $c(CMC1) + 0.5}]
 # Run CMC as far over the SENSEN feed as it runs over the SENSEP one
@@ -425,10 +470,10 @@ m3 $c(FN) [lv $Y2 4] [lv $Y3 3]
 m3 $c(VCM) [lv $Y1 1] [lv $Y3 1]
 
 # Capacitor feeds in mirrored pairs: level, plate, and whether it is the top one
+# Every column starts at the PMOS row, where the B nets also take their PMOS halves.
 foreach {net level cap top} {SENSEP -25.4 CCP 1  SENSEN -25.4 CCN 1  CMC1 -26.2 CCP 0  CMC2 -26.2 CCN 0
                              RAP -27.0 CRP 1  RAN -27.0 CRN 1  RBP -27.8 CRP 0  RBN -27.8 CRN 0} {
-    set from [expr {$net in {SENSEP RAP RAN SENSEN} ? [lv $Y1 1] : [lv $Y3 1]}]
-    m3 $c($net) $from $level
+    m3 $c($net) [lv $Y1 1] $level
     via2 $c($net) $level
     set xd [expr {$top ? $C($cap,top) : $C($cap,bot)}]
     m2 $level $xd $c($net)
@@ -442,6 +487,61 @@ foreach {net level cap top} {SENSEP -25.4 CCP 1  SENSEN -25.4 CCN 1  CMC1 -26.2 
         m3 $xd $level [expr {$capy - 0.1}]
     }
 }
+
+puts "ota: placing the degeneration resistors"
+# One row of res_high_po units with shared guard rings: RSP and RSN either side
+# of the axis, and the replica's seven units under the bias devices
+set yr -33.1
+set rlength 3.0
+set rcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $rlength]
+proc rplace {name x} {
+    global rcell yr
+    box ${x}um ${yr}um ${x}um ${yr}um
+    getcell $rcell child 0 0
+    identify $name
+}
+set xrsp [expr {$x0 - $rdx}]
+set xrsn [expr {$x0 + $rdx}]
+rplace XRSP $xrsp
+rplace XRSN $xrsn
+set xrr1 [sx XMNR 0]
+for {set k 1} {$k <= 7} {incr k} {
+    set xrr($k) [expr {$xrr1 - ($k - 1)*$rpitch}]
+    rplace XRR$k $xrr($k)
+}
+set rtop [expr {$yr + $rlength/2 + 1.0}]
+set rbot [expr {$yr - $rlength/2 - 1.0}]
+set rvss [expr {$yr - 4.9}]
+
+# SRP and SRN down to the tops of RSP and RSN
+foreach {x} [list $xrsp $xrsn] {
+    via2 $x $ysr
+    m3 $x $ysr $rtop
+    via2 $x $rtop
+    via1 $x $rtop
+}
+
+# SRR down to the head of RR1, then down and up the chain to VSS at the foot of RR7
+via2 $xrr1 $ysr
+m3 $xrr1 $ysr $rtop
+via2 $xrr1 $rtop
+via1 $xrr1 $rtop
+for {set k 1} {$k < 7} {incr k} {
+    set yj [expr {$k % 2 ? $rbot - 0.5 : $rtop + 0.5}]
+    rect metal1 [expr {$xrr([expr {$k+1}])-0.125}] [expr {$yj-0.15}] [expr {$xrr($k)+0.125}] [expr {$yj+0.15}]
+}
+
+# VSS feet of RSP, RSN and RR7 with their rings, on a strap under the row
+set ring_y [expr {$yr - $rlength/2 - 2.645}]
+foreach x [list $xrsp $xrsn $xrr(7)] {
+    m1v $x [expr {$rbot}] $rvss
+    rect viali [expr {$x-0.085}] [expr {$ring_y-0.085}] [expr {$x+0.085}] [expr {$ring_y+0.085}]
+    via1 $x $rvss
+}
+m2 $rvss $xrr(7) $xrsn
+via2 $x0 $rvss
+m3 $x0 [lv $Y3 1] $rvss
+via2 $x0 [lv $Y3 1]
 
 puts "ota: labelling ports"
 proc pin {name layer x y} {

@@ -12,7 +12,7 @@ CELLS = {
     },
     "ota": {
         "pairs": [("OUTP", "OUTN"), ("INP", "INN"), ("fp", "fn"), ("SENSEP", "SENSEN"), ("pcp", "pcn"),
-                  ("rap", "ran"), ("rbp", "rbn")],
+                  ("rap", "ran"), ("rbp", "rbn"), ("srp", "srn")],
         "share": 0.03, "floor": 0.3, "totals": True,
     },
     "comparator": {

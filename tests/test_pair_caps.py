@@ -10,7 +10,7 @@ INT1_PAIRS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("bp", "bn"), ("tp", "tn"), ("
 COMPARATOR_PAIRS = [("outp", "outn"), ("di1", "di2"), ("setb", "rstb"), ("Y", "YB"), ("INP", "INN"),
                     ("xgatep_a_113_47", "xgaten_a_113_47"), ("xset_a_113_47", "xrst_a_113_47")]
 OTA_PAIRS = [("OUTP", "OUTN"), ("INP", "INN"), ("fp", "fn"), ("SENSEP", "SENSEN"), ("pcp", "pcn"),
-             ("rap", "ran"), ("rbp", "rbn")]
+             ("rap", "ran"), ("rbp", "rbn"), ("srp", "srn")]
 
 
 def netlist(cell, pairs, extra=()):
@@ -80,6 +80,16 @@ def test_ota_totals_and_floor(tmp_path):
     for net in ("INP", "INN"):
         result = run(tmp_path, "ota", netlist("ota", OTA_PAIRS, [f"Cx {net} VSS 0.4e-15"]))
         assert result.returncode == 1
+
+
+def test_ota_degeneration_pair(tmp_path):
+    print("ota: a fold net coupled to its own sink's source on one side only fails in both orders")
+    for p, n in (("fp", "srp"), ("fn", "srn")):
+        result = run(tmp_path, "ota", netlist("ota", OTA_PAIRS, [f"Cx {p} {n} 1e-15"]))
+        assert result.returncode == 1
+    result = run(tmp_path, "ota", netlist("ota", OTA_PAIRS, ["Cx fp srp 1e-15", "Cy fn srn 1e-15"]))
+    assert result.returncode == 0
+    assert "| fp-srp | fn-srn | 1.00 | 1.00 | +0.00 | yes |" in result.stdout
 
 
 def test_unknown_cell_fails(tmp_path):

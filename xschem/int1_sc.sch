@@ -27,61 +27,85 @@ C {devices/ipin.sym} -1400 -860 0 0 {name=p20 lab=DP}
 C {devices/ipin.sym} -1400 -820 0 0 {name=p21 lab=DPB}
 C {devices/ipin.sym} -1400 -780 0 0 {name=p22 lab=DN}
 C {devices/ipin.sym} -1400 -740 0 0 {name=p23 lab=DNB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -840 0 0 {name=CSP1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -840 0 0 {name=CSP2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -840 0 0 {name=CSP3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -840 0 0 {name=CSP4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -940 0 0 {name=CIP1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 -940 0 0 {name=CIP2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -940 0 0 {name=CIP3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2070 -940 0 0 {name=CIP4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -940 0 0 {name=CIP5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2370 -940 0 0 {name=CIP6 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 -940 0 0 {name=CIP7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2670 -940 0 0 {name=CIP8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -820 0 0 {name=MNINP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 -820 2 1 {name=MPINP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -820 0 0 {name=MNDPP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -820 2 1 {name=MPDPP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 -820 0 0 {name=MNDNP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -820 2 1 {name=MPDNP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -700 0 0 {name=MNEP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 -700 0 0 {name=MNSP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -380 0 0 {name=CRP model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -840 0 0 {name=CSP1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 430 -840 0 0 {name=CSP2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -840 0 0 {name=CSP3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 570 -840 0 0 {name=CSP4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -840 0 0 {name=CSP5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 710 -840 0 0 {name=CSP6 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -840 0 0 {name=CSP7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -840 0 0 {name=CSP8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1570 -940 0 0 {name=CIP1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1645 -940 0 0 {name=CIP2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 -940 0 0 {name=CIP3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1795 -940 0 0 {name=CIP4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1870 -940 0 0 {name=CIP5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1945 -940 0 0 {name=CIP6 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 -940 0 0 {name=CIP7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2095 -940 0 0 {name=CIP8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2170 -940 0 0 {name=CIP9 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2245 -940 0 0 {name=CIP10 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 -940 0 0 {name=CIP11 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2395 -940 0 0 {name=CIP12 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2470 -940 0 0 {name=CIP13 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2545 -940 0 0 {name=CIP14 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 -940 0 0 {name=CIP15 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2695 -940 0 0 {name=CIP16 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 360 0 0 {name=CSN1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 430 360 0 0 {name=CSN2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 360 0 0 {name=CSN3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 570 360 0 0 {name=CSN4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 360 0 0 {name=CSN5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 710 360 0 0 {name=CSN6 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 360 0 0 {name=CSN7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 360 0 0 {name=CSN8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1570 260 0 0 {name=CIN1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1645 260 0 0 {name=CIN2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 260 0 0 {name=CIN3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1795 260 0 0 {name=CIN4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1870 260 0 0 {name=CIN5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1945 260 0 0 {name=CIN6 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 260 0 0 {name=CIN7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2095 260 0 0 {name=CIN8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2170 260 0 0 {name=CIN9 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2245 260 0 0 {name=CIN10 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 260 0 0 {name=CIN11 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2395 260 0 0 {name=CIN12 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2470 260 0 0 {name=CIN13 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2545 260 0 0 {name=CIN14 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 260 0 0 {name=CIN15 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2695 260 0 0 {name=CIN16 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -820 0 0 {name=MNINP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 -820 2 1 {name=MPINP L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -820 0 0 {name=MNDPP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -820 2 1 {name=MPDPP L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 -820 0 0 {name=MNDNP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -820 2 1 {name=MPDNP L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -700 0 0 {name=MNEP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 -700 0 0 {name=MNSP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -380 0 0 {name=CRP model=cap_mim_m3_1 W=2.08 L=2.08 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -360 0 0 {name=MNRSP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 -360 2 1 {name=MPRSP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -360 0 0 {name=MNRCP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -360 2 1 {name=MPRCP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 120 -240 0 0 {name=MREP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -240 0 0 {name=MRSP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 360 0 0 {name=CSN1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 360 0 0 {name=CSN2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 360 0 0 {name=CSN3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 360 0 0 {name=CSN4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 260 0 0 {name=CIN1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 260 0 0 {name=CIN2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 260 0 0 {name=CIN3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2070 260 0 0 {name=CIN4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 260 0 0 {name=CIN5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2370 260 0 0 {name=CIN6 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 260 0 0 {name=CIN7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2670 260 0 0 {name=CIN8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 380 0 0 {name=MNINN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 380 2 1 {name=MPINN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 380 0 0 {name=MNDPN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 380 2 1 {name=MPDPN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 380 0 0 {name=MNDNN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 380 2 1 {name=MPDNN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 500 0 0 {name=MNEN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 500 0 0 {name=MNSN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 820 0 0 {name=CRN model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 380 0 0 {name=MNINN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 380 2 1 {name=MPINN L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 380 0 0 {name=MNDPN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 380 2 1 {name=MPDPN L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 380 0 0 {name=MNDNN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 380 2 1 {name=MPDNN L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 500 0 0 {name=MNEN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 500 0 0 {name=MNSN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 820 0 0 {name=CRN model=cap_mim_m3_1 W=2.08 L=2.08 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 840 0 0 {name=MNRSN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 840 2 1 {name=MPRSN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 840 0 0 {name=MNRCN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 840 2 1 {name=MPRCN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 120 960 0 0 {name=MREN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MRSN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {int1_sc: bottom-plate sampling integrator, Cs1 = 1 pF, Ci1 = 2 pF per side} -1400 -1400 0 0 0.4 0.4 {}
+T {int1_sc: bottom-plate sampling integrator, Cs1 = 2 pF, Ci1 = 4 pF per side} -1400 -1400 0 0 0.4 0.4 {}
 N -1400 -1300 -1300 -1300 {lab=VDD}
 C {devices/lab_pin.sym} -1300 -1300 0 1 {name=l1 sig_type=std_logic lab=VDD}
 N -1400 -1260 -1300 -1260 {lab=VSS}
@@ -123,8 +147,8 @@ N -740 -820 -680 -820 {lab=VDD}
 C {devices/lab_pin.sym} -680 -820 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 -820 0 0 {name=l18 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 -820 0 0 {name=l19 sig_type=std_logic lab=PH1B}
-T {MNINP: input gate, 1 pF settles in under 5 ns} -1040 -670 0 0 0.2 0.2 {}
-T {MPINP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 -645 0 0 0.2 0.2 {}
+T {MNINP: input gate, W = 2 settles the 2 pF Cs1 in under 5 ns} -1040 -670 0 0 0.2 0.2 {}
+T {MPINP: PMOS half, W = 4 at the lvt minimum L of 0.35 um, twice the NMOS} -1040 -645 0 0 0.2 0.2 {}
 N -860 -760 -860 -700 {lab=VINP}
 N -860 -700 -1100 -700 {lab=VINP}
 N -540 -850 -540 -900 {lab=TP}
@@ -138,8 +162,8 @@ N -300 -820 -240 -820 {lab=VDD}
 C {devices/lab_pin.sym} -240 -820 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 -820 0 0 {name=l22 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} -340 -820 0 0 {name=l23 sig_type=std_logic lab=DPB}
-T {MNDPP: DAC gate for Y = 1, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -600 -670 0 0 0.2 0.2 {}
-T {MPDPP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 -645 0 0 0.2 0.2 {}
+T {MNDPP: DAC gate for Y = 1, W = 2: 2.1 kOhm at VREFP at ss_cold, 4.2 ns on the 2 pF Cs1} -600 -670 0 0 0.2 0.2 {}
+T {MPDPP: PMOS half, W = 4 at the lvt minimum L of 0.35 um, twice the NMOS} -600 -645 0 0 0.2 0.2 {}
 N -420 -760 -420 -710 {lab=VREFP}
 C {devices/lab_pin.sym} -420 -710 0 1 {name=l24 sig_type=std_logic lab=VREFP}
 N -100 -850 -100 -900 {lab=TP}
@@ -153,57 +177,33 @@ N 140 -820 200 -820 {lab=VDD}
 C {devices/lab_pin.sym} 200 -820 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -140 -820 0 0 {name=l27 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 100 -820 0 0 {name=l28 sig_type=std_logic lab=DNB}
-T {MNDNP: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -160 -620 0 0 0.2 0.2 {}
-T {MPDNP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 -600 0 0 0.2 0.2 {}
+T {MNDNP: DAC gate for Y = 0, W = 2: 2.1 kOhm at VREFP at ss_cold, 4.2 ns on the 2 pF Cs1} -160 -620 0 0 0.2 0.2 {}
+T {MPDNP: PMOS half, W = 4 at the lvt minimum L of 0.35 um, twice the NMOS} -160 -600 0 0 0.2 0.2 {}
 N 20 -760 20 -710 {lab=VREFN}
 C {devices/lab_pin.sym} 20 -710 0 1 {name=l29 sig_type=std_logic lab=VREFN}
 N -980 -900 850 -900 {lab=TP}
 C {devices/lab_pin.sym} 300 -900 0 1 {name=l30 sig_type=std_logic lab=TP}
-N 400 -870 400 -900 {lab=TP}
-N 400 -810 400 -780 {lab=BP}
-N 550 -870 550 -900 {lab=TP}
-N 550 -810 550 -780 {lab=BP}
-N 700 -870 700 -900 {lab=TP}
-N 700 -810 700 -780 {lab=BP}
-N 850 -870 850 -900 {lab=TP}
-N 850 -810 850 -780 {lab=BP}
-T {CSP1 to CSP4: Cs1, 4 units of 250 fF} 330 -950 0 0 0.2 0.2 {}
-N 400 -780 1340 -780 {lab=BP}
+T {CSP1 to CSP8: Cs1, 8 units of 250 fF} 330 -950 0 0 0.2 0.2 {}
+N 360 -780 1340 -780 {lab=BP}
 C {devices/lab_pin.sym} 960 -780 0 1 {name=l31 sig_type=std_logic lab=BP}
 N 1080 -730 1080 -780 {lab=BP}
 N 1080 -700 1140 -700 {lab=VSS}
 C {devices/lab_pin.sym} 1140 -700 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 -700 0 0 {name=l33 sig_type=std_logic lab=PH1E}
-T {MNEP: bottom plate to VCMI, opens first, W = 2: 0.9 kOhm at 0.45 V at ss_cold} 1020 -550 0 0 0.2 0.2 {}
+T {MNEP: bottom plate to VCMI, opens first, W = 4: 0.45 kOhm at 0.45 V at ss_cold} 1020 -550 0 0 0.2 0.2 {}
 N 1080 -670 1080 -610 {lab=VCMI}
 C {devices/lab_pin.sym} 1080 -610 0 1 {name=l34 sig_type=std_logic lab=VCMI}
 N 1340 -730 1340 -780 {lab=BP}
 N 1340 -700 1400 -700 {lab=VSS}
 C {devices/lab_pin.sym} 1400 -700 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 -700 0 0 {name=l36 sig_type=std_logic lab=PH2}
-T {MNSP: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 1280 -525 0 0 0.2 0.2 {}
+T {MNSP: bottom plate to the summing node, W = 4: 0.45 kOhm at 0.45 V at ss_cold, in series with the input gate} 1280 -525 0 0 0.2 0.2 {}
 N 1340 -670 1340 -620 {lab=SUMP}
 N 1340 -620 2800 -620 {lab=SUMP}
 N 1500 -620 1500 -1000 {lab=SUMP}
-N 1500 -1000 2670 -1000 {lab=SUMP}
-N 1620 -970 1620 -1000 {lab=SUMP}
-N 1620 -910 1620 -880 {lab=OUTP}
-N 1770 -970 1770 -1000 {lab=SUMP}
-N 1770 -910 1770 -880 {lab=OUTP}
-N 1920 -970 1920 -1000 {lab=SUMP}
-N 1920 -910 1920 -880 {lab=OUTP}
-N 2070 -970 2070 -1000 {lab=SUMP}
-N 2070 -910 2070 -880 {lab=OUTP}
-N 2220 -970 2220 -1000 {lab=SUMP}
-N 2220 -910 2220 -880 {lab=OUTP}
-N 2370 -970 2370 -1000 {lab=SUMP}
-N 2370 -910 2370 -880 {lab=OUTP}
-N 2520 -970 2520 -1000 {lab=SUMP}
-N 2520 -910 2520 -880 {lab=OUTP}
-N 2670 -970 2670 -1000 {lab=SUMP}
-N 2670 -910 2670 -880 {lab=OUTP}
-N 1620 -880 2800 -880 {lab=OUTP}
-T {CIP1 to CIP8: Ci1, 8 units of 250 fF} 1520 -1050 0 0 0.2 0.2 {}
+N 1500 -1000 2695 -1000 {lab=SUMP}
+N 1570 -880 2800 -880 {lab=OUTP}
+T {CIP1 to CIP16: Ci1, 16 units of 250 fF} 1520 -1050 0 0 0.2 0.2 {}
 N -980 -390 -980 -440 {lab=RTP}
 N -740 -390 -740 -440 {lab=RTP}
 N -980 -330 -980 -300 {lab=RESP}
@@ -215,7 +215,7 @@ N -740 -360 -680 -360 {lab=VDD}
 C {devices/lab_pin.sym} -680 -360 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 -360 0 0 {name=l39 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 -360 0 0 {name=l40 sig_type=std_logic lab=PH1B}
-T {MNRSP: samples int2 in PH1, W = 1 as the input gate} -1040 -210 0 0 0.2 0.2 {}
+T {MNRSP: samples int2 in PH1, W = 1, far faster than 10 fF needs} -1040 -210 0 0 0.2 0.2 {}
 T {MPRSP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 -185 0 0 0.2 0.2 {}
 N -860 -300 -860 -240 {lab=RESP}
 N -860 -240 -1100 -240 {lab=RESP}
@@ -230,7 +230,7 @@ N -300 -360 -240 -360 {lab=VDD}
 C {devices/lab_pin.sym} -240 -360 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 -360 0 0 {name=l43 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} -340 -360 0 0 {name=l44 sig_type=std_logic lab=PH2B}
-T {MNRCP: returns the top plate to VCM in PH2, W = 1 as the input gate} -600 -210 0 0 0.2 0.2 {}
+T {MNRCP: returns the top plate to VCM in PH2, W = 1 as MNRSP} -600 -210 0 0 0.2 0.2 {}
 T {MPRCP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 -185 0 0 0.2 0.2 {}
 N -420 -300 -420 -250 {lab=VCM}
 C {devices/lab_pin.sym} -420 -250 0 1 {name=l45 sig_type=std_logic lab=VCM}
@@ -240,12 +240,12 @@ N -100 -410 -100 -440 {lab=RTP}
 N -100 -350 -100 -320 {lab=RBP}
 N -100 -320 420 -320 {lab=RBP}
 C {devices/lab_pin.sym} -20 -320 0 1 {name=l47 sig_type=std_logic lab=RBP}
-T {CRP: Cr, 5 fF, 2.5e-3 of Ci1} -170 -490 0 0 0.2 0.2 {}
+T {CRP: Cr, 10 fF, 2.5e-3 of Ci1} -170 -490 0 0 0.2 0.2 {}
 N 140 -270 140 -320 {lab=RBP}
 N 140 -240 200 -240 {lab=VSS}
 C {devices/lab_pin.sym} 200 -240 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 -240 0 0 {name=l49 sig_type=std_logic lab=PH1E}
-T {MREP: Cr bottom plate to VCMI, minimum W: 7 kOhm settles 5 fF in 35 ps, and its junction stays near 0.3 fF} 80 -90 0 0 0.2 0.2 {}
+T {MREP: Cr bottom plate to VCMI, minimum W: 7 kOhm settles 10 fF in 70 ps, and its junction stays near 0.3 fF} 80 -90 0 0 0.2 0.2 {}
 N 140 -210 140 -150 {lab=VCMI}
 C {devices/lab_pin.sym} 140 -150 0 1 {name=l50 sig_type=std_logic lab=VCMI}
 N 420 -270 420 -320 {lab=RBP}
@@ -266,8 +266,8 @@ N -740 380 -680 380 {lab=VDD}
 C {devices/lab_pin.sym} -680 380 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 380 0 0 {name=l56 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 380 0 0 {name=l57 sig_type=std_logic lab=PH1B}
-T {MNINN: input gate, 1 pF settles in under 5 ns} -1040 530 0 0 0.2 0.2 {}
-T {MPINN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 555 0 0 0.2 0.2 {}
+T {MNINN: input gate, W = 2 settles the 2 pF Cs1 in under 5 ns} -1040 530 0 0 0.2 0.2 {}
+T {MPINN: PMOS half, W = 4 at the lvt minimum L of 0.35 um, twice the NMOS} -1040 555 0 0 0.2 0.2 {}
 N -860 440 -860 500 {lab=VINN}
 N -860 500 -1100 500 {lab=VINN}
 N -540 350 -540 300 {lab=TN}
@@ -281,8 +281,8 @@ N -300 380 -240 380 {lab=VDD}
 C {devices/lab_pin.sym} -240 380 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 380 0 0 {name=l60 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} -340 380 0 0 {name=l61 sig_type=std_logic lab=DPB}
-T {MNDPN: DAC gate for Y = 1, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -600 530 0 0 0.2 0.2 {}
-T {MPDPN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 555 0 0 0.2 0.2 {}
+T {MNDPN: DAC gate for Y = 1, W = 2: 2.1 kOhm at VREFP at ss_cold, 4.2 ns on the 2 pF Cs1} -600 530 0 0 0.2 0.2 {}
+T {MPDPN: PMOS half, W = 4 at the lvt minimum L of 0.35 um, twice the NMOS} -600 555 0 0 0.2 0.2 {}
 N -420 440 -420 490 {lab=VREFN}
 C {devices/lab_pin.sym} -420 490 0 1 {name=l62 sig_type=std_logic lab=VREFN}
 N -100 350 -100 300 {lab=TN}
@@ -296,57 +296,33 @@ N 140 380 200 380 {lab=VDD}
 C {devices/lab_pin.sym} 200 380 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -140 380 0 0 {name=l65 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 100 380 0 0 {name=l66 sig_type=std_logic lab=DNB}
-T {MNDNN: DAC gate for Y = 0, W = 1: 4.2 kOhm at VREFP at ss_cold, 4.2 ns on the 1 pF Cs1} -160 580 0 0 0.2 0.2 {}
-T {MPDNN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -160 600 0 0 0.2 0.2 {}
+T {MNDNN: DAC gate for Y = 0, W = 2: 2.1 kOhm at VREFP at ss_cold, 4.2 ns on the 2 pF Cs1} -160 580 0 0 0.2 0.2 {}
+T {MPDNN: PMOS half, W = 4 at the lvt minimum L of 0.35 um, twice the NMOS} -160 600 0 0 0.2 0.2 {}
 N 20 440 20 490 {lab=VREFP}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l67 sig_type=std_logic lab=VREFP}
 N -980 300 850 300 {lab=TN}
 C {devices/lab_pin.sym} 300 300 0 1 {name=l68 sig_type=std_logic lab=TN}
-N 400 330 400 300 {lab=TN}
-N 400 390 400 420 {lab=BN}
-N 550 330 550 300 {lab=TN}
-N 550 390 550 420 {lab=BN}
-N 700 330 700 300 {lab=TN}
-N 700 390 700 420 {lab=BN}
-N 850 330 850 300 {lab=TN}
-N 850 390 850 420 {lab=BN}
-T {CSN1 to CSN4: Cs1, 4 units of 250 fF} 330 250 0 0 0.2 0.2 {}
-N 400 420 1340 420 {lab=BN}
+T {CSN1 to CSN8: Cs1, 8 units of 250 fF} 330 250 0 0 0.2 0.2 {}
+N 360 420 1340 420 {lab=BN}
 C {devices/lab_pin.sym} 960 420 0 1 {name=l69 sig_type=std_logic lab=BN}
 N 1080 470 1080 420 {lab=BN}
 N 1080 500 1140 500 {lab=VSS}
 C {devices/lab_pin.sym} 1140 500 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 500 0 0 {name=l71 sig_type=std_logic lab=PH1E}
-T {MNEN: bottom plate to VCMI, opens first, W = 2: 0.9 kOhm at 0.45 V at ss_cold} 1020 650 0 0 0.2 0.2 {}
+T {MNEN: bottom plate to VCMI, opens first, W = 4: 0.45 kOhm at 0.45 V at ss_cold} 1020 650 0 0 0.2 0.2 {}
 N 1080 530 1080 590 {lab=VCMI}
 C {devices/lab_pin.sym} 1080 590 0 1 {name=l72 sig_type=std_logic lab=VCMI}
 N 1340 470 1340 420 {lab=BN}
 N 1340 500 1400 500 {lab=VSS}
 C {devices/lab_pin.sym} 1400 500 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 500 0 0 {name=l74 sig_type=std_logic lab=PH2}
-T {MNSN: bottom plate to the summing node, W = 2: 0.9 kOhm at 0.45 V at ss_cold, in series with the input gate} 1280 675 0 0 0.2 0.2 {}
+T {MNSN: bottom plate to the summing node, W = 4: 0.45 kOhm at 0.45 V at ss_cold, in series with the input gate} 1280 675 0 0 0.2 0.2 {}
 N 1340 530 1340 580 {lab=SUMN}
 N 1340 580 2800 580 {lab=SUMN}
 N 1500 580 1500 200 {lab=SUMN}
-N 1500 200 2670 200 {lab=SUMN}
-N 1620 230 1620 200 {lab=SUMN}
-N 1620 290 1620 320 {lab=OUTN}
-N 1770 230 1770 200 {lab=SUMN}
-N 1770 290 1770 320 {lab=OUTN}
-N 1920 230 1920 200 {lab=SUMN}
-N 1920 290 1920 320 {lab=OUTN}
-N 2070 230 2070 200 {lab=SUMN}
-N 2070 290 2070 320 {lab=OUTN}
-N 2220 230 2220 200 {lab=SUMN}
-N 2220 290 2220 320 {lab=OUTN}
-N 2370 230 2370 200 {lab=SUMN}
-N 2370 290 2370 320 {lab=OUTN}
-N 2520 230 2520 200 {lab=SUMN}
-N 2520 290 2520 320 {lab=OUTN}
-N 2670 230 2670 200 {lab=SUMN}
-N 2670 290 2670 320 {lab=OUTN}
-N 1620 320 2800 320 {lab=OUTN}
-T {CIN1 to CIN8: Ci1, 8 units of 250 fF} 1520 150 0 0 0.2 0.2 {}
+N 1500 200 2695 200 {lab=SUMN}
+N 1570 320 2800 320 {lab=OUTN}
+T {CIN1 to CIN16: Ci1, 16 units of 250 fF} 1520 150 0 0 0.2 0.2 {}
 N -980 810 -980 760 {lab=RTN}
 N -740 810 -740 760 {lab=RTN}
 N -980 870 -980 900 {lab=RESN}
@@ -358,7 +334,7 @@ N -740 840 -680 840 {lab=VDD}
 C {devices/lab_pin.sym} -680 840 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 840 0 0 {name=l77 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 840 0 0 {name=l78 sig_type=std_logic lab=PH1B}
-T {MNRSN: samples int2 in PH1, W = 1 as the input gate} -1040 990 0 0 0.2 0.2 {}
+T {MNRSN: samples int2 in PH1, W = 1, far faster than 10 fF needs} -1040 990 0 0 0.2 0.2 {}
 T {MPRSN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 1015 0 0 0.2 0.2 {}
 N -860 900 -860 960 {lab=RESN}
 N -860 960 -1100 960 {lab=RESN}
@@ -373,7 +349,7 @@ N -300 840 -240 840 {lab=VDD}
 C {devices/lab_pin.sym} -240 840 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 840 0 0 {name=l81 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} -340 840 0 0 {name=l82 sig_type=std_logic lab=PH2B}
-T {MNRCN: returns the top plate to VCM in PH2, W = 1 as the input gate} -600 990 0 0 0.2 0.2 {}
+T {MNRCN: returns the top plate to VCM in PH2, W = 1 as MNRSP} -600 990 0 0 0.2 0.2 {}
 T {MPRCN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 1015 0 0 0.2 0.2 {}
 N -420 900 -420 950 {lab=VCM}
 C {devices/lab_pin.sym} -420 950 0 1 {name=l83 sig_type=std_logic lab=VCM}
@@ -383,12 +359,12 @@ N -100 790 -100 760 {lab=RTN}
 N -100 850 -100 880 {lab=RBN}
 N -100 880 420 880 {lab=RBN}
 C {devices/lab_pin.sym} -20 880 0 1 {name=l85 sig_type=std_logic lab=RBN}
-T {CRN: Cr, 5 fF, 2.5e-3 of Ci1} -170 710 0 0 0.2 0.2 {}
+T {CRN: Cr, 10 fF, 2.5e-3 of Ci1} -170 710 0 0 0.2 0.2 {}
 N 140 930 140 880 {lab=RBN}
 N 140 960 200 960 {lab=VSS}
 C {devices/lab_pin.sym} 200 960 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 960 0 0 {name=l87 sig_type=std_logic lab=PH1E}
-T {MREN: Cr bottom plate to VCMI, minimum W: 7 kOhm settles 5 fF in 35 ps, and its junction stays near 0.3 fF} 80 1110 0 0 0.2 0.2 {}
+T {MREN: Cr bottom plate to VCMI, minimum W: 7 kOhm settles 10 fF in 70 ps, and its junction stays near 0.3 fF} 80 1110 0 0 0.2 0.2 {}
 N 140 990 140 1050 {lab=VCMI}
 C {devices/lab_pin.sym} 140 1050 0 1 {name=l88 sig_type=std_logic lab=VCMI}
 N 420 930 420 880 {lab=RBN}
@@ -398,3 +374,100 @@ C {devices/lab_pin.sym} 380 960 0 0 {name=l90 sig_type=std_logic lab=PH2}
 T {MRSN: into the other summing node, for negative feedback, minimum W as MREP} 360 1135 0 0 0.2 0.2 {}
 N 420 990 420 1050 {lab=SUMP}
 C {devices/lab_pin.sym} 420 1050 0 1 {name=l91 sig_type=std_logic lab=SUMP}
+
+N 360 -870 360 -900 {lab=TP}
+N 360 -810 360 -780 {lab=BP}
+N 430 -870 430 -900 {lab=TP}
+N 430 -810 430 -780 {lab=BP}
+N 500 -870 500 -900 {lab=TP}
+N 500 -810 500 -780 {lab=BP}
+N 570 -870 570 -900 {lab=TP}
+N 570 -810 570 -780 {lab=BP}
+N 640 -870 640 -900 {lab=TP}
+N 640 -810 640 -780 {lab=BP}
+N 710 -870 710 -900 {lab=TP}
+N 710 -810 710 -780 {lab=BP}
+N 780 -870 780 -900 {lab=TP}
+N 780 -810 780 -780 {lab=BP}
+N 850 -870 850 -900 {lab=TP}
+N 850 -810 850 -780 {lab=BP}
+N 1570 -970 1570 -1000 {lab=SUMP}
+N 1570 -910 1570 -880 {lab=OUTP}
+N 1645 -970 1645 -1000 {lab=SUMP}
+N 1645 -910 1645 -880 {lab=OUTP}
+N 1720 -970 1720 -1000 {lab=SUMP}
+N 1720 -910 1720 -880 {lab=OUTP}
+N 1795 -970 1795 -1000 {lab=SUMP}
+N 1795 -910 1795 -880 {lab=OUTP}
+N 1870 -970 1870 -1000 {lab=SUMP}
+N 1870 -910 1870 -880 {lab=OUTP}
+N 1945 -970 1945 -1000 {lab=SUMP}
+N 1945 -910 1945 -880 {lab=OUTP}
+N 2020 -970 2020 -1000 {lab=SUMP}
+N 2020 -910 2020 -880 {lab=OUTP}
+N 2095 -970 2095 -1000 {lab=SUMP}
+N 2095 -910 2095 -880 {lab=OUTP}
+N 2170 -970 2170 -1000 {lab=SUMP}
+N 2170 -910 2170 -880 {lab=OUTP}
+N 2245 -970 2245 -1000 {lab=SUMP}
+N 2245 -910 2245 -880 {lab=OUTP}
+N 2320 -970 2320 -1000 {lab=SUMP}
+N 2320 -910 2320 -880 {lab=OUTP}
+N 2395 -970 2395 -1000 {lab=SUMP}
+N 2395 -910 2395 -880 {lab=OUTP}
+N 2470 -970 2470 -1000 {lab=SUMP}
+N 2470 -910 2470 -880 {lab=OUTP}
+N 2545 -970 2545 -1000 {lab=SUMP}
+N 2545 -910 2545 -880 {lab=OUTP}
+N 2620 -970 2620 -1000 {lab=SUMP}
+N 2620 -910 2620 -880 {lab=OUTP}
+N 2695 -970 2695 -1000 {lab=SUMP}
+N 2695 -910 2695 -880 {lab=OUTP}
+N 360 330 360 300 {lab=TN}
+N 360 390 360 420 {lab=BN}
+N 430 330 430 300 {lab=TN}
+N 430 390 430 420 {lab=BN}
+N 500 330 500 300 {lab=TN}
+N 500 390 500 420 {lab=BN}
+N 570 330 570 300 {lab=TN}
+N 570 390 570 420 {lab=BN}
+N 640 330 640 300 {lab=TN}
+N 640 390 640 420 {lab=BN}
+N 710 330 710 300 {lab=TN}
+N 710 390 710 420 {lab=BN}
+N 780 330 780 300 {lab=TN}
+N 780 390 780 420 {lab=BN}
+N 850 330 850 300 {lab=TN}
+N 850 390 850 420 {lab=BN}
+N 1570 230 1570 200 {lab=SUMN}
+N 1570 290 1570 320 {lab=OUTN}
+N 1645 230 1645 200 {lab=SUMN}
+N 1645 290 1645 320 {lab=OUTN}
+N 1720 230 1720 200 {lab=SUMN}
+N 1720 290 1720 320 {lab=OUTN}
+N 1795 230 1795 200 {lab=SUMN}
+N 1795 290 1795 320 {lab=OUTN}
+N 1870 230 1870 200 {lab=SUMN}
+N 1870 290 1870 320 {lab=OUTN}
+N 1945 230 1945 200 {lab=SUMN}
+N 1945 290 1945 320 {lab=OUTN}
+N 2020 230 2020 200 {lab=SUMN}
+N 2020 290 2020 320 {lab=OUTN}
+N 2095 230 2095 200 {lab=SUMN}
+N 2095 290 2095 320 {lab=OUTN}
+N 2170 230 2170 200 {lab=SUMN}
+N 2170 290 2170 320 {lab=OUTN}
+N 2245 230 2245 200 {lab=SUMN}
+N 2245 290 2245 320 {lab=OUTN}
+N 2320 230 2320 200 {lab=SUMN}
+N 2320 290 2320 320 {lab=OUTN}
+N 2395 230 2395 200 {lab=SUMN}
+N 2395 290 2395 320 {lab=OUTN}
+N 2470 230 2470 200 {lab=SUMN}
+N 2470 290 2470 320 {lab=OUTN}
+N 2545 230 2545 200 {lab=SUMN}
+N 2545 290 2545 320 {lab=OUTN}
+N 2620 230 2620 200 {lab=SUMN}
+N 2620 290 2620 320 {lab=OUTN}
+N 2695 230 2695 200 {lab=SUMN}
+N 2695 290 2695 320 {lab=OUTN}

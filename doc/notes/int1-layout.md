@@ -2,11 +2,25 @@
 
 ## Floorplan
 
-The capacitors sit in one array of 10 by 5 unit MIMs of 11 um by 11 um. The middle three rows hold Ci1, Cs1 and Ci1, eight units each, and the outer ring of 26 units are dummies with both plates on VSS. Each row interleaves the two sides in the order ABBABAAB (BAABABBA in the upper Ci1 row), so Cs1 and Ci1 of both sides share the array's centre, and the right half of the array is the mirror image of the left with the sides exchanged. Top plates run down and bottom plates up on metal4 to metal5 tracks in the channels between rows. Each track is drawn in two halves, the right half the mirror image of the left with the sides exchanged, and the two nets of a pair change places on the axis. The tracks end on metal4 join lines, P side on the left and N side on the right.
+The capacitors sit in one array of 10 by 8 unit MIMs of 11 um by 11 um. The middle six rows hold Ci1, Cs1, Ci1, Ci1, Cs1 and Ci1, eight units each, so Cs1 has eight units a side and Ci1 sixteen. The outer ring of 32 units are dummies with both plates on VSS. Each row interleaves the two sides in the order ABBABAAB or BAABABBA (from the bottom: ABBABAAB, ABBABAAB, BAABABBA, ABBABAAB, BAABABBA, BAABABBA). Every row holds four units of each side with their centre on the array's vertical axis, and the Cs1 rows and the Ci1 rows are placed symmetrically about the array's horizontal centre, so Cs1 and Ci1 of both sides share the array's centre. The right half of the array is the mirror image of the left with the sides exchanged. Top plates run down and bottom plates up on metal4 to metal5 tracks in the seven channels between rows. Each track is drawn in two halves, the right half the mirror image of the left with the sides exchanged, and the two nets of a pair change places on the axis. The tracks end on metal4 join lines, P side on the left and N side on the right.
+
+| Channel | Tracks from the bottom (left half) | Net that bridges at the axis |
+|---|---|---|
+| 0 | SUMP, SUMN | SUMP |
+| 1 | OUTP, OUTN, TP, TN | OUTN, TP |
+| 2 | BP, BN, SUMP, SUMN | BN, SUMN |
+| 3 | OUTN, OUTP, SUMP, SUMN | OUTP, SUMP |
+| 4 | OUTP, OUTN, TP, TN | OUTN, TN |
+| 5 | BN, BP, SUMP, SUMN | BP, SUMN |
+| 6 | OUTN, OUTP | OUTP |
+
+Each net bridges in half of its channels, so the extra metal4 of the crossings is shared equally by the two sides. The lower pair of each channel is ordered so that the net of the column left of the axis takes the lowest track and the net of the column right of it bridges, because the bottom-plate stubs of those two columns land within 1.4 um of the axis.
 
 The switches sit in one row below the array, P side on the left and N side mirrored on the right, with CRP and CRN either side of the axis. Every transistor has the kit generator's own guard ring, tied through metal2 rails to VSS (NMOS) or VDD (PMOS wells). A ring of substrate taps round the array is tied to VSS with the dummies. VSS is the only substrate tie.
 
-The schematic needed no change, because LVS drops the shorted dummies.
+The schematic needed no change for the dummies, because LVS drops the shorted dummies.
+
+The first array had three rows (Ci1, Cs1, Ci1) of eight units in a ring of 26 dummies, for Cs1 = 1 pF and Ci1 = 2 pF. The sections below on failures and mirrored routes describe that array, whose channels 0 to 2 are the lower three channels of the present one.
 
 ## Failures met while drawing
 
@@ -72,21 +86,24 @@ Matching the routes did not bring the isolation bench under its limit. With the 
 
 ## Extraction
 
-Magic's kit extraction adds about 12 fF across the plates of every unit on top of the MIM device (96.2 fF from OUTP to SUMP over eight units, 52.7 fF from TP to BP over four). That is the metal4-over-metal3 overlap rate (84.03 aF/um2 and 70.52 aF/um on the sides) applied to the 10.6 um square of metal4 on each top plate. Because the cap layer lies between those plates and is itself the top plate, this is probably counted twice. It raises Cs1 and Ci1 by nearly the same share, so the ratio moves by only 0.4%, but you should expect each integrator capacitor to read about 5% high in any extracted bench.
+Magic's kit extraction adds about 12.5 fF across the plates of every unit on top of the MIM device (200.8 fF from OUTP to SUMP over sixteen units, 103.4 fF from TP to BP over eight). That is the metal4-over-metal3 overlap rate (84.03 aF/um2 and 70.52 aF/um on the sides) applied to the 10.6 um square of metal4 on each top plate. Because the cap layer lies between those plates and is itself the top plate, this is probably counted twice. It raises Cs1 and Ci1 by nearly the same share, so the ratio moves by only 0.2%, but you should expect each integrator capacitor to read about 5% high in any extracted bench.
+
+Cr is drawn for its design value, a 2.08 um square MIM of 9.95 fF at tt by the kit's model, 2.5e-3 of Ci1's 3978 fF of MIM. The extraction puts 1.28 fF across its plates, so the extracted Cr is 11.23 fF at tt, 2.69e-3 of the extracted Ci1 of 4179 fF. The first cut's 1.4 um Cr read 1.02 fF high on 3.92 fF, so the share that the extraction adds fell from 26% to 13%.
 
 ## Figures
 
-These come from `signoff run signoff/int1_sc.toml -j 1` at commit 0dbc786, which ended SIGNOFF PASS with DRC clean in KLayout and Magic and LVS matching 54 devices and 23 ports. The schematic figure comes from `signoff sim signoff/int1_sc.toml int1_ratio --corner tt --schematic`.
+These come from `signoff run signoff/int1_sc.toml -j 1` on the six-row array with the 2.08 um Cr (commit f998bd4), which ended SIGNOFF PASS with DRC clean in KLayout and Magic and LVS matching 78 devices and 23 ports, and from `python3 layout/pair_caps.py` on its extraction, which found all 100 pairs within 2% or 0.3 fF.
 
 | Figure | Value |
 |---|---|
-| Area | 21218 um2 (174.6 um by 121.525 um) |
-| Wiring capacitance, all nets | 827.2 fF |
-| Of which across the MIM plates (above) | 297.7 fF |
-| int1_ratio.cs_ci_ratio, schematic, tt | 0.50059 |
-| int1_ratio.cs_ci_ratio, extracted, tt | 0.50246 |
-| int1_ratio.cs_ci_ratio, extracted, ss_hot | 0.50209 |
-| int1_ratio.cs_ci_ratio, extracted, ss_cold | 0.50210 |
-| int1_ratio.cs_ci_ratio, extracted, ff_cold | 0.50305 |
+| Area | 34104 um2 (174.6 um by 195.325 um) |
+| Wiring capacitance, all nets | 1470.5 fF |
+| Of which across the MIM plates (above) | 611.0 fF |
+| int1_ratio.cs_ci_ratio, extracted, tt | 0.50100 |
+| int1_ratio.cs_ci_ratio, extracted, ss_hot | 0.50081 |
+| int1_ratio.cs_ci_ratio, extracted, ss_cold | 0.50081 |
+| int1_ratio.cs_ci_ratio, extracted, ff_cold | 0.50137 |
 
-Each corner of the bench runs in about 0.6 s on one thread. The planted fault that leaves one Ci1 unit off SUMP is caught by LVS (7 MIM groups in the layout against 6 in the schematic).
+The first cut's array (commit 0dbc786) had an area of 21218 um2, 827.2 fF of wiring capacitance and a ratio of 0.50246 at tt.
+
+The planted fault that leaves one Ci1 unit (CIP3) off SUMP is caught by LVS (7 MIM groups in the layout against 6 in the schematic). The one that draws seven of the eight Cs1 units of each side as dummies is aimed at the model's rows.
