@@ -17,7 +17,7 @@ DESIGN = {
     "int1_bit": -0.2,
     "int1_int2": -2.5e-3,
     "int2_int1": 0.25,
-    "int2_bit": -0.1,
+    "int2_bit": -0.11,
 }
 
 

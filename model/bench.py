@@ -23,6 +23,12 @@ QUIET_LEVELS = (-6.0, -4.0, -3.0)
 SUPPLY_PP = 0.1
 PSR_CYCLES = 2 ** 17
 
+# Noise sources run alone at ten times their amplitude, because the quantization noise
+# scatters by several percent in power from run to run and would swamp a small share
+BOOST = 10.0
+PREAMP_NOISE = ("preamp_white_v2_hz", "preamp_flicker_v2", "preamp_junction_v2_hz")
+DISTORTION = ("preamp_k2", "preamp_k3")
+
 
 class BenchError(Exception):
     pass
@@ -47,6 +53,30 @@ def describe(views):
 def report(name, value, source):
     print(f"{name} = {value:.6g}")
     print(f"  {name} comes from the {source}")
+
+
+def alone(params, source, boost=BOOST):
+    """Parameters with one source of the budget on and every other noise and distortion term off;
+    a noise source is raised to boost times its amplitude."""
+    noises = {"preamp": PREAMP_NOISE, "int1": ("int1_noise_v2",), "rest": ("int2_noise_v2",)}
+    if source not in ("quantization", "distortion") and source not in noises:
+        raise BenchError(f"no source named {source}")
+    quiet = dict(params, noise_on=0.0)
+    for name in PREAMP_NOISE + DISTORTION + ("int1_noise_v2", "int2_noise_v2"):
+        quiet[name] = 0.0
+
+    # Turn on the one source
+    if source == "distortion":
+        quiet.update({name: params[name] for name in DISTORTION})
+    elif source in noises:
+        quiet["noise_on"] = 1.0
+        quiet.update({name: params[name] * boost ** 2 for name in noises[source]})
+    return quiet
+
+
+def in_band_uv(mean_square, full_scale):
+    """Root of a mean square in full scale squared, in microvolts at the modulator input."""
+    return math.sqrt(mean_square) * full_scale * 1e6
 
 
 class Model:
@@ -108,15 +138,50 @@ def main():
     frequency = TONE_BIN * extract.SAMPLE_RATE / LENGTH
     source = "model, on " + describe(views)
     sndr = []
+    whole = {}
     for level in LEVELS:
         amplitude = full_scale * 10 ** (level / 20) / params["preamp_gain"]
         stream = model.run(params, f"level{level:+.0f}", amplitude, frequency)
         value, _, read_level = spectrum.tone_figures(stream, TONE_BIN)
         sndr.append(value)
+        whole[level] = spectrum.band_power(stream, TONE_BIN)[0]
         print(f"model: {level:+.0f} dBFS asked, {read_level:+.2f} dBFS read, SNDR {value:.2f} dB", flush=True)
     best, best_level = spectrum.peak(list(LEVELS), sndr)
     print(f"model: peak SNDR at {best_level:+.0f} dBFS")
     report("sndr_db", best, source)
+
+    # Each source of the budget alone at the peak level, in band at the modulator input
+    amplitude = full_scale * 10 ** (best_level / 20) / params["preamp_gain"]
+    alone_power = {}
+    for name in ("quantization", "preamp", "int1", "distortion", "rest"):
+        stream = model.run(alone(params, name), f"alone_{name}", amplitude, frequency)
+        alone_power[name] = spectrum.band_power(stream, TONE_BIN)
+    quantization, quantization_harmonics = alone_power["quantization"]
+    shares = {"quantization": in_band_uv(quantization, full_scale)}
+    for name in ("preamp", "int1", "distortion", "rest"):
+        if name == "distortion":
+            value = spectrum.share(alone_power[name][1], quantization_harmonics)
+        else:
+            value = spectrum.share(alone_power[name][0], quantization, BOOST)
+        shares[name] = value * full_scale * 1e6
+    about = {
+        "quantization": "every noise and distortion term off",
+        "preamp": f"the preamp's noise alone at {BOOST:g} times its amplitude, quantization taken out",
+        "int1": f"the first integrator's sampled noise alone at {BOOST:g} times its amplitude, quantization "
+                "taken out",
+        "distortion": "the preamp's distortion alone, in the bins of harmonics 2 to 5, quantization's "
+                      "own power there taken out",
+        "rest": f"the second integrator's sampled noise alone at {BOOST:g} times its amplitude, "
+                "quantization taken out",
+    }
+    for name, value in shares.items():
+        report(f"share_{name}_uv", value, f"{source}, at {best_level:+.0f} dBFS, {about[name]}")
+    total = in_band_uv(whole[best_level], full_scale)
+    summed = math.sqrt(sum(math.copysign(value ** 2, value) for value in shares.values()))
+    print(f"model: in band at {best_level:+.0f} dBFS with every source on {total:.1f} uV, "
+          f"the shares' root sum of squares {summed:.1f} uV")
+    in_band = math.sqrt(params["int1_noise_v2"] * 2 * spectrum.BAND / params["sample_rate_hz"])
+    report("int1_noise_uv", in_band * 1e6, "model's parameter in band, from the " + info["int1_noise_uvrms"][1])
 
     # Noiseless runs: quantization alone, the harmonics' bins left out of the noise
     quiet = dict(params, noise_on=0.0)

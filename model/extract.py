@@ -33,6 +33,7 @@ PLATES = {
     "ci1": ("int1_sc", ("sump", "outp"), ("sumn", "outn")),
     "cr": ("int1_sc", ("rtp", "rbp"), ("rtn", "rbn")),
     "cs2": ("int2_sc", ("tp", "bp"), ("tn", "bn")),
+    "cd2": ("int2_sc", ("tdp", "bp"), ("tdn", "bn")),
     "ci2": ("int2_sc", ("sump", "outp"), ("sumn", "outn")),
 }
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -512,7 +513,9 @@ def extract(header, netlist, folder, temperature):
     cs1_ci1 = caps["cs1"] / caps["ci1"]
     cs2_ci2 = caps["cs2"] / caps["ci2"]
     int1_noise = 2 * kt / caps["cs1"] + (sampled["int1_out_noise"] / cs1_ci1) ** 2
-    int2_noise = 2 * kt / caps["cs2"] + (sampled["int2_out_noise"] / cs2_ci2) ** 2
+
+    # int2's DAC capacitor samples its own kT/C beside Cs2, referred here through Cs2
+    int2_noise = 2 * kt * (caps["cs2"] + caps["cd2"]) / caps["cs2"] ** 2 + (sampled["int2_out_noise"] / cs2_ci2) ** 2
     ota_view = views["ota"]
     info["ota_gain_db"] = (20 * math.log10(ota_gain), ota_view)
     info["ota1_crossover_mhz"] = (crossover["fc_mhz_ota1_dm_ph2"], ota_view)
@@ -550,6 +553,7 @@ def extract(header, netlist, folder, temperature):
         "cs1_ci1": cs1_ci1,
         "cr_ci1": caps["cr"] / caps["ci1"],
         "cs2_ci2": cs2_ci2,
+        "cd2_ci2": caps["cd2"] / caps["ci2"],
         "ota1_gain": ota_gain,
         "ota2_gain": ota_gain,
         "ota1_crossover_hz": crossover["fc_mhz_ota1_dm_ph2"] * 1e6,

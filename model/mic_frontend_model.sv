@@ -22,7 +22,7 @@ module mic_frontend_model #(
     real preamp_gain, preamp_pole_hz, preamp_k2, preamp_k3;
     real preamp_white_v2_hz, preamp_flicker_v2, preamp_junction_v2_hz;
     real supply_gain, reference_gain, supply_vpp, supply_hz;
-    real cs1_ci1, cr_ci1, cs2_ci2;
+    real cs1_ci1, cr_ci1, cs2_ci2, cd2_ci2;
     real ota1_gain, ota2_gain, ota1_crossover_hz, ota2_crossover_hz, transfer_s;
     real int1_noise_v2, int2_noise_v2;
     real comparator_offset_v, comparator_hysteresis_v;
@@ -72,10 +72,11 @@ module mic_frontend_model #(
         else if (name == "comparator_hysteresis_v") begin comparator_hysteresis_v = value; index = 24; end
         else if (name == "dac_level_v") begin dac_level_v = value; index = 25; end
         else if (name == "noise_on") begin noise_on = value; index = 26; end
+        else if (name == "cd2_ci2") begin cd2_ci2 = value; index = 27; end
         else index = 0;
     endtask
 
-    localparam int REQUIRED = 26;
+    localparam int REQUIRED = 27;
 
     task automatic read_params();
         int fd, fields, index;
@@ -141,7 +142,7 @@ module mic_frontend_model #(
 
         // Integrators with finite OTA gain and linear settling in PH2
         alpha1 = cs1_ci1 + cr_ci1;
-        alpha2 = cs2_ci2;
+        alpha2 = cs2_ci2 + cd2_ci2;
         settle1 = 1.0 - $exp(-2.0 * PI * ota1_crossover_hz * transfer_s);
         settle2 = 1.0 - $exp(-2.0 * PI * ota2_crossover_hz * transfer_s);
         int1_leak = (1.0 + 1.0 / ota1_gain) / (1.0 + (1.0 + alpha1) / ota1_gain);
@@ -206,7 +207,7 @@ module mic_frontend_model #(
             // Transfer in PH2, each integrator from its held input
             int1_next = int1_leak * int1
                 + int1_step * (cs1_ci1 * (preamp_out + int1_sigma * gauss() - dac) - cr_ci1 * int2);
-            int2_next = int2_leak * int2 + int2_step * cs2_ci2 * (int1 + int2_sigma * gauss() - dac);
+            int2_next = int2_leak * int2 + int2_step * (cs2_ci2 * (int1 + int2_sigma * gauss()) - cd2_ci2 * dac);
             int1 = int1_next;
             int2 = int2_next;
             last_bit = decision;

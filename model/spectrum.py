@@ -69,6 +69,41 @@ def tone_figures(stream, tone_bin, sample_rate=SAMPLE_RATE, band=BAND):
     return 10 * math.log10(signal / distortion_noise), 10 * math.log10(signal / noise), level
 
 
+def band_power(stream, tone_bin, sample_rate=SAMPLE_RATE, band=BAND):
+    """Mean square in band, in full scale squared, of the noise and of the harmonics' bins.
+    The noise counts every bin in band but the tone's, scaled up to the whole band."""
+    power, gain = _power(stream)
+    last = band_bins(len(stream), sample_rate, band)
+    if not SIDE_BINS < tone_bin < last - SIDE_BINS:
+        raise SpectrumError(f"tone bin {tone_bin} is not inside the band of {last} bins")
+    noise_bins = np.zeros(len(power), bool)
+    noise_bins[1:last + 1] = True
+    noise_bins[tone_bin - SIDE_BINS:tone_bin + SIDE_BINS + 1] = False
+    harmonic = np.zeros(len(power), bool)
+    for order in HARMONICS:
+        centre = order * tone_bin
+        if centre + SIDE_BINS <= last:
+            harmonic[centre - SIDE_BINS:centre + SIDE_BINS + 1] = True
+
+    # A sine of amplitude 1 puts 1.5 (gain / 2)^2 into its bins and has a mean square of 1/2
+    scale = 2 / (1.5 * gain ** 2)
+    noise = power[noise_bins].sum() * scale * last / np.count_nonzero(noise_bins)
+    return float(noise), float(power[harmonic].sum() * scale)
+
+
+def share(alone, reference, boost=1.0):
+    """Root of a run's mean square over a reference run's, for a source run at boost times its
+    amplitude. It keeps the sign of the difference, so a share under the reference's scatter
+    reads negative instead of zero."""
+    values = (alone, reference, boost)
+    if any(value is None or not math.isfinite(value) for value in values) or alone < 0 or reference < 0:
+        raise SpectrumError("a share needs finite, non-negative mean squares")
+    if boost <= 0:
+        raise SpectrumError("the boost must be positive")
+    difference = (alone - reference) / boost ** 2
+    return math.copysign(math.sqrt(abs(difference)), difference)
+
+
 def line_amplitude(stream, frequency, sample_rate=SAMPLE_RATE):
     """Amplitude of one line of a stream, from a Hann-weighted fit of a sine and a cosine."""
     stream = np.asarray(stream, float)

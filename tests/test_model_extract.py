@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import extract  # noqa: E402
 
 CELLS = os.path.join(HERE, "cases", "model", "cells.spice")
-UNIT = {(11.0, 11.0): 250e-15, (1.4, 1.4): 5e-15}
+UNIT = {(11.0, 11.0): 250e-15, (1.4, 1.4): 5e-15, (11.55, 11.55): 275e-15}
 
 
 def cells_text():
@@ -21,7 +21,7 @@ def cells_text():
 
 def test_plate_capacitances():
     caps = extract.plate_capacitances(cells_text(), UNIT)
-    expected = {"cs1": 515e-15, "ci1": 780e-15, "cr": 5.5e-15, "cs2": 250e-15, "ci2": 750e-15}
+    expected = {"cs1": 515e-15, "ci1": 780e-15, "cr": 5.5e-15, "cs2": 250e-15, "cd2": 275e-15, "ci2": 750e-15}
     for name, value in expected.items():
         print(f"{name}: {caps[name] * 1e15:.2f} fF, expected {value * 1e15:.2f} fF")
         assert caps[name] == pytest.approx(value, rel=1e-9)
@@ -30,7 +30,7 @@ def test_plate_capacitances():
 def test_views_and_sizes():
     text = cells_text()
     assert extract.cell_views(text) == {"int1_sc": "extracted layout", "int2_sc": "schematic"}
-    assert extract.mim_sizes(text) == [(1.4, 1.4), (11.0, 11.0)]
+    assert extract.mim_sizes(text) == [(1.4, 1.4), (11.0, 11.0), (11.55, 11.55)]
 
 
 def test_missing_cell_fails():
@@ -42,6 +42,13 @@ def test_missing_cell_fails():
 def test_missing_capacitor_fails():
     text = "\n".join(line for line in cells_text().splitlines() if not line.startswith(("X3 ", "X4 ")))
     with pytest.raises(extract.ExtractError):
+        extract.plate_capacitances(text, UNIT)
+
+
+def test_missing_dac_capacitor_fails():
+    print("int2_sc without its DAC capacitor on the P side")
+    text = "\n".join(line for line in cells_text().splitlines() if not line.startswith("XCDP1 "))
+    with pytest.raises(extract.ExtractError, match="tdp"):
         extract.plate_capacitances(text, UNIT)
 
 

@@ -119,3 +119,43 @@ def test_peak_in_both_orders():
 def test_peak_needs_every_level(values):
     with pytest.raises(spectrum.SpectrumError):
         spectrum.peak([-6.0, -3.0], values)
+
+
+def test_band_power_of_known_noise_and_harmonic():
+    print("sine of 0.5, white noise of sigma 1e-3 and a second harmonic of 1e-3")
+    rng = np.random.default_rng(3)
+    sigma = 1e-3
+    stream = tone(0.5) + tone(1e-3, 2 * BIN, phase=1.0) + rng.normal(0, sigma, LENGTH)
+    noise, harmonics = spectrum.band_power(stream, BIN)
+    expected_noise = sigma ** 2 * 512 / (LENGTH / 2) + 1e-3 ** 2 / 2
+    print(f"noise {noise:.4e} against {expected_noise:.4e}, harmonics {harmonics:.4e} against 5e-7")
+    assert noise == pytest.approx(expected_noise, rel=0.1)
+    assert harmonics == pytest.approx(1e-3 ** 2 / 2, rel=0.1)
+
+
+def test_band_power_rejects_bad_input():
+    print("tone outside the band, short and non-finite streams")
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.band_power(tone(0.5), 600)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.band_power(np.zeros(100), 5)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.band_power(np.full(LENGTH, np.nan), BIN)
+
+
+@pytest.mark.parametrize("alone, reference, boost, expected", [
+    (25.0, 9.0, 1.0, 4.0),
+    # At ten times its amplitude a source of 3 adds 900
+    (909.0, 9.0, 10.0, 3.0),
+    (9.0, 25.0, 1.0, -4.0),
+])
+def test_share_in_both_orders(alone, reference, boost, expected):
+    print(f"alone {alone}, reference {reference}, boost {boost}")
+    assert spectrum.share(alone, reference, boost) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("alone, reference, boost", [
+    (float("nan"), 1.0, 1.0), (1.0, None, 1.0), (-1.0, 1.0, 1.0), (1.0, 1.0, 0.0), (1.0, float("inf"), 1.0)])
+def test_share_rejects_garbled_input(alone, reference, boost):
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.share(alone, reference, boost)

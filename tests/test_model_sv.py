@@ -52,6 +52,10 @@ def ideal():
     return extract.read_params(IDEAL)
 
 
+def dac2_ratio(values):
+    return values["cd2_ci2"] / values["cs2_ci2"]
+
+
 def mic_amplitude(level_dbfs, values):
     return values["dac_level_v"] * 10 ** (level_dbfs / 20) / values["preamp_gain"]
 
@@ -64,10 +68,15 @@ def test_ideal_model_follows_the_loop(model):
     got = spectrum.read_bits(bits)
     time = np.arange(4096) / 2.56e6
     expected = loop.modulate(values["preamp_gain"] * amplitude * np.sin(2 * np.pi * FREQUENCY * time),
-                             cr_ci1=values["cr_ci1"])
+                             cr_ci1=values["cr_ci1"], cd2_ci2=values["cd2_ci2"])
     differ = np.nonzero(got != expected)[0]
     print(f"{len(differ)} of 4096 bits differ")
     assert len(differ) == 0
+
+    # The DAC on Cs2 would give other bits, so the model reads cd2_ci2
+    plain = loop.modulate(values["preamp_gain"] * amplitude * np.sin(2 * np.pi * FREQUENCY * time),
+                          cr_ci1=values["cr_ci1"])
+    assert np.count_nonzero(got != plain) > 100
 
 
 def test_ideal_sqnr_matches_the_loop(model):
@@ -75,7 +84,7 @@ def test_ideal_sqnr_matches_the_loop(model):
     result, bits = run(model, values, mic_amplitude(-4, values))
     assert result.returncode == 0
     _, snr, level = spectrum.tone_figures(spectrum.read_bits(bits), BIN)
-    reference = loop.sqnr(-4, values["cr_ci1"], LENGTH)
+    reference = loop.sqnr(-4, values["cr_ci1"], LENGTH, dac2_ratio=dac2_ratio(values))
     print(f"model {snr:.2f} dB at {level:.2f} dBFS, loop {reference:.2f} dB")
     assert level == pytest.approx(-4, abs=0.1)
     assert snr == pytest.approx(reference, abs=1.0)
@@ -93,7 +102,8 @@ def test_noise_sources_at_their_size(model, name, value, expected_uv):
     result, bits = run(model, values, mic_amplitude(-6, values), settle=1024)
     assert result.returncode == 0
     _, snr, _ = spectrum.tone_figures(spectrum.read_bits(bits), BIN)
-    quantization = 0.2 / math.sqrt(2) / 10 ** (loop.sqnr(-6, values["cr_ci1"], LENGTH) / 20)
+    reference = loop.sqnr(-6, values["cr_ci1"], LENGTH, dac2_ratio=dac2_ratio(values))
+    quantization = 0.2 / math.sqrt(2) / 10 ** (reference / 20)
     expected = 20 * math.log10(0.2 / math.sqrt(2) / math.hypot(expected_uv * 1e-6, quantization))
     print(f"{name}: SNR {snr:.2f} dB, expected {expected:.2f} dB")
     assert snr == pytest.approx(expected, abs=1.0)

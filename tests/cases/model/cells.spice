@@ -30,6 +30,9 @@ XCIP1 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=2 m=1
 XCIP2 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 W=11
 + L=11 MF=1 m=1
 XCSN1 TN BN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+XCDP1 TDP BP sky130_fd_pr__cap_mim_m3_1 W=11.55 L=11.55 MF=1 m=1
+XCDN1 TDN BN sky130_fd_pr__cap_mim_m3_1 W=11.55
++ L=11.55 MF=1 m=1
 XCIN1 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=3
 XMNEP BP PH1E VCMI VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 .ends int2_sc
