@@ -16,10 +16,12 @@ def bench_times(spec_folder):
     if not spec_folder.is_dir():
         raise FileNotFoundError(f"no sign-off spec folder at {spec_folder}")
     times = {}
-    for command in sorted(spec_folder.glob("*/*/run.log.cmd")):
-        log = command.with_name("run.log")
+    # A deck writes run.log and a command bench command.log, each beside the command that started it
+    commands = sorted(spec_folder.glob("*/*/run.log.cmd")) + sorted(spec_folder.glob("*/*/command.log.cmd"))
+    for command in commands:
+        log = command.with_suffix("")
         if not log.is_file():
-            raise FileNotFoundError(f"{command.parent} has no run.log")
+            raise FileNotFoundError(f"{command.parent} has no {log.name}")
         seconds = log.stat().st_mtime - command.stat().st_mtime
         if seconds < 0:
             raise ValueError(f"{command.parent}: log older than its command")

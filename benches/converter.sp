@@ -7,7 +7,8 @@ Converter: whole circuit, 10 kHz at 100 mVpp on MIC
 .param period = 390.625n
 .param clock_delay = 3u
 .param cycles = 320
-.param source_amplitude = 136m
+* Source for 100 mVpp on MIC at tt: the capsule and G1's input pass 0.2786 of it at 10 kHz
+.param source_amplitude = 179.5m
 
 * Supply through its pads
 Vdd vdd_board 0 pwl(0 0 2u {vdd})
@@ -28,7 +29,7 @@ Xref VCM VCMI VREFP VREFN references
 Ib_g1 vdd_board IB_G1 5u
 Ib_a1 vdd_board IB_A1 5u
 Ib_ota1 vdd_board IB_OTA1 5u
-Ib_ota2 vdd_board IB_OTA2 5u
+Ib_ota2 vdd_board IB_OTA2 2u
 
 * Input held by INIT until G1 has settled, about 10 us after the ramp
 Vinit INIT 0 pwl(0 0 2u {vdd} 14u {vdd} 14.005u 0)

@@ -89,6 +89,26 @@ def limit_text(spec):
     return f"{text} {unit}".strip()
 
 
+def within(spec, value):
+    """Whether one figure lies inside the row's bounds."""
+    low, high = spec.get("min"), spec.get("max")
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def status_of(name, spec, values, pending):
+    """Pending, met, or a row outside its bounds that gates nothing (stretch)."""
+    if name in pending:
+        return "pending"
+    if name not in values:
+        return "no figure"
+    if all(within(spec, value) for _, value, _ in values[name]):
+        return "met"
+    # signoff prints a stretch row and gates nothing, so only this table can say it missed
+    if spec.get("stretch"):
+        return "not met (stretch)"
+    return "missed"
+
+
 def source_of(spec, sources):
     """What the row's bench simulates, from the bench part of its figure."""
     bench = spec["figure"].split(".")[0]
@@ -112,7 +132,7 @@ def table(limits, values, pending, sources=SOURCES):
             else:
                 other.append(f"{where}: {number(value)}")
         row = [", ".join(cells[corner]) for corner in CORNERS]
-        status = "pending" if name in pending else ("met" if name in values else "no figure")
+        status = status_of(name, spec, values, pending)
         lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(row)
                      + f" | {'; '.join(other)} | {source_of(spec, sources)} | {', '.join(sorted(netlists))} | {status} |")
     return "\n".join(lines)

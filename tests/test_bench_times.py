@@ -13,14 +13,14 @@ sys.path.insert(0, os.path.join(HERE, "..", ".ci"))
 import bench_times  # noqa: E402
 
 
-def make_run(folder, bench, run, seconds, finished=True, command="ngspice -b run.sp"):
+def make_run(folder, bench, run, seconds, finished=True, command="ngspice -b run.sp", log="run.log"):
     path = folder / bench / run
     path.mkdir(parents=True)
     start = time.time() - 1000
-    (path / "run.log.cmd").write_text(command + "\n")
-    (path / "run.log").write_text(bench_times.END_MARK + "\n" if finished else "tran running\n")
-    os.utime(path / "run.log.cmd", (start, start))
-    os.utime(path / "run.log", (start + seconds, start + seconds))
+    (path / f"{log}.cmd").write_text(command + "\n")
+    (path / log).write_text(bench_times.END_MARK + "\n" if finished else "tran running\n")
+    os.utime(path / f"{log}.cmd", (start, start))
+    os.utime(path / log, (start + seconds, start + seconds))
 
 
 def test_known_times(tmp_path):
@@ -79,3 +79,22 @@ def test_command_bench_prints_a_dash(tmp_path):
     rows = {line.split()[0]: line.split() for line in result.stdout.splitlines()[1:]}
     assert rows["decimator"][2] == "-"
     assert rows["converter"][2] == "0"
+
+
+def test_command_bench_log_is_read(tmp_path):
+    print("a command bench that writes command.log, as signoff lays it out")
+    make_run(tmp_path, "converter", "tt", 120)
+    make_run(tmp_path, "model", "tt", 240, finished=False, command="python3 model/bench.py", log="command.log")
+    times = bench_times.bench_times(tmp_path)
+    assert times["model"][0][0] == pytest.approx(240, abs=1)
+    assert times["model"][0][1] is None
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert result.stdout.splitlines()[1].split()[:3] == ["model", "1", "-"]
+
+
+def test_command_bench_without_log_fails(tmp_path):
+    print("a command bench that left no command.log")
+    make_run(tmp_path, "model", "tt", 240, command="python3 model/bench.py", log="command.log")
+    os.remove(tmp_path / "model" / "tt" / "command.log")
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0

@@ -52,6 +52,24 @@ def test_counts_print_whole_and_missing_rows_say_so():
     assert line_of(table, "noise").rstrip().endswith("| no figure |")
 
 
+def test_stretch_row_below_its_limit_is_not_met(tmp_path):
+    assert line_of(make_table(), "rejection").rstrip().endswith("| not met (stretch) |")
+    # Both corners meet it once the low value is raised past the limit
+    lifted = tmp_path / "values.csv"
+    lifted.write_text((CASES / "values.csv").read_text().replace("rejection,tt,10.36", "rejection,tt,60.5"))
+    assert line_of(make_table(lifted), "rejection").rstrip().endswith("| met |")
+
+
+def test_a_row_outside_its_bound_at_one_corner_is_missed(tmp_path):
+    assert line_of(make_table(), "swing").rstrip().endswith("| missed |")
+    # The same values in the other order read the same
+    swapped = tmp_path / "values.csv"
+    swapped.write_text((CASES / "values.csv").read_text()
+                       .replace("swing,tt,390", "swing,tt,X").replace("swing,ss_cold,410", "swing,ss_cold,390")
+                       .replace("swing,tt,X", "swing,tt,410"))
+    assert line_of(make_table(swapped), "swing").rstrip().endswith("| missed |")
+
+
 def test_garbled_values_fail(tmp_path):
     garbled = tmp_path / "values.csv"
     garbled.write_text("row,value\ngain,15.5\n")

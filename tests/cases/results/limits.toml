@@ -22,3 +22,16 @@ name = "noise"
 figure = "noise.vn_uvrms"
 max = 5
 unit = "uVrms"
+
+[[spec]]
+name = "rejection"
+figure = "noise.psr_db"
+min = 60
+unit = "dB"
+stretch = true
+
+[[spec]]
+name = "swing"
+figure = "tran.swing_mv"
+max = 400
+unit = "mV"
