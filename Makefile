@@ -55,6 +55,24 @@ typical: netlists layout
 long: netlists layout
 	signoff sim benches/converter_long.toml converter_long --corner tt --out build/signoff/long -j 1
 
+.PHONY: mim
+
+# Extract single MIM units as the sign-off extracts a drawn cell and fit them
+# against the kit's MIM card, then again with the cap plane moved between
+# metal3 and metal4 in a copy of the tech file. The configuration borrows
+# int1_sc's corners.
+mim:
+	@rm -rf build/mim && mkdir -p build/mim/gds
+	cd build/mim/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/mim/units.tcl < /dev/null > units.log 2>&1 || { echo "magic failed on the MIM units"; cat units.log; exit 1; }
+	{ printf 'kind = "analog"\nkit = "sky130"\n\n[library]\ncells = [%s]\n' "$$(sed 's/.*/"&"/' build/mim/gds/cells.txt | paste -sd, -)"; \
+	  printf 'layout = "build/mim/gds/{cell}.gds"\nschematic = "build/mim/gds/{cell}.spice"\n\n'; \
+	  sed -n '/^\[\[corner\]\]/,/^\[\[bench\]\]/p' signoff/int1_sc.toml | sed '$$d'; } > build/mim/units.toml
+	signoff extract build/mim/units.toml --to build/mim/ext --out build/mim/log -j 1
+	python3 layout/mim_fit.py build/mim/ext | tee build/mim/fit.md
+	@mkdir -p build/mim/shield
+	cd build/mim/shield && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/mim/shield.tcl < /dev/null > shield.log 2>&1 || { echo "magic failed on the shielded extraction"; cat shield.log; exit 1; }
+	python3 layout/mim_fit.py build/mim/shield | tee build/mim/shield.md
+
 .PHONY: decimator flow
 
 # Lint the decimator and run its testbench around the model in Icarus
