@@ -284,14 +284,24 @@ foreach {name type gate left right} $switches {
 puts "int1_sc: placing the resonator capacitors"
 place $cr CRP [expr {$axis - 4.0}] $ysw
 place $cr CRN [expr {$axis + 4.0}] $ysw h
-foreach {xt tnet xb bnet} [list [expr {$axis - 4.73}] RTP [expr {$axis - 2.29}] RBP \
-                                [expr {$axis + 4.73}] RTN [expr {$axis + 2.29}] RBN] {
-    foreach {x net} [list $xt $tnet $xb $bnet] {
-        set yt [sd_y $net $x]
-        rect m4 [expr {$x - 0.3}] [expr {$yt - 0.25}] [expr {$x + 0.3}] $ysw
-        stack $x $yt 2 4
-        lappend seg($net) $x
-    }
+foreach {xt tnet xb bnet xj} [list [expr {$axis - 4.73}] RTP [expr {$axis - 2.29}] RBP [expr {$axis - 12.5}] \
+                                   [expr {$axis + 4.73}] RTN [expr {$axis + 2.29}] RBN [expr {$axis + 12.5}]] {
+    # Take the bottom plate straight down to its track
+    set yb [sd_y $bnet $xb]
+    rect m4 [expr {$xb - 0.3}] [expr {$yb - 0.25}] [expr {$xb + 0.3}] $ysw
+    stack $xb $yb 2 4
+    lappend seg($bnet) $xb
+
+    # Take the top plate out on metal4 to a stack between its last switch and
+    # the bottom plate's first. Their metal2 tracks lie next to each other, and
+    # side by side they put 0.55 fF across Cr, 5.5% of it.
+    set yt [sd_y $tnet $xt]
+    set yh [expr {$yt + 0.9}]
+    rect m4 [expr {$xt - 0.3}] [expr {$yh - 0.3}] [expr {$xt + 0.3}] $ysw
+    rect m4 $xt [expr {$yh - 0.3}] $xj [expr {$yh + 0.3}]
+    rect m4 [expr {$xj - 0.3}] [expr {$yt - 0.25}] [expr {$xj + 0.3}] [expr {$yh + 0.3}]
+    stack $xj $yt 2 4
+    lappend seg($tnet) $xj
 }
 
 # Bring the array nets down to the switch tracks
