@@ -121,6 +121,47 @@ def read_netlist(path):
     return {"cell": cell, "w": w, "l": l, "cover": int(match.group(3)), "across": across}
 
 
+def read_groups(path):
+    """Group the MIM devices of an extracted cell by their plate nets, with the wiring across each group."""
+    groups = {}
+    caps = {}
+    for number_, line in enumerate(open(path), 1):
+        fields = line.split()
+        where = f"{path}:{number_}"
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0][0] in "Xx" and DEVICE in fields:
+            if fields.index(DEVICE) != 3:
+                raise InputError(f"{where}: the MIM device does not have two nets")
+            sides = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
+            if "w" not in sides or "l" not in sides:
+                raise InputError(f"{where}: the MIM device has no w or l")
+            if fields[1] != fields[2]:
+                size = (number(sides["w"], where), number(sides["l"], where))
+                groups.setdefault((fields[1], fields[2]), []).append(size)
+        elif fields[0][0] in "Cc":
+            if len(fields) < 4:
+                raise InputError(f"{where}: a capacitor without a value")
+            pair = frozenset(fields[1:3])
+            caps[pair] = caps.get(pair, 0.0) + number(fields[3], where)
+    if not groups:
+        raise InputError(f"{path}: no MIM devices with two different plate nets")
+    return [(top, bottom, sizes, caps.get(frozenset((top, bottom)), 0.0)) for (top, bottom), sizes in groups.items()]
+
+
+def report_cell(path, card):
+    """List each capacitor of a drawn cell with the card's value and the wiring across its plates."""
+    print(f"mim_fit: reading the cell {path}", file=sys.stderr)
+    groups = read_groups(path)
+    print("| Top plate | Bottom plate | Units | Card (fF) | Across the plates (fF) | Share |")
+    print("|---|---|---|---|---|---|")
+    for top, bottom, sizes, across in sorted(groups, key=lambda group: (-len(group[2]), group[0])):
+        device = sum(card_value(card, w, l) for w, l in sizes) * 1e15
+        kinds = sorted(set(sizes))
+        units = ", ".join(f"{sizes.count(kind)} x {kind[0]:g} by {kind[1]:g} um" for kind in kinds)
+        print(f"| {top} | {bottom} | {units} | {device:.2f} | {across * 1e15:.3f} | {across * 1e15 / device:.2%} |")
+
+
 def fixed(value, digits):
     """Format a number without a sign on zero."""
     text = f"{value:.{digits}f}"
@@ -147,7 +188,17 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default="build/mim/ext")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="typical")
     parser.add_argument("--pdk", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    parser.add_argument("--cell", help="list the capacitors of one extracted cell instead of fitting units")
     args = parser.parse_args(argv)
+
+    # List a drawn cell's capacitors
+    if args.cell:
+        try:
+            report_cell(args.cell, read_card(args.pdk, args.corner))
+        except (InputError, OSError) as error:
+            print(f"mim_fit: {error}", file=sys.stderr)
+            return 2
+        return 0
 
     try:
         # Read the card, the tech file's rates and every extracted cell

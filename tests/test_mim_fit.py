@@ -157,3 +157,33 @@ def test_too_few_sizes_fails(tmp_path):
     result = run(units(tmp_path / "ext", 0.084, 0.03, 0.0, sizes=[(4, 4), (11, 11)]), pdk)
     assert result.returncode == 2
     assert "at least three different sizes" in result.stderr
+
+
+def test_cell_groups(tmp_path):
+    print("cell: sixteen units and one small capacitor, with wiring across each group")
+    pdk = kit(tmp_path / "pdk")
+    lines = [".subckt int1_sc VSS"]
+    lines += [f"X{index} SUMP OUTP sky130_fd_pr__cap_mim_m3_1 l=11 w=11" for index in range(16)]
+    lines += ["X16 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=11 w=11",
+              "X17 rtp rbp sky130_fd_pr__cap_mim_m3_1 l=2.08 w=2.08",
+              "C0 SUMP OUTP 150e-15", "C1 OUTP SUMP 50e-15", "C2 rbp rtp 1.0f", "C3 rtp VSS 2e-15", ".ends"]
+    path = tmp_path / "int1_sc.spice"
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, SCRIPT, "--cell", str(path), "--pdk", str(pdk)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "| SUMP | OUTP | 16 x 11 by 11 um | 3987.88 | 200.000 | 5.02% |" in result.stdout
+    assert "| rtp | rbp | 1 x 2.08 by 2.08 um | 10.01 | 1.000 | 9.99% |" in result.stdout
+    assert "VSS | VSS" not in result.stdout
+
+
+def test_cell_without_capacitors_fails(tmp_path):
+    print("cell: a netlist without MIM devices, and one that is missing")
+    pdk = kit(tmp_path / "pdk")
+    path = tmp_path / "ota.spice"
+    path.write_text(".subckt ota A B\nC0 A B 1e-15\n.ends\n")
+    for target in (path, tmp_path / "nothing.spice"):
+        result = subprocess.run([sys.executable, SCRIPT, "--cell", str(target), "--pdk", str(pdk)],
+                                capture_output=True, text=True)
+        assert result.returncode == 2
+        assert result.stderr.strip()

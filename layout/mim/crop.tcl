@@ -7,6 +7,12 @@ set y0 $env(CROP_Y)
 set half $env(CROP_HALF)
 set name $env(CROP_NAME)
 
+# Load another tech file if CROP_TECH names one, such as the copy with the
+# cap plane between metal3 and metal4 that shield.tcl writes
+if {[info exists env(CROP_TECH)] && $env(CROP_TECH) ne ""} {
+    tech load [file normalize $env(CROP_TECH)]
+}
+
 # Load the flat cell as the extraction does
 drc off
 gds read $env(CROP_GDS)
