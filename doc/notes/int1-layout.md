@@ -86,19 +86,19 @@ Matching the routes did not bring the isolation bench under its limit. With the 
 
 ## Extraction
 
-Magic's kit extraction adds about 12.5 fF across the plates of every unit on top of the MIM device (200.8 fF from OUTP to SUMP over sixteen units, 103.4 fF from TP to BP over eight). That is the metal4-over-metal3 overlap rate (84.03 aF/um2 and 70.52 aF/um on the sides) applied to the 10.6 um square of metal4 on each top plate. Because the cap layer lies between those plates and is itself the top plate, this is probably counted twice. It raises Cs1 and Ci1 by nearly the same share, so the ratio moves by only 0.2%, but you should expect each integrator capacitor to read about 5% high in any extracted bench.
+Magic's kit extraction adds about 12.5 fF across the plates of every unit on top of the MIM device (200.8 fF from OUTP to SUMP over sixteen units, 103.4 fF from TP to BP over eight). Of that, 11.4 fF is what a lone unit gets, and nearly all of it is the top plate's metal4 seen through the capm plate, which the card already holds. The rest, about 1.2 fF a unit, is real wiring in the channels. The note on MIM extraction gives the runs. Each integrator capacitor therefore reads about 5% high in any extracted bench, while Cs1/Ci1 and Cr/Ci1 move by less than 1% from it.
 
-Cr is drawn for its design value, a 2.08 um square MIM of 9.95 fF at tt by the kit's model, 2.5e-3 of Ci1's 3978 fF of MIM. The extraction puts 1.28 fF across its plates, so the extracted Cr is 11.23 fF at tt, 2.69e-3 of the extracted Ci1 of 4179 fF. The first cut's 1.4 um Cr read 1.02 fF high on 3.92 fF, so the share that the extraction adds fell from 26% to 13%.
+Cr is drawn for its design value, a 2.08 um square MIM of 10.01 fF at tt by the kit's card, 2.5e-3 of Ci1's 3988 fF. Its top plate leaves on metal4 and joins its switches' metal2 track at a stack 12.5 um from the axis, between its own last switch and the bottom plate's first, so that the RTP and RBP tracks never run side by side. Side by side, as first drawn, they put 0.55 fF across Cr. The extraction now puts 0.76 fF across its plates, of which 0.34 fF is the double count.
 
 ## Figures
 
-These come from `signoff run signoff/int1_sc.toml -j 1` on the six-row array with the 2.08 um Cr (commit f998bd4), which ended SIGNOFF PASS with DRC clean in KLayout and Magic and LVS matching 78 devices and 23 ports, and from `python3 layout/pair_caps.py` on its extraction, which found all 100 pairs within 2% or 0.3 fF.
+These come from `signoff run signoff/int1_sc.toml -j 2` on the six-row array with the 2.08 um Cr and its top plate taken out on metal4 (commit 6a6a04f), which ended SIGNOFF PASS with DRC clean in KLayout and Magic and LVS matching 78 devices and 23 ports, and from `python3 layout/pair_caps.py` on its extraction, which found all 100 pairs within 2% or 0.3 fF.
 
 | Figure | Value |
 |---|---|
 | Area | 34104 um2 (174.6 um by 195.325 um) |
-| Wiring capacitance, all nets | 1470.5 fF |
-| Of which across the MIM plates (above) | 611.0 fF |
+| Wiring capacitance, all nets | 1470.4 fF |
+| Of which across the MIM plates (above) | 610.0 fF |
 | int1_ratio.cs_ci_ratio, extracted, tt | 0.50100 |
 | int1_ratio.cs_ci_ratio, extracted, ss_hot | 0.50081 |
 | int1_ratio.cs_ci_ratio, extracted, ss_cold | 0.50081 |
