@@ -53,17 +53,18 @@ proc port_label {name layer x y n} {
 
 puts "outdrv: placing the row"
 load outdrv -silent
-place_cell tapvpwrvgnd_1 xtap0 0 0
-place_cell inv_1 xin 0.46 0
-place_cell buf_1 xphd 1.84 0
+place_cell tapvpwrvgnd_1 xtap0 -0.92 0
+place_cell inv_1 xin -0.46 0
+place_cell or2_1 xphd 0.92 0
+sideways
 place_cell dfxtp_1 xff 3.22 0
 place_cell inv_4 xdrv1 10.58 0
 place_cell tapvpwrvgnd_1 xtap1 12.88 0
 
 puts "outdrv: placing the delay inverters and the pad stage"
-place_device nfet_01v8 MND1 0 -2.59 w 0.42 l 3.5 nf 1
+place_device nfet_01v8 MND1 0 -2.59 w 0.42 l 3.2 nf 1
 place_device nfet_01v8 MND2 6 -2.59 w 0.42 l 3.5 nf 1
-place_device pfet_01v8 MPD1 0 3.4 w 1 l 3.5 nf 1
+place_device pfet_01v8 MPD1 0 3.4 w 1 l 3.2 nf 1
 place_device pfet_01v8 MPD2 6 3.4 w 1 l 3.5 nf 1
 place_device nfet_01v8 MN1 12 -6.17 w 4 l 0.15 nf 8
 place_device pfet_01v8 MP1 12 3.4 w 4 l 0.15 nf 16
@@ -73,38 +74,43 @@ rect nwell -0.265 2.835 21.085 9.325
 
 puts "outdrv: wiring the delay chain"
 # Feed PH1E to the input inverter
-via 0.945 1.195 li m1
-rect metal1 -0.6 1.035 1.105 1.355
+via 0.025 1.195 li m1
+rect metal1 -1.52 1.035 0.185 1.355
 
 # Wire D_0 to the first long inverter
-via 1.42 1.2 li m2
+via 0.5 1.2 li m2
+rect metal2 0.34 1.04 1.52 1.36
 via 1.42 -1.11 m1 m2
 via 1.42 3.91 m1 m2
 rect metal2 1.32 -1.11 1.52 3.91
 
 # Wire D_1 to the second long inverter
-via 4.36 -1.595 m1 m2
-via 4.36 4.73 m1 m2
-rect metal2 4.26 -1.595 4.46 4.73
-via 4.36 2.0 m2 m3
+via 4.06 -1.595 m1 m2
+via 4.06 4.73 m1 m2
+rect metal2 3.96 -1.595 4.16 4.73
+via 4.06 2.0 m2 m3
 via 7.6 -1.11 m1 m2
 via 7.6 3.91 m1 m2
 rect metal2 7.5 -1.11 7.7 3.91
 via 7.6 2.0 m2 m3
-rect metal3 4.36 1.83 7.6 2.17
+rect metal3 1.91 1.83 7.6 2.17
 
-# Wire D_2 to the edge buffer
+# Wire D_2 to the pulse gate
 via 6.57 -1.595 m1 m2
 via 6.57 4.73 m1 m2
 rect metal2 6.47 -1.595 6.67 4.73
 via 6.57 1.17 m2 m3
-via 2.115 1.17 li m3
-rect metal3 2.115 1.0 6.57 1.34
+rect metal3 2.7 1.0 6.57 1.34
+via 2.9 0.95 li m3
+
+# Wire D_1 to the pulse gate
+via 2.08 0.95 li m3
+rect metal3 1.91 0.95 2.25 2.17
 
 # Clock the flop from PHD
-via 3.045 1.2 li m1
-via 3.485 1.2 li m1
-rect metal1 2.885 1.04 3.645 1.36
+via 1.2 1.45 li m1
+via 3.485 1.45 li m1
+rect metal1 1.04 1.29 3.645 1.61
 
 # Bring Y to the flop
 via 4.78 0.9 li m2
@@ -174,12 +180,12 @@ rect metal3 11.8 2.72 12.2 6.23
 rect metal3 11.8 -3.385 12.2 0
 
 puts "outdrv: labelling the ports"
-rect metal1 -0.6 2.48 0.6 2.96
-rect metal1 -0.6 -0.24 0.6 0.24
-port_label VDD metal1 -0.3 2.72 1
-port_label VSS metal1 -0.3 0 2
+rect metal1 -1.52 2.48 -0.32 2.96
+rect metal1 -1.52 -0.24 -0.32 0.24
+port_label VDD metal1 -1.22 2.72 1
+port_label VSS metal1 -1.22 0 2
 port_label Y metal2 4.78 0.9 3
-port_label PH1E metal1 -0.45 1.195 4
+port_label PH1E metal1 -1.37 1.195 4
 port_label DOUT metal2 19.6 1.4 5
 
 puts "outdrv: checking"

@@ -18,8 +18,8 @@ C {sky130_stdcells/inv_1.sym} -740 0 0 0 {name=xin VGND=VSS VNB=VSS VPB=VDD VPWR
 N -700 0 -620 0 {lab=D_0}
 C {devices/lab_pin.sym} -660 0 0 0 {name=l3 sig_type=std_logic lab=D_0}
 T {small load on PH1E} -800 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -560 -70 0 0 {name=MPD1 L=3.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -560 70 0 0 {name=MND1 L=3.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -560 -70 0 0 {name=MPD1 L=3.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -560 70 0 0 {name=MND1 L=3.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -620 0 -600 0 {lab=D_0}
 N -600 0 -600 -70 {lab=D_0}
 N -600 -70 -580 -70 {lab=D_0}
@@ -38,9 +38,9 @@ N -510 70 -510 140 {lab=VSS}
 N -540 140 -510 140 {lab=VSS}
 N -500 0 -460 0 {lab=D_1}
 C {devices/lab_pin.sym} -480 0 0 0 {name=l6 sig_type=std_logic lab=D_1}
-T {L = 3.5 um, self-loaded by the next gate:} -620 190 0 0 0.25 0.25 {}
-T {about 2.7 ns per stage at tt, 4 ns or more} -620 215 0 0 0.25 0.25 {}
-T {from PH1E to DOUT at ff_cold, 15 ns or less at ss_cold} -620 240 0 0 0.25 0.25 {}
+T {L = 3.2 um, then 3.5 um, each loaded by the next gate:} -620 190 0 0 0.25 0.25 {}
+T {4 ns or more from PH1E to DOUT at ff_cold,} -620 215 0 0 0.25 0.25 {}
+T {15 ns or less at ss_hot} -620 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -70 0 0 {name=MPD2 L=3.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -400 70 0 0 {name=MND2 L=3.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -460 0 -440 0 {lab=D_1}
@@ -59,15 +59,22 @@ N -380 100 -380 160 {lab=VSS}
 N -380 70 -350 70 {lab=VSS}
 N -350 70 -350 140 {lab=VSS}
 N -380 140 -350 140 {lab=VSS}
-N -340 0 -300 0 {lab=D_2}
-C {devices/lab_pin.sym} -320 0 0 0 {name=l9 sig_type=std_logic lab=D_2}
+N -340 0 -330 0 {lab=D_2}
+N -330 0 -330 20 {lab=D_2}
+N -330 20 -300 20 {lab=D_2}
+C {devices/lab_pin.sym} -340 0 0 0 {name=l9 sig_type=std_logic lab=D_2}
+N -470 0 -470 -120 {lab=D_1}
+N -470 -120 -320 -120 {lab=D_1}
+N -320 -120 -320 -20 {lab=D_1}
+N -320 -20 -300 -20 {lab=D_1}
 T {PMOS 1 um wide to balance the two edges} -360 -200 0 0 0.25 0.25 {}
-C {sky130_stdcells/buf_1.sym} -260 0 0 0 {name=xphd VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-N -220 0 -100 0 {lab=PHD}
+C {sky130_stdcells/or2_1.sym} -240 0 0 0 {name=xphd VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+N -180 0 -100 0 {lab=PHD}
 N -100 0 -100 -10 {lab=PHD}
 N -100 -10 -90 -10 {lab=PHD}
 C {devices/lab_pin.sym} -160 0 0 0 {name=l10 sig_type=std_logic lab=PHD}
-T {sharp clock edge for the flop} -310 -60 0 0 0.25 0.25 {}
+T {PHD is low only from the fall of D_1 to the rise of D_2,} -300 90 0 0 0.25 0.25 {}
+T {so the flop switches only just after the sampling edge} -300 115 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfxtp_1.sym} 0 0 0 0 {name=xff VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 N -200 70 -120 70 {lab=Y}
 N -120 70 -120 10 {lab=Y}
