@@ -106,13 +106,14 @@ proc draw_phase {n} {
         place_cell buf_2 xcmp 17.94
         place_cell tapvpwrvgnd_1 xtap1c 19.78
     } else {
-        place_cell inv_1 xl2n 17.94
-        place_cell and2_2 xdp 19.32
-        place_cell nand2_2 xdpb 22.08
-        place_cell tapvpwrvgnd_1 xtap2c 24.38
-        place_cell nor2_2 xdn 24.84
-        place_cell or2_2 xdnb 27.14
-        place_cell tapvpwrvgnd_1 xtap2d 29.44
+        place_cell dlygate4sd3_1 xl2d 17.94
+        place_cell inv_1 xl2n 21.62
+        place_cell and2_2 xdp 23.0
+        place_cell nand2_2 xdpb 25.76
+        place_cell tapvpwrvgnd_1 xtap2c 28.06
+        place_cell nor2_2 xdn 28.52
+        place_cell or2_2 xdnb 30.82
+        place_cell tapvpwrvgnd_1 xtap2d 33.12
     }
 
     puts "clkgen: placing the RC sections of phase $n"
@@ -163,12 +164,11 @@ proc draw_phase {n} {
     # Wire L to the late drivers and their loads
     via 7.185 1.2 li m1
     via 13.16 1.195 li m1
-    via 16.1 1.2 li m1
-    if {$n == 1} { set loads {18.2} } else { set loads {18.39 19.6 23.47} }
+    if {$n == 1} { set loads {16.1 18.2} } else { set loads {18.37} }
     foreach x $loads { via $x 1.2 li m1 }
     set last [lindex $loads end]
     rect metal1 7.025 1.85 [expr {$last + 0.16}] 2.15
-    foreach x [concat {7.185 13.16 16.1} $loads] { rect metal1 [expr {$x - 0.16}] 1.2 [expr {$x + 0.16}] 2.15 }
+    foreach x [concat {7.185 13.16} $loads] { rect metal1 [expr {$x - 0.16}] 1.2 [expr {$x + 0.16}] 2.15 }
 
     # Bring the phase outputs up alike
     foreach x {9.14 12.16 17.68} { via $x 1.2 li m2 }
@@ -227,19 +227,26 @@ via 1.0 0.6 m1 m2
 rect metal2 0.9 0.6 1.1 3.44
 via 1.0 3.44 m1 m2
 
+# Wire L2D from the delay gate to PH2B's driver and the DAC gates
+foreach x {16.1 21.4 22.07 23.28 27.15} {
+    via $x 4.24 li m2
+    rect metal2 [expr {$x - 0.1}] 3.29 [expr {$x + 0.1}] 4.24
+}
+rect metal2 16.0 3.29 27.25 3.59
+
 # Wire Y to the DAC gates
-foreach {x y} {20.49 4.24 22.55 4.24 26.2 4.265 27.39 4.3} { via $x $y li m3 }
-rect metal3 20.29 4.04 27.59 4.5
+foreach {x y} {24.17 4.24 26.23 4.24 29.88 4.265 31.07 4.3} { via $x $y li m3 }
+rect metal3 23.97 4.04 31.27 4.5
 
 # Wire L2N to the DN gates
-via 18.905 4.24 li m1
-via 25.29 4.265 li m1
-via 28.21 4.3 li m1
-rect metal1 18.745 4.69 28.37 4.99
-foreach x {18.905 25.29 28.21} { rect metal1 [expr {$x - 0.16}] 4.08 [expr {$x + 0.16}] 4.99 }
+via 22.585 4.24 li m1
+via 28.97 4.265 li m1
+via 31.89 4.3 li m1
+rect metal1 22.425 4.69 32.05 4.99
+foreach x {22.585 28.97 31.89} { rect metal1 [expr {$x - 0.16}] 4.08 [expr {$x + 0.16}] 4.99 }
 
 # Bring up the DAC and strobe outputs
-foreach {x y} {19.17 1.2 21.41 4.24 24.155 4.24 26.87 4.27 29.14 4.24} { via $x $y li m2 }
+foreach {x y} {19.17 1.2 25.09 4.24 27.835 4.24 30.55 4.27 32.82 4.24} { via $x $y li m2 }
 
 # Join both VGND rails at the right
 rect metal2 35.5 -0.35 35.9 5.79
@@ -252,7 +259,7 @@ rect metal1 0 2.48 0.6 2.96
 port_label VDD metal1 0.3 2.72 1
 port_label VSS metal1 0.3 -0.35 2
 port_label CLK metal2 1.57 1.17 3
-port_label Y metal3 24.0 4.27 4
+port_label Y metal3 27.68 4.27 4
 port_label PH1 metal2 14.66 1.2 5
 port_label PH1B metal2 17.68 1.2 6
 port_label PH1E metal2 9.14 1.2 7
@@ -262,10 +269,10 @@ port_label PH2B metal2 17.68 4.24 10
 port_label PH2E metal2 9.14 4.24 11
 port_label PH2EB metal2 12.16 4.24 12
 port_label CMP metal2 19.17 1.2 13
-port_label DP metal2 21.41 4.24 14
-port_label DPB metal2 24.155 4.24 15
-port_label DN metal2 26.87 4.27 16
-port_label DNB metal2 29.14 4.24 17
+port_label DP metal2 25.09 4.24 14
+port_label DPB metal2 27.835 4.24 15
+port_label DN metal2 30.55 4.27 16
+port_label DNB metal2 32.82 4.24 17
 
 puts "clkgen: checking"
 select top cell

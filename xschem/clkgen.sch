@@ -192,19 +192,25 @@ N 670 300 700 300 {lab=L2}
 C {sky130_stdcells/buf_4.sym} 740 300 0 0 {name=xp2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {drives top-plate gates of both integrators} 990 290 0 0 0.25 0.25 {}
 N 780 300 900 300 {lab=PH2}
-N 670 300 670 360 {lab=L2}
-N 670 360 700 360 {lab=L2}
 C {sky130_stdcells/inv_4.sym} 740 360 0 0 {name=xpb2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {complement for transmission gates} 990 350 0 0 0.25 0.25 {}
 N 780 360 900 360 {lab=PH2B}
 N 670 300 670 240 {lab=L2}
-N 670 240 1000 240 {lab=L2}
-N 1000 240 1000 180 {lab=L2}
-N 1000 180 1000 60 {lab=L2}
-N 1000 180 1080 180 {lab=L2}
-N 1000 60 1080 60 {lab=L2}
-N 1000 240 1000 600 {lab=L2}
-N 1000 600 1020 600 {lab=L2}
+N 670 240 760 240 {lab=L2}
+C {sky130_stdcells/dlygate4sd3_1.sym} 800 240 0 0 {name=xl2d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {holds PH2B and the DAC gates 0.25 to 1 ns after PH2,} 600 150 0 0 0.25 0.25 {}
+T {so the summing switches open first on quiet rails} 600 175 0 0 0.25 0.25 {}
+N 840 240 1000 240 {lab=L2D}
+C {devices/lab_pin.sym} 920 240 0 0 {name=l31 sig_type=std_logic lab=L2D}
+N 1000 240 1000 180 {lab=L2D}
+N 1000 180 1000 60 {lab=L2D}
+N 1000 180 1080 180 {lab=L2D}
+N 1000 60 1080 60 {lab=L2D}
+N 1000 240 1000 600 {lab=L2D}
+N 1000 600 1020 600 {lab=L2D}
+N 1000 420 690 420 {lab=L2D}
+N 690 420 690 360 {lab=L2D}
+N 690 360 700 360 {lab=L2D}
 C {sky130_stdcells/inv_1.sym} 1060 600 0 0 {name=xl2n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {inverted late phase 2 for DN} 1000 650 0 0 0.25 0.25 {}
 N 1100 600 1140 600 {lab=L2N}
