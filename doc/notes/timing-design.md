@@ -2,7 +2,7 @@
 
 ## Clock phases (clkgen)
 
-Two cross-coupled nor2 gates start the phases from CLK and its complement. Each phase waits for the other's late output to fall, then passes an RC section (30 kohm of res_high_po_0p35 into 0.2 pF of cap_mim_m3_1) and a buf_1, which set the non-overlap. The early phase (PH1E, PH2E) is taken there and the late phase (PH1, PH2) after a second, smaller RC section (10 kohm, 0.1 pF) and buf_1, so the early phase falls first. The first cut used chains of dlygate4sd3_1 cells here, which made the whole circuit too slow to simulate (see the note on the converter's run time). buf_4 and inv_4 cells drive the true and complement outputs. CMP is a buf_2 copy of the late PH1, and DP, DPB, DN and DNB gate the late PH2 with Y (and2, nand2, nor2 and or2 cells). Each output carries a 20 fF wire-load estimate.
+Two cross-coupled nor2 gates start the phases from CLK and its complement. Each phase waits for the other's late output to fall, then passes an RC section (30 kohm of res_high_po_0p35 into 0.2 pF of cap_mim_m3_1) and a buf_1, which set the non-overlap. The early phase (PH1E, PH2E) is taken there and the late phase (PH1, PH2) after a second, smaller RC section (10 kohm, 0.1 pF) and buf_1, so the early phase falls first. The first cut used chains of dlygate4sd3_1 cells here, which made the whole circuit too slow to simulate (see the note on the converter's run time). buf_4 and inv_4 cells drive the true and complement outputs. CMP is a buf_2 copy of the late PH1, and DP, DPB, DN and DNB gate a delayed copy of the late PH2 with Y (and2, nand2, nor2 and or2 cells). The copy comes from a dlygate4sd3_1 and also drives PH2B, so that at the end of PH2 the summing switches open before the DAC switches and PH2B's driver add their currents (see the note on sampling isolation at ff_cold). Each output carries a 20 fF wire-load estimate.
 
 ## Comparator
 
@@ -10,7 +10,7 @@ The comparator is a double-tail latch. Its input stage is an NMOS pair (2/0.5) o
 
 ## Output driver (outdrv)
 
-An inv_1 turns the falling PH1E into a rising edge with little load on PH1E. Two long-channel inverters (nfet_01v8 0.42/3.5, pfet_01v8 1/3.5, each loaded by the next gate) delay it, and a buf_1 restores a sharp edge as PHD. A dfxtp_1 takes Y on the rising PHD. An inv_4 drives the pad stage, a 64/0.15 PMOS and 32/0.15 NMOS pair, which gives a 1 to 2 ns edge into the pad and the 20 pF board load. The delay follows the MOSFET corners alone and is 5.2 ns or more at ff_cold and 11.1 ns or less at ss_cold (see the note on the delay chain).
+An inv_1 turns the falling PH1E into a rising edge with little load on PH1E. Two long-channel inverters (nfet_01v8 0.42/3.5, pfet_01v8 1/3.5, each loaded by the next gate) delay it, and an or2_1 of the first and second stage outputs gives PHD, which is low only from the first stage's edge to the second's after each fall of PH1E. A dfxtp_1 takes Y on the rising PHD, and its master is open only during that short low pulse. An inv_4 drives the pad stage, a 64/0.15 PMOS and 32/0.15 NMOS pair, which gives a 1 to 2 ns edge into the pad and the 20 pF board load. The delay follows the MOSFET corners alone and is 5.2 ns or more at ff_cold and 11.1 ns or less at ss_cold (see the note on the delay chain).
 
 ## Decoupling (decap)
 
