@@ -18,3 +18,7 @@ The channel length was chosen from a trial copy of the driver at ff_cold and ss_
 | ss_hot | 9.01 | 11.72 to 12.28 | 52571 | 0.6 |
 
 The window is 4 ns or more at ff_cold and 15 ns or less at ss_cold. ss_hot, which the window does not name, is the slowest corner. The isolation bench counts the edges of PHD and DOUT in each cycle on the shared, bouncing rails and fails on a doubled or missing edge; there, with the whole core on the rails, the least edge delay is 5.15 ns at ff_cold, 7.79 ns at tt, 9.77 ns at ss_cold and 11.61 ns at ss_hot (see the note on the isolation run time). Mismatch samples of outdrv_check were not run.
+
+## Pulse clock
+
+An or2_1 of D_1 and D_2 has since replaced the buf_1, so PHD is a low pulse just after each fall of PH1E, and the first stage is 3.2 um long (see the note on sampling isolation at ff_cold). outdrv_check on the extracted driver at commit fede81c reads 6.06 to 6.39 ns at ff_cold and 14.13 to 14.44 ns at ss_hot, against 6.32 to 6.64 ns and 14.67 to 14.97 ns before.
