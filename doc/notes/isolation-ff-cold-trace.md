@@ -51,7 +51,7 @@ Both cells were drawn (commits fede81c and 284419f) and each passes its own conf
 | isolation, commit 284419f | ff_cold | 5.49 | 6.05 | 379.6 | 0.013 | 32.60 |
 | isolation, commit 284419f | tt | 3.02 | 9.25 | 376.4 | 0.004 | 28.67 |
 
-Before the change the same bench read 26.07 uV at ff_cold and 16.53 uV at tt (CI run of commit 8f5c68a for tt, the trace copy of ddb2424 for ff_cold). ss_hot and ss_cold, and the four mismatch samples at tt, were not run on the drawn design. On the same commit outdrv_check reads 6.06 to 6.39 ns at ff_cold and 14.13 to 14.44 ns at ss_hot, and comparator_check reads 0 wrong decisions and 4.77 ns at ff_cold.
+Before the change the same bench read 26.07 uV at ff_cold and 16.53 uV at tt (CI run of commit 8f5c68a for tt, the trace copy of ddb2424 for ff_cold). ss_hot and ss_cold, and the four mismatch samples at tt, were not run on the drawn design. On the same commit outdrv_check reads 6.06 to 6.39 ns at ff_cold and 14.13 to 14.44 ns at ss_hot, and comparator_check reads 0 wrong decisions with 4.77 ns at ff_cold and 8.29 ns at ss_hot.
 
 The trace copy of the drawn design at ff_cold reads 5.488 uV, the same as the bench. The step at the PH2-to-PH1 transition in the cycle at 602 ns is now -4.45 uV when settled (-14.9 uV before), so it is smaller but not gone. The differences below are taken where PH1E crosses the middle on its fall and where PH2 crosses it on its fall, in the cycles where DOUT is high in the toggling run.
 
