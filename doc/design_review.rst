@@ -402,10 +402,18 @@ listed in the pending list under that part.
        -18.4 uV at the PH2-to-PH1 transition only in cycles where the
        driver's flop holds different data in the two runs.
      - high
-     - Not made yet. Every driver event must move into the quiet window
-       after the sampling edge.
-     - isolation_charge at every corner on the extracted core, listed in the
-       pending list with its best figure.
+     - The driver's flop is clocked by a short low pulse (an or2 of two
+       taps of its delay chain) that ends just after the sampling edge, so
+       it does nothing at the PH2-to-PH1 transition. A copy of the
+       isolation deck with int1's nodes saved showed that the flop's second
+       edge carried only about 1.7 uV of the step: the rest came from the
+       DAC gates and PH2B switching with PH2's fall on rails whose bounce
+       depends on DOUT's level. clkgen now drives PH2B and the DAC gates
+       from a delayed copy of the late phase 2, so int1's summing switches
+       open first (note "Sampling isolation at ff_cold: trace and mends").
+     - isolation at ff_cold and tt on the extracted core (charge difference
+       26.07 to 5.49 uV at ff_cold, 16.53 to 3.02 uV at tt, from the note's
+       runs), and the four isolation rows at every corner in CI.
    * - 33
      - The stretch row was shown as met at 10 dB
      - The README's table marked supply_rejection met at 10.36 dB against
@@ -496,7 +504,11 @@ listed in the pending list under that part.
        to 64.3 dB for the model on the same stimulus, with the first bin
        near -50 dBc from any start.
      - high
-     - Not made yet. The drift must be found, with MIC and the preamp
-       outputs saved in the long record.
+     - Not made yet. G1's clamps are now stacks of six minimum diodes each
+       way, so the unequal stacks that could rectify the die's bounce are
+       gone, but the long record that would show whether the drift remains
+       needs about five and a half hours at tt and has not been run. The
+       converter's own 320-cycle waves (CI of ddb2424) are too short to fit
+       a drift of 1 V/s beside the 10 kHz tone.
      - The long record beside the model on the same stimulus, listed in
        the pending list as converter_long.
