@@ -11,6 +11,7 @@ FULL_SCALE = 0.4
 SINC_LENGTH = 16
 RECORD = 256
 RESOLUTION = 1e-3
+PREAMP_LEAD = 3e-9
 COLUMNS = ("time", "dout", "outp", "outn", "mic", "int1p", "int1n", "int2p", "int2n", "y", "cmp")
 DESIGN = {
     "int1_vin": 0.5,
@@ -154,12 +155,20 @@ def measure(waves, period, clock_delay, cycles, vdd, preamp_lead):
     return figures
 
 
+def figure_line(name, value):
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    if abs(value) < 0.01:
+        return f"{name} = {value:.4e}"
+    return f"{name} = {value:.4f}"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--period", type=float, default=390.625e-9)
     parser.add_argument("--clock-delay", type=float, required=True)
     parser.add_argument("--cycles", type=int, default=320)
-    parser.add_argument("--preamp-lead", type=float, default=3e-9)
+    parser.add_argument("--preamp-lead", type=float, default=PREAMP_LEAD)
     parser.add_argument("--file", default="converter_waves.txt")
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -174,12 +183,7 @@ def main():
         print(f"converter_post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        elif abs(value) < 0.01:
-            print(f"{name} = {value:.4e}")
-        else:
-            print(f"{name} = {value:.4f}")
+        print(figure_line(name, value))
     return 0
 
 

@@ -13,6 +13,7 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # What each bench simulates, as the datasheet marks it
 SOURCES = {
     "converter": "extracted core, schematic preamp",
+    "converter.model_err_db": "model against extracted core, schematic preamp",
     "startup": "extracted core, schematic preamp",
     "isolation": "extracted core, schematic preamp",
     "comparator_check": "extracted",
@@ -110,7 +111,9 @@ def status_of(name, spec, values, pending):
 
 
 def source_of(spec, sources):
-    """What the row's bench simulates, from the bench part of its figure."""
+    """What the row's figure or its bench simulates."""
+    if spec["figure"] in sources:
+        return sources[spec["figure"]]
     bench = spec["figure"].split(".")[0]
     if bench not in sources:
         raise ValueError(f"row {spec['name']}: no source is known for bench {bench}")

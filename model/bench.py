@@ -93,13 +93,13 @@ class Model:
         if result.returncode != 0:
             raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
 
-    def run(self, params, name, amplitude=0.0, frequency=1e3, cycles=LENGTH, settle=SETTLE):
+    def run(self, params, name, amplitude=0.0, frequency=1e3, cycles=LENGTH, settle=SETTLE, onset=0.0):
         extract.write_params(self.params_path, params, "model/bench.py for the run " + name)
         bits = os.path.join(self.folder, f"bits_{name}.txt")
         if os.path.exists(bits):
             os.remove(bits)
         command = ["vvp", "-n", self.binary, f"+amplitude={amplitude:.9g}", f"+frequency={frequency:.9g}",
-                   f"+cycles={cycles}", f"+settle={settle}", f"+out={bits}"]
+                   f"+cycles={cycles}", f"+settle={settle}", f"+onset={onset:.9g}", f"+out={bits}"]
         result = subprocess.run(command, capture_output=True, text=True, timeout=600)
         output = result.stdout + result.stderr
         if result.returncode != 0 or "FATAL" in output.upper() or "ERROR" in output.upper():

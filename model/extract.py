@@ -351,6 +351,12 @@ def comparator_decisions(text):
 
 # Block runs
 
+GAIN_CONTROL = """
+ac dec 20 100 10meg
+let preamp_gain = (v(OUTP) - v(OUTN)) / v(MIC)
+wrdata preamp_gain.txt preamp_gain
+"""
+
 PREAMP_CONTROL = """
 * input-referred spectra, amplifier alone and with the junctions, on noise1's frequency scale
 setplot noise1
@@ -361,10 +367,7 @@ wrdata preamp_spectra.txt amplifier_in whole_in
 * gain and pole, junction resistors out again
 alter Rjp = 1e18
 alter Rjn = 1e18
-ac dec 20 100 10meg
-let preamp_gain = (v(OUTP) - v(OUTN)) / v(MIC)
-wrdata preamp_gain.txt preamp_gain
-
+{gain}
 * supply path at the square wave's fundamental, into the output and the references
 alter Vsrc acmag=0
 alter Vdd acmag=1
@@ -385,6 +388,28 @@ print dac_level
 
 .endc
 """
+
+LINEAR_PREAMP_CONTROL = """
+.control
+set num_threads=1
+
+* DAC levels from the references under their load
+op
+let dac_level = v(VREFP) - v(VREFN)
+print dac_level
+
+* gain and pole
+{gain}
+* capsule onto MIC at the tone
+ac lin 1 {tone_hz} {tone_hz}
+let mic_transfer = mag(v(MIC) / v(SOURCE))
+print mic_transfer
+.endc
+"""
+
+# The converter bench drives MIC from the capsule with no pad between them
+NO_MIC_PAD = [(r"^xcap SOURCE MIC_BOARD capsule$", "xcap SOURCE MIC capsule"),
+              (r"^xpmic MIC_BOARD MIC pad$", "* no MIC pad, as in the converter bench")]
 
 SAMPLED_NOISE_CONTROL = """
 * Differential voltage across each Ci, which holds the charge that PH2 leaves behind
@@ -447,14 +472,8 @@ def stair_source(inputs, period=390.625e-9, delay=0.5e-6):
     return "Vdiff diff 0 pwl(" + "\n+ ".join(points) + ")"
 
 
-def extract(header, netlist, folder, temperature):
-    """Run the block decks and return the model's parameters and the figures behind them."""
-    with open(netlist) as handle:
-        netlist_text = handle.read()
-    views = cell_views(netlist_text)
-    info = {}
-
-    # Capacitors: the MIM value of each size at this corner, then the plates in the netlist
+def capacitor_ratios(header, netlist_text, views, folder, info):
+    """Each integrator capacitor at the corner: MIM values of each size, then the plates."""
     sizes = mim_sizes(netlist_text)
     lines = ["MIM values at the corner", f".include {header}"]
     for k, (w, l) in enumerate(sizes):
@@ -470,9 +489,111 @@ def extract(header, netlist, folder, temperature):
     caps = plate_capacitances(netlist_text, unit)
     for name, value in caps.items():
         info[f"{name}_ff"] = (value * 1e15, views[PLATES[name][0]])
+    return caps
+
+
+def preamp_response(folder, info, preamp_view):
+    """Gain at 1 kHz and pole of the AC run that the preamp deck wrote."""
+    response = read_columns(os.path.join(folder, "preamp_gain.txt"), 3)
+    gain_curve = response[:, 1] + 1j * response[:, 2]
+    gain = float(np.interp(1e3, response[:, 0], np.abs(gain_curve)))
+    pole = pole_frequency(response[:, 0], gain_curve)
+    info["preamp_gain_db"] = (20 * math.log10(gain), preamp_view)
+    info["preamp_pole_khz"] = (pole / 1e3, preamp_view)
+    return gain, pole
+
+
+def ota_figures(header, netlist, folder, views, info):
+    """DC gain of the OTA and the crossover of each integrator's loop in PH2 under its load."""
+    output = run_ngspice("ota_gain", compose("ota_gain", None, header, netlist), folder)
+    ota_gain = 10 ** (figures(output, ["dc_gain_db"])["dc_gain_db"] / 20)
+    output = run_ngspice("stability", compose("stability", None, header, netlist), folder)
+    crossover = figures(output, ["fc_mhz_ota1_dm_ph2", "fc_mhz_ota2_dm_ph2"])
+    info["ota_gain_db"] = (20 * math.log10(ota_gain), views["ota"])
+    info["ota1_crossover_mhz"] = (crossover["fc_mhz_ota1_dm_ph2"], views["ota"])
+    info["ota2_crossover_mhz"] = (crossover["fc_mhz_ota2_dm_ph2"], views["ota"])
+    return ota_gain, crossover["fc_mhz_ota1_dm_ph2"] * 1e6, crossover["fc_mhz_ota2_dm_ph2"] * 1e6
+
+
+def comparator_figures(header, netlist, folder, views, info):
+    """Offset and hysteresis from a staircase up and down."""
+    inputs = staircase()
+    control = COMPARATOR_CONTROL.format(cycles=len(inputs))
+    deck = compose("comparator_small", control, header, netlist,
+                   edits=[(r"^Vdiff diff 0 pwl\((?s:.*?)\)\n", stair_source(inputs) + "\n")])
+    output = run_ngspice("comparator", deck, folder)
+    measured, decisions = comparator_decisions(output)
+    if any(abs(a - b) > 1e-6 for a, b in zip(measured, inputs)):
+        raise ExtractError("the comparator deck read other inputs than the staircase")
+    offset, hysteresis = thresholds(inputs, [int(d) for d in decisions])
+    info["comparator_offset_uv"] = (offset * 1e6, views["comparator"])
+    info["comparator_hysteresis_uv"] = (hysteresis * 1e6, views["comparator"])
+    return offset, hysteresis
+
+
+def loop_params(caps, preamp, otas, comparator, dac_level, terms):
+    """The model's parameter list from the block figures, with the noise, distortion and
+    supply terms given apart."""
+    gain, pole = preamp
+    ota_gain, crossover1, crossover2 = otas
+    offset, hysteresis = comparator
+    params = {
+        "sample_rate_hz": SAMPLE_RATE,
+        "preamp_gain": gain,
+        "preamp_pole_hz": pole,
+        "preamp_k2": terms["preamp_k2"],
+        "preamp_k3": terms["preamp_k3"],
+        "preamp_white_v2_hz": terms["preamp_white_v2_hz"],
+        "preamp_flicker_v2": terms["preamp_flicker_v2"],
+        "preamp_junction_v2_hz": terms["preamp_junction_v2_hz"],
+        "supply_gain": terms["supply_gain"],
+        "reference_gain": terms["reference_gain"],
+        "supply_vpp": 0.0,
+        "supply_hz": SUPPLY_HZ,
+        "cs1_ci1": caps["cs1"] / caps["ci1"],
+        "cr_ci1": caps["cr"] / caps["ci1"],
+        "cs2_ci2": caps["cs2"] / caps["ci2"],
+        "cd2_ci2": caps["cd2"] / caps["ci2"],
+        "ota1_gain": ota_gain,
+        "ota2_gain": ota_gain,
+        "ota1_crossover_hz": crossover1,
+        "ota2_crossover_hz": crossover2,
+        "transfer_s": TRANSFER_S,
+        "int1_noise_v2": terms["int1_noise_v2"],
+        "int2_noise_v2": terms["int2_noise_v2"],
+        "comparator_offset_v": offset,
+        "comparator_hysteresis_v": hysteresis,
+        "dac_level_v": dac_level,
+        "noise_on": terms["noise_on"],
+    }
+    return params
+
+
+# Terms that the converter's model run leaves at zero
+QUIET_TERMS = {
+    "preamp_k2": 0.0,
+    "preamp_k3": 0.0,
+    "preamp_white_v2_hz": 0.0,
+    "preamp_flicker_v2": 0.0,
+    "preamp_junction_v2_hz": 0.0,
+    "supply_gain": 0.0,
+    "reference_gain": 0.0,
+    "int1_noise_v2": 0.0,
+    "int2_noise_v2": 0.0,
+    "noise_on": 0.0,
+}
+
+
+def extract(header, netlist, folder, temperature):
+    """Run the block decks and return the model's parameters and the figures behind them."""
+    with open(netlist) as handle:
+        netlist_text = handle.read()
+    views = cell_views(netlist_text)
+    info = {}
+    caps = capacitor_ratios(header, netlist_text, views, folder, info)
 
     # Preamp: noise, gain, pole, supply path, distortion
-    control = PREAMP_CONTROL.format(supply_hz=SUPPLY_HZ)
+    control = PREAMP_CONTROL.format(supply_hz=SUPPLY_HZ, gain=GAIN_CONTROL.strip() + "\n")
     deck = compose("preamp_noise", None, header, netlist, edits=[(r"^\.endc\s*$", control.strip() + "\n")])
     output = run_ngspice("preamp", deck, folder)
     printed = figures(output, ["vn_uvrms", "vn_amp_uvrms", "vn_junction_uvrms", "supply_re", "supply_im",
@@ -485,13 +606,7 @@ def extract(header, netlist, folder, temperature):
     fitted = integrated_rms(frequency, white + flicker / frequency + junction / frequency ** 2)
     info["preamp_noise_uvrms"] = (printed["vn_uvrms"], preamp_view)
     info["preamp_noise_fitted_uvrms"] = (fitted * 1e6, preamp_view + " spectrum, as the model's generators fit it")
-
-    response = read_columns(os.path.join(folder, "preamp_gain.txt"), 3)
-    gain_curve = response[:, 1] + 1j * response[:, 2]
-    gain = float(np.interp(1e3, response[:, 0], np.abs(gain_curve)))
-    pole = pole_frequency(response[:, 0], gain_curve)
-    info["preamp_gain_db"] = (20 * math.log10(gain), preamp_view)
-    info["preamp_pole_khz"] = (pole / 1e3, preamp_view)
+    preamp = preamp_response(folder, info, preamp_view)
 
     # Distortion from the preamp's own distortion run, sampled at the falls of PH1E
     output = run_ngspice("preamp_thd", compose("preamp_thd", None, header, netlist), folder)
@@ -503,10 +618,7 @@ def extract(header, netlist, folder, temperature):
     info["preamp_hd3_dbc"] = (20 * math.log10(abs(k3) * amplitude ** 2 / 4 + 1e-30), preamp_view)
 
     # OTAs: DC gain, crossover of each loop in PH2 under its load, sampled noise in PH2
-    output = run_ngspice("ota_gain", compose("ota_gain", None, header, netlist), folder)
-    ota_gain = 10 ** (figures(output, ["dc_gain_db"])["dc_gain_db"] / 20)
-    output = run_ngspice("stability", compose("stability", None, header, netlist), folder)
-    crossover = figures(output, ["fc_mhz_ota1_dm_ph2", "fc_mhz_ota2_dm_ph2"])
+    otas = ota_figures(header, netlist, folder, views, info)
     output = run_ngspice("sampled_noise", compose("stability", SAMPLED_NOISE_CONTROL, header, netlist), folder)
     sampled = figures(output, ["int1_out_noise", "int2_out_noise"])
     kt = BOLTZMANN * (temperature + 273.15)
@@ -516,31 +628,12 @@ def extract(header, netlist, folder, temperature):
 
     # int2's DAC capacitor samples its own kT/C beside Cs2, referred here through Cs2
     int2_noise = 2 * kt * (caps["cs2"] + caps["cd2"]) / caps["cs2"] ** 2 + (sampled["int2_out_noise"] / cs2_ci2) ** 2
-    ota_view = views["ota"]
-    info["ota_gain_db"] = (20 * math.log10(ota_gain), ota_view)
-    info["ota1_crossover_mhz"] = (crossover["fc_mhz_ota1_dm_ph2"], ota_view)
-    info["ota2_crossover_mhz"] = (crossover["fc_mhz_ota2_dm_ph2"], ota_view)
     estimate = "{} of {} with the {} of the OTA, an estimate from .noise in PH2 and kT/C in PH1"
-    info["int1_noise_uvrms"] = (math.sqrt(int1_noise) * 1e6, estimate.format(views["int1_sc"], "int1_sc", ota_view))
-    info["int2_noise_uvrms"] = (math.sqrt(int2_noise) * 1e6, estimate.format(views["int2_sc"], "int2_sc", ota_view))
+    info["int1_noise_uvrms"] = (math.sqrt(int1_noise) * 1e6, estimate.format(views["int1_sc"], "int1_sc", views["ota"]))
+    info["int2_noise_uvrms"] = (math.sqrt(int2_noise) * 1e6, estimate.format(views["int2_sc"], "int2_sc", views["ota"]))
 
-    # Comparator: staircase up and down for its offset and hysteresis
-    inputs = staircase()
-    control = COMPARATOR_CONTROL.format(cycles=len(inputs))
-    deck = compose("comparator_small", control, header, netlist,
-                   edits=[(r"^Vdiff diff 0 pwl\((?s:.*?)\)\n", stair_source(inputs) + "\n")])
-    output = run_ngspice("comparator", deck, folder)
-    measured, decisions = comparator_decisions(output)
-    if any(abs(a - b) > 1e-6 for a, b in zip(measured, inputs)):
-        raise ExtractError("the comparator deck read other inputs than the staircase")
-    offset, hysteresis = thresholds(inputs, [int(d) for d in decisions])
-    info["comparator_offset_uv"] = (offset * 1e6, views["comparator"])
-    info["comparator_hysteresis_uv"] = (hysteresis * 1e6, views["comparator"])
-
-    params = {
-        "sample_rate_hz": SAMPLE_RATE,
-        "preamp_gain": gain,
-        "preamp_pole_hz": pole,
+    comparator = comparator_figures(header, netlist, folder, views, info)
+    terms = {
         "preamp_k2": k2,
         "preamp_k3": k3,
         "preamp_white_v2_hz": white,
@@ -548,25 +641,37 @@ def extract(header, netlist, folder, temperature):
         "preamp_junction_v2_hz": junction,
         "supply_gain": printed["supply_re"],
         "reference_gain": printed["reference_re"],
-        "supply_vpp": 0.0,
-        "supply_hz": SUPPLY_HZ,
-        "cs1_ci1": cs1_ci1,
-        "cr_ci1": caps["cr"] / caps["ci1"],
-        "cs2_ci2": cs2_ci2,
-        "cd2_ci2": caps["cd2"] / caps["ci2"],
-        "ota1_gain": ota_gain,
-        "ota2_gain": ota_gain,
-        "ota1_crossover_hz": crossover["fc_mhz_ota1_dm_ph2"] * 1e6,
-        "ota2_crossover_hz": crossover["fc_mhz_ota2_dm_ph2"] * 1e6,
-        "transfer_s": TRANSFER_S,
         "int1_noise_v2": int1_noise,
         "int2_noise_v2": int2_noise,
-        "comparator_offset_v": offset,
-        "comparator_hysteresis_v": hysteresis,
-        "dac_level_v": printed["dac_level"],
         "noise_on": 1.0,
     }
+    params = loop_params(caps, preamp, otas, comparator, printed["dac_level"], terms)
     return params, info
+
+
+def extract_linear(header, netlist, folder, tone_hz):
+    """The short block runs that set the model's signal path (capacitors, preamp gain and pole,
+    OTAs, comparator, DAC level), with every noise, distortion and supply term at zero.
+    Also returns the capsule's transfer onto MIC at the tone, with no MIC pad."""
+    with open(netlist) as handle:
+        netlist_text = handle.read()
+    views = cell_views(netlist_text)
+    info = {}
+    caps = capacitor_ratios(header, netlist_text, views, folder, info)
+
+    # Preamp: DAC level, gain, pole and the capsule's transfer
+    control = LINEAR_PREAMP_CONTROL.format(gain=GAIN_CONTROL.strip(), tone_hz=f"{tone_hz:.9g}")
+    deck = compose("preamp_noise", control, header, netlist, edits=NO_MIC_PAD)
+    output = run_ngspice("preamp_linear", deck, folder)
+    printed = figures(output, ["dac_level", "mic_transfer"])
+    preamp_view = " and ".join(sorted({views[cell] for cell in ("g1", "a1", "prefb")}))
+    preamp = preamp_response(folder, info, preamp_view)
+    info["mic_transfer"] = (printed["mic_transfer"], preamp_view + " preamp's input behind the capsule, no MIC pad")
+
+    otas = ota_figures(header, netlist, folder, views, info)
+    comparator = comparator_figures(header, netlist, folder, views, info)
+    params = loop_params(caps, preamp, otas, comparator, printed["dac_level"], QUIET_TERMS)
+    return params, info, printed["mic_transfer"]
 
 
 def write_params(path, params, command):

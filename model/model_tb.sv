@@ -26,13 +26,14 @@ module model_tb;
     always #(PERIOD_NS / 2) clk = ~clk;
 
     initial begin
-        real amplitude, frequency;
+        real amplitude, frequency, onset;
         int cycles, settle, fd;
         string path;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
         if (!$value$plusargs("frequency=%f", frequency)) frequency = 1e3;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 65536;
         if (!$value$plusargs("settle=%d", settle)) settle = 1024;
+        if (!$value$plusargs("onset=%f", onset)) onset = 0.0;
         if (!$value$plusargs("out=%s", path)) $fatal(1, "model_tb: give +out=FILE");
         fd = $fopen(path, "w");
         if (fd == 0) $fatal(1, "model_tb: cannot write %s", path);
@@ -41,9 +42,10 @@ module model_tb;
         repeat (2) @(negedge clk);
         reset = 0;
 
-        // Drive MIC between clock edges and record each bit after its edge
+        // Drive MIC between clock edges and record each bit after its edge. The tone
+        // starts at step onset, which need not be a whole step, and MIC is quiet before.
         for (int n = 0; n < settle + cycles; n++) begin
-            mic = amplitude * $sin(2.0 * PI * frequency * n * PERIOD_NS * 1e-9);
+            mic = n >= onset ? amplitude * $sin(2.0 * PI * frequency * (n - onset) * PERIOD_NS * 1e-9) : 0.0;
             @(posedge clk);
             @(negedge clk);
             if (n >= settle) $fwrite(fd, "%b", dout);

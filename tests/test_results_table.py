@@ -93,3 +93,13 @@ def test_every_bench_of_the_project_has_a_source():
     benches = [bench["name"] for bench in config["bench"]]
     assert benches, "the configuration lists no bench"
     assert set(benches) <= set(results_table.SOURCES)
+
+
+def test_a_figure_of_its_own_overrides_its_bench():
+    print("the converter's agreement figure compares the model with the transistors")
+    sources = {"converter": "extracted core", "converter.model_err_db": "model against extracted core"}
+    assert results_table.source_of({"name": "a", "figure": "converter.err_db"}, sources) == "extracted core"
+    assert results_table.source_of({"name": "b", "figure": "converter.model_err_db"}, sources) \
+        == "model against extracted core"
+    with pytest.raises(ValueError):
+        results_table.source_of({"name": "c", "figure": "startup.cm_err_mv"}, sources)
