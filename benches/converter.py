@@ -22,6 +22,8 @@ import spectrum  # noqa: E402
 DECK = "converter"
 WAVES = "converter_waves.txt"
 PRINTED = ("tran_points", "idd_ua", "int1_peak_mv", "int2_peak_mv")
+MEASURED = ("idd_avg", "peak_o1p", "peak_o1n", "peak_o2p", "peak_o2n")
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s+(?:from|at)=")
 MODEL_CELLS = ("g1", "a1", "prefb", "ota", "int1_sc", "int2_sc", "comparator")
 PARAM = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 SOURCE = re.compile(r"^Vsource\s+\S+\s+\S+\s+sin\(\s*0\s+\{source_amplitude\}\s+(\S+)\s+(\S+)\s*\)\s*$",
@@ -63,6 +65,26 @@ def stimulus(text):
     if abs(per_record - 1) > 1e-6:
         raise BenchError(f"the tone makes {per_record:.4f} cycles in a record of {converter_post.RECORD}, not one")
     return values
+
+
+def measures(text, names):
+    """Results of ngspice's meas lines (name = value at= or from= ...), each there once and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match and match[1].lower() in names:
+            if match[1].lower() in found:
+                raise BenchError(f"{match[1]} measured twice")
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise BenchError(f"unparsed measure line: {line.strip()}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("missing measures: " + ", ".join(missing))
+    if not all(math.isfinite(value) for value in found.values()):
+        raise BenchError("a measure is not finite")
+    return {name: found[name] for name in names}
 
 
 def model_onset(timing, lead=converter_post.PREAMP_LEAD):
@@ -198,6 +220,7 @@ def main():
     # Print the transistor figures under the names of the former deck and post script
     printed = extract.figures(output, PRINTED)
     printed["tran_points"] = int(round(printed["tran_points"]))
+    printed.update(measures(output, MEASURED))
     waves = converter_post.read_waves(os.path.join(folder, WAVES))
     measured = converter_post.measure(waves, timing["period"], timing["clock_delay"], timing["cycles"], vdd,
                                       converter_post.PREAMP_LEAD)

@@ -127,6 +127,27 @@ def test_printed_figures_of_the_transient():
                      "int1_peak_mv": pytest.approx(342.504702), "int2_peak_mv": pytest.approx(120.205)}
 
 
+def test_measures_of_the_transient():
+    print("meas results of the deck, read from an ngspice log")
+    with open(os.path.join(CASES, "transient.log")) as handle:
+        found = converter.measures(handle.read(), converter.MEASURED)
+    assert found == {"idd_avg": pytest.approx(-5.424237112e-4), "peak_o1p": pytest.approx(0.171252351),
+                     "peak_o1n": pytest.approx(0.1690183224), "peak_o2p": pytest.approx(0.0601025),
+                     "peak_o2n": pytest.approx(0.059302)}
+
+
+@pytest.mark.parametrize("edit", [("peak_o2n            =", "* peak_o2n ="),
+                                  ("=  1.690183224e-01 at", "=  0.16x at"),
+                                  ("=  -5.424237112e-04 from", "=  nan from")])
+def test_missing_or_garbled_measure_fails(edit):
+    print(f"log edited: {edit[0]!r} -> {edit[1]!r}")
+    with open(os.path.join(CASES, "transient.log")) as handle:
+        text = handle.read()
+    assert edit[0] in text
+    with pytest.raises(converter.BenchError):
+        converter.measures(text.replace(edit[0], edit[1]), converter.MEASURED)
+
+
 @pytest.mark.parametrize("name", ["transient_no_idd.log", "transient_nan.log"])
 def test_missing_or_garbled_figure_fails(name):
     print(f"log {name}")

@@ -95,6 +95,14 @@ You can run the bench at one corner and keep its parameters in model/params_CORN
 
 which calls `signoff sim signoff/mic_frontend.toml model --corner tt -j 1 --out build/signoff/model-tt`. The committed model/params_tt.txt is that file, for benches that use the model's default parameters.
 
+## Agreement with the transistors
+
+The converter bench (`python3 benches/converter.py`) runs the model beside its own transient and prints converter.model_err_db, the model's fundamental less the transistors'. While ngspice runs the 320-cycle whole-circuit deck, the bench makes the short block runs of the parameter table at the same corner: the MIM values, the preamp's AC run for its gain, pole and DAC level, the ota_gain and stability decks and the comparator's staircase. The preamp's AC run drops the MIC pad, as the converter deck does, and also gives the capsule's transfer onto MIC at the tone. The model's MIC amplitude is the converter's source amplitude times that transfer. The long block runs (the preamp's .noise, preamp_thd and the sampled noise of PH2) are left out, and their parameters are written as zero with noise_on 0, so the model runs noiseless and draws no random number. The noise and distortion terms move the fundamental by far less than the 0.3 dB window. The supply terms are zero too, because the converter has no supply ripple.
+
+The model testbench starts the tone at step onset (`+onset=`, in clock steps, 0 by default), with MIC quiet before it. The bench sets onset so that the tone starts where the converter's source starts (14 us), counted from the first rise of CLK at the converter's clock delay to the preamp sample 3 ns before each fall of CLK. A bit that the model decides in one step is read one step later, as DOUT is read at the next rise of CLK. The stream then passes the converter's sinc3 and 256-point DFT over the same last 256 cycles (benches/converter_post.py).
+
+Every transistor figure of the former deck and post script is printed under its old name. The block runs write their decks and logs into the run folder, and the model's parameters go to params.txt there. The block runs take under a minute, beside a transient of 22 to 28 minutes. The results are in the note on model agreement.
+
 ## Results
 
 The runs below carry int2's DAC capacitor of 1.1 Cs2 (see the note on the second integrator's DAC capacitor). They ran one corner each at commit 0ca2e76 with `signoff sim signoff/mic_frontend.toml model --corner CORNER -j 1`. The model/params_tt.txt of that commit comes from `make model CORNER=tt` at commit cd7a8dd, which printed the same tt figures and differs only in the order of the printed shares. In every run int1_sc, the OTA and the comparator were extracted layout, and g1, a1, prefb and int2_sc schematics. The figures with the DAC on Cs2, of commit d47cd95, are in the second column of each cell.
