@@ -106,7 +106,7 @@ def as_read(decisions):
 def level_dbfs(stream):
     """Fundamental of a +1/-1 stream through the converter's sinc3 and DFT, in dBFS."""
     level = abs(converter_post.tone(converter_post.sinc3(stream))) / converter_post.sinc3_gain(1)
-    if not level > 0:
+    if not level > 1e-6:
         raise BenchError("the stream holds no fundamental")
     return 20 * math.log10(level)
 
