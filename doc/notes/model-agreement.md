@@ -19,35 +19,42 @@ The block runs take about 40 s. The bench also prints the model's block figures 
 
 ## Results
 
-Each run used `signoff sim signoff/mic_frontend.toml converter --corner CORNER -j 1 --out build/runs/conv_CORNER` on commit 67f41cc of this branch (the deck and the model are those of 364e303, which adds only the printing of the deck's meas results). The core cells (int1_sc, ota, comparator, clkgen, outdrv) were extracted layout, and g1, a1, prefb, int2_sc and decap schematics. The machine was busy with eight to ten other simulations, so the wall times are loaded times.
+The tt run used commit 67f41cc of this branch and the ss_hot run commit 6a82e60, which differ only in the printing of the deck's meas results and in the check for a stream without a tone. Each ran `signoff sim signoff/mic_frontend.toml converter --corner CORNER -j 1 --out build/runs/conv_CORNER`. The core cells (int1_sc, ota, comparator, clkgen, outdrv) were extracted layout, and g1, a1, prefb, int2_sc and decap schematics. The machine was busy with six to ten other simulations, so the wall times are loaded times.
 
-| Figure | tt | Source |
+| Figure | tt | ss_hot | Source |
+|---|---|---|---|
+| model_err_db | +0.0205 | +0.0514 | model against extracted core, schematic preamp |
+| level_dbfs | -3.0671 | -3.1684 | extracted core, schematic preamp |
+| model_level_dbfs | -3.0466 | -3.1170 | model |
+| err_db | -0.0182 | -0.0165 | extracted core, schematic preamp |
+| mic_mvpp | 100.058 | 99.988 | extracted core, schematic preamp |
+| model_mic_mvpp | 100.033 | 99.944 | model, from the AC run's capsule transfer |
+| gain_10k_db | 15.008 | 14.911 | extracted core, schematic preamp, sampled output over MIC |
+| model_gain_10k_db | 15.024 | 14.963 | model, AC gain at 1 kHz with its pole |
+| tran_points | 231823 | 219546 | extracted core, schematic preamp |
+| idd_ua | 542.46 | 532.01 | extracted core, schematic preamp |
+| wrong_decisions | 0 | 1 | extracted core, schematic preamp |
+| Wall time of the bench | 28.4 min | 29.7 min | |
+| Block runs and model | 39 s | 42 s | |
+
+Every transistor figure equals the one of the deck bench in a CI run of the base commit ddb2424 made the same afternoon (at tt level_dbfs -3.0671, err_db -0.0182, tran_points 231823, idd_ua 542.458; at ss_hot -3.1684, -0.0165, 219546, 532.005). That CI run's converter took 32.2 minutes at tt and 28.6 at ss_hot, with six simulations of the sign-off beside it. So the command bench leaves the transient as it was, and the block runs beside it do not lengthen the bench by more than the load scatter.
+
+Each difference splits into four parts, in dB:
+
+| Part | tt | ss_hot |
 |---|---|---|
-| model_err_db | +0.0205 | model against extracted core, schematic preamp |
-| level_dbfs | -3.0671 | extracted core, schematic preamp |
-| model_level_dbfs | -3.0466 | model |
-| err_db | -0.0182 | extracted core, schematic preamp |
-| mic_mvpp, model_mic_mvpp | 100.058, 100.033 | transistors, model (AC run) |
-| gain_10k_db, model_gain_10k_db | 15.008, 15.024 | transistors sampled, model (AC run at 1 kHz and its pole) |
-| tran_points | 231823 | extracted core, schematic preamp |
-| idd_ua | 542.46 | extracted core, schematic preamp |
-| Wall time of the bench | 28.4 min | |
-| Block runs and model | 39 s | |
+| MIC amplitude, model's AC transfer against the transient | -0.002 | -0.004 |
+| Preamp gain at 10 kHz, AC run in PH1 against the sampled output of the transient | +0.016 | +0.052 |
+| Model's own conversion, its level against its own expected level | -0.012 | -0.013 |
+| Transistors' own conversion (err_db), taken out | +0.018 | +0.017 |
+| Sum, model_err_db | +0.020 | +0.051 |
 
-Every transistor figure at tt equals the one of the deck bench in a CI run of the base commit ddb2424 made the same afternoon (level_dbfs -3.0671, err_db -0.0182, tran_points 231823, idd_ua 542.458), whose converter took 32.2 minutes at tt with six simulations of the sign-off beside it. So the command bench changed nothing of the transient.
-
-The difference at tt splits into four parts, in dB:
-
-| Part | dB |
-|---|---|
-| MIC amplitude, model's AC transfer against the transient | -0.002 |
-| Preamp gain at 10 kHz, AC run in PH1 against the sampled output of the transient | +0.016 |
-| Model's own conversion, its level against its own expected level | -0.012 |
-| Transistors' own conversion (err_db), taken out | +0.018 |
-| Sum, model_err_db | +0.020 |
+The largest part is the preamp's gain, which the AC run reads above the transient's sampled output. A likely cause, not traced further here, is that the AC run holds int1_sc in PH1, while in the transient A1 recharges Cs1 from the DAC level in every PH1 and the sample keeps what is left of that step. The model leaves this kick residue out (see the note on the real-number model, Parameters), and a slower A1 at ss_hot would leave more of it. The part uses a sixth of the window at ss_hot.
 
 The model bench itself is unchanged by the split of the extraction into block functions: at tt it printed the same parameter file as the CI run of the base commit, and sndr_db 67.54, sqnr_m6_db 74.48, sqnr_m4_db 75.50, sqnr_m3_db 75.49 and psr_db 52.06 (`signoff sim signoff/mic_frontend.toml model --corner tt -j 1 --out build/runs/model_tt`, 310 s).
 
 ## Planted fault
 
-tests/faults/model_preamp_gain_one_output.patch reads the model's preamp gain from one output to ground, v(OUTP) / v(MIC), where the differential output is meant. The [[fault]] entry aims it at model_agreement.
+tests/faults/model_preamp_gain_one_output.patch reads the model's preamp gain from one output to ground, v(OUTP) / v(MIC), where the differential output is meant. The [[fault]] entry aims it at model_agreement. A copy of the worktree at commit 67f41cc outside the repository, with the patch applied, ran the bench at tt (`signoff sim signoff/mic_frontend.toml converter --corner tt -j 1 --out build/runs/fault_tt` in the copy). It printed model_preamp_gain_db 9.008 against 15.028, model_level_dbfs -9.067 and model_err_db -6.00 dB, so model_agreement missed, while every transistor figure stayed as without the fault. The run took 29.5 minutes.
+
+Because the fault changes only the model, all of its cost is the converter's transient, which signoff reruns for the faulted copy at every corner of the row: four runs of 28 to 35 minutes each on a loaded machine, one ngspice thread each.
