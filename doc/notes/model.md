@@ -101,7 +101,7 @@ The converter bench (`python3 benches/converter.py`) runs the model beside its o
 
 The model testbench starts the tone at step onset (`+onset=`, in clock steps, 0 by default), with MIC quiet before it. The bench sets onset so that the tone starts where the converter's source starts (14 us), counted from the first rise of CLK at the converter's clock delay to the preamp sample 3 ns before each fall of CLK. A bit that the model decides in one step is read one step later, as DOUT is read at the next rise of CLK. The stream then passes the converter's sinc3 and 256-point DFT over the same last 256 cycles (benches/converter_post.py).
 
-Every transistor figure of the former deck and post script is printed under its old name. The block runs write their decks and logs into the run folder, and the model's parameters go to params.txt there. The block runs take under a minute, beside a transient of 22 to 28 minutes. The results are in the note on model agreement.
+Every transistor figure of the former deck and post script is printed under its old name. The block runs write their decks and logs into the run folder, and the model's parameters go to params.txt there. The block runs take under a minute, beside a transient of 22 to 30 minutes. The results are in the note on model agreement.
 
 ## Results
 
