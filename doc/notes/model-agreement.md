@@ -19,35 +19,35 @@ The block runs take about 40 s. The bench also prints the model's block figures 
 
 ## Results
 
-The tt run used commit 67f41cc of this branch and the ss_hot run commit 6a82e60, which differ only in the printing of the deck's meas results and in the check for a stream without a tone. Each ran `signoff sim signoff/mic_frontend.toml converter --corner CORNER -j 1 --out build/runs/conv_CORNER`. The core cells (int1_sc, ota, comparator, clkgen, outdrv) were extracted layout, and g1, a1, prefb, int2_sc and decap schematics. The machine was busy with six to ten other simulations, so the wall times are loaded times.
+The tt run used commit 67f41cc of this branch, and the ss_hot and ff_cold runs commit 6a82e60, which differs only in the printing of the deck's meas results and in the check for a stream without a tone. ss_cold was not run. Each ran `signoff sim signoff/mic_frontend.toml converter --corner CORNER -j 1 --out build/runs/conv_CORNER`. The core cells (int1_sc, ota, comparator, clkgen, outdrv) were extracted layout, and g1, a1, prefb, int2_sc and decap schematics. The machine was busy with six to ten other simulations, so the wall times are loaded times.
 
-| Figure | tt | ss_hot | Source |
-|---|---|---|---|
-| model_err_db | +0.0205 | +0.0514 | model against extracted core, schematic preamp |
-| level_dbfs | -3.0671 | -3.1684 | extracted core, schematic preamp |
-| model_level_dbfs | -3.0466 | -3.1170 | model |
-| err_db | -0.0182 | -0.0165 | extracted core, schematic preamp |
-| mic_mvpp | 100.058 | 99.988 | extracted core, schematic preamp |
-| model_mic_mvpp | 100.033 | 99.944 | model, from the AC run's capsule transfer |
-| gain_10k_db | 15.008 | 14.911 | extracted core, schematic preamp, sampled output over MIC |
-| model_gain_10k_db | 15.024 | 14.963 | model, AC gain at 1 kHz with its pole |
-| tran_points | 231823 | 219546 | extracted core, schematic preamp |
-| idd_ua | 542.46 | 532.01 | extracted core, schematic preamp |
-| wrong_decisions | 0 | 1 | extracted core, schematic preamp |
-| Wall time of the bench | 28.4 min | 29.7 min | |
-| Block runs and model | 39 s | 42 s | |
+| Figure | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|
+| model_err_db | +0.0205 | +0.0514 | +0.0212 | model against extracted core, schematic preamp |
+| level_dbfs | -3.0671 | -3.1684 | -3.0022 | extracted core, schematic preamp |
+| model_level_dbfs | -3.0466 | -3.1170 | -2.9810 | model |
+| err_db | -0.0182 | -0.0165 | -0.0266 | extracted core, schematic preamp |
+| mic_mvpp | 100.058 | 99.988 | 100.017 | extracted core, schematic preamp |
+| model_mic_mvpp | 100.033 | 99.944 | 99.981 | model, from the AC run's capsule transfer |
+| gain_10k_db | 15.008 | 14.911 | 15.085 | extracted core, schematic preamp, sampled output over MIC |
+| model_gain_10k_db | 15.024 | 14.963 | 15.095 | model, AC gain at 1 kHz with its pole |
+| tran_points | 231823 | 219546 | 244468 | extracted core, schematic preamp |
+| idd_ua | 542.46 | 532.01 | 551.37 | extracted core, schematic preamp |
+| wrong_decisions | 0 | 1 | 0 | extracted core, schematic preamp |
+| Wall time of the bench | 28.4 min | 29.7 min | 42.5 min | |
+| Block runs and model | 39 s | 42 s | 60 s | |
 
-Every transistor figure equals the one of the deck bench in a CI run of the base commit ddb2424 made the same afternoon (at tt level_dbfs -3.0671, err_db -0.0182, tran_points 231823, idd_ua 542.458; at ss_hot -3.1684, -0.0165, 219546, 532.005). That CI run's converter took 32.2 minutes at tt and 28.6 at ss_hot, with six simulations of the sign-off beside it. So the command bench leaves the transient as it was, and the block runs beside it do not lengthen the bench by more than the load scatter.
+Every transistor figure equals the one of the deck bench in a CI run of the base commit ddb2424 made the same afternoon (at tt level_dbfs -3.0671, err_db -0.0182, tran_points 231823, idd_ua 542.458; at ss_hot -3.1684, -0.0165, 219546, 532.005; at ff_cold -3.0022, -0.0266, 244468). That CI run's converter took 32.2 minutes at tt, 28.6 at ss_hot and 35.2 at ff_cold, with six simulations of the sign-off beside it. So the command bench leaves the transient as it was, and the block runs beside it do not lengthen the bench by more than the load scatter. The ff_cold run here shared the eight cores with a second CI run and three other simulations, and its 42.5 minutes came within 2.5 minutes of the bench's 45-minute time-out.
 
 Each difference splits into four parts, in dB:
 
-| Part | tt | ss_hot |
-|---|---|---|
-| MIC amplitude, model's AC transfer against the transient | -0.002 | -0.004 |
-| Preamp gain at 10 kHz, AC run in PH1 against the sampled output of the transient | +0.016 | +0.052 |
-| Model's own conversion, its level against its own expected level | -0.012 | -0.013 |
-| Transistors' own conversion (err_db), taken out | +0.018 | +0.017 |
-| Sum, model_err_db | +0.020 | +0.051 |
+| Part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| MIC amplitude, model's AC transfer against the transient | -0.002 | -0.004 | -0.003 |
+| Preamp gain at 10 kHz, AC run in PH1 against the sampled output of the transient | +0.016 | +0.052 | +0.010 |
+| Model's own conversion, its level against its own expected level | -0.012 | -0.013 | -0.012 |
+| Transistors' own conversion (err_db), taken out | +0.018 | +0.017 | +0.027 |
+| Sum, model_err_db | +0.020 | +0.051 | +0.021 |
 
 The largest part is the preamp's gain, which the AC run reads above the transient's sampled output. A likely cause, not traced further here, is that the AC run holds int1_sc in PH1, while in the transient A1 recharges Cs1 from the DAC level in every PH1 and the sample keeps what is left of that step. The model leaves this kick residue out (see the note on the real-number model, Parameters), and a slower A1 at ss_hot would leave more of it. The part uses a sixth of the window at ss_hot.
 
