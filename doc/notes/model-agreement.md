@@ -15,7 +15,7 @@ The converter is a command bench, `python3 benches/converter.py`, which lists ev
 
 The preamp's .noise runs, preamp_thd and the sampled noise of PH2 are not run. Their parameters are written as zero and noise_on as 0, so the model's 320-cycle run is noiseless and draws no random number. The bench prints this line with the run. The supply terms are zero as well, because the converter deck has no supply ripple. The model's MIC amplitude is the deck's source amplitude (179.5 mV) times the capsule's transfer, and the tone starts where the deck's source starts (14 us), counted in clock steps from the first rise of CLK to the preamp sample 3 ns before each fall of CLK. The model's bits are read one step late, as DOUT is read at the next rise of CLK. The parameters never come from the converter's own transient.
 
-The block runs take about 40 s. The bench also prints the model's block figures (model_preamp_gain_db, model_mic_transfer and the rest), model_mic_mvpp, model_gain_10k_db and model_level_dbfs, and every figure of the former deck and post script under its old name.
+The block runs take 40 to 60 s. The bench also prints the model's block figures (model_preamp_gain_db, model_mic_transfer and the rest), model_mic_mvpp, model_gain_10k_db and model_level_dbfs, and every figure of the former deck and post script under its old name.
 
 ## Results
 
@@ -57,4 +57,4 @@ The model bench itself is unchanged by the split of the extraction into block fu
 
 tests/faults/model_preamp_gain_one_output.patch reads the model's preamp gain from one output to ground, v(OUTP) / v(MIC), where the differential output is meant. The [[fault]] entry aims it at model_agreement. A copy of the worktree at commit 67f41cc outside the repository, with the patch applied, ran the bench at tt (`signoff sim signoff/mic_frontend.toml converter --corner tt -j 1 --out build/runs/fault_tt` in the copy). It printed model_preamp_gain_db 9.008 against 15.028, model_level_dbfs -9.067 and model_err_db -6.00 dB, so model_agreement missed, while every transistor figure stayed as without the fault. The run took 29.5 minutes.
 
-Because the fault changes only the model, all of its cost is the converter's transient, which signoff reruns for the faulted copy at every corner of the row: four runs of 28 to 35 minutes each on a loaded machine, one ngspice thread each.
+Because the fault changes only the model, all of its cost is the converter's transient, which signoff reruns for the faulted copy at every corner of the row: four runs of 28 to 43 minutes each on a loaded machine, one ngspice thread each, plus up to a minute of block runs beside each.
