@@ -446,9 +446,11 @@ listed in the pending list under that part.
      - Clean-clone CI: the converter's longest run took 26.6 minutes
        against its 30-minute time-out.
      - medium
-     - The configuration's top-level patience (1.5) scales every time-out,
-       so the converter has 45 minutes and every other bench keeps its
-       former time-out; the cost stays held by converter_cost.
+     - The configuration's top-level patience (3) scales every time-out,
+       so the converter, which ran 32 minutes at tt with one to four other
+       simulations beside it, has 90 minutes, and every other bench's
+       minutes key is three times its run divided by the patience; the cost
+       stays held by converter_cost.
      - CI's table of bench times, which now reads command benches too
        (tests/test_bench_times.py).
    * - 37

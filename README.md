@@ -31,32 +31,32 @@ Assert INIT while the supply comes up and release it about 10 us after VDD is st
 
 ## Results
 
-Every figure below comes from the CI run of commit 8f5c68a (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The drawn cells (int1_sc, ota, comparator, clkgen and outdrv) are simulated from their extracted layout wherever a bench places them, and the rest from their schematics. The Netlist column is the label that signoff gives each run, which reads "schematic" while any block of the run, kit standard cells included, comes from a schematic, so it reads "schematic" for every bench here, the extracted core notwithstanding. The preamp (g1, a1, prefb), int2_sc and decap are simulated from their schematics with estimated wire loads. A row's bench is the first part of its figure in signoff/mic_frontend.limits.toml. The table was written by doc/results_table.py from the run's spec/values.csv.
+Every figure below comes from the CI run of commit 9898233 (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The drawn cells (int1_sc, ota, comparator, clkgen and outdrv) are simulated from their extracted layout wherever a bench places them, and the rest from their schematics. The Netlist column is the label that signoff gives each run, which reads "schematic" while any block of the run, kit standard cells included, comes from a schematic, so it reads "schematic" for every bench here, the extracted core notwithstanding. The preamp (g1, a1, prefb), int2_sc and decap are simulated from their schematics with estimated wire loads. A row's bench is the first part of its figure in signoff/mic_frontend.limits.toml. The table was written by doc/results_table.py from the run's spec/values.csv.
 
-That run took 53 minutes on eight cores, with at most one other simulation beside it. Its longest converter run took 27.53 minutes against the bench's time-out of 45 minutes (30 times the configuration's patience of 1.5). The Source column says what each bench simulates: the drawn core (int1_sc, ota, comparator, clkgen, outdrv) from its extracted layout, the rest from schematics, or the model, the decimator's RTL or its routed netlist.
+That run took 84 minutes on eight cores, with a second CI run and one or two other simulations beside it for most of its length, and ended SIGNOFF OPEN with every miss in the pending list and `.ci/run` exiting 0. Its longest converter run took 43.07 minutes against the bench's time-out of 90 minutes (30 times the configuration's patience of 3). The converter of that run did not yet run the model beside it, so model_agreement has no figure in the table; the converter bench now prints it (note "Model agreement with the transistors": +0.021 dB at tt, +0.051 dB at ss_hot and +0.021 dB at ff_cold from `signoff sim` runs). The Source column says what each bench simulates: the drawn core (int1_sc, ota, comparator, clkgen, outdrv) from its extracted layout, the rest from schematics, or the model, the decimator's RTL or its routed netlist.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Source | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion_typical | -0.5 to 0.5 dB | -0.0192 |  |  |  |  | extracted core, schematic preamp | schematic | met |
-| conversion | -0.5 to 0.5 dB | -0.0192 | -0.0159 | -0.0141 | -0.0266 |  | extracted core, schematic preamp | schematic | met |
-| supply_current | at most 550 uA | 542.4 |  |  |  |  | extracted core, schematic preamp | schematic | met |
-| startup | at most 100 mV |  |  |  |  |  | extracted core, schematic preamp |  | no figure |
-| isolation_delay | at least 4 ns | 9.645 | 14.59 | 12.74 | 6.307 |  | extracted core, schematic preamp | schematic | met |
-| isolation_settle | at least 0 ns | 376 | 370.8 | 371.6 | 379.4 |  | extracted core, schematic preamp | schematic | met |
-| isolation_charge | at most 30 uV | 16.53 | 2.095 | 2.623 | 26.07 |  | extracted core, schematic preamp | schematic | met |
-| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 15.3; tt sample 2: 17.06; tt sample 3: 13.5; tt sample 4: 16.04 | extracted core, schematic preamp | schematic | met |
-| preamp_noise | at most 5 uVrms | 3.504 | 4.991 |  |  |  | schematic, extracted int1_sc load | schematic | met |
+| conversion_typical | -0.5 to 0.5 dB | -0.0119 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| conversion | -0.5 to 0.5 dB | -0.0119 | -0.013 | -0.009555 | -0.0167 |  | extracted core, schematic preamp | schematic | met |
+| supply_current | at most 550 uA | 541.7 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| startup | at most 100 mV | 11.91 | 9.271 | 37.38 | 13.49 |  | extracted core, schematic preamp | schematic | met |
+| isolation_delay | at least 4 ns | 9.246 | 14.05 | 12.26 | 6.048 |  | extracted core, schematic preamp | schematic | met |
+| isolation_settle | at least 0 ns | 376.4 | 371.3 | 372.1 | 379.6 |  | extracted core, schematic preamp | schematic | met |
+| isolation_charge | at most 30 uV | 3.019 | 1.769 | 1.132 | 5.488 |  | extracted core, schematic preamp | schematic | met |
+| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 2.982; tt sample 2: 2.985; tt sample 3: 2.324; tt sample 4: 3.065 | extracted core, schematic preamp | schematic | met |
+| preamp_noise | at most 5 uVrms | 3.503 | 4.984 |  |  |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_gain | 14 to 16 dB | 15.03 | 14.97 | 15.5 | 15.1 |  | schematic, extracted int1_sc load | schematic | met |
-| preamp_thd | at most -74 dBc | -62.65 | -49.08 | -50.75 | -54.23 |  | schematic | schematic | pending |
+| preamp_thd | at most -74 dBc | -62.69 | -49.06 | -50.75 | -54.22 |  | schematic | schematic | pending |
 | a1_pm | at least 55 deg | 71.79 | 78.98 | 94.66 | 68.14 |  | schematic A1, extracted OTA | schematic | met |
 | a1_cm_pm | at least 55 deg | 68.04 | 72.01 | 69.75 | 62.93 |  | schematic A1, extracted OTA | schematic | met |
 | ota1_pm | at least 55 deg | 88.82 | 94.04 | 92.08 | 83.85 |  | schematic A1, extracted OTA | schematic | met |
 | ota1_cm_pm | at least 55 deg | 87.97 | 88.32 | 95.46 | 88.25 |  | schematic A1, extracted OTA | schematic | met |
-| ota2_pm | at least 55 deg | 76.77 | 75.68 | 69.46 | 69.78 |  | schematic A1, extracted OTA | schematic | met |
-| ota2_cm_pm | at least 55 deg | 79.83 | 79.01 | 85.32 | 81.44 |  | schematic A1, extracted OTA | schematic | met |
-| model_sndr | at least 70 dB | 67.48 | 59.17 | 60.57 | 61.97 |  | model | schematic | pending |
-| model_agreement | -0.3 to 0.3 dB |  |  |  |  |  | extracted core, schematic preamp |  | pending |
-| supply_rejection | at least 60 dB | 52.01 | 50.49 | 53.99 | 53.74 |  | model | schematic | not met (stretch) |
+| ota2_pm | at least 55 deg | 76.75 | 75.65 | 69.42 | 69.76 |  | schematic A1, extracted OTA | schematic | met |
+| ota2_cm_pm | at least 55 deg | 79.82 | 79 | 85.3 | 81.43 |  | schematic A1, extracted OTA | schematic | met |
+| model_sndr | at least 70 dB | 67.6 | 59.38 | 60.3 | 61.79 |  | model | schematic | pending |
+| model_agreement | -0.3 to 0.3 dB |  |  |  |  |  | model against extracted core, schematic preamp |  | no figure |
+| supply_rejection | at least 60 dB | 51.83 | 50.41 | 53.87 | 53.73 |  | model | schematic | not met (stretch) |
 | decimator_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_bench_length | at least 1000 | 2211 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
@@ -64,34 +64,34 @@ That run took 53 minutes on eight cores, with at most one other simulation besid
 | decimator_setup | at least 0 ns | 146.9 |  |  |  |  | routed netlist | configured | met |
 | decimator_hold | at least 0 ns | 0.0911 |  |  |  |  | routed netlist | configured | met |
 | preamp_offset | -30 to 30 mV | -12.65, 10.18 | -14.12, 11.13 | -14.34, 11.72 | -11.18, 9.188 |  | schematic | schematic | met |
-| startup_preamp_offset | -30 to 30 mV |  |  |  |  |  | extracted core, schematic preamp |  | no figure |
-| preamp_input_drift | -0.5 to 0.5 V/s | -0.02015 | 0.04682 | -0.004346 | -0.05474 |  | schematic | schematic | met |
+| startup_preamp_offset | -30 to 30 mV | 0.8884 | 23.46 | 7.224 | -7.787 |  | extracted core, schematic preamp | schematic | met |
+| preamp_input_drift | -0.5 to 0.5 V/s | -0.01774 | 0.0438 | -0.008173 | -0.0468 |  | schematic | schematic | met |
 | g1_headroom | at least 50 mV | 91.14 | 55.46 | 92.15 | 136.7 |  | schematic | schematic | met |
 | g1_third_order | at most -76 dBc | -65.64 | -60.37 | -77.62 | -69.88 |  | schematic | schematic | pending |
 | preamp_supply_path_mic | at most -40 dB | -63.35 | -62 | -66.12 | -64.74 |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_supply_path_ref | at most -40 dB | -73.05 | -72.53 | -76.66 | -73.55 |  | schematic, extracted int1_sc load | schematic | met |
 | resistor_noise | 0.95 to 1.05 | 1 | 1 | 1 | 1 |  | schematic | configured | met |
 | comparator_decisions | at most 0 | 0 | 0 | 0 | 0 |  | extracted | schematic | met |
-| comparator_decide | at most 20 ns | 6.29 | 8.278 | 7.106 | 4.776 |  | extracted | schematic | met |
-| converter_decisions | at most 0 | 0 | 3 | 0 | 0 |  | extracted core, schematic preamp | schematic | pending |
+| comparator_decide | at most 20 ns | 6.286 | 8.285 | 7.108 | 4.774 |  | extracted | schematic | met |
+| converter_decisions | at most 0 | 0 | 0 | 1 | 0 |  | extracted core, schematic preamp | schematic | pending |
 | int1_vin_gain | 0.475 to 0.525 | 0.4999 | 0.4995 | 0.4996 | 0.4996 |  | extracted core, schematic preamp | schematic | met |
-| int1_dac_gain | -0.21 to -0.19 | -0.2002 | -0.2 | -0.2 | -0.2002 |  | extracted core, schematic preamp | schematic | met |
-| int1_resonator_gain | -0.002625 to -0.002375 | -0.003547 | -0.002688 | -0.003214 | -0.003305 |  | extracted core, schematic preamp | schematic | pending |
-| int2_int1_gain | 0.2375 to 0.2625 | 0.2495 | 0.2497 | 0.2495 | 0.2495 |  | extracted core, schematic preamp | schematic | met |
-| int2_dac_gain | -0.1155 to -0.1045 | -0.1104 | -0.1102 | -0.1101 | -0.1105 |  | extracted core, schematic preamp | schematic | met |
-| converter_lag | 0 to 4 cycles | 3.17 | 3.174 | 3.16 | 3.161 |  | extracted core, schematic preamp | schematic | met |
-| isolation_floor | at most 3 uV | 0.02023 | 0.01568 | 0.008114 | 0.01804 |  | extracted core, schematic preamp | schematic | met |
-| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=6e-17: 28.72 | extracted core, schematic preamp | schematic | met |
-| outdrv_delay_early | at least 4 ns | 9.673 | 14.67 | 12.84 | 6.317 |  | extracted | schematic | met |
-| outdrv_delay_late | at most 15 ns | 10.01 | 14.97 | 13.86 | 6.645 |  | extracted | schematic | met |
-| model_sqnr_m6 | at least 73 dB | 73.23 | 73.31 | 73.88 | 73.53 |  | model | schematic | met |
-| model_sqnr_m4 | at least 73 dB | 74.73 | 75.66 | 74.88 | 75.54 |  | model | schematic | met |
-| model_sqnr_m3 | at least 73 dB | 75 | 75.73 | 75.88 | 75.25 |  | model | schematic | met |
-| startup_cost | at most 26500 |  |  |  |  |  | extracted core, schematic preamp |  | no figure |
-| converter_cost | at most 276000 | 231223 | 217696 | 226441 | 243878 |  | extracted core, schematic preamp | schematic | met |
-| preamp_thd_cost | at most 420000 | 297367 | 288106 | 275239 | 302252 |  | schematic | schematic | met |
-| comparator_check_cost | at most 165000 | 133296 | 118776 | 124353 | 147090 |  | extracted | schematic | met |
-| isolation_cost | at most 117000 | 64996 | 65433 | 70796 | 61157 |  | extracted core, schematic preamp | schematic | met |
+| int1_dac_gain | -0.21 to -0.19 | -0.2001 | -0.1999 | -0.1999 | -0.2 |  | extracted core, schematic preamp | schematic | met |
+| int1_resonator_gain | -0.002625 to -0.002375 | -0.003226 | -0.002689 | -0.003118 | -0.003663 |  | extracted core, schematic preamp | schematic | pending |
+| int2_int1_gain | 0.2375 to 0.2625 | 0.2495 | 0.2497 | 0.2494 | 0.2494 |  | extracted core, schematic preamp | schematic | met |
+| int2_dac_gain | -0.1155 to -0.1045 | -0.11 | -0.1099 | -0.1098 | -0.11 |  | extracted core, schematic preamp | schematic | met |
+| converter_lag | 0 to 4 cycles | 3.143 | 3.167 | 3.159 | 3.155 |  | extracted core, schematic preamp | schematic | met |
+| isolation_floor | at most 3 uV | 0.001192 | 0.01385 | 0.01094 | 0.001013 |  | extracted core, schematic preamp | schematic | met |
+| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=6e-17: 28.68 | extracted core, schematic preamp | schematic | met |
+| outdrv_delay_early | at least 4 ns | 9.28 | 14.13 | 12.36 | 6.057 |  | extracted | schematic | met |
+| outdrv_delay_late | at most 15 ns | 9.615 | 14.44 | 13.38 | 6.385 |  | extracted | schematic | met |
+| model_sqnr_m6 | at least 73 dB | 73.34 | 74.73 | 73.8 | 74 |  | model | schematic | met |
+| model_sqnr_m4 | at least 73 dB | 74.5 | 75.85 | 75.52 | 74.44 |  | model | schematic | met |
+| model_sqnr_m3 | at least 73 dB | 75.02 | 75 | 75.94 | 75.34 |  | model | schematic | met |
+| startup_cost | at most 26500 | 17098 | 17476 | 16234 | 20106 |  | extracted core, schematic preamp | schematic | met |
+| converter_cost | at most 276000 | 244194 | 232157 | 239409 | 243350 |  | extracted core, schematic preamp | schematic | met |
+| preamp_thd_cost | at most 420000 | 297442 | 288238 | 275566 | 302395 |  | schematic | schematic | met |
+| comparator_check_cost | at most 165000 | 135511 | 118704 | 125373 | 144350 |  | extracted | schematic | met |
+| isolation_cost | at most 117000 | 64580 | 64468 | 68896 | 61098 |  | extracted core, schematic preamp | schematic | met |
 
 A row marked pending is not met, or gave no figure at some corner, and `signoff/pending` gives its reason and best figure. A stretch row below its limit is marked "not met (stretch)", because signoff prints it and gates nothing, and the pending list carries it under its own key. The preamp noise row applies at tt and ss_hot only, and the supply current at tt. Each drawn cell also passed its own configuration in the same CI run, with DRC clean, LVS matched and its own row met, and `.ci/run` prints each bench's run time. The loop's SQNR in 20 kHz from `make loop` is 71.3 dB plain and 74.6 dB with Cr, and the mean over three tones at -4 dBFS rises from 73.19 to 73.94 dB with int2's DAC at 1.1 Cs2 (difference equation, no corners; note "Second integrator's DAC capacitor"). The crossings of the specification's ranges, run outside CI, are in the note "Crossings of the specification's ranges".
 

@@ -49,30 +49,30 @@ Sample DOUT on the rising edge of CLK. Each bit leaves the driver 4 to 15 ns aft
 
 Each figure below names its source: the real-number model, the schematic, the extracted layout of the drawn core (int1_sc, ota, comparator, clkgen and outdrv) with the rest from its schematic, or the decimator's RTL and routed netlist. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). A row marked pending is not met, or gave no figure at some corner, and signoff/pending gives its reason and best figure.
 
-The table is written by doc/results_table.py from spec/values.csv of the CI run of commit 8f5c68a (`.ci/run` on a clean clone).
+The table is written by doc/results_table.py from spec/values.csv of the CI run of commit 9898233 (`.ci/run` on a clean clone). That run's converter did not yet run the model beside it, so model_agreement has no figure here; `signoff sim` runs of the converter bench that does read +0.021 dB at tt, +0.051 dB at ss_hot and +0.021 dB at ff_cold (note "Model agreement with the transistors").
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Source | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion_typical | -0.5 to 0.5 dB | -0.0192 |  |  |  |  | extracted core, schematic preamp | schematic | met |
-| conversion | -0.5 to 0.5 dB | -0.0192 | -0.0159 | -0.0141 | -0.0266 |  | extracted core, schematic preamp | schematic | met |
-| supply_current | at most 550 uA | 542.4 |  |  |  |  | extracted core, schematic preamp | schematic | met |
-| startup | at most 100 mV |  |  |  |  |  | extracted core, schematic preamp |  | no figure |
-| isolation_delay | at least 4 ns | 9.645 | 14.59 | 12.74 | 6.307 |  | extracted core, schematic preamp | schematic | met |
-| isolation_settle | at least 0 ns | 376 | 370.8 | 371.6 | 379.4 |  | extracted core, schematic preamp | schematic | met |
-| isolation_charge | at most 30 uV | 16.53 | 2.095 | 2.623 | 26.07 |  | extracted core, schematic preamp | schematic | met |
-| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 15.3; tt sample 2: 17.06; tt sample 3: 13.5; tt sample 4: 16.04 | extracted core, schematic preamp | schematic | met |
-| preamp_noise | at most 5 uVrms | 3.504 | 4.991 |  |  |  | schematic, extracted int1_sc load | schematic | met |
+| conversion_typical | -0.5 to 0.5 dB | -0.0119 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| conversion | -0.5 to 0.5 dB | -0.0119 | -0.013 | -0.009555 | -0.0167 |  | extracted core, schematic preamp | schematic | met |
+| supply_current | at most 550 uA | 541.7 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| startup | at most 100 mV | 11.91 | 9.271 | 37.38 | 13.49 |  | extracted core, schematic preamp | schematic | met |
+| isolation_delay | at least 4 ns | 9.246 | 14.05 | 12.26 | 6.048 |  | extracted core, schematic preamp | schematic | met |
+| isolation_settle | at least 0 ns | 376.4 | 371.3 | 372.1 | 379.6 |  | extracted core, schematic preamp | schematic | met |
+| isolation_charge | at most 30 uV | 3.019 | 1.769 | 1.132 | 5.488 |  | extracted core, schematic preamp | schematic | met |
+| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 2.982; tt sample 2: 2.985; tt sample 3: 2.324; tt sample 4: 3.065 | extracted core, schematic preamp | schematic | met |
+| preamp_noise | at most 5 uVrms | 3.503 | 4.984 |  |  |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_gain | 14 to 16 dB | 15.03 | 14.97 | 15.5 | 15.1 |  | schematic, extracted int1_sc load | schematic | met |
-| preamp_thd | at most -74 dBc | -62.65 | -49.08 | -50.75 | -54.23 |  | schematic | schematic | pending |
+| preamp_thd | at most -74 dBc | -62.69 | -49.06 | -50.75 | -54.22 |  | schematic | schematic | pending |
 | a1_pm | at least 55 deg | 71.79 | 78.98 | 94.66 | 68.14 |  | schematic A1, extracted OTA | schematic | met |
 | a1_cm_pm | at least 55 deg | 68.04 | 72.01 | 69.75 | 62.93 |  | schematic A1, extracted OTA | schematic | met |
 | ota1_pm | at least 55 deg | 88.82 | 94.04 | 92.08 | 83.85 |  | schematic A1, extracted OTA | schematic | met |
 | ota1_cm_pm | at least 55 deg | 87.97 | 88.32 | 95.46 | 88.25 |  | schematic A1, extracted OTA | schematic | met |
-| ota2_pm | at least 55 deg | 76.77 | 75.68 | 69.46 | 69.78 |  | schematic A1, extracted OTA | schematic | met |
-| ota2_cm_pm | at least 55 deg | 79.83 | 79.01 | 85.32 | 81.44 |  | schematic A1, extracted OTA | schematic | met |
-| model_sndr | at least 70 dB | 67.48 | 59.17 | 60.57 | 61.97 |  | model | schematic | pending |
-| model_agreement | -0.3 to 0.3 dB |  |  |  |  |  | extracted core, schematic preamp |  | pending |
-| supply_rejection | at least 60 dB | 52.01 | 50.49 | 53.99 | 53.74 |  | model | schematic | not met (stretch) |
+| ota2_pm | at least 55 deg | 76.75 | 75.65 | 69.42 | 69.76 |  | schematic A1, extracted OTA | schematic | met |
+| ota2_cm_pm | at least 55 deg | 79.82 | 79 | 85.3 | 81.43 |  | schematic A1, extracted OTA | schematic | met |
+| model_sndr | at least 70 dB | 67.6 | 59.38 | 60.3 | 61.79 |  | model | schematic | pending |
+| model_agreement | -0.3 to 0.3 dB |  |  |  |  |  | model against extracted core, schematic preamp |  | no figure |
+| supply_rejection | at least 60 dB | 51.83 | 50.41 | 53.87 | 53.73 |  | model | schematic | not met (stretch) |
 | decimator_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_bench_length | at least 1000 | 2211 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
@@ -80,67 +80,67 @@ The table is written by doc/results_table.py from spec/values.csv of the CI run 
 | decimator_setup | at least 0 ns | 146.9 |  |  |  |  | routed netlist | configured | met |
 | decimator_hold | at least 0 ns | 0.0911 |  |  |  |  | routed netlist | configured | met |
 | preamp_offset | -30 to 30 mV | -12.65, 10.18 | -14.12, 11.13 | -14.34, 11.72 | -11.18, 9.188 |  | schematic | schematic | met |
-| startup_preamp_offset | -30 to 30 mV |  |  |  |  |  | extracted core, schematic preamp |  | no figure |
-| preamp_input_drift | -0.5 to 0.5 V/s | -0.02015 | 0.04682 | -0.004346 | -0.05474 |  | schematic | schematic | met |
+| startup_preamp_offset | -30 to 30 mV | 0.8884 | 23.46 | 7.224 | -7.787 |  | extracted core, schematic preamp | schematic | met |
+| preamp_input_drift | -0.5 to 0.5 V/s | -0.01774 | 0.0438 | -0.008173 | -0.0468 |  | schematic | schematic | met |
 | g1_headroom | at least 50 mV | 91.14 | 55.46 | 92.15 | 136.7 |  | schematic | schematic | met |
 | g1_third_order | at most -76 dBc | -65.64 | -60.37 | -77.62 | -69.88 |  | schematic | schematic | pending |
 | preamp_supply_path_mic | at most -40 dB | -63.35 | -62 | -66.12 | -64.74 |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_supply_path_ref | at most -40 dB | -73.05 | -72.53 | -76.66 | -73.55 |  | schematic, extracted int1_sc load | schematic | met |
 | resistor_noise | 0.95 to 1.05 | 1 | 1 | 1 | 1 |  | schematic | configured | met |
 | comparator_decisions | at most 0 | 0 | 0 | 0 | 0 |  | extracted | schematic | met |
-| comparator_decide | at most 20 ns | 6.29 | 8.278 | 7.106 | 4.776 |  | extracted | schematic | met |
-| converter_decisions | at most 0 | 0 | 3 | 0 | 0 |  | extracted core, schematic preamp | schematic | pending |
+| comparator_decide | at most 20 ns | 6.286 | 8.285 | 7.108 | 4.774 |  | extracted | schematic | met |
+| converter_decisions | at most 0 | 0 | 0 | 1 | 0 |  | extracted core, schematic preamp | schematic | pending |
 | int1_vin_gain | 0.475 to 0.525 | 0.4999 | 0.4995 | 0.4996 | 0.4996 |  | extracted core, schematic preamp | schematic | met |
-| int1_dac_gain | -0.21 to -0.19 | -0.2002 | -0.2 | -0.2 | -0.2002 |  | extracted core, schematic preamp | schematic | met |
-| int1_resonator_gain | -0.002625 to -0.002375 | -0.003547 | -0.002688 | -0.003214 | -0.003305 |  | extracted core, schematic preamp | schematic | pending |
-| int2_int1_gain | 0.2375 to 0.2625 | 0.2495 | 0.2497 | 0.2495 | 0.2495 |  | extracted core, schematic preamp | schematic | met |
-| int2_dac_gain | -0.1155 to -0.1045 | -0.1104 | -0.1102 | -0.1101 | -0.1105 |  | extracted core, schematic preamp | schematic | met |
-| converter_lag | 0 to 4 cycles | 3.17 | 3.174 | 3.16 | 3.161 |  | extracted core, schematic preamp | schematic | met |
-| isolation_floor | at most 3 uV | 0.02023 | 0.01568 | 0.008114 | 0.01804 |  | extracted core, schematic preamp | schematic | met |
-| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=6e-17: 28.72 | extracted core, schematic preamp | schematic | met |
-| outdrv_delay_early | at least 4 ns | 9.673 | 14.67 | 12.84 | 6.317 |  | extracted | schematic | met |
-| outdrv_delay_late | at most 15 ns | 10.01 | 14.97 | 13.86 | 6.645 |  | extracted | schematic | met |
-| model_sqnr_m6 | at least 73 dB | 73.23 | 73.31 | 73.88 | 73.53 |  | model | schematic | met |
-| model_sqnr_m4 | at least 73 dB | 74.73 | 75.66 | 74.88 | 75.54 |  | model | schematic | met |
-| model_sqnr_m3 | at least 73 dB | 75 | 75.73 | 75.88 | 75.25 |  | model | schematic | met |
-| startup_cost | at most 26500 |  |  |  |  |  | extracted core, schematic preamp |  | no figure |
-| converter_cost | at most 276000 | 231223 | 217696 | 226441 | 243878 |  | extracted core, schematic preamp | schematic | met |
-| preamp_thd_cost | at most 420000 | 297367 | 288106 | 275239 | 302252 |  | schematic | schematic | met |
-| comparator_check_cost | at most 165000 | 133296 | 118776 | 124353 | 147090 |  | extracted | schematic | met |
-| isolation_cost | at most 117000 | 64996 | 65433 | 70796 | 61157 |  | extracted core, schematic preamp | schematic | met |
+| int1_dac_gain | -0.21 to -0.19 | -0.2001 | -0.1999 | -0.1999 | -0.2 |  | extracted core, schematic preamp | schematic | met |
+| int1_resonator_gain | -0.002625 to -0.002375 | -0.003226 | -0.002689 | -0.003118 | -0.003663 |  | extracted core, schematic preamp | schematic | pending |
+| int2_int1_gain | 0.2375 to 0.2625 | 0.2495 | 0.2497 | 0.2494 | 0.2494 |  | extracted core, schematic preamp | schematic | met |
+| int2_dac_gain | -0.1155 to -0.1045 | -0.11 | -0.1099 | -0.1098 | -0.11 |  | extracted core, schematic preamp | schematic | met |
+| converter_lag | 0 to 4 cycles | 3.143 | 3.167 | 3.159 | 3.155 |  | extracted core, schematic preamp | schematic | met |
+| isolation_floor | at most 3 uV | 0.001192 | 0.01385 | 0.01094 | 0.001013 |  | extracted core, schematic preamp | schematic | met |
+| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=6e-17: 28.68 | extracted core, schematic preamp | schematic | met |
+| outdrv_delay_early | at least 4 ns | 9.28 | 14.13 | 12.36 | 6.057 |  | extracted | schematic | met |
+| outdrv_delay_late | at most 15 ns | 9.615 | 14.44 | 13.38 | 6.385 |  | extracted | schematic | met |
+| model_sqnr_m6 | at least 73 dB | 73.34 | 74.73 | 73.8 | 74 |  | model | schematic | met |
+| model_sqnr_m4 | at least 73 dB | 74.5 | 75.85 | 75.52 | 74.44 |  | model | schematic | met |
+| model_sqnr_m3 | at least 73 dB | 75.02 | 75 | 75.94 | 75.34 |  | model | schematic | met |
+| startup_cost | at most 26500 | 17098 | 17476 | 16234 | 20106 |  | extracted core, schematic preamp | schematic | met |
+| converter_cost | at most 276000 | 244194 | 232157 | 239409 | 243350 |  | extracted core, schematic preamp | schematic | met |
+| preamp_thd_cost | at most 420000 | 297442 | 288238 | 275566 | 302395 |  | schematic | schematic | met |
+| comparator_check_cost | at most 165000 | 135511 | 118704 | 125373 | 144350 |  | extracted | schematic | met |
+| isolation_cost | at most 117000 | 64580 | 64468 | 68896 | 61098 |  | extracted core, schematic preamp | schematic | met |
 
 ## Plots
 
 ### Preamplifier
 
-Gain from MIC to the preamp's differential output, and the noise density referred to MIC with and without the clamp diodes' junction noise (`signoff sim signoff/mic_frontend.toml preamp_noise --corner tt` on commit 60bcea7, before the G1 rework, drawn by doc/plot_preamp.py from the deck's curve file; not redrawn since). The dashed lines are the gain window of 14 to 16 dB.
+Gain from MIC to the preamp's differential output, and the noise density referred to MIC with and without the clamp diodes' junction noise (the preamp_noise bench at tt in the CI run of commit 9898233, drawn by doc/plot_preamp.py from the deck's curve file). The dashed lines are the gain window of 14 to 16 dB.
 
 ![Preamp gain and noise density](preamp_response.png)
 
 ### Converter
 
-The two integrators' differential outputs and the bit over twelve cycles of the whole-circuit run at tt, on the extracted core (the converter bench of the CI run of commit 909a7f9, drawn by doc/plot_converter.py from its wave file). Y is the comparator's output inside the IP, DOUT the board side of the pad, one half cycle later.
+The two integrators' differential outputs and the bit over twelve cycles of the whole-circuit run at tt, on the extracted core (the converter bench of the CI run of commit 9898233, drawn by doc/plot_converter.py from its wave file). Y is the comparator's output inside the IP, DOUT the board side of the pad, one half cycle later.
 
 ![Integrators and bitstream](converter_waves.png)
 
 ### Model
 
-SNDR in 20 kHz against the input level, and the output spectrum at the level of the peak, from the real-number model at ss_hot with every parameter from the block runs at that corner (the model bench of the CI run of commit c01bb65, drawn by doc/plot_model.py from the bench's bit files). That run predates the G1 rework, the doubled Cs1 and int2's DAC capacitor, and its peak was 54.8 dB at -20 dBFS. The plot has not been redrawn since.
+SNDR in 20 kHz against the input level, and the output spectrum at the level of the peak, from the real-number model at ss_hot with every parameter from the block runs at that corner (the model bench of the CI run of commit 9898233, drawn by doc/plot_model.py from the bench's bit files). The peak is 59.4 dB at -15 dBFS, where the preamp's distortion sets the in-band floor.
 
 ![Model SNDR and spectrum at ss_hot](model_ss_hot.png)
 
-The model bench splits the in-band noise at the level of the peak SNDR into the lines of the noise budget, each from a run with that source alone (note "Model noise shares"). The figures below are from the model bench of the CI run of commit 5570d09, in uV rms in 20 kHz at the modulator input. The first integrator's noise in the model is sized from a .noise run in PH2 and kT/C, an estimate because ngspice has no periodic noise analysis.
+The model bench splits the in-band noise at the level of the peak SNDR into the lines of the noise budget, each from a run with that source alone (note "Model noise shares"). The figures below are from the model bench of the CI run of commit 9898233, in uV rms in 20 kHz at the modulator input. The first integrator's noise in the model is sized from a .noise run in PH2 and kT/C, an estimate because ngspice has no periodic noise analysis.
 
 | Source | Budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Quantization | 33 | 29.5 | 23.8 | 23.4 | 25.9 |
-| Preamp noise | 22 | 19.9 | 22.5 | 19.0 | 16.4 |
-| First integrator, sampled noise | 18 | 13.7 | 13.7 | 10.5 | 12.6 |
-| Preamp distortion | 16 | 27.8 | 43.0 | 35.5 | 22.9 |
-| Second integrator | 8 | 3.6 | 3.3 | 3.0 | 3.0 |
-| Peak SNDR, dB | 71 | 67.83 | 59.36 | 60.23 | 61.59 |
+| Quantization | 33 | 29.0 | 25.0 | 24.9 | 27.4 |
+| Preamp noise | 22 | 19.8 | 22.5 | 19.1 | 16.4 |
+| First integrator, sampled noise | 18 | 13.8 | 13.7 | 10.3 | 12.6 |
+| Preamp distortion | 16 | 26.5 | 42.0 | 34.4 | 47.0 |
+| Second integrator | 8 | 3.5 | 3.4 | 3.0 | 3.1 |
+| Peak SNDR, dB | 71 | 67.60 | 59.38 | 60.30 | 61.79 |
 
-The preamp's distortion is the largest share at every corner and sets the peak level, so the peak SNDR misses the specification's 70 dB at every corner. The long transistor record at tt, which the model's SNDR at tt is to be set beside, has not been run (see the pending list).
+The preamp's distortion is the only share over its budget line, and the largest at every corner but tt, where quantization is just above it. It sets the peak level, so the peak SNDR misses the specification's 70 dB at every corner. The long transistor record at tt, which the model's SNDR at tt is to be set beside, has not been run (see the pending list).
 
 ### Schematics
 
@@ -175,9 +175,9 @@ The drawn core cells, rendered from the GDS that `make layout` writes by doc/lay
 
 The pending list holds what is not met. In short:
 
-- The preamp misses its THD at every corner (-62.6 dBc at tt, -49.1 dBc at ss_hot, against -74 dBc). At ss_hot G1's window is about 50 mV short of a linear peak, at tt the folding node's swing sets HD3, and at the cold corners the pair's gate-to-well capacitance sets HD2 on the capsule divider. Through the model this limits the peak SNDR to 59.4 to 67.8 dB against 70 dB.
+- The preamp misses its THD at every corner (-62.6 dBc at tt, -49.1 dBc at ss_hot, against -74 dBc). At ss_hot G1's window is about 50 mV short of a linear peak, at tt the folding node's swing sets HD3, and at the cold corners the pair's gate-to-well capacitance sets HD2 on the capsule divider. Through the model this limits the peak SNDR to 59.4 to 67.6 dB against 70 dB.
 - The preamp meets its noise row with little margin (4.98 uVrms at ss_hot against 5), and it misses the plan's own lines of 3.0 uV for the amplifier and 2.6 uV for the junctions.
 - The supply rejection in the model is about 50 to 54 dB against the stretch goal of 60 dB.
-- The resonator coefficient reads about 35 to 60% above design on the extracted core.
-- At ss_hot the converter has made decisions against the sign of int2, which trace to the simulator's time step across the comparator's regeneration.
+- The resonator coefficient reads 8 to 47% above design on the extracted core (-2.69e-3 to -3.66e-3 against -2.5e-3). Magic counts part of each MIM capacitor twice, which makes every extracted MIM read about 5% high but moves Cr/Ci1 by under 1%, and the coefficient fit cannot yet tell Cr from int1's own leak (note "MIM extraction").
+- At the slow corners the converter has made one or two decisions in 256 against the sign of int2, each with int2 within about 2 mV of zero at the strobe; an earlier trace put such misses on the simulator's time step across the comparator's regeneration, and no step control has yet been shown converged.
 - At the ff_hot_lv crossing (fast, 1.62 V, 85 C) G1 leaves saturation, and the preamp's gain falls to 13.7 dB.

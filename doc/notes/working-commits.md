@@ -12,4 +12,4 @@ Several notes name runs by the short hash of a working commit that `git log` doe
 | 5570d09 | ddb2424 | the whole before the OTA's transmission-gate CMFB switches and the INIT settling study |
 | 8f5c68a | ddb2424 | the whole with the REF INIT switch at 3 um, which ddb2424 returns to 4 um |
 
-The figures of the README's results table, the datasheet and signoff/pending come from the clean-clone CI run that the README names, not from these working commits.
+The README's results table and the datasheet's come from the clean-clone CI run that the README names, and each line of signoff/pending names the run of its own figures.
