@@ -154,6 +154,7 @@ Each leaf schematic is drawn as a circuit, with the signal from left to right, V
 | tb/ | the decimator's testbench around the model, with its reset test, and the script that runs it in Icarus |
 | flow/ | the script, design configuration and constraints that take the decimator through the stock OpenROAD flow, and the script that reads the flow's reports |
 | benches/ | ngspice decks and their measurement scripts |
+| benches/converter.py | the converter bench: writes benches/converter.sp through signoff's header and netlist, runs its transient, and beside it the model's short block runs and the model on the same input, and prints the transistor figures with model_err_db |
 | model/ | the loop's difference equation, which sets the loop coefficients, and the real-number SystemVerilog model of the front end with its testbench, its parameter extraction from block runs and its bench (`make model`) |
 | signoff/ | the sign-off configuration, the copy of the locked limits, a configuration of kind analog for each drawn cell, the pending list |
 | tests/ | unit tests, planted faults (tests/faults) |
