@@ -15,3 +15,8 @@ The same copy shows a physical effect worth knowing: D_2, the output of the seco
 ## Fix
 
 Open. A 3 us copy of the converter at tt (KLU) took 6,861 accepted points and 34 s with the default chgtol, 10,263 points and 56 s with chgtol 1e-15, and 14,090 points and 74 s with chgtol 1e-16. A tolerance that sees the small nodes would therefore take the converter from about 24 to between 36 and 50 minutes under load, past its 30-minute time-out. The circuit fix for the comparator is a latch stage enabled on a delayed clock edge of its own, where the step is short anyway (see the note on converter decisions and integrator swing at the corners). The flip-flop's flip does not change a bit of the stream, which the converter's post script samples at the rise of CLK, and no isolation run has shown an extra DOUT edge. The runt and the two misses stay recorded here and under converter_decisions in the pending list.
+
+## Convergence check at ss_hot
+
+A copy of the converter deck with `chgtol=1e-15` beside the deck's other options was run at ss_hot with `signoff sim` on commit 9898233, one thread, beside a CI run and one or two other simulations (six to ten simulations on eight cores). It had not finished after 90 minutes and was stopped by its time-out, while the plain deck at the same corner took 41 minutes in that CI. A second copy at half that tolerance, meant to show that halving it changes no decision, was not run. In that CI the plain deck made no decision against int2 at ss_hot and one at ss_cold (int2 at -1.27 mV with the bit high, at 115.53 us), so the misses move from corner to corner with small changes of the circuit, as numerical misses would. No step control is chosen yet, and the converter is not yet cheap enough to carry one that sees the latch's charge.
+
