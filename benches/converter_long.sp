@@ -1,4 +1,4 @@
-Long converter run: whole circuit, 4200 cycles of 10 kHz at 100 mVpp on MIC
+Long converter run: whole circuit, 4400 cycles of 10 kHz at 100 mVpp on MIC
 .include fixture.inc
 .include ../spice/preamp.spice
 .include ../spice/modulator.spice
@@ -6,7 +6,7 @@ Long converter run: whole circuit, 4200 cycles of 10 kHz at 100 mVpp on MIC
 
 .param period = 390.625n
 .param clock_delay = 3u
-.param cycles = 4200
+.param cycles = 4400
 * Source for 100 mVpp on MIC at tt: the capsule and G1's input pass 0.2786 of it at 10 kHz
 .param source_amplitude = 179.5m
 
@@ -52,8 +52,10 @@ Xdut VDD VSS MIC CLK DOUT VCM VCMI VREFP VREFN IB_G1 IB_A1 IB_OTA1 IB_OTA2 INIT 
 
 .control
 set num_threads=1
-save v(dout_board) i(vdd)
-let tstop = 3u + 4200 * 390.625n + 10n
+* MIC and the preamp's outputs are kept to follow the input's drift over the record
+save v(dout_board) i(vdd) v(mic) v(xdut.vinp) v(xdut.vinn)
+* The last 4096 of 4400 cycles start 108 us after INIT's release, once the input has settled
+let tstop = 3u + 4400 * 390.625n + 10n
 tran 2n $&tstop
 let tran_points = length(time)
 print tran_points
@@ -63,10 +65,11 @@ meas tran idd_avg avg i(vdd) from=45u to=$&tstop
 let idd_ua = -idd_avg * 1e6
 print idd_ua
 
-* Write the output on a 2 ns grid
-linearize v(dout_board)
+* Write the output, MIC and the preamp's outputs on a 2 ns grid
+linearize v(dout_board) v(mic) v(xdut.vinp) v(xdut.vinn)
 set wr_singlescale
 set wr_vecnames
 wrdata converter_long_waves.txt v(dout_board)
+wrdata converter_long_input.txt v(mic) v(xdut.vinp) v(xdut.vinn)
 .endc
 .end
