@@ -51,9 +51,10 @@ bench: netlists layout
 typical: netlists layout
 	signoff sim $(CONFIG) converter --corner tt
 
-# Run 4400 cycles of the whole circuit at typical for its SNDR, outside CI (hours)
+# Run 4400 cycles of the whole circuit at typical for its SNDR, and the model on the same
+# stimulus over several noise seeds, outside CI (hours)
 long: netlists layout
-	signoff sim benches/converter_long.toml converter_long --corner tt --out build/signoff/long -j 1
+	signoff sim benches/converter_long.toml converter_long model_long --corner tt --out build/signoff/long -j 1
 
 .PHONY: mim
 

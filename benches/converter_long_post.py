@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""In-band SNDR of a long transistor bitstream"""
+"""In-band SNDR of a long transistor bitstream, and the drift of MIC and the preamp's output over
+its record"""
 
 import argparse
 import os
@@ -12,24 +13,51 @@ BAND = 20e3
 TONE = 10e3
 RECORD = 4096
 COLUMNS = ("time", "dout")
+INPUT_COLUMNS = ("time", "mic", "vinp", "vinn")
+HARMONICS = 3
 
 
 class WaveError(Exception):
     pass
 
 
-def read_waves(path):
+def read_columns(path, columns):
     try:
         with open(path) as stream:
             header = stream.readline().split()
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise WaveError(f"{path}: cannot read ({error})")
-    if len(header) != len(COLUMNS) or header[0] != "time" or data.shape[1] != len(COLUMNS):
-        raise WaveError(f"{path}: expected columns {' '.join(COLUMNS)}, found {' '.join(header)}")
+    if len(header) != len(columns) or header[0] != "time" or data.shape[1] != len(columns):
+        raise WaveError(f"{path}: expected columns {' '.join(columns)}, found {' '.join(header)}")
     if data.shape[0] < 100 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise WaveError(f"{path}: too short, non-finite or unsorted")
+    return data
+
+
+def read_waves(path):
+    data = read_columns(path, COLUMNS)
     return data[:, 0], data[:, 1]
+
+
+def drift(time, wave, start, stop):
+    """Mean and slope of a wave over [start, stop], fitted beside the tone and its first
+    harmonics, so that the tone does not leak into either: mean in V, slope in V/s, and the
+    tone's peak-to-peak amplitude in V."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 100:
+        raise WaveError(f"fewer than 100 points between {start:.6g} and {stop:.6g} s")
+    t = time[inside] - (start + stop) / 2
+    columns = [np.ones_like(t), t]
+    for harmonic in range(1, HARMONICS + 1):
+        phase = 2 * np.pi * TONE * harmonic * time[inside]
+        columns += [np.sin(phase), np.cos(phase)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), wave[inside], rcond=None)
+    return fit[0], fit[1], 2 * np.hypot(fit[2], fit[3])
+
+
+def cycles_in(time, arguments):
+    return int(np.floor((time[-1] - arguments.clock_delay) / arguments.period)) + 1
 
 
 def bits_at(time, dout, period, clock_delay, vdd):
@@ -60,6 +88,7 @@ def main():
     parser.add_argument("--period", type=float, default=1 / SAMPLE_RATE)
     parser.add_argument("--clock-delay", type=float, required=True)
     parser.add_argument("--file", default="converter_long_waves.txt")
+    parser.add_argument("--input", default="converter_long_input.txt")
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -68,6 +97,13 @@ def main():
         time, dout = read_waves(os.path.join(folder, arguments.file))
         bits = bits_at(time, dout, arguments.period, arguments.clock_delay, vdd)
         sndr_db, level_dbfs = sndr(bits)
+
+        # MIC and the preamp's differential output over the same record
+        print(f"converter_long_post: reading {arguments.input}", file=sys.stderr)
+        data = read_columns(os.path.join(folder, arguments.input), INPUT_COLUMNS)
+        start = arguments.clock_delay + arguments.period * (cycles_in(time, arguments) - RECORD)
+        mic = drift(data[:, 0], data[:, 1], start, data[-1, 0])
+        preamp = drift(data[:, 0], data[:, 2] - data[:, 3], start, data[-1, 0])
     except (KeyError, ValueError) as error:
         print(f"converter_long_post: SIGNOFF_VDD missing or bad ({error})", file=sys.stderr)
         return 1
@@ -77,6 +113,11 @@ def main():
     print(f"long_sndr_db = {sndr_db:.2f}")
     print(f"long_level_dbfs = {level_dbfs:.2f}")
     print(f"long_bits = {len(bits)}")
+    print(f"mic_mvpp = {mic[2] * 1e3:.3f}")
+    print(f"mic_mean_mv = {mic[0] * 1e3:.4f}")
+    print(f"mic_drift_v_per_s = {mic[1]:.4g}")
+    print(f"preamp_offset_mv = {preamp[0] * 1e3:.4f}")
+    print(f"preamp_drift_v_per_s = {preamp[1]:.4g}")
     return 0
 
 

@@ -82,13 +82,15 @@ def in_band_uv(mean_square, full_scale):
 class Model:
     """The model compiled once in Icarus; each run rewrites its parameter file."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, seed=None):
         self.folder = folder
         self.params_path = os.path.join(folder, "run_params.txt")
-        self.binary = os.path.join(folder, "model_tb.vvp")
+        self.binary = os.path.join(folder, "model_tb.vvp" if seed is None else f"model_tb_seed{seed}.vvp")
         if shutil.which("iverilog") is None or shutil.which("vvp") is None:
             raise BenchError("Icarus Verilog (iverilog, vvp) is not installed")
-        command = ["iverilog", "-g2012", f'-DMODEL_PARAMS="{self.params_path}"', "-o", self.binary] + SOURCES
+        # The noise generators' seed is a macro of the testbench, 1 unless given
+        defines = [] if seed is None else [f"-DMODEL_SEED={int(seed)}"]
+        command = ["iverilog", "-g2012", f'-DMODEL_PARAMS="{self.params_path}"'] + defines + ["-o", self.binary] + SOURCES
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0:
             raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)

@@ -39,6 +39,24 @@ def write(folder, bits, header="time dout", lag=8e-9):
         np.savetxt(handle, np.column_stack([time, VDD / 2 * (1 + level)]), fmt="%.6e")
 
 
+def write_input(folder, slope=0.0, mic_peak=0.05, header="time v(mic) v(xdut.vinp) v(xdut.vinn)"):
+    """MIC and the preamp's outputs on a 20 ns grid: a 10 kHz tone with its third harmonic, a
+    drift of slope V/s on MIC and twice that across the outputs, and 3 mV of output offset."""
+    time = np.arange(0, DELAY + PERIOD * CYCLES, 20e-9)
+    tone = np.sin(2 * np.pi * 1e4 * time)
+    third = 0.01 * np.sin(2 * np.pi * 3e4 * time + 0.3)
+    mic = 0.2 + mic_peak * (tone + third) + slope * time
+    difference = 3e-3 + 10 * mic_peak * (tone + third) + 2 * slope * time
+    path = os.path.join(folder, "converter_long_input.txt")
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        np.savetxt(handle, np.column_stack([time, mic, 0.9 + difference / 2, 0.9 - difference / 2]), fmt="%.9e")
+
+
+def figures_of(result):
+    return dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
 def run_script(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
     return subprocess.run([sys.executable, SCRIPT, "--clock-delay", str(DELAY + PERIOD)],
@@ -66,9 +84,10 @@ def test_noise_at_known_level():
 def test_script_reads_written_stream(tmp_path):
     print("script on a written DOUT record")
     write(tmp_path, stream())
+    write_input(tmp_path)
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = figures_of(result)
     assert float(figures["long_sndr_db"]) > 70
     assert float(figures["long_level_dbfs"]) == pytest.approx(-3.05, abs=0.1)
     assert int(figures["long_bits"]) == 4096
@@ -77,6 +96,7 @@ def test_script_reads_written_stream(tmp_path):
 def test_sign_of_dout_does_not_matter_but_a_shift_does(tmp_path):
     print("inverted DOUT, then bits read half a cycle late")
     write(tmp_path, -stream())
+    write_input(tmp_path)
     figures = dict(line.split(" = ") for line in run_script(tmp_path).stdout.splitlines())
     assert float(figures["long_sndr_db"]) > 70
     bits = stream()
@@ -87,6 +107,7 @@ def test_sign_of_dout_does_not_matter_but_a_shift_does(tmp_path):
 def test_short_run_fails(tmp_path):
     print("a run of 3000 cycles")
     write(tmp_path, stream())
+    write_input(tmp_path)
     path = tmp_path / "converter_long_waves.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:int(len(lines) * 3000 / CYCLES)]) + "\n")
@@ -98,7 +119,42 @@ def test_short_run_fails(tmp_path):
 def test_missing_and_garbled_files_fail(tmp_path):
     print("no file, then a wrong header, then text in the data")
     assert run_script(tmp_path).returncode != 0
+    write_input(tmp_path)
     write(tmp_path, stream(), header="time dout mic")
     assert run_script(tmp_path).returncode != 0
     (tmp_path / "converter_long_waves.txt").write_text("time dout\n1e-9 x\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_drift_of_known_sign_and_size(tmp_path):
+    print("MIC drifting at +2 V/s, then at -0.5 V/s, with a 100 mVpp tone")
+    write(tmp_path, stream())
+    for slope in (2.0, -0.5):
+        write_input(tmp_path, slope=slope)
+        result = run_script(tmp_path)
+        assert result.returncode == 0, result.stderr
+        figures = figures_of(result)
+        assert float(figures["mic_drift_v_per_s"]) == pytest.approx(slope, rel=0.01)
+        assert float(figures["preamp_drift_v_per_s"]) == pytest.approx(2 * slope, rel=0.01)
+        assert float(figures["mic_mvpp"]) == pytest.approx(100, rel=0.01)
+        assert float(figures["preamp_offset_mv"]) == pytest.approx(3 + 2e3 * slope * (DELAY + PERIOD * (CYCLES - 2048)),
+                                                                   abs=0.05)
+
+
+def test_mean_is_taken_over_the_record_only(tmp_path):
+    print("MIC at 0.2 V with no drift reads 200 mV; a tone of 40 mVpp reads 40")
+    write(tmp_path, stream())
+    write_input(tmp_path, mic_peak=0.02)
+    figures = figures_of(run_script(tmp_path))
+    assert float(figures["mic_mean_mv"]) == pytest.approx(200, abs=0.01)
+    assert float(figures["mic_mvpp"]) == pytest.approx(40, rel=0.01)
+    assert abs(float(figures["mic_drift_v_per_s"])) < 1e-3
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    print("no input file, then one with three columns")
+    write(tmp_path, stream())
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "converter_long_input.txt" in result.stderr
+    write_input(tmp_path, header="time v(mic) v(xdut.vinp)")
     assert run_script(tmp_path).returncode != 0

@@ -168,5 +168,6 @@ The sign-off runs every bench listed in its configuration. A few decks are desig
 | benches/modulator_check.sp | the modulator on its own at a DC input |
 | benches/a1_cm_step.sp | the forced step across A1's common-mode sense resistors |
 | benches/ota_headroom.sp | the OTA's gain and least Vds - Vdsat at the centre and at 0.35 V a side; it reads device operating points by their schematic names, so run it with `signoff sim benches/design.toml ota_headroom --schematic` |
-| benches/converter_long.sp | 4400 cycles of the whole circuit, run by `make long` (hours) for the SNDR of a long record |
+| benches/converter_long.sp | 4400 cycles of the whole circuit, run by `make long` (hours) for the SNDR of a long record and the drift of MIC and the preamp's output over it (benches/converter_long_post.py) |
+| benches/converter_long_model.py | the model on the long record's stimulus from its block runs at the corner, over eight noise seeds and once without noise, run by `make long` beside it |
 | benches/decap_ring.sp | the whole circuit on its pads, kicked by 10 mA for 1 ns between the rails, for the peak and the 60 dB decay of the supply ring: `signoff sim benches/design.toml decap_ring --corner tt` |
