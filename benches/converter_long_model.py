@@ -35,13 +35,14 @@ def spread(values):
     return sum(values) / len(values), min(values), max(values)
 
 
-def record_sndr(stream, record=converter_long_post.RECORD):
-    """SNDR and level of the last record of the model's stream, read as the bench reads DOUT."""
+def record_sndr(stream, record=converter_long_post.RECORD, lowest=1):
+    """SNDR and level of the last record of the model's stream, read as the bench reads DOUT,
+    with the band counted from bin lowest as the long run's post counts it."""
     bits = converter.as_read(stream)
     if len(bits) < record:
         raise BenchError(f"the model wrote {len(bits)} bits, the record needs {record}")
     try:
-        return converter_long_post.sndr(bits[-record:])
+        return converter_long_post.sndr(bits[-record:], lowest)
     except converter_long_post.WaveError as error:
         raise BenchError(str(error))
 
@@ -69,16 +70,19 @@ def main():
     onset = converter.model_onset(timing)
     print(f"model_long: {timing['cycles']} cycles, MIC {2e3 * amplitude:.2f} mVpp at {timing['frequency'] / 1e3:g} kHz "
           f"from step {onset:.2f}; SNDR of the last {converter_long_post.RECORD} bits, Hann window", flush=True)
-    sndr, levels = [], []
+    sndr, above, levels = [], [], []
     for seed in SEEDS:
         model = bench.Model(folder, seed)
         stream = model.run(params, f"long_seed{seed}", amplitude, timing["frequency"], cycles=timing["cycles"],
                            settle=0, onset=onset)
         value, level = record_sndr(stream)
         sndr.append(value)
+        above.append(record_sndr(stream, lowest=2)[0])
         levels.append(level)
-        print(f"model_long: seed {seed}: SNDR {value:.2f} dB at {level:+.2f} dBFS", flush=True)
+        print(f"model_long: seed {seed}: SNDR {value:.2f} dB at {level:+.2f} dBFS, {above[-1]:.2f} dB above 1 kHz",
+              flush=True)
     mean, low, high = spread(sndr)
+    above_mean, above_low, above_high = spread(above)
     quiet = bench.Model(folder).run(dict(params, noise_on=0.0), "long_quiet", amplitude, timing["frequency"],
                                     cycles=timing["cycles"], settle=0, onset=onset)
     quiet_sndr, _ = record_sndr(quiet)
@@ -88,6 +92,9 @@ def main():
     bench.report("model_long_sndr_db", mean, f"{source}, mean of {records}")
     bench.report("model_long_sndr_min_db", low, f"{source}, lowest of {records}")
     bench.report("model_long_sndr_max_db", high, f"{source}, highest of {records}")
+    bench.report("model_long_sndr_above_1k_db", above_mean, f"{source}, mean of {records}, band from bin 2")
+    bench.report("model_long_sndr_above_1k_min_db", above_low, f"{source}, lowest of {records}, band from bin 2")
+    bench.report("model_long_sndr_above_1k_max_db", above_high, f"{source}, highest of {records}, band from bin 2")
     bench.report("model_long_level_dbfs", spread(levels)[0], f"{source}, mean of {records}")
     bench.report("model_long_quiet_sndr_db", quiet_sndr, f"{source}, every noise term off, distortion kept")
     print(f"model_long: done in {time.time() - started:.0f} s")

@@ -69,14 +69,18 @@ def bits_at(time, dout, period, clock_delay, vdd):
     return np.where(np.interp(starts, time, dout) > vdd / 2, 1.0, -1.0)
 
 
-def sndr(bits):
-    """Tone against all other in-band power of a Hann-windowed record, in dB."""
+def sndr(bits, lowest=1):
+    """Tone against all other in-band power of a Hann-windowed record, in dB, counting the band
+    from bin lowest. Bin 1 (625 Hz in 4096 bits) lies in the window's main lobe about DC, so it
+    also gathers a drift or wander below the band; from bin 2 up nothing under 625 Hz reaches."""
     tone_bin = int(round(TONE / SAMPLE_RATE * len(bits)))
     band_bins = int(BAND / SAMPLE_RATE * len(bits))
+    if not 1 <= lowest < tone_bin - 2:
+        raise WaveError(f"the band cannot start at bin {lowest}")
     window = np.hanning(len(bits))
     power = np.abs(np.fft.rfft((bits - np.mean(bits)) * window)) ** 2
     tone = power[tone_bin - 2:tone_bin + 3].sum()
-    noise = power[1:band_bins + 1].sum() - tone
+    noise = power[lowest:band_bins + 1].sum() - tone
     if noise <= 0 or tone <= 0:
         raise WaveError("no tone or no noise in band")
     level = np.sqrt(tone / 1.5) * 2 / np.sum(window)
@@ -97,6 +101,7 @@ def main():
         time, dout = read_waves(os.path.join(folder, arguments.file))
         bits = bits_at(time, dout, arguments.period, arguments.clock_delay, vdd)
         sndr_db, level_dbfs = sndr(bits)
+        above_db, _ = sndr(bits, lowest=2)
 
         # MIC and the preamp's differential output over the same record
         print(f"converter_long_post: reading {arguments.input}", file=sys.stderr)
@@ -111,6 +116,7 @@ def main():
         print(f"converter_long_post: {error}", file=sys.stderr)
         return 1
     print(f"long_sndr_db = {sndr_db:.2f}")
+    print(f"long_sndr_above_1k_db = {above_db:.2f}")
     print(f"long_level_dbfs = {level_dbfs:.2f}")
     print(f"long_bits = {len(bits)}")
     print(f"mic_mvpp = {mic[2] * 1e3:.3f}")

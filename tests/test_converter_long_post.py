@@ -20,11 +20,13 @@ VDD = 1.8
 SCRIPT = os.path.join(HERE, "..", "benches", "converter_long_post.py")
 
 
-def stream(level_dbfs=-3.05, noise=0.0, seed=0):
-    """Bits of the ideal loop on a 10 kHz tone, with white noise at its input."""
+def stream(level_dbfs=-3.05, noise=0.0, seed=0, ramp=0.0):
+    """Bits of the ideal loop on a 10 kHz tone, with white noise and a ramp of ramp V over the
+    run at its input."""
     rng = np.random.default_rng(seed)
     count = np.arange(CYCLES)
     inputs = 0.4 * 10 ** (level_dbfs / 20) * np.sin(2 * np.pi * 1e4 * count * PERIOD) + noise * rng.normal(size=CYCLES)
+    inputs = inputs + ramp * count / CYCLES
     return loop.modulate(inputs, 2.5e-3)
 
 
@@ -89,6 +91,7 @@ def test_script_reads_written_stream(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = figures_of(result)
     assert float(figures["long_sndr_db"]) > 70
+    assert float(figures["long_sndr_above_1k_db"]) > 70
     assert float(figures["long_level_dbfs"]) == pytest.approx(-3.05, abs=0.1)
     assert int(figures["long_bits"]) == 4096
 
@@ -158,3 +161,23 @@ def test_missing_or_garbled_input_fails(tmp_path):
     assert result.returncode != 0 and "converter_long_input.txt" in result.stderr
     write_input(tmp_path, header="time v(mic) v(xdut.vinp)")
     assert run_script(tmp_path).returncode != 0
+
+
+def test_a_ramp_reaches_bin_one_most():
+    print("a 2 mV ramp over the run: the whole band drops, the band above 1 kHz far less")
+    bits = stream(ramp=0.002)[-4096:]
+    whole, _ = converter_long_post.sndr(bits)
+    above, _ = converter_long_post.sndr(bits, lowest=2)
+    print(f"whole band {whole:.1f} dB, above 1 kHz {above:.1f} dB")
+    assert whole < 62
+    assert above - whole > 10
+
+
+def test_white_noise_from_bin_two():
+    print("white noise of 1 mV rms, counted over the 26 bins from bin 2")
+    sndr_db, _ = converter_long_post.sndr(stream(noise=1e-3)[-4096:], lowest=2)
+    amplitude = 0.4 * 10 ** (-3.05 / 20)
+    expected = 10 * np.log10(amplitude ** 2 * 4096 / (4 * 1e-6 * 26))
+    assert sndr_db == pytest.approx(expected, abs=1.5)
+    with pytest.raises(converter_long_post.WaveError):
+        converter_long_post.sndr(stream()[-4096:], lowest=0)
