@@ -320,8 +320,8 @@ listed in the pending list under that part.
        flipped inside single trapezoidal steps; with Gear integration and
        the comparator's halves mirrored the converter reads 0 at tt (note
        "Comparator decisions against the sign of int2", section on latch
-       flips). ``make long`` runs 4200 cycles for the SNDR of a long record;
-       it was not run.
+       flips). ``make long`` runs 4400 cycles for the SNDR of a long record;
+       it has not finished a run (finding 42).
    * - 27
      - The noise budget did not close at 70 dB, and the preamp rows at their
        limits cannot carry the model row
@@ -508,9 +508,16 @@ listed in the pending list under that part.
      - high
      - Not made yet. G1's clamps are now stacks of six minimum diodes each
        way, so the unequal stacks that could rectify the die's bounce are
-       gone, but the long record that would show whether the drift remains
-       needs about five and a half hours at tt and has not been run. The
-       converter's own 320-cycle waves (CI of ddb2424) are too short to fit
-       a drift of 1 V/s beside the 10 kHz tone.
-     - The long record beside the model on the same stimulus, listed in
-       the pending list as converter_long.
+       gone. The long run now takes 4400 cycles, so that its record starts
+       108 us after INIT's release, saves MIC and the preamp's outputs, and
+       its post fits their drift over the record; ``make long`` also runs
+       the model on the same stimulus over eight noise seeds (71.19 dB,
+       64.92 to 74.72, on commit 4775419). The transistor record needs
+       about six hours at tt at about 800 accepted points a cycle; a start
+       on commit 66f2e89 was ended after 70 minutes, and the note "Where
+       the converter's time points go" profiles that cost. The converter's
+       own 100 us record at tt, read by the same drift fit, has MIC
+       drifting by -0.97 V/s.
+     - model_long (``make long``, run) and converter_long (not run), listed
+       in the pending list as converter_long; tests of the drift fit and
+       the band from bin 2 in tests/test_converter_long_post.py.

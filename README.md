@@ -31,9 +31,9 @@ Assert INIT while the supply comes up and release it about 10 us after VDD is st
 
 ## Results
 
-Every figure below comes from the CI run of commit 9898233 (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The drawn cells (int1_sc, ota, comparator, clkgen and outdrv) are simulated from their extracted layout wherever a bench places them, and the rest from their schematics. The Netlist column is the label that signoff gives each run, which reads "schematic" while any block of the run, kit standard cells included, comes from a schematic, so it reads "schematic" for every bench here, the extracted core notwithstanding. The preamp (g1, a1, prefb), int2_sc and decap are simulated from their schematics with estimated wire loads. A row's bench is the first part of its figure in signoff/mic_frontend.limits.toml. The table was written by doc/results_table.py from the run's spec/values.csv.
+Every figure below comes from the CI run of commit 4775419 (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The drawn cells (int1_sc, ota, comparator, clkgen and outdrv) are simulated from their extracted layout wherever a bench places them, and the rest from their schematics. The Netlist column is the label that signoff gives each run, which reads "schematic" while any block of the run, kit standard cells included, comes from a schematic, so it reads "schematic" for every bench here, the extracted core notwithstanding. The preamp (g1, a1, prefb), int2_sc and decap are simulated from their schematics with estimated wire loads. A row's bench is the first part of its figure in signoff/mic_frontend.limits.toml. The table was written by doc/results_table.py from the run's spec/values.csv.
 
-That run took 84 minutes on eight cores, with a second CI run and one or two other simulations beside it for most of its length, and ended SIGNOFF OPEN with every miss in the pending list and `.ci/run` exiting 0. Its longest converter run took 43.07 minutes against the bench's time-out of 90 minutes (30 times the configuration's patience of 3). The converter of that run did not yet run the model beside it, so model_agreement has no figure in the table; the converter bench now prints it (note "Model agreement with the transistors": +0.021 dB at tt, +0.051 dB at ss_hot and +0.021 dB at ff_cold from `signoff sim` runs). The Source column says what each bench simulates: the drawn core (int1_sc, ota, comparator, clkgen, outdrv) from its extracted layout, the rest from schematics, or the model, the decimator's RTL or its routed netlist.
+That run took 76 minutes on eight cores, with one or two other simulations beside it for most of its length (a long converter run, then copies of the converter deck for its time points and its drift), and ended SIGNOFF OPEN with every miss in the pending list and `.ci/run` exiting 0; the sign-off's spec group took 56 minutes and its faults 19. Its longest converter run took 39.15 minutes against the bench's time-out of 90 minutes (30 times the configuration's patience of 3). The CI's aim of 45 minutes on an idle machine was not measured, since the machine was not idle. The converter runs the model beside its transient and prints model_err_db, which the row model_agreement holds. The Source column says what each bench simulates: the drawn core (int1_sc, ota, comparator, clkgen, outdrv) from its extracted layout, the rest from schematics, or the model, the decimator's RTL or its routed netlist.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Source | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ That run took 84 minutes on eight cores, with a second CI run and one or two oth
 | ota2_pm | at least 55 deg | 76.75 | 75.65 | 69.42 | 69.76 |  | schematic A1, extracted OTA | schematic | met |
 | ota2_cm_pm | at least 55 deg | 79.82 | 79 | 85.3 | 81.43 |  | schematic A1, extracted OTA | schematic | met |
 | model_sndr | at least 70 dB | 67.6 | 59.38 | 60.3 | 61.79 |  | model | schematic | pending |
-| model_agreement | -0.3 to 0.3 dB |  |  |  |  |  | model against extracted core, schematic preamp |  | no figure |
+| model_agreement | -0.3 to 0.3 dB | 0.0134 | 0.04973 | 0.001913 | 0.01197 |  | model against extracted core, schematic preamp | schematic | met |
 | supply_rejection | at least 60 dB | 51.83 | 50.41 | 53.87 | 53.73 |  | model | schematic | not met (stretch) |
 | decimator_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_bench_length | at least 1000 | 2211 |  |  |  |  | RTL in Icarus | configured | met |
@@ -112,7 +112,7 @@ Pass the unit tests of the measurement scripts and the loop script:
 
     make tests
 
-`make layout` draws the core cells in Magic into build/gds, `make pictures` renders them into the PNGs below, `make schematics` renders the leaf schematics into doc/schematic_CELL.png, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical, `make loop` prints the SQNR of the loop with and without the resonator and with int2's DAC at 1.0 and 1.1 Cs2, `make model CORNER=tt` runs the real-number model on block runs at one corner and keeps its parameters in model/params_tt.txt, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
+`make layout` draws the core cells in Magic into build/gds, `make pictures` renders them into the PNGs below, `make schematics` renders the leaf schematics into doc/schematic_CELL.png, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical and the model on the same stimulus, `make loop` prints the SQNR of the loop with and without the resonator and with int2's DAC at 1.0 and 1.1 Cs2, `make model CORNER=tt` runs the real-number model on block runs at one corner and keeps its parameters in model/params_tt.txt, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
 
 ## Layout
 

@@ -49,7 +49,7 @@ Sample DOUT on the rising edge of CLK. Each bit leaves the driver 4 to 15 ns aft
 
 Each figure below names its source: the real-number model, the schematic, the extracted layout of the drawn core (int1_sc, ota, comparator, clkgen and outdrv) with the rest from its schematic, or the decimator's RTL and routed netlist. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). A row marked pending is not met, or gave no figure at some corner, and signoff/pending gives its reason and best figure.
 
-The table is written by doc/results_table.py from spec/values.csv of the CI run of commit 9898233 (`.ci/run` on a clean clone). That run's converter did not yet run the model beside it, so model_agreement has no figure here; `signoff sim` runs of the converter bench that does read +0.021 dB at tt, +0.051 dB at ss_hot and +0.021 dB at ff_cold (note "Model agreement with the transistors").
+The table is written by doc/results_table.py from spec/values.csv of the CI run of commit 4775419 (`.ci/run` on a clean clone). Its converter runs the model beside its transient, so model_agreement holds the model's level against the transistors' at every corner (note "Model agreement with the transistors").
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Source | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The table is written by doc/results_table.py from spec/values.csv of the CI run 
 | ota2_pm | at least 55 deg | 76.75 | 75.65 | 69.42 | 69.76 |  | schematic A1, extracted OTA | schematic | met |
 | ota2_cm_pm | at least 55 deg | 79.82 | 79 | 85.3 | 81.43 |  | schematic A1, extracted OTA | schematic | met |
 | model_sndr | at least 70 dB | 67.6 | 59.38 | 60.3 | 61.79 |  | model | schematic | pending |
-| model_agreement | -0.3 to 0.3 dB |  |  |  |  |  | model against extracted core, schematic preamp |  | no figure |
+| model_agreement | -0.3 to 0.3 dB | 0.0134 | 0.04973 | 0.001913 | 0.01197 |  | model against extracted core, schematic preamp | schematic | met |
 | supply_rejection | at least 60 dB | 51.83 | 50.41 | 53.87 | 53.73 |  | model | schematic | not met (stretch) |
 | decimator_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_bench_length | at least 1000 | 2211 |  |  |  |  | RTL in Icarus | configured | met |
@@ -140,7 +140,19 @@ The model bench splits the in-band noise at the level of the peak SNDR into the 
 | Second integrator | 8 | 3.5 | 3.4 | 3.0 | 3.1 |
 | Peak SNDR, dB | 71 | 67.60 | 59.38 | 60.30 | 61.79 |
 
-The preamp's distortion is the only share over its budget line, and the largest at every corner but tt, where quantization is just above it. It sets the peak level, so the peak SNDR misses the specification's 70 dB at every corner. The long transistor record at tt, which the model's SNDR at tt is to be set beside, has not been run (see the pending list).
+The preamp's distortion is the only share over its budget line, and the largest at every corner but tt, where quantization is just above it. It sets the peak level, so the peak SNDR misses the specification's 70 dB at every corner. The long transistor record at tt, which the model's SNDR at tt is to be set beside, has not been run (see the section below and the pending list).
+
+### Long record at tt
+
+The specification's SNDR is to be shown on a transistor record of 4096 bits or more beside the model on the same stimulus (note "Long transistor record"). The model side, from `make long`'s model_long bench on commit 4775419 (block runs at tt, a 10 kHz tone at 100 mVpp on MIC, -3.07 dBFS, the last 4096 of 4400 bits, Hann window):
+
+| Figure | Model, mean of 8 seeds | Lowest | Highest |
+|---|---|---|---|
+| SNDR in 20 kHz, dB | 71.19 | 64.92 | 74.72 |
+| SNDR from 1.25 kHz (bin 2) to 20 kHz, dB | 73.66 | 71.70 | 76.19 |
+| SNDR with every noise term off, dB | 74.68 | | |
+
+The transistor record beside it has not been run: at about 800 accepted time points a cycle it needs about six hours at tt on an idle machine (see the pending list, converter_long). A single record at this coherent tone scatters by several decibels even for the ideal loop (64.7 to 78.4 dB over 16 phases of the tone), so a transistor record is to be read against the model's spread, not its mean alone.
 
 ### Schematics
 

@@ -64,4 +64,4 @@ On the merged circuit the deck was run at all four corners; the note on converte
 
 ## Long run
 
-benches/converter_long.sp is the converter deck over 4200 cycles with only DOUT and the supply current saved, and benches/converter_long_post.py prints the SNDR of the last 4096 bits in 20 kHz (long_sndr_db, Hann window, the tone's five bins against the rest of the band after the mean is removed). It runs through its own configuration, benches/converter_long.toml, which gives it a patience of 12 because at about 23 minutes per 320 cycles it needs about five hours at tt. It was not run, so no transistor SNDR is recorded yet.
+benches/converter_long.sp is the converter deck over a long run with only DOUT, the supply current, MIC and the preamp's outputs saved, and benches/converter_long_post.py prints the SNDR of the last 4096 bits in 20 kHz (long_sndr_db, Hann window, the tone's five bins against the rest of the band after the mean is removed). The note "Long transistor record" has its length, its configuration and its runs.

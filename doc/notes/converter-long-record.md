@@ -1,0 +1,43 @@
+# Long transistor record
+
+## What is run
+
+`make long` runs two benches of benches/converter_long.toml at tt, one after the other on one thread:
+
+- converter_long: benches/converter_long.sp, the whole circuit (extracted core, schematic preamp, int2_sc and decap) over 4400 cycles of a 10 kHz tone at 100 mVpp on MIC, Gear integration at reltol 1e-3 as in the converter bench. The tone starts at INIT's release (14 us), and the record is the last 4096 bits, which start 108 us after the release. benches/converter_long_post.py reads the bits at each CLK rise and prints the SNDR of the record in 20 kHz (Hann window, the tone's five bins against the rest of bins 1 to 32, after the mean is removed), the same figure with the band counted from bin 2, the level, and the drift of MIC and of the preamp's differential output over the record (a least-squares fit of an offset, a slope and the tone's first three harmonics).
+- model_long: benches/converter_long_model.py, the model's block runs at the corner (the model bench's runs, with noise and distortion), then the model on the same stimulus (the long deck's source through the capsule's transfer onto MIC, from the same step), read through the same post function: eight records with noise seeds 1 to 8, and one with every noise term off.
+
+The configuration repeats the sign-off configuration's library and drawn cells instead of including it, because the sign-off configuration's patience (3) may not be set again by a file that includes it, and the transistor run needs a time-out of hours (patience 30, 15 hours). Until commit 66f2e89 the long configuration included the sign-off configuration and set its own patience, so `make long` stopped with "patience is already set" from commit 9898233 on.
+
+## Why the band is also counted from bin 2
+
+A record of 4096 bits has bins 625 Hz apart. The Hann window's main lobe about DC spans bins 0 and 1, so bin 1 gathers, beside the in-band noise near 625 Hz, any drift or wander of the stream below the band. From bin 2 up nothing below 625 Hz reaches through the main lobe. The post's test with a ramp of 2 mV over the run reads 57.3 dB over the whole band and 69.9 dB from bin 2, against 76.4 dB for both without the ramp.
+
+## The record's own spread
+
+A single record of 4096 bits at this tone is not a stable figure even for an ideal loop. The tone makes exactly 16 cycles in the record, so the quantization noise of the second-order loop is tonal, and which of its lines fall in band moves with the loop's state. model/loop.py's ideal loop (`loop.modulate` with Cr/Ci1 = 2.5e-3) at -3.07 dBFS, with the tone's phase moved by 0 to 0.15 of a clock cycle in 16 steps, read through the same function (`converter_long_model.record_sndr`), gives 73.5 dB on average over the whole band, 64.7 to 78.4 dB, and 74.2 dB from bin 2, 71.0 to 78.4 dB (run in Python on commit 4775419, not kept as a bench). The model with every noise term off moves from 72.0 to 77.2 dB when the tone's onset moves by 0.04 of a cycle.
+
+## The model on the long stimulus
+
+`signoff sim benches/converter_long.toml model_long --corner tt` on commit 4775419 (the model's block runs from the extracted comparator, int1_sc and ota and the schematic a1, g1, int2_sc and prefb), MIC 100.03 mVpp, level -3.07 dBFS:
+
+| Seed | SNDR, dB | From bin 2, dB |
+|---|---|---|
+| 1 | 64.92 | 74.55 |
+| 2 | 71.20 | 71.92 |
+| 3 | 74.72 | 74.81 |
+| 4 | 73.99 | 76.19 |
+| 5 | 65.76 | 72.58 |
+| 6 | 71.64 | 71.70 |
+| 7 | 73.48 | 73.69 |
+| 8 | 73.84 | 73.85 |
+| Mean | 71.19 | 73.66 |
+| No noise | 74.68 | |
+
+The two low records (seeds 1 and 5) carry their extra noise in bin 1, as the ideal loop does at some of its phases, so the loop's own low-frequency pattern can put it there as well as the preamp's flicker and junction terms; these runs do not tell the two apart. From bin 2 the eight records lie within 4.5 dB of each other.
+
+The model's peak SNDR at tt (the row model_sndr, 67.60 dB in the CI of 4775419, whose circuit is the one the long record runs) is lower than this mean because it is read at a tone of 1.13 kHz over 65536 bits, where the preamp's second to fifth harmonics all fall in band; at 10 kHz only the second harmonic, at the band's edge, does. The model bench's level sweep puts its peak at -12 dBFS at tt in that run for the same reason.
+
+## The transistor record
+
+Not recorded. `make long` on commit 66f2e89 was started at tt and ended after 70 minutes by a kill of its ngspice process: at the converter's cost of about 800 accepted points a cycle it needs about six hours on an idle machine and about nine beside a CI run, more than this working session had left (note "Where the converter's time points go"). The record needs either a session long enough for it or a cheaper converter; pending converter_long keeps it open.
