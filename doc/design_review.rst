@@ -517,7 +517,8 @@ listed in the pending list under that part.
        on commit 66f2e89 was ended after 70 minutes, and the note "Where
        the converter's time points go" profiles that cost. The converter's
        own 100 us record at tt, read by the same drift fit, has MIC
-       drifting by -0.97 V/s.
+       drifting by -0.97 V/s, and -0.31 V/s with reltol halved, so that
+       figure is not converged.
      - model_long (``make long``, run) and converter_long (not run), listed
        in the pending list as converter_long; tests of the drift fit and
        the band from bin 2 in tests/test_converter_long_post.py.

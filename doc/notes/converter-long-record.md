@@ -38,6 +38,17 @@ The two low records (seeds 1 and 5) carry their extra noise in bin 1, as the ide
 
 The model's peak SNDR at tt (the row model_sndr, 67.60 dB in the CI of 4775419, whose circuit is the one the long record runs) is lower than this mean because it is read at a tone of 1.13 kHz over 65536 bits, where the preamp's second to fifth harmonics all fall in band; at 10 kHz only the second harmonic, at the band's edge, does. The model bench's level sweep puts its peak at -12 dBFS at tt in that run for the same reason.
 
+## Drift on the converter's own record
+
+The converter bench's 320-cycle run saves MIC and the preamp's outputs over its whole 128 us, so the long post's drift fit can be read on its record (28 to 128 us, one period of the tone; a half period leaves the slope and the tone too alike to fit apart). On the tt waves of the CI of 4775419 (reltol 1e-3) and on a copy of the same composed deck with reltol 5e-4, run in ngspice directly (352,180 points in 49.7 minutes, against 244,194 points at 1e-3):
+
+| reltol | MIC mean, mV | MIC drift, V/s | MIC, mVpp | Preamp output mean, mV | Preamp drift, V/s |
+|---|---|---|---|---|---|
+| 1e-3 | -2.118 | -0.97 | 100.03 | 1.328 | -5.5 |
+| 5e-4 | -2.098 | -0.31 | 100.03 | 1.478 | +1.1 |
+
+Halving reltol moves both drifts by more than their size, so neither is converged, and the run shows no drift of about 1 V/s that belongs to the circuit. On the CI's tt waves MIC steps from -0.03 mV to -2.08 mV within 4 ns of INIT's release, the charge that the INIT switch's channel gives back as it turns off, and sits at -2.04 mV 0.2 us later with the tone taken out, near the record's mean of -2.12 mV. With MIC's leak of some tens of picosiemens on its 5 pF (the note on G1's window design gives 25.3 pS at 85 C) that step would decay over a fraction of a second, at about 0.01 V/s. A drift of 1 V/s at MIC would be a ramp of about 9 mV at the modulator's input over a 4096-bit record, which the post's test with a 2 mV ramp shows would cost the band from bin 1 far more than the band from bin 2; the long record reads both.
+
 ## The transistor record
 
 Not recorded. `make long` on commit 66f2e89 was started at tt and ended after 70 minutes by a kill of its ngspice process: at the converter's cost of about 800 accepted points a cycle it needs about six hours on an idle machine and about nine beside a CI run, more than this working session had left (note "Where the converter's time points go"). The record needs either a session long enough for it or a cheaper converter; pending converter_long keeps it open.
