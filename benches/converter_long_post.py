@@ -56,13 +56,14 @@ def drift(time, wave, start, stop):
     return fit[0], fit[1], 2 * np.hypot(fit[2], fit[3])
 
 
-def cycles_in(time, arguments):
-    return int(np.floor((time[-1] - arguments.clock_delay) / arguments.period)) + 1
+def cycles_in(time, period, clock_delay):
+    """Rises of CLK within the run."""
+    return int(np.floor((time[-1] - clock_delay) / period)) + 1
 
 
 def bits_at(time, dout, period, clock_delay, vdd):
     """Bits read at each CLK rise over the last record."""
-    cycles = int(np.floor((time[-1] - clock_delay) / period)) + 1
+    cycles = cycles_in(time, period, clock_delay)
     if cycles < RECORD:
         raise WaveError(f"run holds {cycles} cycles, the record needs {RECORD}")
     starts = clock_delay + period * np.arange(cycles - RECORD, cycles)
@@ -106,7 +107,8 @@ def main():
         # MIC and the preamp's differential output over the same record
         print(f"converter_long_post: reading {arguments.input}", file=sys.stderr)
         data = read_columns(os.path.join(folder, arguments.input), INPUT_COLUMNS)
-        start = arguments.clock_delay + arguments.period * (cycles_in(time, arguments) - RECORD)
+        cycles = cycles_in(time, arguments.period, arguments.clock_delay)
+        start = arguments.clock_delay + arguments.period * (cycles - RECORD)
         mic = drift(data[:, 0], data[:, 1], start, data[-1, 0])
         preamp = drift(data[:, 0], data[:, 2] - data[:, 3], start, data[-1, 0])
     except (KeyError, ValueError) as error:
