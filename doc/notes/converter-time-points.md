@@ -15,8 +15,10 @@ A copy of the long deck at tt (the extracted comparator, int1_sc, ota, clkgen an
 
 - 10 us twice more on an idle machine, with the integrators' outputs and DOUT saved: with the deck's 2 ns cap, 14,986 accepted and 5,010 rejected points in 140 s; with a 10 ns maximum step (`tran 2n 10u 0 10n`), 11,366 and 5,014 in 101 s. The larger cap saves a quarter of the accepted points and none of the rejected ones, but it moves the integrators' outputs at the end of each phase by up to 0.57 mV on int1 and 0.19 mV on int2 within the first 1.8 us of clocking, and the two runs' bits part at 4.95 us.
 
+- The same 10 us with `.option itl4=30` and with `itl4=100` (Newton iterations allowed at a time point before the step is cut, 10 by default) took the same 66,929 iterations, 14,986 accepted and 5,010 rejected points as the deck. So the rejected steps are truncation-error rejections, steps that grew in a quiet stretch and met an edge inside the circuit, not Newton failures.
+
 The runs were made in a scratch folder outside the project, with short Python scripts that read ngspice's raw file; neither was kept.
 
 ## What it means
 
-The cost sits at the clock edges, in the cells that make the edges: clkgen's RC delays, the driver's delay chain and flop, the comparator's regeneration, and the pads. A quarter of the attempts are rejected, so each edge is first tried with too long a step. A cheaper converter has to come from fewer or cleaner edges in those cells, or a step control that does not reject, each checked for the same decisions and integrator outputs; the 2 ns cap in the quiet halves costs about a fifth of the points, and lifting it moved the integrators by more than the 0.1 mV to which they follow their difference equations, so it stays. Nothing here is changed yet.
+The cost sits at the clock edges, in the cells that make the edges: clkgen's RC delays, the driver's delay chain and flop, the comparator's regeneration, and the pads. A quarter of the attempts are rejected by the truncation test, so each edge inside the circuit, which the source's breakpoints do not announce, is first tried with too long a step. A cheaper converter has to come from fewer or cleaner edges in those cells, or a step control that does not reject, each checked for the same decisions and integrator outputs; the 2 ns cap in the quiet halves costs about a fifth of the points, and lifting it moved the integrators by more than the 0.1 mV to which they follow their difference equations, so it stays. Nothing here is changed yet.
