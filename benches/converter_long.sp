@@ -56,7 +56,30 @@ set num_threads=1
 save v(dout_board) i(vdd) v(mic) v(xdut.vinp) v(xdut.vinn)
 * The last 4096 of 4400 cycles start 108 us after INIT's release, once the input has settled
 let tstop = 3u + 4400 * 390.625n + 10n
+* Every 400 cycles (about 25 minutes of run) the record so far is written in the final files'
+* formats on the simulator's own time points, so that a run ended early still leaves its bits.
+* Each resume restarts the step control, which adds a few time points at each checkpoint.
+let every = 400 * 390.625n
+let next = 3u + every
+stop when time > $&next
 tran 2n $&tstop
+* 4400 cycles hold eleven checkpoints; the loop is bounded, so a run that an error stopped
+* is not resumed forever
+repeat 11
+  if time[length(time) - 1] < tstop
+    set wr_singlescale
+    set wr_vecnames
+    wrdata converter_long_waves_partial.txt v(dout_board)
+    wrdata converter_long_input_partial.txt v(mic) v(xdut.vinp) v(xdut.vinn)
+    unset wr_singlescale
+    unset wr_vecnames
+    echo converter_long: record written to $&next
+    delete all
+    let next = next + every
+    stop when time > $&next
+    resume
+  end
+end
 let tran_points = length(time)
 print tran_points
 
