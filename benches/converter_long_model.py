@@ -35,6 +35,22 @@ def spread(values):
     return sum(values) / len(values), min(values), max(values)
 
 
+def run_length(env, deck_cycles):
+    """Cycles to run and bits to read: the long deck's own, or those of a transistor run that
+    ended early, given as SIGNOFF_CYCLES (its last CLK rise) and SIGNOFF_RECORD (`--at`)."""
+    try:
+        cycles = int(float(env.get("SIGNOFF_CYCLES", deck_cycles)))
+        record = converter_long_post.record_length(str(int(float(env.get("SIGNOFF_RECORD",
+                                                                        converter_long_post.RECORD)))))
+    except ValueError as error:
+        raise BenchError(f"bad SIGNOFF_CYCLES or SIGNOFF_RECORD ({error})")
+    except converter_long_post.WaveError as error:
+        raise BenchError(str(error))
+    if not record <= cycles <= deck_cycles:
+        raise BenchError(f"{cycles} cycles cannot hold a record of {record} bits within the deck's {deck_cycles}")
+    return cycles, record
+
+
 def record_sndr(stream, record=converter_long_post.RECORD, lowest=1):
     """SNDR and level of the last record of the model's stream, read as the bench reads DOUT,
     with the band counted from bin lowest as the long run's post counts it."""
@@ -68,26 +84,27 @@ def main():
     # The long deck's tone as it reaches MIC, from the step at which it reaches the sampling edge
     amplitude = timing["source_amplitude"] * mic_transfer
     onset = converter.model_onset(timing)
-    print(f"model_long: {timing['cycles']} cycles, MIC {2e3 * amplitude:.2f} mVpp at {timing['frequency'] / 1e3:g} kHz "
-          f"from step {onset:.2f}; SNDR of the last {converter_long_post.RECORD} bits, Hann window", flush=True)
+    cycles, record = run_length(env, timing["cycles"])
+    print(f"model_long: {cycles} cycles, MIC {2e3 * amplitude:.2f} mVpp at {timing['frequency'] / 1e3:g} kHz "
+          f"from step {onset:.2f}; SNDR of the last {record} bits, Hann window", flush=True)
     sndr, above, levels = [], [], []
     for seed in SEEDS:
         model = bench.Model(folder, seed)
-        stream = model.run(params, f"long_seed{seed}", amplitude, timing["frequency"], cycles=timing["cycles"],
+        stream = model.run(params, f"long_seed{seed}", amplitude, timing["frequency"], cycles=cycles,
                            settle=0, onset=onset)
-        value, level = record_sndr(stream)
+        value, level = record_sndr(stream, record)
         sndr.append(value)
-        above.append(record_sndr(stream, lowest=2)[0])
+        above.append(record_sndr(stream, record, lowest=2)[0])
         levels.append(level)
         print(f"model_long: seed {seed}: SNDR {value:.2f} dB at {level:+.2f} dBFS, {above[-1]:.2f} dB above 1 kHz",
               flush=True)
     mean, low, high = spread(sndr)
     above_mean, above_low, above_high = spread(above)
     quiet = bench.Model(folder).run(dict(params, noise_on=0.0), "long_quiet", amplitude, timing["frequency"],
-                                    cycles=timing["cycles"], settle=0, onset=onset)
-    quiet_sndr, _ = record_sndr(quiet)
+                                    cycles=cycles, settle=0, onset=onset)
+    quiet_sndr, _ = record_sndr(quiet, record)
 
-    records = f"{len(SEEDS)} records of seeds {SEEDS[0]} to {SEEDS[-1]}"
+    records = f"{len(SEEDS)} records of {record} bits ending at cycle {cycles}, seeds {SEEDS[0]} to {SEEDS[-1]}"
     bench.report("model_mic_mvpp", 2e3 * amplitude, source)
     bench.report("model_long_sndr_db", mean, f"{source}, mean of {records}")
     bench.report("model_long_sndr_min_db", low, f"{source}, lowest of {records}")

@@ -61,12 +61,26 @@ def cycles_in(time, period, clock_delay):
     return int(np.floor((time[-1] - clock_delay) / period)) + 1
 
 
-def bits_at(time, dout, period, clock_delay, vdd):
+def record_length(text):
+    """A record length that holds whole periods of the tone and at least eight of them, so that
+    the tone lies clear of the band's lowest bins."""
+    try:
+        record = int(text)
+    except ValueError:
+        raise WaveError(f"record length {text!r} is not a whole number")
+    period = SAMPLE_RATE / TONE
+    if record < 8 * period or record % period:
+        raise WaveError(f"a record of {record} bits does not hold whole tone periods of {period:g} bits, "
+                        "eight or more")
+    return record
+
+
+def bits_at(time, dout, period, clock_delay, vdd, record=RECORD):
     """Bits read at each CLK rise over the last record."""
     cycles = cycles_in(time, period, clock_delay)
-    if cycles < RECORD:
-        raise WaveError(f"run holds {cycles} cycles, the record needs {RECORD}")
-    starts = clock_delay + period * np.arange(cycles - RECORD, cycles)
+    if cycles < record:
+        raise WaveError(f"run holds {cycles} cycles, the record needs {record}")
+    starts = clock_delay + period * np.arange(cycles - record, cycles)
     return np.where(np.interp(starts, time, dout) > vdd / 2, 1.0, -1.0)
 
 
@@ -94,13 +108,17 @@ def main():
     parser.add_argument("--clock-delay", type=float, required=True)
     parser.add_argument("--file", default="converter_long_waves.txt")
     parser.add_argument("--input", default="converter_long_input.txt")
+    parser.add_argument("--record", default=str(RECORD),
+                        help="bits in the record, ending at the run's last CLK rise; shorter than "
+                        f"{RECORD} only to read a run that ended early")
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         print(f"converter_long_post: reading {arguments.file}", file=sys.stderr)
+        record = record_length(arguments.record)
         time, dout = read_waves(os.path.join(folder, arguments.file))
-        bits = bits_at(time, dout, arguments.period, arguments.clock_delay, vdd)
+        bits = bits_at(time, dout, arguments.period, arguments.clock_delay, vdd, record)
         sndr_db, level_dbfs = sndr(bits)
         above_db, _ = sndr(bits, lowest=2)
 
@@ -108,7 +126,7 @@ def main():
         print(f"converter_long_post: reading {arguments.input}", file=sys.stderr)
         data = read_columns(os.path.join(folder, arguments.input), INPUT_COLUMNS)
         cycles = cycles_in(time, arguments.period, arguments.clock_delay)
-        start = arguments.clock_delay + arguments.period * (cycles - RECORD)
+        start = arguments.clock_delay + arguments.period * (cycles - record)
         mic = drift(data[:, 0], data[:, 1], start, data[-1, 0])
         preamp = drift(data[:, 0], data[:, 2] - data[:, 3], start, data[-1, 0])
     except (KeyError, ValueError) as error:

@@ -50,3 +50,13 @@ def test_without_signoff_it_fails(tmp_path):
     assert result.returncode != 0
     assert "not run by signoff" in result.stderr
     assert "model_long_sndr_db" not in result.stdout
+
+
+def test_run_length_of_a_run_ended_early():
+    print("the deck's own length, then 2800 cycles with 2048 bits, then lengths that are refused")
+    assert converter_long_model.run_length({}, 4400) == (4400, 4096)
+    assert converter_long_model.run_length({"SIGNOFF_CYCLES": "2800.0", "SIGNOFF_RECORD": "2048.0"}, 4400) == (2800, 2048)
+    for env in ({"SIGNOFF_CYCLES": "2000", "SIGNOFF_RECORD": "2048"}, {"SIGNOFF_CYCLES": "5000"},
+                {"SIGNOFF_RECORD": "2000"}, {"SIGNOFF_CYCLES": "many"}):
+        with pytest.raises(converter_long_model.BenchError):
+            converter_long_model.run_length(env, 4400)

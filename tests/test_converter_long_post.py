@@ -59,9 +59,9 @@ def figures_of(result):
     return dict(line.split(" = ") for line in result.stdout.splitlines())
 
 
-def run_script(folder):
+def run_script(folder, *extra):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, SCRIPT, "--clock-delay", str(DELAY + PERIOD)],
+    return subprocess.run([sys.executable, SCRIPT, "--clock-delay", str(DELAY + PERIOD), *extra],
                           capture_output=True, text=True, env=env)
 
 
@@ -117,6 +117,32 @@ def test_short_run_fails(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "record needs" in result.stderr
+
+
+def test_run_ended_early_reads_a_shorter_record(tmp_path):
+    print("a run of 3000 cycles read over its last 2048 bits, then over lengths that are refused")
+    bits = stream()
+    write(tmp_path, bits)
+    write_input(tmp_path)
+    for name in ("converter_long_waves.txt", "converter_long_input.txt"):
+        path = tmp_path / name
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:int(len(lines) * 3000 / CYCLES)]) + "\n")
+    result = run_script(tmp_path, "--record", "2048")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert int(figures["long_bits"]) == 2048
+
+    # The same bits as the script reads them, from the written wave's last CLK rises
+    time = np.loadtxt(tmp_path / "converter_long_waves.txt", skiprows=1)[:, 0]
+    cycles = converter_long_post.cycles_in(time, PERIOD, DELAY + PERIOD)
+    expected, level = converter_long_post.sndr(bits[cycles - 2048:cycles])
+    assert float(figures["long_sndr_db"]) == pytest.approx(expected, abs=0.01)
+    assert float(figures["long_level_dbfs"]) == pytest.approx(-3.05, abs=0.1)
+    for refused in ("2000", "1024", "two thousand"):
+        result = run_script(tmp_path, "--record", refused)
+        assert result.returncode != 0
+        assert "record" in result.stderr
 
 
 def test_missing_and_garbled_files_fail(tmp_path):

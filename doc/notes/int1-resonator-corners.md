@@ -6,7 +6,7 @@ The row int1_resonator_gain reads the resonator coefficient from a fit of int1's
 
 `benches/int1_resonator.sp` runs int1_sc with its own switches and capacitors, the bench phases of the charge-ratio bench and a high-gain amplifier (gain 1e4 a side, so the leak is under 1e-4 a cycle). The input is held at the DAC's reference, so that Cs1 moves almost no net charge, and the resonator input RESP - RESN is +0.2 V in one run and -0.2 V in a second; the difference of int1's two steps over the 0.4 V difference is the difference equation's int2 coefficient, whatever Cs1 leaves. The deck runs at reltol 1e-6; a copy at 5e-7 read the same figure to five digits at ss_hot on the extracted cell.
 
-`signoff sim signoff/int1_sc.toml int1_resonator --corner C` (extracted) and the same with `--schematic`, at commit 09eed91 with the bench added:
+`signoff sim signoff/int1_sc.toml int1_resonator --corner C` (extracted) and the same with `--schematic`, at commit 285580f, which adds the bench:
 
 | Corner | Capacitor corner | Schematic | Extracted |
 |---|---|---|---|
@@ -26,6 +26,20 @@ The kit's MIM card is C = ca * A + cp * P, with A and P the drawn area and perim
     Cr/Ci1 moves by 1.228 / 1.140 - 1 = +7.7% at high, and by 0.776 / 0.865 - 1 = -10% at low
 
 which is the schematic's +7.2% and -6.7% within the edge bias that the sum leaves out. No single square unit can follow Ci1 at 10 fF: its perimeter over area is 4/W, 1.92 per um at 2.08 um against 0.36 at 11 um. A larger Cr would need a larger Ci1 in proportion, and OTA1 drives Ci1.
+
+## What the converter's fit can resolve
+
+The converter's fit reads int1's step over 255 cycles against the preamp's output, the bit and int2. Three copies of the converter bench with reltol halved to 5e-4 (`signoff sim signoff/mic_frontend.toml converter --corner C` on a clone of commit 09eed91 with that one parameter changed) gave waves at ss_hot, ss_cold and ff_cold; a short script read them with the bench's own routines and refitted the same steps with int1's held state and the previous bit as further columns:
+
+| Corner | Bench's fit (int2) | + int1: int2, int1 | + int1 and the previous bit: int2, int1, bit | Residual (mV): bench's, + int1, + both | Cell alone |
+|---|---|---|---|---|---|
+| ss_hot | -2.842e-3 | -3.427e-3, +5.13e-4 | -2.774e-3, -2.91e-4, -1.10e-4 | 0.080, 0.071, 0.034 | -2.744e-3 |
+| ss_cold | -3.174e-3 | -4.094e-3, +5.76e-4 | -3.244e-3, -7.9e-5, -7.9e-5 | 0.127, 0.120, 0.112 | -2.741e-3 |
+| ff_cold | -3.356e-3 | -1.707e-3, -9.52e-4 | -1.997e-3, -7.34e-4, +2.3e-5 | 0.116, 0.100, 0.100 | -2.444e-3 |
+
+The int2 coefficient moves by up to 50% with each added column, and the leak that the fit finds changes sign between corners, where OTA1's gain of 1690 (64.6 dB at ss_hot, from the model bench's extraction) gives about -3e-4. A 5% window on -2.5e-3 is 1.25e-4 per volt of int2; int2 spans about +/-0.16 V, so over 255 cycles with a residual of 0.1 mV the fit's own spread is about 8e-5 per volt for an independent column and twice that with int2's 0.89 correlation to int1, before any bias from what the columns leave out (the previous bit's term at ss_hot halves the residual). A 320-cycle record of one tone period therefore cannot measure this coefficient to its window; the cell bench above does, with nothing else moving int1.
+
+The same three runs decided no bit against the sign of int2 (converter_decisions 0 at ss_hot, ss_cold and ff_cold, and 0 at tt in the earlier halved copy), where the bench's own tolerance gave one miss at ss_cold; see the note on latches flipped by long time steps.
 
 ## What would hold the window
 
