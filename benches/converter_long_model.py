@@ -70,6 +70,7 @@ def main():
     with open(env["SIGNOFF_NETLIST"]) as handle:
         views = extract.cell_views(handle.read())
     timing = converter.stimulus(extract.compose(DECK, None, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    cycles, record = run_length(os.environ, timing["cycles"])
 
     # Block runs: every parameter with its noise and distortion, and the capsule's transfer onto MIC
     params, info = extract.extract(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, float(env["SIGNOFF_TEMP"]))
@@ -84,7 +85,6 @@ def main():
     # The long deck's tone as it reaches MIC, from the step at which it reaches the sampling edge
     amplitude = timing["source_amplitude"] * mic_transfer
     onset = converter.model_onset(timing)
-    cycles, record = run_length(env, timing["cycles"])
     print(f"model_long: {cycles} cycles, MIC {2e3 * amplitude:.2f} mVpp at {timing['frequency'] / 1e3:g} kHz "
           f"from step {onset:.2f}; SNDR of the last {record} bits, Hann window", flush=True)
     sndr, above, levels = [], [], []

@@ -60,3 +60,15 @@ def test_run_length_of_a_run_ended_early():
                 {"SIGNOFF_RECORD": "2000"}, {"SIGNOFF_CYCLES": "many"}):
         with pytest.raises(converter_long_model.BenchError):
             converter_long_model.run_length(env, 4400)
+
+
+def test_script_takes_the_run_length_from_signoff(tmp_path):
+    print("SIGNOFF_CYCLES and SIGNOFF_RECORD as `--at` sets them reach the script; a bad one stops it")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "none.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27",
+               SIGNOFF_CYCLES="2400.0", SIGNOFF_RECORD="2000.0")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    (tmp_path / "none.spice").write_text("* no models\n")
+    result = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "2000 bits" in result.stderr
