@@ -42,10 +42,12 @@ Xcapsule source MIC capsule
 * Give the diode-held input nodes a defined operating point
 .option rshunt=1e13
 
-* Time-step control at ngspice's default tolerances with Gear integration. Trapezoidal steps
-* of a nanosecond or two rang on the latch's stiff nodes and flipped decided latches in a
-* single step, and at ss_hot on the extracted core the step collapsed at node VSS.
-.param tolerance = 1e-3
+* Time-step control with Gear integration. Trapezoidal steps of a nanosecond or two rang on the
+* latch's stiff nodes and flipped decided latches in a single step, and at ss_hot on the
+* extracted core the step collapsed at node VSS. reltol is half ngspice's default: at 1e-3 one
+* decision at ss_cold went against int2 (-1.27 mV), at 5e-4 and at 2.5e-4 none did at any
+* corner, so halving this value changes no decision (note on latches flipped by long steps).
+.param tolerance = 5e-4
 * KLU solves the same equations as the default sparse solver in about three quarters of the
 * time; it breaks only .noise, which this deck does not run.
 .option reltol={tolerance} method=gear abstol=1e-13 klu

@@ -42,7 +42,10 @@ Xcapsule source MIC capsule
 * Give the diode-held input nodes a defined operating point
 .option rshunt=1e13
 
-* Time-step control as in the converter deck, Gear integration at the default tolerances
+* Gear integration as in the converter deck, but at ngspice's default reltol, twice the converter
+* deck's: a decision flipped with int2 within about 2 mV of zero acts once, like a comparator
+* offset for one cycle, and the converter deck's 5e-4 would take this run from about six hours
+* to about nine
 .param tolerance = 1e-3
 * KLU solves the same equations as the default sparse solver in about three quarters of the
 * time; it breaks only .noise, which this deck does not run.

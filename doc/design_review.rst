@@ -320,7 +320,10 @@ listed in the pending list under that part.
        flipped inside single trapezoidal steps; with Gear integration and
        the comparator's halves mirrored the converter reads 0 at tt (note
        "Comparator decisions against the sign of int2", section on latch
-       flips). ``make long`` runs 4400 cycles for the SNDR of a long record;
+       flips), and at reltol 5e-4, where halving reltol again changes no
+       decision at any corner, 0 at every corner (note "Latches flipped by
+       long time steps in the converter run", section on the convergence
+       check). ``make long`` runs 4400 cycles for the SNDR of a long record;
        it has not finished a run (finding 42).
    * - 27
      - The noise budget did not close at 70 dB, and the preamp rows at their
@@ -446,11 +449,13 @@ listed in the pending list under that part.
      - Clean-clone CI: the converter's longest run took 26.6 minutes
        against its 30-minute time-out.
      - medium
-     - The configuration's top-level patience (3) scales every time-out,
-       so the converter, which ran 32 minutes at tt with one to four other
-       simulations beside it, has 90 minutes, and every other bench's
-       minutes key is three times its run divided by the patience; the cost
-       stays held by converter_cost.
+     - The configuration's top-level patience scales every time-out. It was
+       3, which gave the converter, then 32 minutes at tt with one to four
+       other simulations beside it, 90 minutes; with reltol halved for its
+       decisions the converter runs about 50 minutes beside the other
+       benches, and the patience is 4 (120 minutes). Every other bench's
+       minutes key is at least three times its run divided by the patience;
+       the cost stays held by converter_cost.
      - CI's table of bench times, which now reads command benches too
        (tests/test_bench_times.py).
    * - 37

@@ -20,3 +20,17 @@ Open. A 3 us copy of the converter at tt (KLU) took 6,861 accepted points and 34
 
 A copy of the converter deck with `chgtol=1e-15` beside the deck's other options was run at ss_hot with `signoff sim` on commit 9898233, one thread, beside a CI run and one or two other simulations (six to ten simulations on eight cores). It had not finished after 90 minutes and was stopped by its time-out, while the plain deck at the same corner took 41 minutes in that CI. A second copy at half that tolerance, meant to show that halving it changes no decision, was not run. In that CI the plain deck made no decision against int2 at ss_hot and one at ss_cold (int2 at -1.27 mV with the bit high, at 115.53 us), so the misses move from corner to corner with small changes of the circuit, as numerical misses would. No step control is chosen yet, and the converter is not yet cheap enough to carry one that sees the latch's charge.
 
+
+## Convergence check over reltol
+
+The step control chosen is the tolerance itself. Copies of the converter bench with only the deck's `tolerance` parameter changed were run with `signoff sim signoff/mic_frontend.toml converter --corner C`, one thread each, on the circuit of commit 4775419, which later commits leave unchanged (tt at 5e-4 in an earlier copy, the other corners at 5e-4 on a clone of 09eed91, all four at 2.5e-4 on a clone of 285580f); four to nine simulations shared eight cores. The figures at 1e-3 are from the CI of 4775419.
+
+| reltol | tt | ss_hot | ss_cold | ff_cold | Accepted points (tt, ss_hot, ss_cold, ff_cold) | Run |
+|---|---|---|---|---|---|---|
+| 1e-3 | 0 | 0 | 1 (int2 -1.27 mV) | 0 | 244,194; 232,157; 239,409; 243,350 | up to 39 min |
+| 5e-4 | 0 | 0 | 0 | 0 | 352,180; 343,331; 354,893; 339,465 | 47 to 54 min |
+| 2.5e-4 | 0 | 0 | 0 | 0 | 474,049; 469,933; 489,005; 453,514 | 62 to 69 min |
+
+Decisions against the sign of int2 (converter_decisions). Halving reltol from 1e-3 changes the ss_cold decision, and halving it again from 5e-4 changes none at any corner, so the converter now runs at 5e-4. The level moves by under 0.004 dB between the last two (tt -3.0631 and -3.0640 dBFS, ss_cold -2.6934 at both), and the conversion error (converter.err_db) by under 0.001 dB at the three corners run at both. The cost is about 1.45 times the points, which converter_cost now holds with a fifth of headroom over ss_cold (426,000), and the configuration's patience goes from 3 to 4 so that the converter's time-out stays past twice its run beside the other benches. The converter was not made cheaper to pay for it (pending item converter_runtime).
+
+The fitted resonator coefficient is not converged in the same sense: at ss_cold it reads -3.118e-3, -3.174e-3 and -3.328e-3 at the three tolerances, which is one more sign that the converter's record cannot measure it (note "Cr against Ci1 over the corners"). The long transistor run keeps reltol 1e-3: a decision flipped with int2 within about 2 mV of zero acts on the loop once, like a comparator offset for one cycle, which the loop shapes out of the band, and halving it there would take that run from about six to about nine hours.
