@@ -57,7 +57,6 @@ proc pin {name layer x y} {
 # Make the kit's devices
 puts "int1_sc: generating devices"
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11 l 11]
-set cr [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2.08 l 2.08]
 # Put the gate contact on top only, so that sources and drains leave downward,
 # and metal on the guard rings' sides for the supply rails
 set guard {botc 0 viagl 100 viagr 100}
@@ -102,7 +101,7 @@ set reach 3.4
 
 # Exchange the sides of a net
 array set mirror {}
-foreach {p n} {VINP VINN TP TN BP BN SUMP SUMN OUTP OUTN RESP RESN RTP RTN RBP RBN VREFP VREFN} {
+foreach {p n} {VINP VINN TP TN BP BN SUMP SUMN OUTP OUTN RESP RESN RTP RTN RMP RMN RBP RBN VREFP VREFN} {
     set mirror($p) $n
     set mirror($n) $p
 }
@@ -184,14 +183,103 @@ for {set r 0} {$r < 8} {incr r} {
     }
 }
 
+# T-network rows below the array, from its dummy row up. The letters give
+# Ca (A), Cb (B), Cc (C) and dummies (D) of the left half from the ring
+# inward, and the right half mirrors them with the sides exchanged.
+# Keep Ca and Cb a unit apart. Their metal3 plates side by side would put
+# about 0.3 fF straight across the T-network, 3% of Cr.
+set tee_rows 7
+set tee_pitch 18.2
+set tee_bottom [expr {-($tee_rows + 1) * $tee_pitch}]
+set tee_pattern {"" CACB CCCC CCCC CCCC CCCC CCCC DDDC}
+
+# Spines and drops of the T-network's tracks, mirrored for the right half.
+# RTP must pass nothing that reaches a summing node, because any coupling
+# there lies straight across the 10 fF that the T-network stands for, so
+# it drops between MNRSP and MPRSP and RBP between MRSP and MRMP.
+set spine [dict create RMP 65.8 RTP 46.0 RBP 61.0 VCMIP -7.1]
+foreach key [dict keys $spine] {
+    dict set spine [string map {P N} $key] [expr {2 * $axis - [dict get $spine $key]}]
+}
+set via_below [expr {$tee_bottom - 6.9}]
+
 # Tie the dummy ring together on metal4
 set y0 [lindex $row_y 0]
 set y7 [lindex $row_y 7]
-foreach y [list $y0 $y7] {
+foreach y [list $tee_bottom $y0 $y7] {
     rect m4 -6.0 [expr {$y - 0.6}] 141.0 [expr {$y + 0.6}]
 }
 foreach xd {-0.73 135.73} {
-    rect m4 [expr {$xd - 0.6}] [expr {$y0 - 0.6}] [expr {$xd + 0.6}] [expr {$y7 + 0.6}]
+    rect m4 [expr {$xd - 0.6}] [expr {$tee_bottom - 0.6}] [expr {$xd + 0.6}] [expr {$y7 + 0.6}]
+}
+
+# Place the T-network. Its units face the other way from the array's, with
+# the bottom-plate contacts outward, so that the RM spines beside the axis
+# run over top plates of their own net.
+puts "int1_sc: placing the T-network"
+for {set k 0} {$k <= $tee_rows} {incr k} {
+    set y [expr {$tee_bottom + $k * $tee_pitch}]
+    for {set c 0} {$c < 10} {incr c} {
+        set x [expr {$c * $pitch}]
+        set left [expr {$c < 5}]
+        set ring [expr {$c == 0 || $c == 9}]
+        set s [expr {$left == $ring ? 1 : -1}]
+        set orient [expr {$s > 0 ? "" : "h"}]
+        set kind D
+        if {$k > 0 && !$ring} {
+            set kind [string index [lindex $tee_pattern $k] [expr {$left ? $c - 1 : 8 - $c}]]
+        }
+        if {$kind eq "D"} {
+            place $unit TDUM_${k}_$c $x $y $orient
+            rect m4 [expr {$x - 5.0 * $s}] [expr {$y - 0.6}] [expr {$x + 6.41 * $s}] [expr {$y + 0.6}]
+            continue
+        }
+        set side [expr {$left ? "P" : "N"}]
+        if {$kind eq "C"} {
+            set name CC$side[incr count(CC$side)]
+            set bot_net VCMI
+        } else {
+            set name C$kind$side
+            set bot_net [expr {$kind eq "A" ? "RT$side" : "RB$side"}]
+        }
+        place $unit $name $x $y $orient
+
+        # Run the top plate up to RM and the bottom plate down to its track
+        set xt [expr {$x - 0.73 * $s}]
+        set yt [expr {$y + 7.5}]
+        rect m4 [expr {$xt - 0.6}] [expr {$y + 5.0}] [expr {$xt + 0.6}] [expr {$yt + 0.59}]
+        via 4 $xt $yt
+        lappend tee_stubs($k,RM$side) $xt
+        set xb [expr {$x + 6.17 * $s}]
+        set yb [expr {$bot_net eq "VCMI" ? $y - 7.5 : $y - 10.7}]
+        rect m4 [expr {$xb - 0.6}] [expr {$yb - 0.59}] [expr {$xb + 0.6}] [expr {$y - 5.0}]
+        via 4 $xb $yb
+        lappend tee_stubs([expr {$k - 1}],[expr {$bot_net eq "VCMI" ? "VCMI$side" : $bot_net}]) $xb
+    }
+}
+
+# Tie the dummies of the top T row to the ring
+set y_high [expr {$tee_bottom + $tee_rows * $tee_pitch}]
+rect m4 -6.0 [expr {$y_high - 0.6}] 50.0 [expr {$y_high + 0.6}]
+rect m4 85.0 [expr {$y_high - 0.6}] 141.0 [expr {$y_high + 0.6}]
+
+# Route the T-network on metal5, each track from its stubs to its spine or
+# drop. VCMI takes the upper track of a channel, the other nets the lower.
+puts "int1_sc: routing the T-network"
+foreach key [array names tee_stubs] {
+    lassign [split $key ,] ch track_key
+    set y [expr {$tee_bottom + $ch * $tee_pitch + ([string match VCMI* $track_key] ? 10.7 : 7.5)}]
+    lappend tee_tracks($track_key) $y
+    set xs [concat [dict get $spine $track_key] $tee_stubs($key)]
+    rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.8}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 0.8}]
+}
+
+# Cross the dummy row from each spine and drop to a via below it
+dict for {track_key x} $spine {
+    set y_high [tcl::mathfunc::max {*}$tee_tracks($track_key)]
+    rect m5 [expr {$x - 0.8}] $via_below [expr {$x + 0.8}] [expr {$y_high + 0.8}]
+    via 4 $x $via_below
 }
 
 # Draw the channel tracks on metal5 in two halves, out to the join line on the net's side
@@ -217,8 +305,8 @@ foreach key [array names tx] {
 }
 
 # Switch rows
-set ysw -18.0
-set sd_track {TP 0 TN 0 RTP 0 RTN 0 BP 1 BN 1 RBP 1 RBN 1 VINP 2 VINN 2 RESP 2 RESN 2
+set ysw [expr {$tee_bottom - 18.0}]
+set sd_track {TP 0 TN 0 RTP 0 RTN 0 RMP 0 RMN 0 BP 1 BN 1 RBP 1 RBN 1 VINP 2 VINN 2 RESP 2 RESN 2
     VCMI 3 VREFP 4 VREFN 5 VCM 6 SUMP 7 SUMN 8}
 set gate_track {PH1 0 PH1B 1 DP 2 DPB 3 DN 4 DNB 5 PH1E 6 PH2 7 PH2B 8}
 proc sd_y {net {x 0}} {
@@ -247,6 +335,7 @@ set switches {
     MPRCP PL PH2B VCM RTP
     MREP N42 PH1E VCMI RBP
     MRSP N42 PH2 SUMN RBP
+    MRMP N42 PH1E VCMI RMP
 }
 
 puts "int1_sc: placing the switches"
@@ -280,28 +369,22 @@ foreach {name type gate left right} $switches {
     incr i
 }
 
-# Place the resonator capacitors either side of the axis
-puts "int1_sc: placing the resonator capacitors"
-place $cr CRP [expr {$axis - 4.0}] $ysw
-place $cr CRN [expr {$axis + 4.0}] $ysw h
-foreach {xt tnet xb bnet xj} [list [expr {$axis - 4.73}] RTP [expr {$axis - 2.29}] RBP [expr {$axis - 12.5}] \
-                                   [expr {$axis + 4.73}] RTN [expr {$axis + 2.29}] RBN [expr {$axis + 12.5}]] {
-    # Take the bottom plate straight down to its track
-    set yb [sd_y $bnet $xb]
-    rect m4 [expr {$xb - 0.3}] [expr {$yb - 0.25}] [expr {$xb + 0.3}] $ysw
-    stack $xb $yb 2 4
-    lappend seg($bnet) $xb
+# Take the T-network's spines and drops down to the switch tracks
+dict for {track_key x} $spine {
+    set net [expr {[string match VCMI* $track_key] ? "VCMI" : $track_key}]
+    set yt [sd_y $net $x]
+    rect m4 [expr {$x - 0.3}] [expr {$yt - 0.25}] [expr {$x + 0.3}] $via_below
+    stack $x $yt 2 4
+    lappend seg($net) $x
+}
 
-    # Take the top plate out on metal4 to a stack between its last switch and
-    # the bottom plate's first. Their metal2 tracks lie next to each other, and
-    # side by side they put 0.55 fF across Cr, 5.5% of it.
-    set yt [sd_y $tnet $xt]
-    set yh [expr {$yt + 0.9}]
-    rect m4 [expr {$xt - 0.3}] [expr {$yh - 0.3}] [expr {$xt + 0.3}] $ysw
-    rect m4 $xt [expr {$yh - 0.3}] $xj [expr {$yh + 0.3}]
-    rect m4 [expr {$xj - 0.3}] [expr {$yt - 0.25}] [expr {$xj + 0.3}] [expr {$yh + 0.3}]
-    stack $xj $yt 2 4
-    lappend seg($tnet) $xj
+# Shield TP's join line from BP's where they pass the T-network, on VCMI.
+# Side by side over that length they put 6 fF across Cs1.
+foreach x [list -11.5 [expr {2 * $axis + 11.5}]] {
+    set yt [sd_y VCMI $x]
+    rect m4 [expr {$x - 0.2}] [expr {$yt - 0.25}] [expr {$x + 0.2}] 0.0
+    stack $x $yt 2 4
+    lappend seg(VCMI) $x
 }
 
 # Bring the array nets down to the switch tracks
@@ -354,7 +437,7 @@ rect m2 18.0 [expr {$ysw + 0.29}] 117.0 [expr {$ysw + 0.61}]
 
 # Guard ring of substrate taps round the array
 puts "int1_sc: drawing the array guard ring"
-lassign {-8.0 -7.5 143.0 167.3} gx1 gy1 gx2 gy2
+lassign [list -8.0 [expr {$tee_bottom - 7.5}] 143.0 167.3] gx1 gy1 gx2 gy2
 foreach {layer half} {psubdiff 0.25 locali 0.165 psubdiffcont 0.085} {
     rect $layer [expr {$gx1 - $half}] [expr {$gy1 - $half}] [expr {$gx2 + $half}] [expr {$gy1 + $half}]
     rect $layer [expr {$gx1 - $half}] [expr {$gy2 - $half}] [expr {$gx2 + $half}] [expr {$gy2 + $half}]
@@ -363,7 +446,7 @@ foreach {layer half} {psubdiff 0.25 locali 0.165 psubdiffcont 0.085} {
 }
 
 # Tie the dummy ring and the guard ring to VSS
-rect m4 [expr {$axis - 0.3}] [expr {$ysw - 0.7}] [expr {$axis + 0.3}] 0.6
+rect m4 [expr {$axis - 0.3}] [expr {$ysw - 0.7}] [expr {$axis + 0.3}] [expr {$tee_bottom + 0.6}]
 stack $axis [expr {$ysw - 0.45}] 2 4
 square m1 $axis $gy1 0.35
 square viali $axis $gy1 0.17

@@ -7,7 +7,7 @@ from collections import defaultdict
 CELLS = {
     "int1_sc": {
         "pairs": [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("bp", "bn"), ("tp", "tn"), ("rbp", "rbn"),
-                  ("rtp", "rtn"), ("VINP", "VINN"), ("RESP", "RESN"), ("VREFP", "VREFN")],
+                  ("rmp", "rmn"), ("rtp", "rtn"), ("VINP", "VINN"), ("RESP", "RESN"), ("VREFP", "VREFN")],
         "share": 0.02, "floor": 0.3, "totals": False,
     },
     "ota": {

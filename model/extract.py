@@ -27,15 +27,20 @@ STAIR_STEP = 1e-4
 STAIR_LEVELS = 21
 STAIR_KICK = 0.05
 
-# Plate nets of each capacitor, P side then N side
+# Plate nets of each capacitor, P side then N side. Ca, Cb and Cc are the arms of Cr's T-network.
 PLATES = {
     "cs1": ("int1_sc", ("tp", "bp"), ("tn", "bn")),
     "ci1": ("int1_sc", ("sump", "outp"), ("sumn", "outn")),
-    "cr": ("int1_sc", ("rtp", "rbp"), ("rtn", "rbn")),
+    "ca": ("int1_sc", ("rmp", "rtp"), ("rmn", "rtn")),
+    "cb": ("int1_sc", ("rmp", "rbp"), ("rmn", "rbn")),
+    "cc": ("int1_sc", ("rmp", "vcmi"), ("rmn", "vcmi")),
     "cs2": ("int2_sc", ("tp", "bp"), ("tn", "bn")),
     "cd2": ("int2_sc", ("tdp", "bp"), ("tdn", "bn")),
     "ci2": ("int2_sc", ("sump", "outp"), ("sumn", "outn")),
 }
+
+# Cr's T-network: input, middle and output nodes, P side then N side
+TEE = ("int1_sc", ("rtp", "rmp", "rbp"), ("rtn", "rmn", "rbn"))
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|run simulation\(s\) aborted",
@@ -126,23 +131,52 @@ def mim_sizes(text):
     return sorted(sizes)
 
 
+def plate_value(cell, mims, plain, unit, side):
+    """One capacitor in farads: MIM devices at the corner's value per size in unit, plus any
+    extracted capacitance straight across the plates."""
+    nets = frozenset(side)
+    device = sum(unit[(w, l)] * count for pair, w, l, count in mims if pair == nets)
+    if device == 0:
+        raise ExtractError(f"{cell} has no MIM between {side[0]} and {side[1]}")
+    return device + sum(value for pair, value in plain if pair == nets)
+
+
+def tee(cell, mims, plain, unit, side, other_side):
+    """Cr of one side as the charge its T-network passes, and the load it puts on the summing
+    node. The middle node's own wiring counts beside Cc, its coupling to the other side's middle
+    node twice, because the two move apart."""
+    top, middle, bottom = side
+    ca = plate_value(cell, mims, plain, unit, (middle, top))
+    cb = plate_value(cell, mims, plain, unit, (middle, bottom))
+    cc = plate_value(cell, mims, plain, unit, (middle, "vcmi"))
+    stray = 0.0
+    for pair, value in plain:
+        if middle in pair and len(pair) == 2:
+            far = next(iter(pair - {middle}))
+            if far == other_side[1]:
+                stray += 2 * value
+            elif far not in (top, bottom, "vcmi"):
+                stray += value
+    total = ca + cb + cc + stray
+    across = sum(value for pair, value in plain if pair == frozenset((top, bottom)))
+    return ca * cb / total + across, cb * (total - cb) / total
+
+
 def plate_capacitances(text, unit):
-    """Each integrator capacitor in farads, the mean of its two sides: MIM devices at the
-    corner's value per size in unit, plus any extracted capacitance straight across the plates."""
+    """Each integrator capacitor in farads, the mean of its two sides, with Cr from its
+    T-network and cr_load, the capacitance that the T-network puts on the summing node."""
     cells, _ = netlist_cells(text)
     found = {}
     for name, (cell, *sides) in PLATES.items():
         if cell not in cells:
             raise ExtractError(f"the netlist holds no {cell}")
         mims, plain = capacitors(cells[cell])
-        values = []
-        for side in sides:
-            nets = frozenset(side)
-            device = sum(unit[(w, l)] * count for pair, w, l, count in mims if pair == nets)
-            if device == 0:
-                raise ExtractError(f"{cell} has no MIM between {side[0]} and {side[1]}")
-            values.append(device + sum(value for pair, value in plain if pair == nets))
-        found[name] = sum(values) / 2
+        found[name] = sum(plate_value(cell, mims, plain, unit, side) for side in sides) / 2
+    cell, p_side, n_side = TEE
+    mims, plain = capacitors(cells[cell])
+    tees = [tee(cell, mims, plain, unit, p_side, n_side), tee(cell, mims, plain, unit, n_side, p_side)]
+    found["cr"] = sum(cr for cr, _ in tees) / 2
+    found["cr_load"] = sum(load for _, load in tees) / 2
     return found
 
 
@@ -488,7 +522,7 @@ def capacitor_ratios(header, netlist_text, views, folder, info):
     unit = {size: values[f"c{k}"] for k, size in enumerate(sizes)}
     caps = plate_capacitances(netlist_text, unit)
     for name, value in caps.items():
-        info[f"{name}_ff"] = (value * 1e15, views[PLATES[name][0]])
+        info[f"{name}_ff"] = (value * 1e15, views[PLATES.get(name, TEE)[0]])
     return caps
 
 
@@ -624,7 +658,10 @@ def extract(header, netlist, folder, temperature):
     kt = BOLTZMANN * (temperature + 273.15)
     cs1_ci1 = caps["cs1"] / caps["ci1"]
     cs2_ci2 = caps["cs2"] / caps["ci2"]
-    int1_noise = 2 * kt / caps["cs1"] + (sampled["int1_out_noise"] / cs1_ci1) ** 2
+
+    # Cr's T-network samples its own kT/C beside Cs1 on the load it puts on the summing node
+    int1_noise = (2 * kt * (caps["cs1"] + caps["cr_load"]) / caps["cs1"] ** 2
+                  + (sampled["int1_out_noise"] / cs1_ci1) ** 2)
 
     # int2's DAC capacitor samples its own kT/C beside Cs2, referred here through Cs2
     int2_noise = 2 * kt * (caps["cs2"] + caps["cd2"]) / caps["cs2"] ** 2 + (sampled["int2_out_noise"] / cs2_ci2) ** 2

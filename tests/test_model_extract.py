@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import extract  # noqa: E402
 
 CELLS = os.path.join(HERE, "cases", "model", "cells.spice")
-UNIT = {(11.0, 11.0): 250e-15, (1.4, 1.4): 5e-15, (11.55, 11.55): 275e-15}
+UNIT = {(11.0, 11.0): 250e-15, (11.55, 11.55): 275e-15}
 
 
 def cells_text():
@@ -21,16 +21,34 @@ def cells_text():
 
 def test_plate_capacitances():
     caps = extract.plate_capacitances(cells_text(), UNIT)
-    expected = {"cs1": 515e-15, "ci1": 780e-15, "cr": 5.5e-15, "cs2": 250e-15, "cd2": 275e-15, "ci2": 750e-15}
+    expected = {"cs1": 515e-15, "ci1": 780e-15, "cs2": 250e-15, "cd2": 275e-15, "ci2": 750e-15}
     for name, value in expected.items():
         print(f"{name}: {caps[name] * 1e15:.2f} fF, expected {value * 1e15:.2f} fF")
         assert caps[name] == pytest.approx(value, rel=1e-9)
 
 
+def test_tee():
+    print("P side: Ca 260, Cb 250, Cc 500 fF, 10 fF to VSS, 5 fF to RMN twice, 1 fF from RTP to RBP")
+    print("N side: Ca 250, Cb 250, Cc 500 fF, 10 fF to VSS, 5 fF to RMP twice")
+    caps = extract.plate_capacitances(cells_text(), UNIT)
+    cr_p, cr_n = 260 * 250 / 1030 + 1, 250 * 250 / 1020
+    load_p, load_n = 250 * 780 / 1030, 250 * 770 / 1020
+    print(f"cr: {caps['cr'] * 1e15:.4f} fF, cr_load: {caps['cr_load'] * 1e15:.4f} fF")
+    assert caps["cr"] == pytest.approx((cr_p + cr_n) / 2 * 1e-15, rel=1e-9)
+    assert caps["cr_load"] == pytest.approx((load_p + load_n) / 2 * 1e-15, rel=1e-9)
+
+
+def test_tee_without_shunt_arm_fails():
+    print("int1_sc with no Cc on the P side")
+    text = "\n".join(line for line in cells_text().splitlines() if not line.startswith(("X15 ", "X16 ")))
+    with pytest.raises(extract.ExtractError, match="vcmi"):
+        extract.plate_capacitances(text, UNIT)
+
+
 def test_views_and_sizes():
     text = cells_text()
     assert extract.cell_views(text) == {"int1_sc": "extracted layout", "int2_sc": "schematic"}
-    assert extract.mim_sizes(text) == [(1.4, 1.4), (11.0, 11.0), (11.55, 11.55)]
+    assert extract.mim_sizes(text) == [(11.0, 11.0), (11.55, 11.55)]
 
 
 def test_missing_cell_fails():

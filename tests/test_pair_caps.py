@@ -6,7 +6,7 @@ import sys
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "layout", "pair_caps.py")
 
 INT1_PAIRS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("bp", "bn"), ("tp", "tn"), ("rbp", "rbn"),
-              ("rtp", "rtn"), ("VINP", "VINN"), ("RESP", "RESN"), ("VREFP", "VREFN")]
+              ("rmp", "rmn"), ("rtp", "rtn"), ("VINP", "VINN"), ("RESP", "RESN"), ("VREFP", "VREFN")]
 COMPARATOR_PAIRS = [("outp", "outn"), ("di1", "di2"), ("setb", "rstb"), ("Y", "YB"), ("INP", "INN"),
                     ("xgatep_a_113_47", "xgaten_a_113_47"), ("xset_a_113_47", "xrst_a_113_47")]
 OTA_PAIRS = [("OUTP", "OUTN"), ("INP", "INN"), ("fp", "fn"), ("SENSEP", "SENSEN"), ("pcp", "pcn"),
@@ -34,7 +34,7 @@ def test_int1_balanced_pairs_pass(tmp_path):
     result = run(tmp_path, "int1_sc", netlist("int1_sc", INT1_PAIRS))
     assert result.returncode == 0
     assert "| SUMP-VSS | SUMN-VSS | 2.00 | 2.00 | +0.00 | yes |" in result.stdout
-    assert "9 pairs, 0 outside 2% or 0.3 fF" in result.stdout
+    assert "10 pairs, 0 outside 2% or 0.3 fF" in result.stdout
     assert "total" not in result.stdout
 
 

@@ -83,13 +83,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 -820 0 0 {name=MNDNP L=0.15 W=2 nf=1 mul
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -820 2 1 {name=MPDNP L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -700 0 0 {name=MNEP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 -700 0 0 {name=MNSP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -380 0 0 {name=CRP model=cap_mim_m3_1 W=2.08 L=2.08 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -360 0 0 {name=MNRSP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 -360 2 1 {name=MPRSP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -360 0 0 {name=MNRCP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -360 2 1 {name=MPRCP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 120 -240 0 0 {name=MREP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -240 0 0 {name=MRSP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 380 0 0 {name=MNINN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 380 2 1 {name=MPINN L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 380 0 0 {name=MNDPN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -98,13 +95,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 380 0 0 {name=MNDNN L=0.15 W=2 nf=1 mult
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 380 2 1 {name=MPDNN L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 500 0 0 {name=MNEN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 500 0 0 {name=MNSN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 820 0 0 {name=CRN model=cap_mim_m3_1 W=2.08 L=2.08 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 840 0 0 {name=MNRSN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 840 2 1 {name=MPRSN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 840 0 0 {name=MNRCN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 840 2 1 {name=MPRCN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 120 960 0 0 {name=MREN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MRSN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {int1_sc: bottom-plate sampling integrator, Cs1 = 2 pF, Ci1 = 4 pF per side} -1400 -1400 0 0 0.4 0.4 {}
 N -1400 -1300 -1300 -1300 {lab=VDD}
 C {devices/lab_pin.sym} -1300 -1300 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -215,7 +209,6 @@ N -740 -360 -680 -360 {lab=VDD}
 C {devices/lab_pin.sym} -680 -360 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 -360 0 0 {name=l39 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 -360 0 0 {name=l40 sig_type=std_logic lab=PH1B}
-T {MNRSP: samples int2 in PH1, W = 1, far faster than 10 fF needs} -1040 -210 0 0 0.2 0.2 {}
 T {MPRSP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 -185 0 0 0.2 0.2 {}
 N -860 -300 -860 -240 {lab=RESP}
 N -860 -240 -1100 -240 {lab=RESP}
@@ -230,31 +223,117 @@ N -300 -360 -240 -360 {lab=VDD}
 C {devices/lab_pin.sym} -240 -360 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 -360 0 0 {name=l43 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} -340 -360 0 0 {name=l44 sig_type=std_logic lab=PH2B}
-T {MNRCP: returns the top plate to VCM in PH2, W = 1 as MNRSP} -600 -210 0 0 0.2 0.2 {}
 T {MPRCP: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 -185 0 0 0.2 0.2 {}
 N -420 -300 -420 -250 {lab=VCM}
 C {devices/lab_pin.sym} -420 -250 0 1 {name=l45 sig_type=std_logic lab=VCM}
-N -980 -440 -100 -440 {lab=RTP}
 C {devices/lab_pin.sym} -220 -440 0 1 {name=l46 sig_type=std_logic lab=RTP}
-N -100 -410 -100 -440 {lab=RTP}
-N -100 -350 -100 -320 {lab=RBP}
-N -100 -320 420 -320 {lab=RBP}
-C {devices/lab_pin.sym} -20 -320 0 1 {name=l47 sig_type=std_logic lab=RBP}
-T {CRP: Cr, 10 fF, 2.5e-3 of Ci1} -170 -490 0 0 0.2 0.2 {}
-N 140 -270 140 -320 {lab=RBP}
-N 140 -240 200 -240 {lab=VSS}
-C {devices/lab_pin.sym} 200 -240 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 -240 0 0 {name=l49 sig_type=std_logic lab=PH1E}
-T {MREP: Cr bottom plate to VCMI, minimum W: 7 kOhm settles 10 fF in 70 ps, and its junction stays near 0.3 fF} 80 -90 0 0 0.2 0.2 {}
-N 140 -210 140 -150 {lab=VCMI}
-C {devices/lab_pin.sym} 140 -150 0 1 {name=l50 sig_type=std_logic lab=VCMI}
-N 420 -270 420 -320 {lab=RBP}
-N 420 -240 480 -240 {lab=VSS}
-C {devices/lab_pin.sym} 480 -240 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 -240 0 0 {name=l52 sig_type=std_logic lab=PH2}
-T {MRSP: into the other summing node, for negative feedback, minimum W as MREP} 360 -65 0 0 0.2 0.2 {}
-N 420 -210 420 -150 {lab=SUMN}
-C {devices/lab_pin.sym} 420 -150 0 1 {name=l53 sig_type=std_logic lab=SUMN}
+T {MNRSP: int2 onto Ca in PH1, W = 1: 3.5 ns on 0.27 pF at ss_cold} -1040 -210 0 0 0.2 0.2 {}
+T {MNRCP: returns RTP to VCM in PH2, W = 1 as MNRSP} -600 -210 0 0 0.2 0.2 {}
+N -980 -440 -130 -440 {lab=RTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -440 1 0 {name=CAP model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+T {CAP: Ca, one unit of Ci1, so that the T follows Ci1 over the capacitor corners} -170 -500 0 0 0.2 0.2 {}
+N -70 -440 1850 -440 {lab=RMP}
+C {devices/lab_pin.sym} 140 -440 0 1 {name=l92 sig_type=std_logic lab=RMP}
+C {sky130_fd_pr/nfet_01v8.sym} 20 -360 0 0 {name=MRMP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 40 -390 40 -440 {lab=RMP}
+N 40 -360 100 -360 {lab=VSS}
+C {devices/lab_pin.sym} 100 -360 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 -360 0 0 {name=l94 sig_type=std_logic lab=PH1E}
+N 40 -330 40 -270 {lab=VCMI}
+C {devices/lab_pin.sym} 40 -270 0 1 {name=l95 sig_type=std_logic lab=VCMI}
+T {MRMP: RMP to VCMI in PH1E, minimum W: 63 ns on 7 pF at ss_hot, enough as RMP's level does not enter the charge passed} -20 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -380 0 0 {name=CCP1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 270 -380 0 0 {name=CCP2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -380 0 0 {name=CCP3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 410 -380 0 0 {name=CCP4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -380 0 0 {name=CCP5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -380 0 0 {name=CCP6 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -380 0 0 {name=CCP7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 690 -380 0 0 {name=CCP8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -380 0 0 {name=CCP9 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 830 -380 0 0 {name=CCP10 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -380 0 0 {name=CCP11 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 970 -380 0 0 {name=CCP12 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -380 0 0 {name=CCP13 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1110 -380 0 0 {name=CCP14 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -380 0 0 {name=CCP15 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -380 0 0 {name=CCP16 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -380 0 0 {name=CCP17 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1390 -380 0 0 {name=CCP18 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -380 0 0 {name=CCP19 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1530 -380 0 0 {name=CCP20 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -380 0 0 {name=CCP21 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1670 -380 0 0 {name=CCP22 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -380 0 0 {name=CCP23 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 200 -410 200 -440 {lab=RMP}
+N 200 -350 200 -320 {lab=VCMI}
+N 270 -410 270 -440 {lab=RMP}
+N 270 -350 270 -320 {lab=VCMI}
+N 340 -410 340 -440 {lab=RMP}
+N 340 -350 340 -320 {lab=VCMI}
+N 410 -410 410 -440 {lab=RMP}
+N 410 -350 410 -320 {lab=VCMI}
+N 480 -410 480 -440 {lab=RMP}
+N 480 -350 480 -320 {lab=VCMI}
+N 550 -410 550 -440 {lab=RMP}
+N 550 -350 550 -320 {lab=VCMI}
+N 620 -410 620 -440 {lab=RMP}
+N 620 -350 620 -320 {lab=VCMI}
+N 690 -410 690 -440 {lab=RMP}
+N 690 -350 690 -320 {lab=VCMI}
+N 760 -410 760 -440 {lab=RMP}
+N 760 -350 760 -320 {lab=VCMI}
+N 830 -410 830 -440 {lab=RMP}
+N 830 -350 830 -320 {lab=VCMI}
+N 900 -410 900 -440 {lab=RMP}
+N 900 -350 900 -320 {lab=VCMI}
+N 970 -410 970 -440 {lab=RMP}
+N 970 -350 970 -320 {lab=VCMI}
+N 1040 -410 1040 -440 {lab=RMP}
+N 1040 -350 1040 -320 {lab=VCMI}
+N 1110 -410 1110 -440 {lab=RMP}
+N 1110 -350 1110 -320 {lab=VCMI}
+N 1180 -410 1180 -440 {lab=RMP}
+N 1180 -350 1180 -320 {lab=VCMI}
+N 1250 -410 1250 -440 {lab=RMP}
+N 1250 -350 1250 -320 {lab=VCMI}
+N 1320 -410 1320 -440 {lab=RMP}
+N 1320 -350 1320 -320 {lab=VCMI}
+N 1390 -410 1390 -440 {lab=RMP}
+N 1390 -350 1390 -320 {lab=VCMI}
+N 1460 -410 1460 -440 {lab=RMP}
+N 1460 -350 1460 -320 {lab=VCMI}
+N 1530 -410 1530 -440 {lab=RMP}
+N 1530 -350 1530 -320 {lab=VCMI}
+N 1600 -410 1600 -440 {lab=RMP}
+N 1600 -350 1600 -320 {lab=VCMI}
+N 1670 -410 1670 -440 {lab=RMP}
+N 1670 -350 1670 -320 {lab=VCMI}
+N 1740 -410 1740 -440 {lab=RMP}
+N 1740 -350 1740 -320 {lab=VCMI}
+N 200 -320 1740 -320 {lab=VCMI}
+C {devices/lab_pin.sym} 1740 -320 0 1 {name=l96 sig_type=std_logic lab=VCMI}
+T {CCP1 to CCP23: Cc, 23 units to VCMI: Ca Cb / (Ca + Cb + Cc) = 1/25 unit, 10 fF, 2.5e-3 of Ci1} 400 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 -440 3 0 {name=CBP model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+T {CBP: Cb, one unit as Ca} 1830 -500 0 0 0.2 0.2 {}
+N 1910 -440 2400 -440 {lab=RBP}
+C {devices/lab_pin.sym} 2000 -440 0 1 {name=l97 sig_type=std_logic lab=RBP}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -360 0 0 {name=MREP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2120 -390 2120 -440 {lab=RBP}
+N 2120 -360 2180 -360 {lab=VSS}
+C {devices/lab_pin.sym} 2180 -360 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2080 -360 0 0 {name=l99 sig_type=std_logic lab=PH1E}
+N 2120 -330 2120 -270 {lab=VCMI}
+C {devices/lab_pin.sym} 2120 -270 0 1 {name=l100 sig_type=std_logic lab=VCMI}
+T {MREP: Cb bottom plate to VCMI, minimum W: 9 kOhm settles the 0.27 pF that Cb presents in 2.4 ns at ss_hot} 2060 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 -360 0 0 {name=MRSP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2400 -390 2400 -440 {lab=RBP}
+N 2400 -360 2460 -360 {lab=VSS}
+C {devices/lab_pin.sym} 2460 -360 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2360 -360 0 0 {name=l102 sig_type=std_logic lab=PH2}
+N 2400 -330 2400 -270 {lab=SUMN}
+C {devices/lab_pin.sym} 2400 -270 0 1 {name=l103 sig_type=std_logic lab=SUMN}
+T {MRSP: into the other summing node, for negative feedback, minimum W as MREP} 2340 -205 0 0 0.2 0.2 {}
 N -980 350 -980 300 {lab=TN}
 N -740 350 -740 300 {lab=TN}
 N -980 410 -980 440 {lab=VINN}
@@ -334,7 +413,6 @@ N -740 840 -680 840 {lab=VDD}
 C {devices/lab_pin.sym} -680 840 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1020 840 0 0 {name=l77 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} -780 840 0 0 {name=l78 sig_type=std_logic lab=PH1B}
-T {MNRSN: samples int2 in PH1, W = 1, far faster than 10 fF needs} -1040 990 0 0 0.2 0.2 {}
 T {MPRSN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -1040 1015 0 0 0.2 0.2 {}
 N -860 900 -860 960 {lab=RESN}
 N -860 960 -1100 960 {lab=RESN}
@@ -349,31 +427,117 @@ N -300 840 -240 840 {lab=VDD}
 C {devices/lab_pin.sym} -240 840 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 840 0 0 {name=l81 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} -340 840 0 0 {name=l82 sig_type=std_logic lab=PH2B}
-T {MNRCN: returns the top plate to VCM in PH2, W = 1 as MNRSP} -600 990 0 0 0.2 0.2 {}
 T {MPRCN: PMOS half, W = 2 at the lvt minimum L of 0.35 um} -600 1015 0 0 0.2 0.2 {}
 N -420 900 -420 950 {lab=VCM}
 C {devices/lab_pin.sym} -420 950 0 1 {name=l83 sig_type=std_logic lab=VCM}
-N -980 760 -100 760 {lab=RTN}
 C {devices/lab_pin.sym} -220 760 0 1 {name=l84 sig_type=std_logic lab=RTN}
-N -100 790 -100 760 {lab=RTN}
-N -100 850 -100 880 {lab=RBN}
-N -100 880 420 880 {lab=RBN}
-C {devices/lab_pin.sym} -20 880 0 1 {name=l85 sig_type=std_logic lab=RBN}
-T {CRN: Cr, 10 fF, 2.5e-3 of Ci1} -170 710 0 0 0.2 0.2 {}
-N 140 930 140 880 {lab=RBN}
-N 140 960 200 960 {lab=VSS}
-C {devices/lab_pin.sym} 200 960 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 960 0 0 {name=l87 sig_type=std_logic lab=PH1E}
-T {MREN: Cr bottom plate to VCMI, minimum W: 7 kOhm settles 10 fF in 70 ps, and its junction stays near 0.3 fF} 80 1110 0 0 0.2 0.2 {}
-N 140 990 140 1050 {lab=VCMI}
-C {devices/lab_pin.sym} 140 1050 0 1 {name=l88 sig_type=std_logic lab=VCMI}
-N 420 930 420 880 {lab=RBN}
-N 420 960 480 960 {lab=VSS}
-C {devices/lab_pin.sym} 480 960 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 960 0 0 {name=l90 sig_type=std_logic lab=PH2}
-T {MRSN: into the other summing node, for negative feedback, minimum W as MREP} 360 1135 0 0 0.2 0.2 {}
-N 420 990 420 1050 {lab=SUMP}
-C {devices/lab_pin.sym} 420 1050 0 1 {name=l91 sig_type=std_logic lab=SUMP}
+T {MNRSN: int2 onto Ca in PH1, W = 1: 3.5 ns on 0.27 pF at ss_cold} -1040 990 0 0 0.2 0.2 {}
+T {MNRCN: returns RTN to VCM in PH2, W = 1 as MNRSN} -600 990 0 0 0.2 0.2 {}
+N -980 760 -130 760 {lab=RTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 760 1 0 {name=CAN model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+T {CAN: Ca, one unit of Ci1, so that the T follows Ci1 over the capacitor corners} -170 700 0 0 0.2 0.2 {}
+N -70 760 1850 760 {lab=RMN}
+C {devices/lab_pin.sym} 140 760 0 1 {name=l104 sig_type=std_logic lab=RMN}
+C {sky130_fd_pr/nfet_01v8.sym} 20 840 0 0 {name=MRMN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 40 810 40 760 {lab=RMN}
+N 40 840 100 840 {lab=VSS}
+C {devices/lab_pin.sym} 100 840 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 840 0 0 {name=l106 sig_type=std_logic lab=PH1E}
+N 40 870 40 930 {lab=VCMI}
+C {devices/lab_pin.sym} 40 930 0 1 {name=l107 sig_type=std_logic lab=VCMI}
+T {MRMN: RMN to VCMI in PH1E, minimum W: 63 ns on 7 pF at ss_hot, enough as RMN's level does not enter the charge passed} -20 970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 820 0 0 {name=CCN1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 270 820 0 0 {name=CCN2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 820 0 0 {name=CCN3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 410 820 0 0 {name=CCN4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 820 0 0 {name=CCN5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 820 0 0 {name=CCN6 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 820 0 0 {name=CCN7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 690 820 0 0 {name=CCN8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 820 0 0 {name=CCN9 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 830 820 0 0 {name=CCN10 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 820 0 0 {name=CCN11 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 970 820 0 0 {name=CCN12 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 820 0 0 {name=CCN13 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1110 820 0 0 {name=CCN14 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 820 0 0 {name=CCN15 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 820 0 0 {name=CCN16 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 820 0 0 {name=CCN17 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1390 820 0 0 {name=CCN18 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 820 0 0 {name=CCN19 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1530 820 0 0 {name=CCN20 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 820 0 0 {name=CCN21 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1670 820 0 0 {name=CCN22 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 820 0 0 {name=CCN23 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 200 790 200 760 {lab=RMN}
+N 200 850 200 880 {lab=VCMI}
+N 270 790 270 760 {lab=RMN}
+N 270 850 270 880 {lab=VCMI}
+N 340 790 340 760 {lab=RMN}
+N 340 850 340 880 {lab=VCMI}
+N 410 790 410 760 {lab=RMN}
+N 410 850 410 880 {lab=VCMI}
+N 480 790 480 760 {lab=RMN}
+N 480 850 480 880 {lab=VCMI}
+N 550 790 550 760 {lab=RMN}
+N 550 850 550 880 {lab=VCMI}
+N 620 790 620 760 {lab=RMN}
+N 620 850 620 880 {lab=VCMI}
+N 690 790 690 760 {lab=RMN}
+N 690 850 690 880 {lab=VCMI}
+N 760 790 760 760 {lab=RMN}
+N 760 850 760 880 {lab=VCMI}
+N 830 790 830 760 {lab=RMN}
+N 830 850 830 880 {lab=VCMI}
+N 900 790 900 760 {lab=RMN}
+N 900 850 900 880 {lab=VCMI}
+N 970 790 970 760 {lab=RMN}
+N 970 850 970 880 {lab=VCMI}
+N 1040 790 1040 760 {lab=RMN}
+N 1040 850 1040 880 {lab=VCMI}
+N 1110 790 1110 760 {lab=RMN}
+N 1110 850 1110 880 {lab=VCMI}
+N 1180 790 1180 760 {lab=RMN}
+N 1180 850 1180 880 {lab=VCMI}
+N 1250 790 1250 760 {lab=RMN}
+N 1250 850 1250 880 {lab=VCMI}
+N 1320 790 1320 760 {lab=RMN}
+N 1320 850 1320 880 {lab=VCMI}
+N 1390 790 1390 760 {lab=RMN}
+N 1390 850 1390 880 {lab=VCMI}
+N 1460 790 1460 760 {lab=RMN}
+N 1460 850 1460 880 {lab=VCMI}
+N 1530 790 1530 760 {lab=RMN}
+N 1530 850 1530 880 {lab=VCMI}
+N 1600 790 1600 760 {lab=RMN}
+N 1600 850 1600 880 {lab=VCMI}
+N 1670 790 1670 760 {lab=RMN}
+N 1670 850 1670 880 {lab=VCMI}
+N 1740 790 1740 760 {lab=RMN}
+N 1740 850 1740 880 {lab=VCMI}
+N 200 880 1740 880 {lab=VCMI}
+C {devices/lab_pin.sym} 1740 880 0 1 {name=l108 sig_type=std_logic lab=VCMI}
+T {CCN1 to CCN23: Cc, 23 units to VCMI: Ca Cb / (Ca + Cb + Cc) = 1/25 unit, 10 fF, 2.5e-3 of Ci1} 400 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 760 3 0 {name=CBN model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+T {CBN: Cb, one unit as Ca} 1830 700 0 0 0.2 0.2 {}
+N 1910 760 2400 760 {lab=RBN}
+C {devices/lab_pin.sym} 2000 760 0 1 {name=l109 sig_type=std_logic lab=RBN}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 840 0 0 {name=MREN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2120 810 2120 760 {lab=RBN}
+N 2120 840 2180 840 {lab=VSS}
+C {devices/lab_pin.sym} 2180 840 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2080 840 0 0 {name=l111 sig_type=std_logic lab=PH1E}
+N 2120 870 2120 930 {lab=VCMI}
+C {devices/lab_pin.sym} 2120 930 0 1 {name=l112 sig_type=std_logic lab=VCMI}
+T {MREN: Cb bottom plate to VCMI, minimum W: 9 kOhm settles the 0.27 pF that Cb presents in 2.4 ns at ss_hot} 2060 970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 840 0 0 {name=MRSN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2400 810 2400 760 {lab=RBN}
+N 2400 840 2460 840 {lab=VSS}
+C {devices/lab_pin.sym} 2460 840 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2360 840 0 0 {name=l114 sig_type=std_logic lab=PH2}
+N 2400 870 2400 930 {lab=SUMP}
+C {devices/lab_pin.sym} 2400 930 0 1 {name=l115 sig_type=std_logic lab=SUMP}
+T {MRSN: into the other summing node, for negative feedback, minimum W as MREN} 2340 995 0 0 0.2 0.2 {}
 
 N 360 -870 360 -900 {lab=TP}
 N 360 -810 360 -780 {lab=BP}

@@ -12,8 +12,14 @@ X8 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 l=11 w=11
 X9 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 l=11 w=11
 X10 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 l=11 w=11
 X11 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 l=11 w=11
-X12 rtp rbp sky130_fd_pr__cap_mim_m3_1 l=1.4 w=1.4
-X13 rtn rbn sky130_fd_pr__cap_mim_m3_1 l=1.4 w=1.4
+X12 rmp rtp sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+X13 rmp rbp sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+X15 rmp VCMI sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+X16 rmp VCMI sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+X17 rmn rtn sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+X18 rmn rbn sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+X19 rmn VCMI sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+X20 rmn VCMI sky130_fd_pr__cap_mim_m3_1 l=11 w=11
 X14 VINP PH1 tp VSS sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
 Cw1 OUTP SUMP 3e-14
 Cw2 SUMN OUTN 3e-14
@@ -21,6 +27,10 @@ Cw3 bp tp 2e-14
 Cw4 bn tn 1e-14
 Cw5 rbp rtp 1e-15
 Cw6 OUTP VSS 5e-14
+Cw7 rmp VSS 1e-14
+Cw8 VSS rmn 1e-14
+Cw9 rmp rmn 5e-15
+Cw10 rtp rmp 1e-14
 .ends int1_sc
 
 * int2_sc

@@ -16,7 +16,7 @@ The capacitors sit in one array of 10 by 8 unit MIMs of 11 um by 11 um. The midd
 
 Each net bridges in half of its channels, so the extra metal4 of the crossings is shared equally by the two sides. The lower pair of each channel is ordered so that the net of the column left of the axis takes the lowest track and the net of the column right of it bridges, because the bottom-plate stubs of those two columns land within 1.4 um of the axis.
 
-The switches sit in one row below the array, P side on the left and N side mirrored on the right, with CRP and CRN either side of the axis. Every transistor has the kit generator's own guard ring, tied through metal2 rails to VSS (NMOS) or VDD (PMOS wells). A ring of substrate taps round the array is tied to VSS with the dummies. VSS is the only substrate tie.
+Cr's T-network sits between the array and the switch row, in seven rows of the same unit above a dummy row, with the array's dummy columns continued beside it (note "Cr against Ci1 over the corners", section T-network of Ci1's unit). The switches sit in one row below it, P side on the left and N side mirrored on the right, with MRMP and MRMN at the inner ends beside the axis. Every transistor has the kit generator's own guard ring, tied through metal2 rails to VSS (NMOS) or VDD (PMOS wells). A ring of substrate taps round the array is tied to VSS with the dummies. VSS is the only substrate tie.
 
 The schematic needed no change for the dummies, because LVS drops the shorted dummies.
 
@@ -88,7 +88,7 @@ Matching the routes did not bring the isolation bench under its limit. With the 
 
 Magic's kit extraction adds about 12.5 fF across the plates of every unit on top of the MIM device (200.8 fF from OUTP to SUMP over sixteen units, 103.4 fF from TP to BP over eight). Of that, 11.4 fF is what a lone unit gets, and nearly all of it is the top plate's metal4 seen through the capm plate, which the card already holds. The rest, about 1.2 fF a unit, is real wiring in the channels. The note on MIM extraction gives the runs. Each integrator capacitor therefore reads about 5% high in any extracted bench, while Cs1/Ci1 and Cr/Ci1 move by less than 1% from it.
 
-Cr is drawn for its design value, a 2.08 um square MIM of 10.01 fF at tt by the kit's card, 2.5e-3 of Ci1's 3988 fF. Its top plate leaves on metal4 and joins its switches' metal2 track at a stack 12.5 um from the axis, between its own last switch and the bottom plate's first, so that the RTP and RBP tracks never run side by side. Side by side, as first drawn, they put 0.55 fF across Cr. The extraction now puts 0.76 fF across its plates, of which 0.34 fF is the double count.
+Until Cr became a T-network of the unit, it was drawn for its design value, a 2.08 um square MIM of 10.01 fF at tt by the kit's card, 2.5e-3 of Ci1's 3988 fF. Its top plate leaves on metal4 and joins its switches' metal2 track at a stack 12.5 um from the axis, between its own last switch and the bottom plate's first, so that the RTP and RBP tracks never run side by side. Side by side, as first drawn, they put 0.55 fF across Cr. The extraction now puts 0.76 fF across its plates, of which 0.34 fF is the double count.
 
 ## Figures
 
@@ -103,6 +103,8 @@ These come from `signoff run signoff/int1_sc.toml -j 2` on the six-row array wit
 | int1_ratio.cs_ci_ratio, extracted, ss_hot | 0.50081 |
 | int1_ratio.cs_ci_ratio, extracted, ss_cold | 0.50081 |
 | int1_ratio.cs_ci_ratio, extracted, ff_cold | 0.50137 |
+
+With Cr's T-network added below the array, the cell measures 174.6 um by 340.925 um (59526 um2) with 2615.9 fF of wiring, and its charge ratio reads 0.50079, 0.50061, 0.50061 and 0.50109 at the four corners (note "Cr against Ci1 over the corners", section Runs).
 
 The first cut's array (commit 0dbc786) had an area of 21218 um2, 827.2 fF of wiring capacitance and a ratio of 0.50246 at tt.
 
