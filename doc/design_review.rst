@@ -316,7 +316,10 @@ listed in the pending list under that part.
        project's rows comparator_decisions and comparator_decide. converter
        prints wrong_decisions and the fitted loop coefficients, held by
        converter_decisions and five coefficient rows (int1_resonator_gain
-       unmet). The remaining wrong decisions in the converter were latches
+       unmet: the converter's fit cannot resolve it to its window, and Cr is
+       now a T-network of Ci1's unit, which int1_sc's bench int1_resonator
+       reads at -2.480e-3 to -2.484e-3 at the four corners, note "Cr against
+       Ci1 over the corners"). The remaining wrong decisions in the converter were latches
        flipped inside single trapezoidal steps; with Gear integration and
        the comparator's halves mirrored the converter reads 0 at tt (note
        "Comparator decisions against the sign of int2", section on latch
@@ -518,9 +521,13 @@ listed in the pending list under that part.
        its post fits their drift over the record; ``make long`` also runs
        the model on the same stimulus over eight noise seeds (71.19 dB,
        64.92 to 74.72, on commit 4775419). The transistor record needs
-       about six hours at tt at about 800 accepted points a cycle; a start
-       on commit 66f2e89 was ended after 70 minutes, and the note "Where
-       the converter's time points go" profiles that cost. The converter's
+       about six hours at tt at about 770 accepted points a cycle. Three
+       starts ended before a record of 2048 bits: on commit 66f2e89 after
+       70 minutes, on 09eed91 by a restart of the machine after its
+       1600-cycle checkpoint, and on a4c6179 after its 400-cycle
+       checkpoint (note "Long transistor record", section The transistor
+       record). The note "Where the converter's time points go" profiles
+       that cost. The converter's
        own 100 us record at tt, read by the same drift fit, has MIC
        drifting by -0.97 V/s, and -0.31 V/s with reltol halved, so that
        figure is not converged.

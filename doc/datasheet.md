@@ -152,7 +152,7 @@ The specification's SNDR is to be shown on a transistor record of 4096 bits or m
 | SNDR from 1.25 kHz (bin 2) to 20 kHz, dB | 73.66 | 71.70 | 76.19 |
 | SNDR with every noise term off, dB | 74.68 | | |
 
-The transistor record beside it has not been run: at about 800 accepted time points a cycle it needs about six hours at tt on an idle machine (see the pending list, converter_long). A single record at this coherent tone scatters by several decibels even for the ideal loop (64.7 to 78.4 dB over 16 phases of the tone), so a transistor record is to be read against the model's spread, not its mean alone.
+The transistor record beside it has not finished: at about 770 accepted time points a cycle it needs about six hours at tt on an idle machine, and three starts of `make long` ended before a record of 2048 bits, the last at 400 cycles on commit a4c6179 (note "Long transistor record", section The transistor record, and the pending list, converter_long). A single record at this coherent tone scatters by several decibels even for the ideal loop (64.7 to 78.4 dB over 16 phases of the tone), so a transistor record is to be read against the model's spread, not its mean alone.
 
 ### Schematics
 

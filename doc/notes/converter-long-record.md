@@ -51,4 +51,16 @@ Halving reltol moves both drifts by more than their size, so neither is converge
 
 ## The transistor record
 
-Not recorded. `make long` on commit 66f2e89 was started at tt and ended after 70 minutes by a kill of its ngspice process: at the converter's cost of about 800 accepted points a cycle it needs about six hours on an idle machine and about nine beside a CI run, more than this working session had left (note "Where the converter's time points go"). The record needs either a session long enough for it or a cheaper converter; pending converter_long keeps it open.
+Not recorded. Three starts of `make long` at tt have ended before a record of 2048 bits or more:
+
+| Commit | Started beside | Checkpoints written | Ended |
+|---|---|---|---|
+| 66f2e89 | other simulations | none (no checkpoints before 09eed91) | by a kill after 70 minutes |
+| 09eed91 | CI runs and copies of the converter deck | 400 cycles after 47 minutes, 800 after 94, 1200 after 134, 1600 after 175 | by a restart of the machine, which also lost its run folder |
+| a4c6179 | two clean-clone CI runs | 400 cycles (308,563 accepted points, 771 a cycle) after 2 h 14 min | by a kill at 2 h 24 min |
+
+The deck writes its bits and its MIC and preamp waves so far every 400 cycles, and the post reads a run that ended early over the last N bits (`--record N`, whole periods of the tone and at least 2048 bits). A record of 2048 bits with the record starting after the input has settled needs the checkpoint at 2400 cycles. The third start ran about 2.6 times slower a point than the second, with two CI runs and up to twelve simulations on the eight cores for its first hour, so at its pace the 2400-cycle checkpoint lay about ten hours out, and it was ended to give the CI run beside it the machine.
+
+The checkpoint at 1600 cycles of the second start, read with the project's post functions over its last 1280 bits (five tone periods, shorter than the post's own minimum, so not a figure of the project), gave 56.9 dB over the whole band and 70.2 dB from bin 2 at -3.06 dBFS. The model on the same stimulus over 2400 cycles and 2048 bits (`signoff sim benches/converter_long.toml model_long --corner tt --at cycles=2400 --at record=2048` on commit 7f0b6d0, whose circuit is that of a4c6179) read 70.96 dB on average over eight seeds (58.90 to 75.03 dB), 73.73 dB from bin 2 (69.49 to 77.00 dB) and 75.94 dB with every noise term off. The run folders of both were lost with the machine's restart, so these figures are kept here only as they were read then.
+
+The record needs about six hours at tt on an idle machine and has not yet been given them; pending converter_long keeps it open.
