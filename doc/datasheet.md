@@ -190,6 +190,6 @@ The pending list holds what is not met. In short:
 - The preamp misses its THD at every corner (-62.6 dBc at tt, -49.1 dBc at ss_hot, against -74 dBc). At ss_hot G1's window is about 50 mV short of a linear peak, at tt the folding node's swing sets HD3, and at the cold corners the pair's gate-to-well capacitance sets HD2 on the capsule divider. Through the model this limits the peak SNDR to 59.4 to 67.6 dB against 70 dB.
 - The preamp meets its noise row with little margin (4.98 uVrms at ss_hot against 5), and it misses the plan's own lines of 3.0 uV for the amplifier and 2.6 uV for the junctions.
 - The supply rejection in the model is about 50 to 54 dB against the stretch goal of 60 dB.
-- The resonator coefficient reads 8 to 47% above design on the extracted core (-2.69e-3 to -3.66e-3 against -2.5e-3) in the converter's fit, which cannot tell Cr from int1's own leak (note "MIM extraction"). Those runs had Cr as one 2.08 um MIM, which moves about 7% each way against Ci1's 11 um units over the kit's capacitor corners. Cr is now a T-network of Ci1's own unit, one unit from int2's sample to a middle node, one from the middle node to the summing node and 23 from the middle node to VCMI. In int1_sc alone, with an ideal amplifier (bench int1_resonator), it reads -2.480e-3 to -2.484e-3 at the four corners on the extracted layout (note "Cr against Ci1 over the corners"). The converter has not been run with it.
+- The resonator coefficient reads 8 to 47% above design on the extracted core (-2.69e-3 to -3.66e-3 against -2.5e-3) in the converter's fit, which cannot tell Cr from int1's own leak (note "MIM extraction"). Those runs had Cr as one 2.08 um MIM, which moves about 7% each way against Ci1's 11 um units over the kit's capacitor corners. Cr is now a T-network of Ci1's own unit, one unit from int2's sample to a middle node, one from the middle node to the summing node and 23 from the middle node to VCMI. In int1_sc alone, with an ideal amplifier (bench int1_resonator), it reads -2.480e-3 to -2.484e-3 at the four corners on the extracted layout (note "Cr against Ci1 over the corners"). In the CI run of commit ad6d17b, the first with it, the converter finished only at ff_cold, where its fit reads -3.558e-3, and the noiseless model at -6 dBFS read 72.87 dB at ss_cold against 73 dB, a level at which the loop's difference equation itself scatters by about 1 dB either side of 73 dB.
 - At the slow corners the converter has made one or two decisions in 256 against the sign of int2, each with int2 within about 2 mV of zero at the strobe; an earlier trace put such misses on the simulator's time step across the comparator's regeneration, and no step control has yet been shown converged.
 - At the ff_hot_lv crossing (fast, 1.62 V, 85 C) G1 leaves saturation, and the preamp's gain falls to 13.7 dB.

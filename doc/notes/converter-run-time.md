@@ -39,3 +39,17 @@ The whole deck, run with seven other simulations on the eight cores, took 22.6 m
 The figures did not move at tt (err_db -0.0225 against -0.0226, and no decision against int2 in either run). At ss_cold, where the loop's trajectory is more sensitive, err_db moved from 0.047 to -0.039 dB and lag_cycles from 3.18 to 1.60, and the wrong decisions from 3 to 0 (see the note on converter decisions and integrator swing at the corners). Both differences are well inside the conversion limit of 0.5 dB and the lag window.
 
 Where a converter step costs its time is shown by a KLU run at ss_cold that wrote the accepted points: about 605 points a cycle, of which some 150 are the 2 ns step cap between events and the rest about 30 to 60 points at each of the dozen clock, phase, comparator and driver edges of a cycle. The step cap was left in place, so the figures are not bought with a coarser step.
+
+## Time-out in the CI of ad6d17b
+
+### What failed
+
+The clean-clone CI run of commit ad6d17b (169 minutes, `.ci/run` exit 1) stopped the converter at its 120-minute time-out at tt, ss_hot and ss_cold, and startup at its 16 minutes at ss_hot, so those rows gave no figure and the sign-off ended FAIL. The converter at ff_cold finished in 117.56 minutes with 332,045 accepted points, fewer than the 339,465 of the same corner at commit a4c6179, which finished in about 50 minutes beside other simulations. Every drawn cell signed off PASS on its own configuration in the same run.
+
+### Cause
+
+The machine, not the circuit. A `make long` run of commit a4c6179, whose circuit the T-network of ad6d17b does not touch, wrote its 400-cycle checkpoint (308,563 points) after 2 h 14 min beside this CI run, where the same deck at commit 09eed91 took 47 minutes to the same checkpoint beside an earlier CI run: about 2.6 times slower a point. The converter's points did not grow with the T-network, and startup's stayed at 16,447 to 20,021 a corner against 16,234 to 20,106 in the CI of 4775419. For its first 15 minutes the run also shared the eight cores with another CI run and the long run, up to thirteen simulations.
+
+### Fix
+
+The configuration's patience is now 10, so the converter's time-out is 300 minutes, 2.55 times its 117.56 minutes beside the CI's other benches on the slower machine, and startup's 40. The converter's run alone on that machine has not been measured. The cost stays held by the rows converter_cost and startup_cost. No CI run has used the new patience yet.

@@ -134,4 +134,4 @@ The RM spines were then moved to 64.0 um and 71.0 um, with RBP's drop at 58.0 um
 
 ## Status
 
-The row int1_resonator_ratio of int1_sc is met at every corner on both netlists and has left the pending list. The converter's row int1_resonator_gain stays pending, because the converter has not been run with the T-network, and its fit cannot resolve the coefficient to the window anyway (section What the converter's fit can resolve). The converter, isolation, stability and startup benches, the model at ss_hot, ss_cold and ff_cold, and the whole sign-off have not been run with this change.
+The row int1_resonator_ratio of int1_sc is met at every corner on both netlists and has left the pending list, and int1_sc signed off PASS on its own configuration in the clean-clone CI run of commit ad6d17b. In that run the converter finished only at ff_cold (note "Whole-circuit run time", section Time-out in the CI of ad6d17b), where its fit reads int1_int2 at -3.558e-3 with the T-network against -3.356e-3 with the 2.08 um Cr at reltol 5e-4, so the converter's row int1_resonator_gain stays pending; its fit cannot resolve the coefficient to the window in any case (section What the converter's fit can resolve). The same run read isolation_charge at 2.94, 1.79, 1.10 and 6.03 uV at tt, ss_hot, ss_cold and ff_cold and the model's peak SNDR at 67.66, 59.05, 60.70 and 61.62 dB. The noiseless model at -6 dBFS read 72.87 dB at ss_cold, under the row model_sqnr_m6's 73 dB, where the 2.08 um Cr read 73.80. The difference equation alone scatters by about 1 dB either side of 73 dB at that level over three tones, at the design's Cr/Ci1 as at 2.48e-3 and 2.74e-3, so the row sits at the loop's own ceiling (pending list, model_sqnr_m6).
