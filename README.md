@@ -33,7 +33,7 @@ Assert INIT while the supply comes up and release it about 10 us after VDD is st
 
 Every figure below comes from the CI run of commit 4775419 (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The drawn cells (int1_sc, ota, comparator, clkgen and outdrv) are simulated from their extracted layout wherever a bench places them, and the rest from their schematics. The Netlist column is the label that signoff gives each run, which reads "schematic" while any block of the run, kit standard cells included, comes from a schematic, so it reads "schematic" for every bench here, the extracted core notwithstanding. The preamp (g1, a1, prefb), int2_sc and decap are simulated from their schematics with estimated wire loads. A row's bench is the first part of its figure in signoff/mic_frontend.limits.toml. The table was written by doc/results_table.py from the run's spec/values.csv.
 
-The clean-clone CI run of commit ad6d17b, which builds Cr as a T-network of Ci1's unit, ended SIGNOFF FAIL after 169 minutes and is not the table's run. On that machine the same long deck ran about 2.6 times slower a point, and the converter reached its 120-minute time-out at tt, ss_hot and ss_cold, and startup its 16 minutes at ss_hot (note "Whole-circuit run time", section Time-out in the CI of ad6d17b), so the configuration's patience is now 10. The noiseless model read 72.87 dB at -6 dBFS at ss_cold in that run, under the row model_sqnr_m6, which the pending list now carries. Every drawn cell, int1_sc with the T-network included, signed off PASS on its own configuration in that run.
+The clean-clone CI run of commit ad6d17b, which builds Cr as a T-network of Ci1's unit, ended SIGNOFF FAIL after 169 minutes and is not the table's run. On that machine the same long deck ran about 2.6 times slower a point, and the converter reached its 120-minute time-out at tt, ss_hot and ss_cold, and startup its 16 minutes at ss_hot (note "Whole-circuit run time", section Time-out in the CI of ad6d17b), so the configuration's patience is now 10. The noiseless model read 72.87 dB at -6 dBFS at ss_cold in that run, under the row model_sqnr_m6, and a startup run at ss_hot on the same commit (`signoff sim`, outside CI) read startup_preamp_offset at 35.67 mV against 30 mV; the pending list now carries both. Every drawn cell, int1_sc with the T-network included, signed off PASS on its own configuration in that run.
 
 That run took 76 minutes on eight cores, with one or two other simulations beside it for most of its length (a long converter run, then copies of the converter deck for its time points and its drift), and ended SIGNOFF OPEN with every miss in the pending list and `.ci/run` exiting 0; the sign-off's spec group took 56 minutes and its faults 19. Its longest converter run took 39.15 minutes against the bench's time-out of 90 minutes (30 times the configuration's patience of 3). The CI's aim of 45 minutes on an idle machine was not measured, since the machine was not idle. The converter runs the model beside its transient and prints model_err_db, which the row model_agreement holds. The Source column says what each bench simulates: the drawn core (int1_sc, ota, comparator, clkgen, outdrv) from its extracted layout, the rest from schematics, or the model, the decimator's RTL or its routed netlist.
 
