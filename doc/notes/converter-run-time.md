@@ -52,4 +52,4 @@ The machine, not the circuit. A `make long` run of commit a4c6179, whose circuit
 
 ### Fix
 
-The configuration's patience is now 10, so the converter's time-out is 300 minutes, 2.55 times its 117.56 minutes beside the CI's other benches on the slower machine, and startup's 40. The converter's run alone on that machine has not been measured. The cost stays held by the rows converter_cost and startup_cost. No CI run has used the new patience yet.
+The configuration's patience is now 10, so the converter's time-out is 300 minutes, 2.55 times its 117.56 minutes beside the CI's other benches on the slower machine, and startup's 40. On the same machine `signoff sim signoff/mic_frontend.toml converter --corner tt -j 1` on a clone of ad6d17b, with one or two startup runs beside it for its first hour, took 89.3 minutes (5355 s, 342,355 points), so 300 minutes is three times that run. It met every converter row at tt but int1_resonator_gain (-3.143e-3, pending), with no decision against int2, err_db -0.0119 dB, supply current 541.0 uA and model_err_db 0.017 dB. The cost stays held by the rows converter_cost and startup_cost. No CI run has used the new patience yet.
