@@ -25,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(patsubst %,build/gds/%.gds,$(DRAWN))
+layout: $(patsubst %,build/gds/%.gds,$(DRAWN)) $(patsubst %,build/merged/%.spice,$(DRAWN))
 
 # Draw the core cells' PNGs for the datasheet
 pictures: layout
@@ -42,6 +42,14 @@ build/gds/%.gds: layout/%.tcl
 	@rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { echo "magic failed on $*"; cat $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/gds/$*.log; exit 1; }
+
+# Extract each drawn cell flat in Magic and merge its parallel fingers, for the benches
+build/merged/%.spice: build/gds/%.gds build/xschem/%.spice extract/flat.tcl extract/merge_parallel.py
+	@mkdir -p build/merged
+	@rm -f $@
+	cd build/merged && CELL=$* GDS=../gds/$*.gds OUT=$*.flat.spice magic -dnull -noconsole -rcfile $(MAGICRC) ../../extract/flat.tcl < /dev/null > $*.log 2>&1 || { echo "extraction failed on $*"; cat $*.log; exit 1; }
+	@test -s build/merged/$*.flat.spice || { echo "magic wrote no netlist for $*"; cat build/merged/$*.log; exit 1; }
+	python3 extract/merge_parallel.py $* build/merged/$*.flat.spice build/xschem/$*.spice $@
 
 # Run one bench at one corner
 bench: netlists layout

@@ -111,6 +111,9 @@ rect metal3 1.91 0.95 2.25 2.17
 via 1.2 1.45 li m1
 via 3.485 1.45 li m1
 rect metal1 1.04 1.29 3.645 1.61
+# Name the pulse, which the benches reach, in the extracted netlist
+box 2.3um 1.45um 2.3um 1.45um
+label PHD FreeSans 0.2um 0 0 0 c metal1
 
 # Bring Y to the flop
 via 4.78 0.9 li m2

@@ -53,3 +53,22 @@ The machine, not the circuit. A `make long` run of commit a4c6179, whose circuit
 ### Fix
 
 The configuration's patience is now 10, so the converter's time-out is 300 minutes, 2.55 times its 117.56 minutes beside the CI's other benches on the slower machine, and startup's 40. On the same machine `signoff sim signoff/mic_frontend.toml converter --corner tt -j 1` on a clone of ad6d17b, with one or two startup runs beside it for its first hour, took 89.3 minutes (5355 s, 342,355 points), so 300 minutes is three times that run. It met every converter row at tt but int1_resonator_gain (-3.143e-3, pending), with no decision against int2, err_db -0.0119 dB, supply current 541.0 uA and model_err_db 0.017 dB. The cost stays held by the rows converter_cost and startup_cost. No CI run has used the new patience yet.
+
+## CI past its two hours
+
+### What failed
+
+The CI run of the project's landing check stopped at its limit of 7200 s, in the sign-off's spec group, on commit 03bf9d7 (patience 10). On this machine the clean-clone CI of ad6d17b had taken 169 minutes, so no landing could pass while the converter alone took about 90 minutes a corner.
+
+### Cause
+
+Two things, measured on a 20-cycle copy of the converter deck at tt (3 us of supply ramp and 20 clock cycles, 10.8 us, `rusage all`), run in ngspice directly on this machine:
+
+- The machine is still about 2.6 times slower a Newton iteration than the one of the CI of 909a7f9: the deck of commit 909a7f9 itself took 2.43 ms of device load an iteration (68,270 iterations, 15,037 points, 243 s), where that CI's converter had taken 0.94 ms.
+- Magic extracts each finger of a drawn transistor as a device of its own. The five drawn cells held 477 transistor instances in the converter, of which 178 were fingers of a wider device with the same four nets, model, width and length: the OTA 99 instances for 36 transistors, clkgen 151 for 88, outdrv 68 for 40. The decap, a schematic cell, drew its 24 gate capacitors as 24 devices. ngspice evaluates each instance, and the device load was 74% of the run (307 s of 418 s, 22,531 points, 101,304 iterations).
+
+### Fix
+
+`make layout` now also extracts each drawn cell flat in Magic (extract/flat.tcl, the settings of an LVS netlist with every parasitic capacitance) and writes it with its fingers merged (extract/merge_parallel.py): fingers that share all four nets, the model, the width and the length become one device with `m` and `mult` set to their number, with each net's drain and source areas and perimeters summed and written per finger. ngspice multiplies the device by m, the kit's mismatch terms divide by sqrt(mult) as they do for fingers apart, and every parasitic capacitor stays. The configuration gives these netlists to the sign-off as the drawn cells' own extraction (`extracted`), which the sign-off matches against the schematic before any bench runs. outdrv now labels its pulse net PHD, which the benches reach by name. The decap is drawn as one gate capacitor of mult 24.
+
+The same 20-cycle copy on the merged cells took 267 s (22,508 points, 101,010 iterations, 192 s device load) against 418 s: 1.57 times faster for the same steps. outdrv_check at tt read the same delays (9.278 and 9.615 ns against 9.28 and 9.6153 in the CI of ad6d17b). CI now runs the sign-off on all eight cores, so that the four converter corners leave four for the other benches.
