@@ -10,8 +10,9 @@ the finger's width and length are one transistor: this script writes them as one
 m and mult set to the number of fingers. ngspice multiplies the device by m, and the kit's
 mismatch terms divide by sqrt(mult), as for the fingers drawn apart. Drain and source areas and
 perimeters are summed on each of the two nets and written per finger. Every other device and
-every parasitic capacitor is kept as Magic wrote it. The subcircuit takes the cell's name and
-its schematic's port order, so that the level above can instance it.
+every parasitic capacitor is kept as Magic wrote it; a net that only capacitors touch gets a
+1e15 ohm resistor to ground, so that ngspice finds an operating point. The subcircuit takes
+the cell's name and its schematic's port order, so that the level above can instance it.
 """
 
 import argparse
@@ -20,6 +21,9 @@ import sys
 from pathlib import Path
 
 DIFFUSION = ("ad", "as", "pd", "ps")
+MIM = "cap_mim_m3"
+# A resistance to ground for a net that only capacitors touch, far above any in the cell
+FLOAT_OHMS = 1e15
 
 
 class NetlistError(ValueError):
@@ -134,6 +138,22 @@ def merge(lines):
     return out
 
 
+def floating_nets(body, ports):
+    """Nets that only capacitors touch, such as a piece of metal drawn for shielding or fill:
+    ngspice finds no operating point with them, so each gets a resistor to ground."""
+    touched, capacitive = set(), set()
+    for line in body:
+        tokens = line.split()
+        nets = [t for t in tokens[1:] if "=" not in t]
+        if tokens[0][0] in "cC":
+            capacitive.update(nets[:2])
+        elif any(MIM in t for t in tokens):
+            capacitive.update(nets[:2])
+        else:
+            touched.update(nets)
+    return sorted(capacitive - touched - set(ports))
+
+
 def merged_netlist(extracted_text, schematic_text, cell):
     """The text of build/merged/CELL.spice."""
     lines = join_lines(extracted_text)
@@ -148,6 +168,7 @@ def merged_netlist(extracted_text, schematic_text, cell):
     missing = [p for p in ports if p not in nets]
     if missing:
         raise NetlistError(f"{cell}: ports with no net in the layout: {' '.join(missing)}")
+    body += [f"Rfloat{i} {net} 0 {FLOAT_OHMS:g}" for i, net in enumerate(floating_nets(body, ports))]
     fingers = sum(1 for line in lines if line[0] in "xX" and "fet" in line)
     devices = sum(1 for line in body if line[0] in "xX" and "fet" in line)
     head = [

@@ -466,6 +466,15 @@ foreach net {PH1 PH1B PH1E PH2 PH2B DP DPB DN DNB} {
 pin OUTP metal4 $join_x(OUTP) 50.0
 pin OUTN metal4 $join_x(OUTN) 50.0
 
+# Name the inner nets that the model reads in the extracted netlist: Cs1's plates and the
+# T-network's three nodes a side, each on its switch track
+foreach net {TP TN BP BN RTP RTN RMP RMN RBP RBN} {
+    set x [tcl::mathfunc::min {*}$seg($net)]
+    set y [sd_y $net $x]
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $net c metal2
+}
+
 puts "int1_sc: writing int1_sc.gds"
 gds write int1_sc.gds
 quit -noprompt

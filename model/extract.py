@@ -56,6 +56,8 @@ class ExtractError(Exception):
 def netlist_cells(text):
     """Element lines of each subcircuit, continuations joined, and the view that each came from."""
     cells, views = {}, {}
+    # The comments since the last element line: a netlist may put a title line between the
+    # one that names the view and the subcircuit
     current, comment = None, ""
     lines = []
     for raw in text.splitlines():
@@ -69,7 +71,7 @@ def netlist_cells(text):
             continue
         head = words[0].lower()
         if head.startswith("*"):
-            comment = line
+            comment += "\n" + line
             continue
         if head == ".subckt":
             if len(words) < 2:

@@ -103,3 +103,10 @@ def test_command_fails_on_empty_and_missing_input(tmp_path):
     assert result.returncode == 1 and not out.exists()
     result = subprocess.run([sys.executable, SCRIPT, "fingers", os.path.join(CASES, "fingers.flat.spice"), schematic, str(out)], capture_output=True, text=True)
     assert result.returncode == 0 and out.read_text().startswith("* fingers, extracted by Magic")
+
+
+def test_net_that_only_capacitors_touch_gets_a_resistor():
+    print("shield touches only C2 and C3, so it is tied to ground through 1e15 ohm; out is not")
+    text = merge_parallel.merged_netlist(read("fingers.flat.spice"), read("fingers.schematic.spice"), "fingers")
+    ties = [line.split() for line in text.splitlines() if line.startswith("Rfloat")]
+    assert ties == [["Rfloat0", "shield_", "0", "1e+15"]]

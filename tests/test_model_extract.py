@@ -240,3 +240,13 @@ def test_sampled_tone_garbled(tmp_path):
         extract.sampled_tone(str(path))
     with pytest.raises(extract.ExtractError):
         extract.sampled_tone(str(tmp_path / "none.txt"))
+
+
+def test_views_with_a_title_line_between():
+    print("the sign-off writes a title line between the view's line and the subcircuit")
+    text = ("* The cells of bench converter\n* ota, extracted by the project\n* ota\n.subckt ota a b\n"
+            "C1 a b 1f\n.ends ota\n* g1\n.subckt g1 a b\nR1 a b 1k\n.ends g1\n")
+    assert extract.cell_views(text) == {"ota": "extracted layout", "g1": "schematic"}
+    swapped = ("* g1\n.subckt g1 a b\nR1 a b 1k\n.ends g1\n* ota, extracted by the project\n* ota\n"
+               ".subckt ota a b\nC1 a b 1f\n.ends ota\n")
+    assert extract.cell_views(swapped) == {"g1": "schematic", "ota": "extracted layout"}

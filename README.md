@@ -114,7 +114,7 @@ Pass the unit tests of the measurement scripts and the loop script:
 
     make tests
 
-`make layout` draws the core cells in Magic into build/gds, `make pictures` renders them into the PNGs below, `make schematics` renders the leaf schematics into doc/schematic_CELL.png, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical and the model on the same stimulus, `make loop` prints the SQNR of the loop with and without the resonator and with int2's DAC at 1.0 and 1.1 Cs2, `make model CORNER=tt` runs the real-number model on block runs at one corner and keeps its parameters in model/params_tt.txt, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
+`make layout` draws the core cells in Magic into build/gds and extracts each of them flat into build/merged, with the fingers of each transistor merged into one device (extract/merge_parallel.py), the netlists that the sign-off matches against the schematics and the benches simulate; `make pictures` renders them into the PNGs below, `make schematics` renders the leaf schematics into doc/schematic_CELL.png, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical and the model on the same stimulus, `make loop` prints the SQNR of the loop with and without the resonator and with int2's DAC at 1.0 and 1.1 Cs2, `make model CORNER=tt` runs the real-number model on block runs at one corner and keeps its parameters in model/params_tt.txt, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
 
 ## Layout
 

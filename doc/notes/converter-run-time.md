@@ -12,7 +12,7 @@ Three things added up.
 - clkgen and outdrv made their delays from 45 dlygate4sd3_1 cells. They held about 520 of the 760 transistors of the whole circuit, and every time point paid for them.
 - The supply ring after each clock edge (2 nH against the decoupling) sets about 800 time points per cycle at the default tolerances.
 
-The abort came from the KLU solver. Under the ngspice compatibility mode that signoff selects for SKY130 (`ngbehavior=hsa`), KLU failed on the clamp diodes during the ramp, while the default sparse solver ran through. Runs by hand without signoff's start-up file did not show it.
+The abort came from the KLU solver. Under the ngspice compatibility mode that signoff selects for SKY130 (`ngbehavior=hsa`), KLU failed on the clamp diodes during the ramp, while the default sparse solver ran through. Runs in ngspice directly without signoff's start-up file did not show it.
 
 ## Fix
 
@@ -69,6 +69,8 @@ Two things, measured on a 20-cycle copy of the converter deck at tt (3 us of sup
 
 ### Fix
 
-`make layout` now also extracts each drawn cell flat in Magic (extract/flat.tcl, the settings of an LVS netlist with every parasitic capacitance) and writes it with its fingers merged (extract/merge_parallel.py): fingers that share all four nets, the model, the width and the length become one device with `m` and `mult` set to their number, with each net's drain and source areas and perimeters summed and written per finger. ngspice multiplies the device by m, the kit's mismatch terms divide by sqrt(mult) as they do for fingers apart, and every parasitic capacitor stays. The configuration gives these netlists to the sign-off as the drawn cells' own extraction (`extracted`), which the sign-off matches against the schematic before any bench runs. outdrv now labels its pulse net PHD, which the benches reach by name. The decap is drawn as one gate capacitor of mult 24.
+`make layout` now also extracts each drawn cell flat in Magic (extract/flat.tcl, the settings of an LVS netlist with every parasitic capacitance) and writes it with its fingers merged (extract/merge_parallel.py): fingers that share all four nets, the model, the width and the length become one device with `m` and `mult` set to their number, with each net's drain and source areas and perimeters summed and written per finger. ngspice multiplies the device by m, the kit's mismatch terms divide by sqrt(mult) as they do for fingers apart, and every parasitic capacitor stays. The configuration gives these netlists to the sign-off as the drawn cells' own extraction (`extracted`), which the sign-off matches against the schematic before any bench runs. The decap is drawn as one gate capacitor of mult 24.
+
+Magic names a net after a label in the layout and calls every other net by a place, where the sign-off's own extraction takes the schematic's names from its match. So the layouts now label the inner nets that the benches and the model reach by name: outdrv its pulse PHD, int1_sc the plates of Cs1 (TP, BP, TN, BN) and the T-network's nodes (RTP, RMP, RBP and their N sides); the OTA already labelled CMC and VBN. The model's plate capacitances read from int1_sc's merged netlist equal those from the sign-off's extraction of the same layout (cs1, ci1, the three arms, cr and cr_load, each to the fourth digit). A net that only capacitors touch (a metal piece beside the OTA's CMC) gets a 1e15 ohm resistor to ground, as the sign-off's extraction gives it; without it the model's DC run of the OTA found no operating point (singular matrix at that node). A first clean-clone CI run of these changes (commit dd6c8cc) was stopped after 31 minutes, before any figure, when that DC run and the missing int1_sc names showed that its model rows could not have given a figure; its startup runs took 5 to 7 minutes a corner against 7 to 13 in the CI of ad6d17b.
 
 The same 20-cycle copy on the merged cells took 267 s (22,508 points, 101,010 iterations, 192 s device load) against 418 s: 1.57 times faster for the same steps. outdrv_check at tt read the same delays (9.278 and 9.615 ns against 9.28 and 9.6153 in the CI of ad6d17b). CI now runs the sign-off on all eight cores, so that the four converter corners leave four for the other benches.
