@@ -35,6 +35,8 @@ Every figure below comes from the CI run of commit 4775419 (`.ci/run` on a clean
 
 The clean-clone CI run of commit ad6d17b, which builds Cr as a T-network of Ci1's unit, ended SIGNOFF FAIL after 169 minutes and is not the table's run. On that machine the same long deck ran about 2.6 times slower a point, and the converter reached its 120-minute time-out at tt, ss_hot and ss_cold, and startup its 16 minutes at ss_hot (note "Whole-circuit run time", section Time-out in the CI of ad6d17b), so the configuration's patience is now 10. The noiseless model read 72.87 dB at -6 dBFS at ss_cold in that run, under the row model_sqnr_m6, and a startup run at ss_hot on the same commit (`signoff sim`, outside CI) read startup_preamp_offset at 35.67 mV against 30 mV; the pending list now carries both. Every drawn cell, int1_sc with the T-network included, signed off PASS on its own configuration in that run.
 
+The OTA, clkgen and outdrv are now simulated from Magic's extraction with the fingers of each transistor merged into one device (`make layout`, extract/merge_parallel.py), which runs the converter's deck 1.57 times faster for the same time steps, and CI runs the sign-off on eight cores. The clean-clone CI run of commit 289e128, which had all five drawn cells on such netlists, took 93 minutes and ended SIGNOFF FAIL, so it is not the table's run either: the converter finished at every corner in at most 89.4 minutes with the same figures as before (err_db -0.012 dB at tt, no decision against int2, 541.0 uA), but comparator_check could not read the latch's outputs by name, isolation stopped at ss_hot, and the planted Cs1 faults could not run, because the sign-off refuses a project's extraction that does not match the schematic. int1_sc and the comparator, which draw no transistor in fingers, are back on the sign-off's own extraction, with which isolation at ss_hot runs through (`signoff sim`); no clean-clone CI of that configuration has run (note "Whole-circuit run time", section The CI of 289e128).
+
 That run took 76 minutes on eight cores, with one or two other simulations beside it for most of its length (a long converter run, then copies of the converter deck for its time points and its drift), and ended SIGNOFF OPEN with every miss in the pending list and `.ci/run` exiting 0; the sign-off's spec group took 56 minutes and its faults 19. Its longest converter run took 39.15 minutes against the bench's time-out of 90 minutes (30 times the configuration's patience of 3). The CI's aim of 45 minutes on an idle machine was not measured, since the machine was not idle. The converter runs the model beside its transient and prints model_err_db, which the row model_agreement holds. The Source column says what each bench simulates: the drawn core (int1_sc, ota, comparator, clkgen, outdrv) from its extracted layout, the rest from schematics, or the model, the decimator's RTL or its routed netlist.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Source | Netlist | Status |
@@ -114,7 +116,7 @@ Pass the unit tests of the measurement scripts and the loop script:
 
     make tests
 
-`make layout` draws the core cells in Magic into build/gds and extracts each of them flat into build/merged, with the fingers of each transistor merged into one device (extract/merge_parallel.py), the netlists that the sign-off matches against the schematics and the benches simulate; `make pictures` renders them into the PNGs below, `make schematics` renders the leaf schematics into doc/schematic_CELL.png, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical and the model on the same stimulus, `make loop` prints the SQNR of the loop with and without the resonator and with int2's DAC at 1.0 and 1.1 Cs2, `make model CORNER=tt` runs the real-number model on block runs at one corner and keeps its parameters in model/params_tt.txt, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
+`make layout` draws the core cells in Magic into build/gds and extracts each of them flat into build/merged, with the fingers of each transistor merged into one device (extract/merge_parallel.py), the netlists that the sign-off matches against the schematics and the benches simulate for the OTA, clkgen and outdrv; `make pictures` renders them into the PNGs below, `make schematics` renders the leaf schematics into doc/schematic_CELL.png, `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make long` runs the long transistor record at typical and the model on the same stimulus, `make loop` prints the SQNR of the loop with and without the resonator and with int2's DAC at 1.0 and 1.1 Cs2, `make model CORNER=tt` runs the real-number model on block runs at one corner and keeps its parameters in model/params_tt.txt, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs: it installs what it needs, netlists the schematics, draws the core, runs the tests, the whole sign-off and the sign-off of each drawn cell (DRC, LVS, extraction and its own row), and prints the pending list and each bench's run time.
 
 ## Layout
 

@@ -74,3 +74,17 @@ Two things, measured on a 20-cycle copy of the converter deck at tt (3 us of sup
 Magic names a net after a label in the layout and calls every other net by a place, where the sign-off's own extraction takes the schematic's names from its match. So the layouts now label the inner nets that the benches and the model reach by name: outdrv its pulse PHD, int1_sc the plates of Cs1 (TP, BP, TN, BN) and the T-network's nodes (RTP, RMP, RBP and their N sides); the OTA already labelled CMC and VBN. The model's plate capacitances read from int1_sc's merged netlist equal those from the sign-off's extraction of the same layout (cs1, ci1, the three arms, cr and cr_load, each to the fourth digit). A net that only capacitors touch (a metal piece beside the OTA's CMC) gets a 1e15 ohm resistor to ground, as the sign-off's extraction gives it; without it the model's DC run of the OTA found no operating point (singular matrix at that node). A first clean-clone CI run of these changes (commit dd6c8cc) was stopped after 31 minutes, before any figure, when that DC run and the missing int1_sc names showed that its model rows could not have given a figure; its startup runs took 5 to 7 minutes a corner against 7 to 13 in the CI of ad6d17b.
 
 The same 20-cycle copy on the merged cells took 267 s (22,508 points, 101,010 iterations, 192 s device load) against 418 s: 1.57 times faster for the same steps. outdrv_check at tt read the same delays (9.278 and 9.615 ns against 9.28 and 9.6153 in the CI of ad6d17b). CI now runs the sign-off on all eight cores, so that the four converter corners leave four for the other benches.
+
+### The CI of 289e128
+
+The clean-clone CI run of commit 289e128, with all five drawn cells on the merged netlists and the sign-off on eight cores, took 93 minutes and ended SIGNOFF FAIL: the spec group took 5372 s, the faults 22 s. The converter finished at every corner, in 89.4 minutes at the longest (342,215 points at tt, 332,091 to 346,972 at the others), against 117.6 minutes and three time-outs in the CI of ad6d17b, and read the same figures as the runs on the sign-off's extraction: err_db -0.012, -0.0124, -0.0096 and -0.0184 dB, no decision against int2 at any corner, supply current 541.0 uA at tt, model_err_db 0.017, 0.051, 0.003 and 0.014 dB. isolation took 18.3 minutes at the longest, startup 10.5, comparator_check 9.7 and the model 11.2; all benches together 642.5 minutes.
+
+Three things failed, each from the merged netlists of int1_sc and the comparator, which draw no transistor in fingers and so gain nothing from the merge:
+
+- comparator_check gave no figure at any corner: it reads the latch outputs OUTP and OUTN by name, which the comparator's layout did not label.
+- isolation stopped at ss_hot in its first run at 400 ns with "Timestep too small" and no node named.
+- Both faults that draw Cs1 as one unit failed to run their bench: the sign-off refuses a project's own extraction that does not match the schematic, and that layout slip is such a mismatch, so no item could go from pass to fail.
+
+int1_sc and the comparator now keep the sign-off's own extraction; only the OTA, clkgen and outdrv are simulated from the merged netlists. With that configuration `signoff sim signoff/mic_frontend.toml isolation --corner ss_hot --samples 0` ran through and read edge 14.0514 ns, settle margin 371.305 ns, charge difference 1.784 uV and floor 0.018 uV (62,480 points), against 14.0511 ns, 371.306 ns and 1.788 uV in the CI of ad6d17b.
+
+The CI is still long for a landing check of two hours: the converter's 89 minutes beside the other benches, then the faults, whose two model runs at four corners took 26 minutes in the CI of ad6d17b, then the cells' own sign-offs. Its sum is about 117 minutes on this machine. No clean-clone CI of the configuration above has run yet (listed as ci_time).
