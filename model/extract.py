@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model parameters from block simulations"""
 
+import atexit
 import math
 import os
 import re
@@ -234,20 +235,47 @@ def compose(bench, control, header, netlist, edits=()):
 
 def run_ngspice(name, deck, folder):
     """Run a deck in the folder and return its output; any error fails."""
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    print(f"model: running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0:
-        raise ExtractError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    for line in output.splitlines():
-        if FAILURE.search(line):
-            raise ExtractError(f"{name}: {line.strip()}")
-    return output
+    return Started(name, deck, folder, "running").finish()
+
+
+class Started:
+    """One ngspice run of a deck in the folder, started at once and read by finish(), so that
+    a long block run can go on beside the short ones; each run is one ngspice thread."""
+
+    def __init__(self, name, deck, folder, verb="starting"):
+        self.name = name
+        self.log = os.path.join(folder, name + ".log")
+        path = os.path.join(folder, name + ".sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        print(f"model: {verb} {name}", flush=True)
+        with open(self.log, "w") as handle:
+            self.process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                            stderr=subprocess.STDOUT, text=True)
+        # A run left behind by an error elsewhere ends with this script
+        atexit.register(self.stop)
+
+    def stop(self):
+        """End the run if it is still going."""
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+    def finish(self, timeout=600):
+        """The run's output, once it has ended; any error fails."""
+        try:
+            code = self.process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            self.stop()
+            raise
+        with open(self.log) as handle:
+            output = handle.read()
+        if code != 0:
+            raise ExtractError(f"{self.name}: ngspice exited with {code}, see {self.name}.log")
+        for line in output.splitlines():
+            if FAILURE.search(line):
+                raise ExtractError(f"{self.name}: {line.strip()}")
+        return output
 
 
 def read_columns(path, columns):
@@ -628,6 +656,9 @@ def extract(header, netlist, folder, temperature):
     info = {}
     caps = capacitor_ratios(header, netlist_text, views, folder, info)
 
+    # The preamp's distortion run is the longest block run: it goes on beside the others
+    distortion_run = Started("preamp_thd", compose("preamp_thd", None, header, netlist), folder)
+
     # Preamp: noise, gain, pole, supply path, distortion
     control = PREAMP_CONTROL.format(supply_hz=SUPPLY_HZ, gain=GAIN_CONTROL.strip() + "\n")
     deck = compose("preamp_noise", None, header, netlist, edits=[(r"^\.endc\s*$", control.strip() + "\n")])
@@ -643,15 +674,6 @@ def extract(header, netlist, folder, temperature):
     info["preamp_noise_uvrms"] = (printed["vn_uvrms"], preamp_view)
     info["preamp_noise_fitted_uvrms"] = (fitted * 1e6, preamp_view + " spectrum, as the model's generators fit it")
     preamp = preamp_response(folder, info, preamp_view)
-
-    # Distortion from the preamp's own distortion run, sampled at the falls of PH1E
-    output = run_ngspice("preamp_thd", compose("preamp_thd", None, header, netlist), folder)
-    amplitude = figures(output, ["mic_mvpp"])["mic_mvpp"] / 2e3
-    samples, cycles = sampled_tone(os.path.join(folder, "preamp_thd.txt"))
-    k2, k3 = harmonic_coefficients(samples, cycles, amplitude)
-    info["preamp_thd_dbc"] = (thd_dbc(samples, cycles), preamp_view)
-    info["preamp_hd2_dbc"] = (20 * math.log10(abs(k2) * amplitude / 2 + 1e-30), preamp_view)
-    info["preamp_hd3_dbc"] = (20 * math.log10(abs(k3) * amplitude ** 2 / 4 + 1e-30), preamp_view)
 
     # OTAs: DC gain, crossover of each loop in PH2 under its load, sampled noise in PH2
     otas = ota_figures(header, netlist, folder, views, info)
@@ -672,6 +694,15 @@ def extract(header, netlist, folder, temperature):
     info["int2_noise_uvrms"] = (math.sqrt(int2_noise) * 1e6, estimate.format(views["int2_sc"], "int2_sc", views["ota"]))
 
     comparator = comparator_figures(header, netlist, folder, views, info)
+
+    # Distortion from the preamp's own distortion run, sampled at the falls of PH1E
+    output = distortion_run.finish()
+    amplitude = figures(output, ["mic_mvpp"])["mic_mvpp"] / 2e3
+    samples, cycles = sampled_tone(os.path.join(folder, "preamp_thd.txt"))
+    k2, k3 = harmonic_coefficients(samples, cycles, amplitude)
+    info["preamp_thd_dbc"] = (thd_dbc(samples, cycles), preamp_view)
+    info["preamp_hd2_dbc"] = (20 * math.log10(abs(k2) * amplitude / 2 + 1e-30), preamp_view)
+    info["preamp_hd3_dbc"] = (20 * math.log10(abs(k3) * amplitude ** 2 / 4 + 1e-30), preamp_view)
     terms = {
         "preamp_k2": k2,
         "preamp_k3": k3,

@@ -1,6 +1,7 @@
 """Parameter extraction of the model bench"""
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -250,3 +251,41 @@ def test_views_with_a_title_line_between():
     swapped = ("* g1\n.subckt g1 a b\nR1 a b 1k\n.ends g1\n* ota, extracted by the project\n* ota\n"
                ".subckt ota a b\nC1 a b 1f\n.ends ota\n")
     assert extract.cell_views(swapped) == {"g1": "schematic", "ota": "extracted layout"}
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    """An ngspice on PATH that runs the given shell lines on the deck in $2."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_started_run_returns_its_output(tmp_path, monkeypatch):
+    print("a run started in the background gives its output once finished, and its deck and log stay")
+    fake_ngspice(tmp_path, monkeypatch, 'sleep 0.2; echo "gain = 5.5"; cat "$2" | head -1')
+    run = extract.Started("block", "* deck of block\n.end\n", str(tmp_path))
+    output = run.finish()
+    assert "gain = 5.5" in output and "* deck of block" in output
+    assert (tmp_path / "block.sp").read_text().startswith("* deck of block")
+    assert (tmp_path / "block.log").read_text() == output
+    assert extract.figures(output, ["gain"]) == {"gain": 5.5}
+
+
+def test_started_run_fails_on_exit_code_and_error_line(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "all well"; exit 3')
+    with pytest.raises(extract.ExtractError, match="exited with 3"):
+        extract.Started("block", "* deck\n", str(tmp_path)).finish()
+    (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small'\n")
+    with pytest.raises(extract.ExtractError, match="Timestep too small"):
+        extract.run_ngspice("block", "* deck\n", str(tmp_path))
+
+
+def test_started_run_stops_at_its_time_out(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "sleep 30")
+    run = extract.Started("block", "* deck\n", str(tmp_path))
+    with pytest.raises(subprocess.TimeoutExpired):
+        run.finish(timeout=0.5)
+    assert run.process.poll() is not None
