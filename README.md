@@ -33,9 +33,9 @@ Assert INIT while the supply comes up and release it about 10 us after VDD is st
 
 Every figure below comes from the CI run of commit 4775419 (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The drawn cells (int1_sc, ota, comparator, clkgen and outdrv) are simulated from their extracted layout wherever a bench places them, and the rest from their schematics. The Netlist column is the label that signoff gives each run, which reads "schematic" while any block of the run, kit standard cells included, comes from a schematic, so it reads "schematic" for every bench here, the extracted core notwithstanding. The preamp (g1, a1, prefb), int2_sc and decap are simulated from their schematics with estimated wire loads. A row's bench is the first part of its figure in signoff/mic_frontend.limits.toml. The table was written by doc/results_table.py from the run's spec/values.csv.
 
-The clean-clone CI run of commit ad6d17b, which builds Cr as a T-network of Ci1's unit, ended SIGNOFF FAIL after 169 minutes and is not the table's run. On that machine the same long deck ran about 2.6 times slower a point, and the converter reached its 120-minute time-out at tt, ss_hot and ss_cold, and startup its 16 minutes at ss_hot (note "Whole-circuit run time", section Time-out in the CI of ad6d17b), so the configuration's patience is now 10. The noiseless model read 72.87 dB at -6 dBFS at ss_cold in that run, under the row model_sqnr_m6, and a startup run at ss_hot on the same commit (`signoff sim`, outside CI) read startup_preamp_offset at 35.67 mV against 30 mV; the pending list now carries both. Every drawn cell, int1_sc with the T-network included, signed off PASS on its own configuration in that run.
+The clean-clone CI run of commit ad6d17b, which builds Cr as a T-network of Ci1's unit, ended SIGNOFF FAIL after 169 minutes and is not the table's run. On that machine the same long deck ran about 2.6 times slower a point, and the converter reached its 120-minute time-out at tt, ss_hot and ss_cold, and startup its 16 minutes at ss_hot (note "Whole-circuit run time", section Time-out in the CI of ad6d17b), so the configuration's patience is now 10. The noiseless model read 72.87 dB at -6 dBFS at ss_cold in that run, under the row model_sqnr_m6, and a startup run at ss_hot on the same commit (`signoff sim`, outside CI) read startup_preamp_offset at 35.67 mV against 30 mV. The pending list carries model_sqnr_m6; the start-up offset at ss_hot has since read 23.49 mV in the startup runs of the CI of 2040ccd, one of the two values that equivalent netlists give it (note "INIT settling of REF at ss_hot", section Two values), and stands under init_balance. Every drawn cell, int1_sc with the T-network included, signed off PASS on its own configuration in that run.
 
-The OTA, clkgen and outdrv are now simulated from Magic's extraction with the fingers of each transistor merged into one device (`make layout`, extract/merge_parallel.py), which runs the converter's deck 1.57 times faster for the same time steps, and CI runs the sign-off on eight cores. The clean-clone CI run of commit 289e128, which had all five drawn cells on such netlists, took 93 minutes and ended SIGNOFF FAIL, so it is not the table's run either: the converter finished at every corner in at most 89.4 minutes with the same figures as before (err_db -0.012 dB at tt, no decision against int2, 541.0 uA), but comparator_check could not read the latch's outputs by name, isolation stopped at ss_hot, and the planted Cs1 faults could not run, because the sign-off refuses a project's extraction that does not match the schematic. int1_sc and the comparator, which draw no transistor in fingers, are back on the sign-off's own extraction, with which isolation at ss_hot runs through (`signoff sim`); no clean-clone CI of that configuration has run (note "Whole-circuit run time", section The CI of 289e128).
+The OTA, clkgen and outdrv are now simulated from Magic's extraction with the fingers of each transistor merged into one device (`make layout`, extract/merge_parallel.py), which runs the converter's deck 1.57 times faster for the same time steps, and CI runs the sign-off on eight cores. The clean-clone CI run of commit 289e128, which had all five drawn cells on such netlists, took 93 minutes and ended SIGNOFF FAIL, so it is not the table's run either: the converter finished at every corner in at most 89.4 minutes with the same figures as before (err_db -0.012 dB at tt, no decision against int2, 541.0 uA), but comparator_check could not read the latch's outputs by name, isolation stopped at ss_hot, and the planted Cs1 faults could not run, because the sign-off refuses a project's extraction that does not match the schematic. int1_sc and the comparator, which draw no transistor in fingers, are back on the sign-off's own extraction, with which isolation at ss_hot runs through (`signoff sim`); a clean-clone CI run of commit 2040ccd, with that configuration, was stopped after about 60 minutes, before its converter had finished; until then its isolation runs at the four corners and the four mismatch samples met their rows (charge difference 2.95, 1.79, 1.09 and 5.94 uV, 2.66 to 2.90 uV over the samples; the injected-charge check had not run), its startup runs read the preamp's start-up offset at 0.95, 23.49, 10.24 and -9.04 mV, its model runs read the same figures as before in 445 to 467 s a corner, and comparator_check made no wrong decision at tt, ss_hot and ss_cold (6.29, 8.28 and 7.10 ns to decide on 1 mV) (note "Whole-circuit run time", section The CI of 289e128).
 
 That run took 76 minutes on eight cores, with one or two other simulations beside it for most of its length (a long converter run, then copies of the converter deck for its time points and its drift), and ended SIGNOFF OPEN with every miss in the pending list and `.ci/run` exiting 0; the sign-off's spec group took 56 minutes and its faults 19. Its longest converter run took 39.15 minutes against the bench's time-out of 90 minutes (30 times the configuration's patience of 3). The CI's aim of 45 minutes on an idle machine was not measured, since the machine was not idle. The converter runs the model beside its transient and prints model_err_db, which the row model_agreement holds. The Source column says what each bench simulates: the drawn core (int1_sc, ota, comparator, clkgen, outdrv) from its extracted layout, the rest from schematics, or the model, the decimator's RTL or its routed netlist.
 

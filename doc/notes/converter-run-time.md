@@ -87,6 +87,6 @@ Three things failed, each from the merged netlists of int1_sc and the comparator
 
 int1_sc and the comparator now keep the sign-off's own extraction; only the OTA, clkgen and outdrv are simulated from the merged netlists. With that configuration `signoff sim signoff/mic_frontend.toml isolation --corner ss_hot --samples 0` ran through and read edge 14.0514 ns, settle margin 371.305 ns, charge difference 1.784 uV and floor 0.018 uV (62,480 points), against 14.0511 ns, 371.306 ns and 1.788 uV in the CI of ad6d17b.
 
-The CI is still long for a landing check of two hours: the converter's 89 minutes beside the other benches, then the faults, whose two model runs at four corners took 26 minutes in the CI of ad6d17b, then the cells' own sign-offs. Its sum is about 117 minutes on this machine. No clean-clone CI of the configuration above has run yet (listed as ci_time).
+The CI is still long for a landing check of two hours: the converter's 89 minutes beside the other benches, then the faults, whose two model runs at four corners took 26 minutes in the CI of ad6d17b, then the cells' own sign-offs. Its sum is about 117 minutes on this machine. A clean-clone CI run of commit 2040ccd, with that configuration, was stopped after about 60 minutes, before its converter had finished; until then its isolation runs at the four corners and the four mismatch samples met their rows (charge difference 2.95, 1.79, 1.09 and 5.94 uV, 2.66 to 2.90 uV over the samples; the injected-charge check had not run), its startup runs read the preamp's start-up offset at 0.95, 23.49, 10.24 and -9.04 mV, its model runs read the same figures as before in 445 to 467 s a corner, and comparator_check made no wrong decision at tt, ss_hot and ss_cold (6.29, 8.28 and 7.10 ns to decide on 1 mV). No CI of this configuration has run to its end (listed as ci_time).
 
 Two smaller cuts shorten what follows the spec group. The model bench starts its longest block run, the preamp's distortion run (253 s of the 490 s of the model at tt in the CI of ad6d17b), first and runs the other block decks beside it, each one ngspice thread; the planted Cs1 faults run the model at four corners, two at a time. CI signs off the five drawn cells side by side, each into its own log, printed in turn: 49 s for all five here, beside one model run, where they ran one after another.
