@@ -52,7 +52,7 @@ tran 2n 25u
 let tran_points = length(time)
 print tran_points
 
-* Average each output over the last clock cycle, 20 us after the ramp
+* Average each output's common mode over the last clock cycle, 20 us after the ramp
 let window_start = 25u - 390.625n
 let preamp_cm_wave = (v(xdut.vinp) + v(xdut.vinn)) / 2 - v(vcm)
 let int1_cm_wave = (v(xdut.xmodulator.o1p) + v(xdut.xmodulator.o1n)) / 2 - v(vcm)
@@ -61,7 +61,11 @@ let preamp_dm_wave = v(xdut.vinp) - v(xdut.vinn)
 meas tran preamp_cm avg preamp_cm_wave from=$&window_start to=25u
 meas tran int1_cm avg int1_cm_wave from=$&window_start to=25u
 meas tran int2_cm avg int2_cm_wave from=$&window_start to=25u
-meas tran preamp_dm avg preamp_dm_wave from=$&window_start to=25u
+* The offset is averaged over the last eight cycles: Cs1's charge from the DAC kicks the preamp's
+* output by a step that depends on the bit, and at ss_hot a one-cycle average read 23.4 or 35.9 mV
+* on the same run as the last bit was 0 or 1
+let dm_window_start = 25u - 8 * 390.625n
+meas tran preamp_dm avg preamp_dm_wave from=$&dm_window_start to=25u
 
 * Report the worst common-mode error and the preamp's offset after INIT
 let cm_err = abs(preamp_cm)

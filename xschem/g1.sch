@@ -54,7 +54,8 @@ N 20 -540 20 -450 {lab=}
 N 20 -540 320 -540 {lab=}
 C {devices/lab_pin.sym} 320 -540 0 1 {name=l1 sig_type=std_logic lab=OUTN}
 N 20 -390 20 -100 {lab=}
-N 20 -100 20 490 {lab=}
+N 20 -100 20 200 {lab=}
+N 20 200 20 490 {lab=}
 C {sky130_fd_pr/res_high_po_5p73.sym} 20 700 0 0 {name=RD1a
 L=93.3
 model=res_high_po_5p73
@@ -142,7 +143,8 @@ N 1380 -540 1380 -450 {lab=}
 N 1380 -540 1080 -540 {lab=}
 C {devices/lab_pin.sym} 1080 -540 0 0 {name=l17 sig_type=std_logic lab=OUTP}
 N 1380 -390 1380 -100 {lab=}
-N 1380 -100 1380 490 {lab=}
+N 1380 -100 1380 200 {lab=}
+N 1380 200 1380 490 {lab=}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1380 700 0 0 {name=RD2a
 L=93.3
 model=res_high_po_5p73
@@ -1024,3 +1026,35 @@ N 1940 900 2160 900 {lab=}
 N 2160 900 2400 900 {lab=}
 N 2400 900 3160 900 {lab=}
 C {devices/lab_pin.sym} -2900 900 0 0 {name=l399 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 200 0 0 {name=MSU1
+W=20
+L=0.5
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+T {start-up follower for NBIAS: the replica's 20 uA alone takes
+about 14 us to lift NBIAS's 360 pF of sink gates by 0.8 V, and
+meanwhile FP rises with VDD; this lvt follower holds NBIAS one
+threshold below FP until the sinks take their current; at its
+bias FP sits 0.44 V below NBIAS, so it is off} 210 240 0 0 0.14 0.14 {}
+N 20 200 140 200 {lab=}
+N 180 170 180 130 {lab=}
+N 180 230 180 270 {lab=}
+C {devices/lab_pin.sym} 180 130 3 1 {name=l400 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 270 1 1 {name=l401 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 180 200 0 1 {name=l402 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 200 0 1 {name=MSU2
+W=20
+L=0.5
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+T {mirror of MSU1} 1090 250 0 0 0.14 0.14 {}
+N 1380 200 1260 200 {lab=}
+N 1220 170 1220 130 {lab=}
+N 1220 230 1220 270 {lab=}
+C {devices/lab_pin.sym} 1220 130 3 1 {name=l403 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 270 1 1 {name=l404 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l405 sig_type=std_logic lab=VSS}

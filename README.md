@@ -27,7 +27,7 @@ The datasheet, doc/datasheet.md, gives the pins, the operating conditions, how t
 | IB_OTA2 | bias in | 2 uA | into a diode-connected NMOS, which runs the second integrator's OTA at about 34 uA on the same leaf as OTA1 |
 | INIT | digital in | high at power-up | holds both G1 inputs at VSS until G1's bias has settled |
 
-Assert INIT while the supply comes up and release it about 10 us after VDD is stable, before the signal matters. G1's bias settles in about 7 us after the supply ramp, and the inputs of G1 are left with whatever charge they hold at the release.
+Assert INIT while the supply comes up and release it about 10 us after VDD is stable, before the signal matters. G1's bias is within 3% of its value 0.85 us after the supply ramp at tt and 1.7 us at ss_hot (the preamp alone, with the follower on NBIAS; note "INIT settling of REF at ss_hot"), the inputs then settle to within a fraction of a millivolt of each other, and the release leaves them with the INIT switches' charge, about 1.3 mV apart at tt.
 
 ## Results
 

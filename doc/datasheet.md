@@ -41,7 +41,7 @@ The decimator (rtl/decimator.sv) has its own ports: clk (the bit clock), reset (
 
 ## Using the IP
 
-Assert INIT while the supply comes up and release it about 10 us after VDD is stable, before the signal matters: the preamp's bias settles in about 7 us after the supply ramp. Start CLK any time after the supply is up. The loop settles within a few cycles of its first clock.
+Assert INIT while the supply comes up and release it about 10 us after VDD is stable, before the signal matters: the preamp's bias is within 3% of its value 0.85 us after the supply ramp at tt and 1.7 us at ss_hot, and the release leaves the two inputs with the INIT switches' charge, about 1.3 mV apart at tt (the preamp alone; note "INIT settling of REF at ss_hot"). Start CLK any time after the supply is up. The loop settles within a few cycles of its first clock.
 
 Sample DOUT on the rising edge of CLK. Each bit leaves the driver 4 to 15 ns after the falling edge of the internal sampling phase PH1E, which falls a few nanoseconds after CLK falls, so the bit is stable for most of the following half period. Feed DOUT to the decimator's din with the same clock. Divide a word by 2^18 to get the input in units of full scale. The decimator adds 94.5 bit periods of group delay and three more for its registers, and its first three words after reset are partial sums.
 

@@ -90,3 +90,7 @@ int1_sc and the comparator now keep the sign-off's own extraction; only the OTA,
 The CI is still long for a landing check of two hours: the converter's 89 minutes beside the other benches, then the faults, whose two model runs at four corners took 26 minutes in the CI of ad6d17b, then the cells' own sign-offs. Its sum is about 117 minutes on this machine. A clean-clone CI run of commit 2040ccd, with that configuration, was stopped after about 60 minutes, before its converter had finished; until then its isolation runs at the four corners and the four mismatch samples met their rows (charge difference 2.95, 1.79, 1.09 and 5.94 uV, 2.66 to 2.90 uV over the samples; the injected-charge check had not run), its startup runs read the preamp's start-up offset at 0.95, 23.49, 10.24 and -9.04 mV, its model runs read the same figures as before in 445 to 467 s a corner, and comparator_check made no wrong decision at tt, ss_hot and ss_cold (6.29, 8.28 and 7.10 ns to decide on 1 mV). No CI of this configuration has run to its end (listed as ci_time).
 
 Two smaller cuts shorten what follows the spec group. The model bench starts its longest block run, the preamp's distortion run (253 s of the 490 s of the model at tt in the CI of ad6d17b), first and runs the other block decks beside it, each one ngspice thread; the planted Cs1 faults run the model at four corners, two at a time. CI signs off the five drawn cells side by side, each into its own log, printed in turn: 49 s for all five here, beside one model run, where they ran one after another.
+
+## The project's CI of 54594d7
+
+The project's own CI ran commit 54594d7 to its end in 88 minutes (5,298 s), under its two-hour limit: the converter took 73.5 minutes at its longest corner and 284.3 minutes over its four, isolation 12.6 minutes at its longest run, comparator_check 10.6, decimator_flow 7.9, startup 7.8 and the model 6.8, all benches 502.4 minutes on eight cores. It ended SIGNOFF FAIL on one row only, startup_preamp_offset at ss_hot (35.75 mV), which had left the pending list on a run that read 23.49 mV; the note "INIT settling of REF at ss_hot", section The last bit and the pair's sources, traces the two values to the last bit and mends the offset in G1.

@@ -27,3 +27,24 @@ With Cr built as a T-network of Ci1's unit (commit ad6d17b), `signoff sim signof
 ## Two values
 
 The same circuit has now read the start-up offset at ss_hot at two values only: 23.46 mV (the 2.08 um Cr, commit a4c6179, the sign-off's extraction) and 23.49 mV (the T-network, commit 2040ccd, with the OTA, clkgen and outdrv on netlists whose parallel fingers are merged), against 35.67 mV (the T-network, ad6d17b, the sign-off's extraction) and 35.78 mV (289e128, all five drawn cells merged). The merged netlists are the same circuit in fewer device instances, and they read the converter's figures to the third digit, so the offset does not follow the T-network's load as guessed above: it takes one of two values with equivalent netlists, which points to an early event of the start-up, such as which way the modulator's first decisions after INIT's release go, that numerical detail can tip. The startup runs of the clean-clone CI run of 2040ccd read 0.95 mV at tt, 23.49 at ss_hot, 10.24 at ss_cold and -9.04 at ff_cold, all inside the row's 30 mV, so the row is no longer in the pending list, but a margin that depends on which of two values a run takes is not a margin; init_balance stays listed until the inputs are released balanced. The event has not been traced.
+
+## The last bit and the pair's sources
+
+Two things were found with a copy of the start-up deck at ss_hot that writes MIC, REF, the preamp's outputs, Y and DOUT (commit 54594d7, the sign-off's extraction, reading 23.42 mV).
+
+The two values are the last bit. The figure was the preamp's differential output averaged over the last clock cycle, and Cs1's charge from the DAC kicks that output by a step that depends on the bit: averaged one cycle at a time over the last 25 cycles, the same run read 23.1 to 24.4 mV after each 0 and 35.7 to 36.6 mV after each 1 (the loop idles at 0101 there), with MIC - REF steady at 5.3 mV. Which bit a run ends on follows the numerical detail of its netlist. The bench now averages the offset over the last eight cycles; the common-mode figure keeps its last cycle.
+
+The 5.3 mV between the inputs comes from G1's power-up. The replica's 20 uA charges NBIAS, which carries about 360 pF of sink gates (MN1, MN2 and MNS, 43,000 um2 at 8.3 fF/um2), so NBIAS needs about 14 us to reach 0.8 V alone. Until the sinks take their current, the folding nodes and the pair's sources rise with VDD (1.51 V at 5 us at ss_hot), and when NBIAS arrives the sources fall by about 1.1 V within 1.5 us. The pair's gate capacitance drags both inputs with it, up to +486 mV and down to -351 mV on MIC (+229 and -147 mV on REF), against the INIT switches, and the two inputs then settle at different rates (MIC 1.4 us, REF 2.3 us). A copy of the deck with the preamp alone (no modulator) read MIC - REF 5.33 mV at 25 us, as the whole circuit did.
+
+Fix: a follower from VDD to NBIAS on each folding node (MSU1 and MSU2, nfet_01v8_lvt, 20/0.5 um). While a folding node sits high it holds NBIAS one threshold below it, so the sinks come up with the supply; at bias the folding node is 0.40 to 0.45 V below NBIAS and the follower carries at most 2.7e-16 A (operating points at the four corners and the four crossings of benches/design.toml). Its peak current at ss_hot is 12 uA. With the preamp alone, the inputs' swing fell to +262/-218 mV on MIC at ss_hot (+272/-279 mV at tt, from +497/-495 mV), NBIAS is within 3% of its value 1.7 us after the ramp at ss_hot (0.85 us at tt, from 3.8 us), and MIC - REF at 25 us reads 0.43 mV at ss_hot. Three sizes were tried on that copy at ss_hot: nfet_01v8 4/0.5 um 1.74 mV, nfet_01v8 10/0.5 um 1.36 mV and 40/0.5 um 0.94 mV, nfet_01v8_lvt 10/0.5 um 0.61 mV and 20/0.5 um 0.43 mV.
+
+What is left at tt is the INIT switches' charge: the inputs agree within 0.12 mV just before the release, and the release moves MIC by -1.5 mV (its 8 um switch) and REF by -0.2 mV (4 um switch and 30 pF), 1.25 mV in all.
+
+| Corner | preamp_dm, mV | cm_err, mV | Time points |
+|---|---|---|---|
+| tt | -7.35 | 11.95 | 17,104 |
+| ss_hot | 1.38 | 8.90 | 17,477 |
+| ss_cold | -5.23 | 37.39 | 16,451 |
+| ff_cold | -8.53 | 12.63 | 19,977 |
+
+(`signoff sim signoff/mic_frontend.toml startup --corner C` with the follower and the eight-cycle average, the sign-off's extraction of the core.) preamp_noise, preamp_gain, g1_headroom and g1_third_order read the same figures at the four corners as the clean-clone CI run of 2040ccd (preamp_noise 4.984 uV at ss_hot, g1_headroom 55.46 mV at ss_hot). init_balance left the pending list with this change, and g1_startup stays with its figures updated.
