@@ -149,3 +149,7 @@ The planted fault tests/faults/int1_cs1_one_unit.patch (Cs1 drawn with one unit 
 The same command then started the run of the whole specification without the fault, against which signoff judges a catch, and that run was stopped after 33 minutes, because it runs every bench at every corner, the 30-minute converter included. So signoff printed no verdict on the fault. The fault is aimed at model_sndr, which fails without it at every corner, so it cannot count as caught, and signoff/pending lists it as a miss. The rows model_sqnr_m4 and model_sqnr_m3 pass at every corner without the fault and fail at every corner with it, so a second entry of the same patch aimed at one of them would be caught, at the cost of four more model runs in CI.
 
 With int2's DAC capacitor (commit 0ca2e76), a copy of the tree with the patch applied, drawn again by `make netlists layout`, ran the model bench at tt with `signoff sim signoff/mic_frontend.toml model --corner tt -j 1`. It read Cs1 265.8 fF, sndr_db 59.58, sqnr_m6_db 58.74, sqnr_m4_db 64.67 and sqnr_m3_db 64.60, against 76.43 and 75.11 dB for the last two without the fault, so the entry aimed at model_sqnr_m4 still fails with the fault. The other corners were not run under the fault.
+
+## The -6 dBFS row on a single tone
+
+The clean-clone CI run of commit de4b53e, which adds the start-up follower on G1's NBIAS, read sqnr_m6_db at 73.49 dB at tt, 73.17 at ss_hot, 73.05 at ss_cold and 73.31 at ff_cold (sqnr_m4_db 75.82, 75.14, 74.29 and 74.64; sqnr_m3_db 75.38, 75.28, 75.43 and 73.90), where the CI runs of 289e128 and 2040ccd read 72.87 dB at ss_cold. The model's parameters at ss_cold differ between those runs only in the preamp's terms, by a few parts in ten thousand (k2 -0.115060 against -0.115024, k3 0.083762 against 0.083870, pole 247,619.4 against 247,619.6 Hz), and by 10 Hz in OTA2's crossover of 20.7 MHz; the two earlier runs, which differ only in that crossover, read the same 72.8738 dB. The sign-off requires a pending row under which nothing fails to be removed, so model_sqnr_m6 has left the pending list and now fails CI when missed. Its margin at ss_cold is 0.05 dB, and it rests on where a single tone falls in the loop's scatter of about 1 dB: the mean of three tones at -6 dBFS in model/loop.py is 72.6 to 72.9 dB (section Results). A change that moves the preamp's or the loop's parameters can put it back under 73 dB; a loop with margin at -6 dBFS is the lasting answer, and it has not been designed.
