@@ -31,71 +31,67 @@ Assert INIT while the supply comes up and release it about 10 us after VDD is st
 
 ## Results
 
-Every figure below comes from the CI run of commit 4775419 (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The drawn cells (int1_sc, ota, comparator, clkgen and outdrv) are simulated from their extracted layout wherever a bench places them, and the rest from their schematics. The Netlist column is the label that signoff gives each run, which reads "schematic" while any block of the run, kit standard cells included, comes from a schematic, so it reads "schematic" for every bench here, the extracted core notwithstanding. The preamp (g1, a1, prefb), int2_sc and decap are simulated from their schematics with estimated wire loads. A row's bench is the first part of its figure in signoff/mic_frontend.limits.toml. The table was written by doc/results_table.py from the run's spec/values.csv.
+Every figure below comes from the CI run of commit 4e1b521 (`.ci/run` on a clean clone, which runs `signoff run signoff/mic_frontend.toml` whole) at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The drawn cells (int1_sc, ota, comparator, clkgen and outdrv) are simulated from their extracted layout wherever a bench places them: the OTA, clkgen and outdrv from Magic's extraction with the fingers of each transistor merged into one device (`make layout`, extract/merge_parallel.py), int1_sc and the comparator, which draw no transistor in fingers, from the sign-off's own extraction. The preamp (g1, a1, prefb), int2_sc and decap are simulated from their schematics with estimated wire loads. The Netlist column is the label that signoff gives each run, which reads "schematic" while any block of the run, kit standard cells included, comes from a schematic, so it reads "schematic" for every bench here, the extracted core notwithstanding. The Source column says what each bench simulates. A row's bench is the first part of its figure in signoff/mic_frontend.limits.toml. The table was written by doc/results_table.py from the run's spec/values.csv.
 
-The clean-clone CI run of commit ad6d17b, which builds Cr as a T-network of Ci1's unit, ended SIGNOFF FAIL after 169 minutes and is not the table's run. On that machine the same long deck ran about 2.6 times slower a point, and the converter reached its 120-minute time-out at tt, ss_hot and ss_cold, and startup its 16 minutes at ss_hot (note "Whole-circuit run time", section Time-out in the CI of ad6d17b), so the configuration's patience is now 10. The noiseless model read 72.87 dB at -6 dBFS at ss_cold in that run, under the row model_sqnr_m6, and a startup run at ss_hot on the same commit (`signoff sim`, outside CI) read startup_preamp_offset at 35.67 mV against 30 mV. The pending list carries model_sqnr_m6; the start-up offset at ss_hot has since read 23.49 mV in the startup runs of the CI of 2040ccd, one of the two values that equivalent netlists give it (note "INIT settling of REF at ss_hot", section Two values), and stands under init_balance. Every drawn cell, int1_sc with the T-network included, signed off PASS on its own configuration in that run.
-
-The OTA, clkgen and outdrv are now simulated from Magic's extraction with the fingers of each transistor merged into one device (`make layout`, extract/merge_parallel.py), which runs the converter's deck 1.57 times faster for the same time steps, and CI runs the sign-off on eight cores. The clean-clone CI run of commit 289e128, which had all five drawn cells on such netlists, took 93 minutes and ended SIGNOFF FAIL, so it is not the table's run either: the converter finished at every corner in at most 89.4 minutes with the same figures as before (err_db -0.012 dB at tt, no decision against int2, 541.0 uA), but comparator_check could not read the latch's outputs by name, isolation stopped at ss_hot, and the planted Cs1 faults could not run, because the sign-off refuses a project's extraction that does not match the schematic. int1_sc and the comparator, which draw no transistor in fingers, are back on the sign-off's own extraction, with which isolation at ss_hot runs through (`signoff sim`); a clean-clone CI run of commit 2040ccd, with that configuration, was stopped after about 60 minutes, before its converter had finished; until then its isolation runs at the four corners and the four mismatch samples met their rows (charge difference 2.95, 1.79, 1.09 and 5.94 uV, 2.66 to 2.90 uV over the samples; the injected-charge check had not run), its startup runs read the preamp's start-up offset at 0.95, 23.49, 10.24 and -9.04 mV, its model runs read the same figures as before in 445 to 467 s a corner, and comparator_check made no wrong decision at tt, ss_hot and ss_cold (6.29, 8.28 and 7.10 ns to decide on 1 mV) (note "Whole-circuit run time", section The CI of 289e128).
-
-That run took 76 minutes on eight cores, with one or two other simulations beside it for most of its length (a long converter run, then copies of the converter deck for its time points and its drift), and ended SIGNOFF OPEN with every miss in the pending list and `.ci/run` exiting 0; the sign-off's spec group took 56 minutes and its faults 19. Its longest converter run took 39.15 minutes against the bench's time-out of 90 minutes (30 times the configuration's patience of 3). The CI's aim of 45 minutes on an idle machine was not measured, since the machine was not idle. The converter runs the model beside its transient and prints model_err_db, which the row model_agreement holds. The Source column says what each bench simulates: the drawn core (int1_sc, ota, comparator, clkgen, outdrv) from its extracted layout, the rest from schematics, or the model, the decimator's RTL or its routed netlist.
+That run took 90 minutes on eight cores with nothing else beside it for most of its length (a second CI run of the commit before it was in its last 10 minutes at the start), and ended SIGNOFF OPEN with every miss in the pending list and `.ci/run` exiting 0; the sign-off's spec group took 76 minutes and its faults 11, and each drawn cell signed off PASS on its own configuration. Its longest converter run took 75.8 minutes against the bench's time-out of 300 minutes (30 times the configuration's patience of 10), and all benches took 529.3 minutes. The converter runs the model beside its transient and prints model_err_db, which the row model_agreement holds. The project's own CI of commit 54594d7 took 88 minutes and failed on startup_preamp_offset at ss_hot (35.75 mV), a one-cycle average of the preamp's output that read 23.4 or 35.9 mV as the last bit was 0 or 1, on inputs that G1's power-up released 5.3 mV apart; G1 now brings its sink bias up with the supply through a follower on each folding node, and the bench averages that offset over eight cycles (note "INIT settling of REF at ss_hot", section The last bit and the pair's sources). model_sqnr_m6 is met in this run by 0.05 dB at ss_cold, on a single tone inside the loop's scatter of about 1 dB (note "Real-number model", section The -6 dBFS row on a single tone).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Source | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion_typical | -0.5 to 0.5 dB | -0.0119 |  |  |  |  | extracted core, schematic preamp | schematic | met |
-| conversion | -0.5 to 0.5 dB | -0.0119 | -0.013 | -0.009555 | -0.0167 |  | extracted core, schematic preamp | schematic | met |
-| supply_current | at most 550 uA | 541.7 |  |  |  |  | extracted core, schematic preamp | schematic | met |
-| startup | at most 100 mV | 11.91 | 9.271 | 37.38 | 13.49 |  | extracted core, schematic preamp | schematic | met |
-| isolation_delay | at least 4 ns | 9.246 | 14.05 | 12.26 | 6.048 |  | extracted core, schematic preamp | schematic | met |
-| isolation_settle | at least 0 ns | 376.4 | 371.3 | 372.1 | 379.6 |  | extracted core, schematic preamp | schematic | met |
-| isolation_charge | at most 30 uV | 3.019 | 1.769 | 1.132 | 5.488 |  | extracted core, schematic preamp | schematic | met |
-| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 2.982; tt sample 2: 2.985; tt sample 3: 2.324; tt sample 4: 3.065 | extracted core, schematic preamp | schematic | met |
+| conversion_typical | -0.5 to 0.5 dB | -0.0129 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| conversion | -0.5 to 0.5 dB | -0.0129 | -0.0134 | -0.0102 | -0.0181 |  | extracted core, schematic preamp | schematic | met |
+| supply_current | at most 550 uA | 540.6 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| startup | at most 100 mV | 11.56 | 8.865 | 37.01 | 12.76 |  | extracted core, schematic preamp | schematic | met |
+| isolation_delay | at least 4 ns | 9.249 | 14.05 | 12.26 | 6.049 |  | extracted core, schematic preamp | schematic | met |
+| isolation_settle | at least 0 ns | 376.4 | 371.3 | 372.1 | 380 |  | extracted core, schematic preamp | schematic | met |
+| isolation_charge | at most 30 uV | 2.965 | 1.774 | 1.099 | 5.981 |  | extracted core, schematic preamp | schematic | met |
+| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 2.687; tt sample 2: 3.089; tt sample 3: 2.942; tt sample 4: 2.414 | extracted core, schematic preamp | schematic | met |
 | preamp_noise | at most 5 uVrms | 3.503 | 4.984 |  |  |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_gain | 14 to 16 dB | 15.03 | 14.97 | 15.5 | 15.1 |  | schematic, extracted int1_sc load | schematic | met |
-| preamp_thd | at most -74 dBc | -62.69 | -49.06 | -50.75 | -54.22 |  | schematic | schematic | pending |
-| a1_pm | at least 55 deg | 71.79 | 78.98 | 94.66 | 68.14 |  | schematic A1, extracted OTA | schematic | met |
-| a1_cm_pm | at least 55 deg | 68.04 | 72.01 | 69.75 | 62.93 |  | schematic A1, extracted OTA | schematic | met |
-| ota1_pm | at least 55 deg | 88.82 | 94.04 | 92.08 | 83.85 |  | schematic A1, extracted OTA | schematic | met |
-| ota1_cm_pm | at least 55 deg | 87.97 | 88.32 | 95.46 | 88.25 |  | schematic A1, extracted OTA | schematic | met |
-| ota2_pm | at least 55 deg | 76.75 | 75.65 | 69.42 | 69.76 |  | schematic A1, extracted OTA | schematic | met |
-| ota2_cm_pm | at least 55 deg | 79.82 | 79 | 85.3 | 81.43 |  | schematic A1, extracted OTA | schematic | met |
-| model_sndr | at least 70 dB | 67.6 | 59.38 | 60.3 | 61.79 |  | model | schematic | pending |
-| model_agreement | -0.3 to 0.3 dB | 0.0134 | 0.04973 | 0.001913 | 0.01197 |  | model against extracted core, schematic preamp | schematic | met |
-| supply_rejection | at least 60 dB | 51.83 | 50.41 | 53.87 | 53.73 |  | model | schematic | not met (stretch) |
+| preamp_thd | at most -74 dBc | -62.67 | -49.06 | -50.74 | -54.22 |  | schematic | schematic | pending |
+| a1_pm | at least 55 deg | 71.65 | 78.9 | 94.64 | 67.96 |  | schematic A1, extracted OTA | schematic | met |
+| a1_cm_pm | at least 55 deg | 67.99 | 71.97 | 69.71 | 62.87 |  | schematic A1, extracted OTA | schematic | met |
+| ota1_pm | at least 55 deg | 88.79 | 93.94 | 92.13 | 83.93 |  | schematic A1, extracted OTA | schematic | met |
+| ota1_cm_pm | at least 55 deg | 87.97 | 88.18 | 94.73 | 88.28 |  | schematic A1, extracted OTA | schematic | met |
+| ota2_pm | at least 55 deg | 85.63 | 91.4 | 93.27 | 79.28 |  | schematic A1, extracted OTA | schematic | met |
+| ota2_cm_pm | at least 55 deg | 86.38 | 87.04 | 89.02 | 86.12 |  | schematic A1, extracted OTA | schematic | met |
+| model_sndr | at least 70 dB | 67.62 | 59.3 | 60.78 | 61.6 |  | model | schematic | pending |
+| model_agreement | -0.3 to 0.3 dB | 0.01914 | 0.05064 | 0.003029 | 0.01385 |  | model against extracted core, schematic preamp | schematic | met |
+| supply_rejection | at least 60 dB | 51.92 | 50.44 | 53.96 | 53.99 |  | model | schematic | not met (stretch) |
 | decimator_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_bench_length | at least 1000 | 2211 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_routed | at most 0 | 0 |  |  |  |  | routed netlist | configured | met |
 | decimator_setup | at least 0 ns | 146.9 |  |  |  |  | routed netlist | configured | met |
 | decimator_hold | at least 0 ns | 0.0911 |  |  |  |  | routed netlist | configured | met |
-| preamp_offset | -30 to 30 mV | -12.65, 10.18 | -14.12, 11.13 | -14.34, 11.72 | -11.18, 9.188 |  | schematic | schematic | met |
-| startup_preamp_offset | -30 to 30 mV | 0.8884 | 23.46 | 7.224 | -7.787 |  | extracted core, schematic preamp | schematic | met |
-| preamp_input_drift | -0.5 to 0.5 V/s | -0.01774 | 0.0438 | -0.008173 | -0.0468 |  | schematic | schematic | met |
+| preamp_offset | -30 to 30 mV | -13.36, 11.12 | -14.82, 12.06 | -14.99, 12.59 | -11.9, 10.13 |  | schematic | schematic | met |
+| startup_preamp_offset | -30 to 30 mV | -7.1 | 2.083 | -5.234 | -8.515 |  | extracted core, schematic preamp | schematic | met |
+| preamp_input_drift | -0.5 to 0.5 V/s | -0.02748 | 0.04422 | -0.008131 | -0.04894 |  | schematic | schematic | met |
 | g1_headroom | at least 50 mV | 91.14 | 55.46 | 92.15 | 136.7 |  | schematic | schematic | met |
 | g1_third_order | at most -76 dBc | -65.64 | -60.37 | -77.62 | -69.88 |  | schematic | schematic | pending |
 | preamp_supply_path_mic | at most -40 dB | -63.35 | -62 | -66.12 | -64.74 |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_supply_path_ref | at most -40 dB | -73.05 | -72.53 | -76.66 | -73.55 |  | schematic, extracted int1_sc load | schematic | met |
 | resistor_noise | 0.95 to 1.05 | 1 | 1 | 1 | 1 |  | schematic | configured | met |
 | comparator_decisions | at most 0 | 0 | 0 | 0 | 0 |  | extracted | schematic | met |
-| comparator_decide | at most 20 ns | 6.286 | 8.285 | 7.108 | 4.774 |  | extracted | schematic | met |
-| converter_decisions | at most 0 | 0 | 0 | 1 | 0 |  | extracted core, schematic preamp | schematic | pending |
-| int1_vin_gain | 0.475 to 0.525 | 0.4999 | 0.4995 | 0.4996 | 0.4996 |  | extracted core, schematic preamp | schematic | met |
-| int1_dac_gain | -0.21 to -0.19 | -0.2001 | -0.1999 | -0.1999 | -0.2 |  | extracted core, schematic preamp | schematic | met |
-| int1_resonator_gain | -0.002625 to -0.002375 | -0.003226 | -0.002689 | -0.003118 | -0.003663 |  | extracted core, schematic preamp | schematic | pending |
+| comparator_decide | at most 20 ns | 6.29 | 8.285 | 7.115 | 4.774 |  | extracted | schematic | met |
+| converter_decisions | at most 0 | 0 | 0 | 0 | 0 |  | extracted core, schematic preamp | schematic | met |
+| int1_vin_gain | 0.475 to 0.525 | 0.4997 | 0.4991 | 0.4993 | 0.4993 |  | extracted core, schematic preamp | schematic | met |
+| int1_dac_gain | -0.21 to -0.19 | -0.1999 | -0.1998 | -0.1998 | -0.1999 |  | extracted core, schematic preamp | schematic | met |
+| int1_resonator_gain | -0.002625 to -0.002375 | -0.003193 | -0.002528 | -0.002826 | -0.003076 |  | extracted core, schematic preamp | schematic | pending |
 | int2_int1_gain | 0.2375 to 0.2625 | 0.2495 | 0.2497 | 0.2494 | 0.2494 |  | extracted core, schematic preamp | schematic | met |
 | int2_dac_gain | -0.1155 to -0.1045 | -0.11 | -0.1099 | -0.1098 | -0.11 |  | extracted core, schematic preamp | schematic | met |
-| converter_lag | 0 to 4 cycles | 3.143 | 3.167 | 3.159 | 3.155 |  | extracted core, schematic preamp | schematic | met |
-| isolation_floor | at most 3 uV | 0.001192 | 0.01385 | 0.01094 | 0.001013 |  | extracted core, schematic preamp | schematic | met |
-| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=6e-17: 28.68 | extracted core, schematic preamp | schematic | met |
-| outdrv_delay_early | at least 4 ns | 9.28 | 14.13 | 12.36 | 6.057 |  | extracted | schematic | met |
-| outdrv_delay_late | at most 15 ns | 9.615 | 14.44 | 13.38 | 6.385 |  | extracted | schematic | met |
-| model_sqnr_m6 | at least 73 dB | 73.34 | 74.73 | 73.8 | 74 |  | model | schematic | met |
-| model_sqnr_m4 | at least 73 dB | 74.5 | 75.85 | 75.52 | 74.44 |  | model | schematic | met |
-| model_sqnr_m3 | at least 73 dB | 75.02 | 75 | 75.94 | 75.34 |  | model | schematic | met |
-| startup_cost | at most 26500 | 17098 | 17476 | 16234 | 20106 |  | extracted core, schematic preamp | schematic | met |
-| converter_cost | at most 276000 | 244194 | 232157 | 239409 | 243350 |  | extracted core, schematic preamp | schematic | met |
-| preamp_thd_cost | at most 420000 | 297442 | 288238 | 275566 | 302395 |  | schematic | schematic | met |
-| comparator_check_cost | at most 165000 | 135511 | 118704 | 125373 | 144350 |  | extracted | schematic | met |
-| isolation_cost | at most 117000 | 64580 | 64468 | 68896 | 61098 |  | extracted core, schematic preamp | schematic | met |
+| converter_lag | 0 to 4 cycles | 3.173 | 3.167 | 3.17 | 3.146 |  | extracted core, schematic preamp | schematic | met |
+| isolation_floor | at most 3 uV | 0.003755 | 0.01184 | 0.0313 | 0.01654 |  | extracted core, schematic preamp | schematic | met |
+| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=6e-17: 28.67 | extracted core, schematic preamp | schematic | met |
+| outdrv_delay_early | at least 4 ns | 9.279 | 14.13 | 12.35 | 6.055 |  | extracted | schematic | met |
+| outdrv_delay_late | at most 15 ns | 9.615 | 14.44 | 13.39 | 6.385 |  | extracted | schematic | met |
+| model_sqnr_m6 | at least 73 dB | 73.49 | 73.17 | 73.05 | 73.31 |  | model | schematic | met |
+| model_sqnr_m4 | at least 73 dB | 75.82 | 75.14 | 74.29 | 74.64 |  | model | schematic | met |
+| model_sqnr_m3 | at least 73 dB | 75.38 | 75.28 | 75.43 | 73.9 |  | model | schematic | met |
+| startup_cost | at most 26500 | 16956 | 17957 | 16419 | 20060 |  | extracted core, schematic preamp | schematic | met |
+| converter_cost | at most 426000 | 341802 | 328250 | 345893 | 331765 |  | extracted core, schematic preamp | schematic | met |
+| preamp_thd_cost | at most 420000 | 297879 | 288355 | 274822 | 302493 |  | schematic | schematic | met |
+| comparator_check_cost | at most 165000 | 135924 | 118621 | 124237 | 144152 |  | extracted | schematic | met |
+| isolation_cost | at most 117000 | 62318 | 62333 | 66748 | 58806 |  | extracted core, schematic preamp | schematic | met |
 
 A row marked pending is not met, or gave no figure at some corner, and `signoff/pending` gives its reason and best figure. A stretch row below its limit is marked "not met (stretch)", because signoff prints it and gates nothing, and the pending list carries it under its own key. The preamp noise row applies at tt and ss_hot only, and the supply current at tt. Each drawn cell also passed its own configuration in the same CI run, with DRC clean, LVS matched and its own row met, and `.ci/run` prints each bench's run time. The loop's SQNR in 20 kHz from `make loop` is 71.3 dB plain and 74.6 dB with Cr, and the mean over three tones at -4 dBFS rises from 73.19 to 73.94 dB with int2's DAC at 1.1 Cs2 (difference equation, no corners; note "Second integrator's DAC capacitor"). The crossings of the specification's ranges, run outside CI, are in the note "Crossings of the specification's ranges".
 

@@ -49,65 +49,65 @@ Sample DOUT on the rising edge of CLK. Each bit leaves the driver 4 to 15 ns aft
 
 Each figure below names its source: the real-number model, the schematic, the extracted layout of the drawn core (int1_sc, ota, comparator, clkgen and outdrv) with the rest from its schematic, or the decimator's RTL and routed netlist. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). A row marked pending is not met, or gave no figure at some corner, and signoff/pending gives its reason and best figure.
 
-The table is written by doc/results_table.py from spec/values.csv of the CI run of commit 4775419 (`.ci/run` on a clean clone). Its converter runs the model beside its transient, so model_agreement holds the model's level against the transistors' at every corner (note "Model agreement with the transistors").
+The table is written by doc/results_table.py from spec/values.csv of the CI run of commit 4e1b521 (`.ci/run` on a clean clone, 90 minutes, SIGNOFF OPEN). Its converter runs the model beside its transient, so model_agreement holds the model's level against the transistors' at every corner (note "Model agreement with the transistors").
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Source | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion_typical | -0.5 to 0.5 dB | -0.0119 |  |  |  |  | extracted core, schematic preamp | schematic | met |
-| conversion | -0.5 to 0.5 dB | -0.0119 | -0.013 | -0.009555 | -0.0167 |  | extracted core, schematic preamp | schematic | met |
-| supply_current | at most 550 uA | 541.7 |  |  |  |  | extracted core, schematic preamp | schematic | met |
-| startup | at most 100 mV | 11.91 | 9.271 | 37.38 | 13.49 |  | extracted core, schematic preamp | schematic | met |
-| isolation_delay | at least 4 ns | 9.246 | 14.05 | 12.26 | 6.048 |  | extracted core, schematic preamp | schematic | met |
-| isolation_settle | at least 0 ns | 376.4 | 371.3 | 372.1 | 379.6 |  | extracted core, schematic preamp | schematic | met |
-| isolation_charge | at most 30 uV | 3.019 | 1.769 | 1.132 | 5.488 |  | extracted core, schematic preamp | schematic | met |
-| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 2.982; tt sample 2: 2.985; tt sample 3: 2.324; tt sample 4: 3.065 | extracted core, schematic preamp | schematic | met |
+| conversion_typical | -0.5 to 0.5 dB | -0.0129 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| conversion | -0.5 to 0.5 dB | -0.0129 | -0.0134 | -0.0102 | -0.0181 |  | extracted core, schematic preamp | schematic | met |
+| supply_current | at most 550 uA | 540.6 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| startup | at most 100 mV | 11.56 | 8.865 | 37.01 | 12.76 |  | extracted core, schematic preamp | schematic | met |
+| isolation_delay | at least 4 ns | 9.249 | 14.05 | 12.26 | 6.049 |  | extracted core, schematic preamp | schematic | met |
+| isolation_settle | at least 0 ns | 376.4 | 371.3 | 372.1 | 380 |  | extracted core, schematic preamp | schematic | met |
+| isolation_charge | at most 30 uV | 2.965 | 1.774 | 1.099 | 5.981 |  | extracted core, schematic preamp | schematic | met |
+| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 2.687; tt sample 2: 3.089; tt sample 3: 2.942; tt sample 4: 2.414 | extracted core, schematic preamp | schematic | met |
 | preamp_noise | at most 5 uVrms | 3.503 | 4.984 |  |  |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_gain | 14 to 16 dB | 15.03 | 14.97 | 15.5 | 15.1 |  | schematic, extracted int1_sc load | schematic | met |
-| preamp_thd | at most -74 dBc | -62.69 | -49.06 | -50.75 | -54.22 |  | schematic | schematic | pending |
-| a1_pm | at least 55 deg | 71.79 | 78.98 | 94.66 | 68.14 |  | schematic A1, extracted OTA | schematic | met |
-| a1_cm_pm | at least 55 deg | 68.04 | 72.01 | 69.75 | 62.93 |  | schematic A1, extracted OTA | schematic | met |
-| ota1_pm | at least 55 deg | 88.82 | 94.04 | 92.08 | 83.85 |  | schematic A1, extracted OTA | schematic | met |
-| ota1_cm_pm | at least 55 deg | 87.97 | 88.32 | 95.46 | 88.25 |  | schematic A1, extracted OTA | schematic | met |
-| ota2_pm | at least 55 deg | 76.75 | 75.65 | 69.42 | 69.76 |  | schematic A1, extracted OTA | schematic | met |
-| ota2_cm_pm | at least 55 deg | 79.82 | 79 | 85.3 | 81.43 |  | schematic A1, extracted OTA | schematic | met |
-| model_sndr | at least 70 dB | 67.6 | 59.38 | 60.3 | 61.79 |  | model | schematic | pending |
-| model_agreement | -0.3 to 0.3 dB | 0.0134 | 0.04973 | 0.001913 | 0.01197 |  | model against extracted core, schematic preamp | schematic | met |
-| supply_rejection | at least 60 dB | 51.83 | 50.41 | 53.87 | 53.73 |  | model | schematic | not met (stretch) |
+| preamp_thd | at most -74 dBc | -62.67 | -49.06 | -50.74 | -54.22 |  | schematic | schematic | pending |
+| a1_pm | at least 55 deg | 71.65 | 78.9 | 94.64 | 67.96 |  | schematic A1, extracted OTA | schematic | met |
+| a1_cm_pm | at least 55 deg | 67.99 | 71.97 | 69.71 | 62.87 |  | schematic A1, extracted OTA | schematic | met |
+| ota1_pm | at least 55 deg | 88.79 | 93.94 | 92.13 | 83.93 |  | schematic A1, extracted OTA | schematic | met |
+| ota1_cm_pm | at least 55 deg | 87.97 | 88.18 | 94.73 | 88.28 |  | schematic A1, extracted OTA | schematic | met |
+| ota2_pm | at least 55 deg | 85.63 | 91.4 | 93.27 | 79.28 |  | schematic A1, extracted OTA | schematic | met |
+| ota2_cm_pm | at least 55 deg | 86.38 | 87.04 | 89.02 | 86.12 |  | schematic A1, extracted OTA | schematic | met |
+| model_sndr | at least 70 dB | 67.62 | 59.3 | 60.78 | 61.6 |  | model | schematic | pending |
+| model_agreement | -0.3 to 0.3 dB | 0.01914 | 0.05064 | 0.003029 | 0.01385 |  | model against extracted core, schematic preamp | schematic | met |
+| supply_rejection | at least 60 dB | 51.92 | 50.44 | 53.96 | 53.99 |  | model | schematic | not met (stretch) |
 | decimator_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_bench_length | at least 1000 | 2211 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_routed | at most 0 | 0 |  |  |  |  | routed netlist | configured | met |
 | decimator_setup | at least 0 ns | 146.9 |  |  |  |  | routed netlist | configured | met |
 | decimator_hold | at least 0 ns | 0.0911 |  |  |  |  | routed netlist | configured | met |
-| preamp_offset | -30 to 30 mV | -12.65, 10.18 | -14.12, 11.13 | -14.34, 11.72 | -11.18, 9.188 |  | schematic | schematic | met |
-| startup_preamp_offset | -30 to 30 mV | 0.8884 | 23.46 | 7.224 | -7.787 |  | extracted core, schematic preamp | schematic | met |
-| preamp_input_drift | -0.5 to 0.5 V/s | -0.01774 | 0.0438 | -0.008173 | -0.0468 |  | schematic | schematic | met |
+| preamp_offset | -30 to 30 mV | -13.36, 11.12 | -14.82, 12.06 | -14.99, 12.59 | -11.9, 10.13 |  | schematic | schematic | met |
+| startup_preamp_offset | -30 to 30 mV | -7.1 | 2.083 | -5.234 | -8.515 |  | extracted core, schematic preamp | schematic | met |
+| preamp_input_drift | -0.5 to 0.5 V/s | -0.02748 | 0.04422 | -0.008131 | -0.04894 |  | schematic | schematic | met |
 | g1_headroom | at least 50 mV | 91.14 | 55.46 | 92.15 | 136.7 |  | schematic | schematic | met |
 | g1_third_order | at most -76 dBc | -65.64 | -60.37 | -77.62 | -69.88 |  | schematic | schematic | pending |
 | preamp_supply_path_mic | at most -40 dB | -63.35 | -62 | -66.12 | -64.74 |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_supply_path_ref | at most -40 dB | -73.05 | -72.53 | -76.66 | -73.55 |  | schematic, extracted int1_sc load | schematic | met |
 | resistor_noise | 0.95 to 1.05 | 1 | 1 | 1 | 1 |  | schematic | configured | met |
 | comparator_decisions | at most 0 | 0 | 0 | 0 | 0 |  | extracted | schematic | met |
-| comparator_decide | at most 20 ns | 6.286 | 8.285 | 7.108 | 4.774 |  | extracted | schematic | met |
-| converter_decisions | at most 0 | 0 | 0 | 1 | 0 |  | extracted core, schematic preamp | schematic | pending |
-| int1_vin_gain | 0.475 to 0.525 | 0.4999 | 0.4995 | 0.4996 | 0.4996 |  | extracted core, schematic preamp | schematic | met |
-| int1_dac_gain | -0.21 to -0.19 | -0.2001 | -0.1999 | -0.1999 | -0.2 |  | extracted core, schematic preamp | schematic | met |
-| int1_resonator_gain | -0.002625 to -0.002375 | -0.003226 | -0.002689 | -0.003118 | -0.003663 |  | extracted core, schematic preamp | schematic | pending |
+| comparator_decide | at most 20 ns | 6.29 | 8.285 | 7.115 | 4.774 |  | extracted | schematic | met |
+| converter_decisions | at most 0 | 0 | 0 | 0 | 0 |  | extracted core, schematic preamp | schematic | met |
+| int1_vin_gain | 0.475 to 0.525 | 0.4997 | 0.4991 | 0.4993 | 0.4993 |  | extracted core, schematic preamp | schematic | met |
+| int1_dac_gain | -0.21 to -0.19 | -0.1999 | -0.1998 | -0.1998 | -0.1999 |  | extracted core, schematic preamp | schematic | met |
+| int1_resonator_gain | -0.002625 to -0.002375 | -0.003193 | -0.002528 | -0.002826 | -0.003076 |  | extracted core, schematic preamp | schematic | pending |
 | int2_int1_gain | 0.2375 to 0.2625 | 0.2495 | 0.2497 | 0.2494 | 0.2494 |  | extracted core, schematic preamp | schematic | met |
 | int2_dac_gain | -0.1155 to -0.1045 | -0.11 | -0.1099 | -0.1098 | -0.11 |  | extracted core, schematic preamp | schematic | met |
-| converter_lag | 0 to 4 cycles | 3.143 | 3.167 | 3.159 | 3.155 |  | extracted core, schematic preamp | schematic | met |
-| isolation_floor | at most 3 uV | 0.001192 | 0.01385 | 0.01094 | 0.001013 |  | extracted core, schematic preamp | schematic | met |
-| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=6e-17: 28.68 | extracted core, schematic preamp | schematic | met |
-| outdrv_delay_early | at least 4 ns | 9.28 | 14.13 | 12.36 | 6.057 |  | extracted | schematic | met |
-| outdrv_delay_late | at most 15 ns | 9.615 | 14.44 | 13.38 | 6.385 |  | extracted | schematic | met |
-| model_sqnr_m6 | at least 73 dB | 73.34 | 74.73 | 73.8 | 74 |  | model | schematic | met |
-| model_sqnr_m4 | at least 73 dB | 74.5 | 75.85 | 75.52 | 74.44 |  | model | schematic | met |
-| model_sqnr_m3 | at least 73 dB | 75.02 | 75 | 75.94 | 75.34 |  | model | schematic | met |
-| startup_cost | at most 26500 | 17098 | 17476 | 16234 | 20106 |  | extracted core, schematic preamp | schematic | met |
-| converter_cost | at most 276000 | 244194 | 232157 | 239409 | 243350 |  | extracted core, schematic preamp | schematic | met |
-| preamp_thd_cost | at most 420000 | 297442 | 288238 | 275566 | 302395 |  | schematic | schematic | met |
-| comparator_check_cost | at most 165000 | 135511 | 118704 | 125373 | 144350 |  | extracted | schematic | met |
-| isolation_cost | at most 117000 | 64580 | 64468 | 68896 | 61098 |  | extracted core, schematic preamp | schematic | met |
+| converter_lag | 0 to 4 cycles | 3.173 | 3.167 | 3.17 | 3.146 |  | extracted core, schematic preamp | schematic | met |
+| isolation_floor | at most 3 uV | 0.003755 | 0.01184 | 0.0313 | 0.01654 |  | extracted core, schematic preamp | schematic | met |
+| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=6e-17: 28.67 | extracted core, schematic preamp | schematic | met |
+| outdrv_delay_early | at least 4 ns | 9.279 | 14.13 | 12.35 | 6.055 |  | extracted | schematic | met |
+| outdrv_delay_late | at most 15 ns | 9.615 | 14.44 | 13.39 | 6.385 |  | extracted | schematic | met |
+| model_sqnr_m6 | at least 73 dB | 73.49 | 73.17 | 73.05 | 73.31 |  | model | schematic | met |
+| model_sqnr_m4 | at least 73 dB | 75.82 | 75.14 | 74.29 | 74.64 |  | model | schematic | met |
+| model_sqnr_m3 | at least 73 dB | 75.38 | 75.28 | 75.43 | 73.9 |  | model | schematic | met |
+| startup_cost | at most 26500 | 16956 | 17957 | 16419 | 20060 |  | extracted core, schematic preamp | schematic | met |
+| converter_cost | at most 426000 | 341802 | 328250 | 345893 | 331765 |  | extracted core, schematic preamp | schematic | met |
+| preamp_thd_cost | at most 420000 | 297879 | 288355 | 274822 | 302493 |  | schematic | schematic | met |
+| comparator_check_cost | at most 165000 | 135924 | 118621 | 124237 | 144152 |  | extracted | schematic | met |
+| isolation_cost | at most 117000 | 62318 | 62333 | 66748 | 58806 |  | extracted core, schematic preamp | schematic | met |
 
 ## Plots
 
@@ -190,6 +190,7 @@ The pending list holds what is not met. In short:
 - The preamp misses its THD at every corner (-62.6 dBc at tt, -49.1 dBc at ss_hot, against -74 dBc). At ss_hot G1's window is about 50 mV short of a linear peak, at tt the folding node's swing sets HD3, and at the cold corners the pair's gate-to-well capacitance sets HD2 on the capsule divider. Through the model this limits the peak SNDR to 59.4 to 67.6 dB against 70 dB.
 - The preamp meets its noise row with little margin (4.98 uVrms at ss_hot against 5), and it misses the plan's own lines of 3.0 uV for the amplifier and 2.6 uV for the junctions.
 - The supply rejection in the model is about 50 to 54 dB against the stretch goal of 60 dB.
+- The noiseless model at -6 dBFS meets its 73 dB by 0.05 dB at ss_cold (73.05 dB in the CI run of 4e1b521), on a single tone inside the loop's scatter of about 1 dB; the mean of three tones at that level in model/loop.py is 72.6 to 72.9 dB (note "Real-number model", section The -6 dBFS row on a single tone).
 - The resonator coefficient reads 8 to 47% above design on the extracted core (-2.69e-3 to -3.66e-3 against -2.5e-3) in the converter's fit, which cannot tell Cr from int1's own leak (note "MIM extraction"). Those runs had Cr as one 2.08 um MIM, which moves about 7% each way against Ci1's 11 um units over the kit's capacitor corners. Cr is now a T-network of Ci1's own unit, one unit from int2's sample to a middle node, one from the middle node to the summing node and 23 from the middle node to VCMI. In int1_sc alone, with an ideal amplifier (bench int1_resonator), it reads -2.480e-3 to -2.484e-3 at the four corners on the extracted layout (note "Cr against Ci1 over the corners"). In the CI run of commit ad6d17b, the first with it, the converter finished only at ff_cold, where its fit reads -3.558e-3, and the noiseless model at -6 dBFS read 72.87 dB at ss_cold against 73 dB, a level at which the loop's difference equation itself scatters by about 1 dB either side of 73 dB.
 - At the slow corners the converter has made one or two decisions in 256 against the sign of int2, each with int2 within about 2 mV of zero at the strobe; an earlier trace put such misses on the simulator's time step across the comparator's regeneration, and no step control has yet been shown converged.
 - At the ff_hot_lv crossing (fast, 1.62 V, 85 C) G1 leaves saturation, and the preamp's gain falls to 13.7 dB.
