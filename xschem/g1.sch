@@ -1037,7 +1037,8 @@ T {start-up follower for NBIAS: the replica's 20 uA alone takes
 about 14 us to lift NBIAS's 360 pF of sink gates by 0.8 V, and
 meanwhile FP rises with VDD; this lvt follower holds NBIAS one
 threshold below FP until the sinks take their current; at its
-bias FP sits 0.44 V below NBIAS, so it is off} 210 240 0 0 0.14 0.14 {}
+bias FP sits 0.44 V below NBIAS, so it is off; 20/0.5 um lvt left
+0.43 mV between the inputs at ss_hot, 10/0.5 um 0.61 mV} 210 240 0 0 0.14 0.14 {}
 N 20 200 140 200 {lab=}
 N 180 170 180 130 {lab=}
 N 180 230 180 270 {lab=}
