@@ -36,7 +36,7 @@ The two values are the last bit. The figure was the preamp's differential output
 
 The 5.3 mV between the inputs comes from G1's power-up. The replica's 20 uA charges NBIAS, which carries about 360 pF of sink gates (MN1, MN2 and MNS, 43,000 um2 at 8.3 fF/um2), so NBIAS needs about 14 us to reach 0.8 V alone. Until the sinks take their current, the folding nodes and the pair's sources rise with VDD (1.51 V at 5 us at ss_hot), and when NBIAS arrives the sources fall by about 1.1 V within 1.5 us. The pair's gate capacitance drags both inputs with it, up to +486 mV and down to -351 mV on MIC (+229 and -147 mV on REF), against the INIT switches, and the two inputs then settle at different rates (MIC 1.4 us, REF 2.3 us). A copy of the deck with the preamp alone (no modulator) read MIC - REF 5.33 mV at 25 us, as the whole circuit did.
 
-Fix: a follower from VDD to NBIAS on each folding node (MSU1 and MSU2, nfet_01v8_lvt, 20/0.5 um). While a folding node sits high it holds NBIAS one threshold below it, so the sinks come up with the supply; at bias the folding node is 0.40 to 0.45 V below NBIAS and the follower carries at most 2.7e-16 A (operating points at the four corners and the four crossings of benches/design.toml). Its peak current at ss_hot is 12 uA. With the preamp alone, the inputs' swing fell to +262/-218 mV on MIC at ss_hot (+272/-279 mV at tt, from +497/-495 mV), NBIAS is within 3% of its value 1.7 us after the ramp at ss_hot (0.85 us at tt, from 3.8 us), and MIC - REF at 25 us reads 0.43 mV at ss_hot. Three sizes were tried on that copy at ss_hot: nfet_01v8 4/0.5 um 1.74 mV, nfet_01v8 10/0.5 um 1.36 mV and 40/0.5 um 0.94 mV, nfet_01v8_lvt 10/0.5 um 0.61 mV and 20/0.5 um 0.43 mV.
+Fix: a follower from VDD to NBIAS on each folding node (MSU1 and MSU2, nfet_01v8_lvt, 20/0.5 um). While a folding node sits high it holds NBIAS one threshold below it, so the sinks come up with the supply; at bias the folding node is 0.40 to 0.45 V below NBIAS and the follower carries at most 2.7e-16 A (operating points at the four corners and the four crossings of benches/design.toml). Its peak current at ss_hot is 12 uA. With the preamp alone, the inputs' swing fell to +262/-218 mV on MIC at ss_hot (+272/-279 mV at tt, from +497/-495 mV), NBIAS is within 3% of its value 1.7 us after the ramp at ss_hot (0.85 us at tt, from 3.8 us), and MIC - REF at 25 us reads 0.43 mV at ss_hot. Five sizes were tried on that copy at ss_hot: nfet_01v8 4/0.5 um 1.74 mV, nfet_01v8 10/0.5 um 1.36 mV and 40/0.5 um 0.94 mV, nfet_01v8_lvt 10/0.5 um 0.61 mV and 20/0.5 um 0.43 mV.
 
 What is left at tt is the INIT switches' charge: the inputs agree within 0.12 mV just before the release, and the release moves MIC by -1.5 mV (its 8 um switch) and REF by -0.2 mV (4 um switch and 30 pF), 1.25 mV in all.
 
