@@ -22,7 +22,6 @@ The runs were made with `signoff sim benches/design.toml BENCH --corner ss_cold_
 | g1_headroom | min_margin_mv | 50 | 94.4 | **5.4** | 92.6 | 51.3 |
 | g1_linearity | hd2_dbc | | -67.9 | -38.9 | -55.8 | -63.8 |
 | g1_linearity | hd3_dbc | -76 | -79.8 | **-50.1** | **-61.7** | -76.9 |
-| stability | a1_pm_deg | 55 | 75.5 | 56.3 | 64.7 | 69.4 |
 | stability | a1_cm_pm_deg | 55 | 83.6 | 82.4 | 80.8 | 84.8 |
 | stability | ota1_pm_deg | 55 | 92.9 | 92.4 | 97.2 | 90.7 |
 | stability | ota1_cm_pm_deg | 55 | 93.8 | 93.8 | 100.3 | 91.7 |
@@ -46,7 +45,7 @@ The preamp stops working as designed at ff_hot_lv. G1's least margin to saturati
 
 The driver's delay at ss_rc_low, 14.97 ns, meets its 15 ns row by 0.03 ns.
 
-Every other block works at every crossing. The comparator makes no wrong decision, and the start-up and stability figures stay well inside their rows.
+The comparator makes no wrong decision at any crossing, and the start-up figures stay well inside their rows. A1's differential phase margin is under 55 degrees at ff_hot_lv with a voltage and a current injection combined at its inputs, so A1 does not hold its stability row at every crossing. The table gives no a1_pm_deg, because these runs read A1's loop with a voltage injection alone, which reads high. The other loop figures were read with both injections (the OTAs) or at A1's sense resistors (A1's common-mode loop).
 
 ## Fix
 
