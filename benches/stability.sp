@@ -123,11 +123,14 @@ Rcm1b b_cm1 xota1b.cmc 1e9
 Ecm2b b_cm2 0 vol='(v(b_c2p)+v(b_c2n))/2 + v(xota2b.vbn) - v(b_vcm)'
 Rcm2b b_cm2 xota2b.cmc 1e9
 
-* A1 in the preamp, loops opened at its inputs and at its sense resistors
+* A1 in the preamp on its pads, loaded by int1 held in one phase. Its differential loop is
+* opened at its inputs (GP, GN against SUMP, SUMN) and its common-mode loop at its sense
+* resistors, which the outer nodes reach by their inner names.
+.subckt a1_loop GP GN SUMP SUMN OUTP OUTN PH1 PH1B PH2 PH2B DP DPB DN DNB
 
 * supplies through the package pads
-Vdd_a1 VDDB 0 {vdd}
-xpvdd VDDB a1_vdd pad
+Vdd VDDB 0 {vdd}
+xpvdd VDDB VDD pad
 Vss VSSB 0 0
 xpvss VSSB VSS pad
 xref VCM VCMI VREFP VREFN references
@@ -135,18 +138,13 @@ Ibg1 VDDB IB_G1 5u
 Iba1 VDDB IB_A1 5u
 Vinit INIT 0 0
 
-.option rshunt=1e13
-
 * capsule and its pad
 Vsrc SOURCE 0 0
 xcap SOURCE MIC_BOARD capsule
 xpmic MIC_BOARD MIC pad
 
-* preamp leaves with the differential loop opened at A1's inputs
-xg1 a1_vdd VSS MIC REF SUMP SUMN VCM IB_G1 INIT g1
-Vinjp GP SUMP dc 0 ac 0.5
-Vinjn GN SUMN dc 0 ac -0.5
-xa1 a1_vdd VSS GP GN OUTP OUTN VCM IB_A1 a1
+xg1 VDD VSS MIC REF SUMP SUMN VCM IB_G1 INIT g1
+xa1 VDD VSS GP GN OUTP OUTN VCM IB_A1 a1
 xfb VSS SUMP SUMN OUTP OUTN prefb
 
 * wire-load estimates, as in the preamp
@@ -156,24 +154,40 @@ Cw_sumn SUMN VSS 10f
 Cw_outp OUTP VSS 30f
 Cw_outn OUTN VSS 30f
 
-* common-mode loop opened at A1's sense resistors (Norton form of a series source)
-Iinjp OUTP xa1.senp dc 0 ac 0
-Iinjn OUTN xa1.senn dc 0 ac 0
-
-* First integrator as the load, held in PH1 with DC phase levels. PH1 is where the preamp
-* charges Cs1, so it is the heavier phase, and an AC analysis cannot clock the switches.
-Vph1 PH1 0 {vdd}
-Vph1b PH1B 0 0
-Vph2 PH2 0 0
-Vph2b PH2B 0 {vdd}
-Vdp DP 0 0
-Vdpb DPB 0 {vdd}
-Vdn DN 0 0
-Vdnb DNB 0 {vdd}
 * OTA1 is left out: in PH1 its virtual ground holds the summing nodes at VCMI and its outputs
 * rest at VCM, so those nodes go to the references. The resonator inputs rest at VCM as well.
-Xint1 a1_vdd VSS OUTP OUTN VCMI VCMI VCM VCM VCM VCMI VREFP VREFN VCM VCM
+Xint1 VDD VSS OUTP OUTN VCMI VCMI VCM VCM VCM VCMI VREFP VREFN VCM VCM
 + PH1 PH1B PH1 PH2 PH2B DP DPB DN DNB int1_sc
+.ends
+
+.option rshunt=1e13
+
+* PH1: Cs1 samples the preamp outputs
+xpa pa_gp pa_gn pa_sump pa_sumn pa_outp pa_outn a_ph1 a_ph1b a_ph2 a_ph2b a_dp a_dpb a_dn a_dnb a1_loop
+* PH2: Cs1 off the preamp outputs, the DAC on
+xpb pb_gp pb_gn pb_sump pb_sumn pb_outp pb_outn b_ph1 b_ph1b b_ph2 b_ph2b b_dp b_dpb b_dn b_dnb a1_loop
+
+* Differential probes: a voltage in series with each input, a current into it
+Vd3ap pa_gp pa_sump dc 0 ac 0
+Vd3an pa_gn pa_sumn dc 0 ac 0 180
+Id3ap 0 pa_gp dc 0 ac 0
+Id3an 0 pa_gn dc 0 ac 0 180
+Vd3bp pb_gp pb_sump dc 0 ac 0
+Vd3bn pb_gn pb_sumn dc 0 ac 0 180
+Id3bp 0 pb_gp dc 0 ac 0
+Id3bn 0 pb_gn dc 0 ac 0 180
+
+* Common-mode probes at the sense resistors. A current across each resistor is a voltage of
+* I R in series with it (its Norton form), and a current into the sense node is the shunt
+* injection; R is read from the first run at 1 Hz, where the sense gates draw nothing.
+Ic3ap pa_outp xpa.xa1.senp dc 0 ac 0
+Ic3an pa_outn xpa.xa1.senn dc 0 ac 0
+Is3ap 0 xpa.xa1.senp dc 0 ac 0
+Is3an 0 xpa.xa1.senn dc 0 ac 0
+Ic3bp pb_outp xpb.xa1.senp dc 0 ac 0
+Ic3bn pb_outn xpb.xa1.senn dc 0 ac 0
+Is3bp 0 xpb.xa1.senp dc 0 ac 0
+Is3bn 0 xpb.xa1.senn dc 0 ac 0
 
 .control
 set num_threads=1
@@ -181,7 +195,9 @@ save v(a_x1p) v(a_x1n) v(a_o1p) v(a_o1n) v(a_c1p) v(a_c1n) v(a_x2p) v(a_x2n) v(a
 save v(a_c2p) v(a_c2n) i(vd1ap) i(vd1an) i(vc1ap) i(vc1an) i(vd2ap) i(vd2an) i(vc2ap) i(vc2an) v(b_x1p)
 save v(b_x1n) v(b_o1p) v(b_o1n) v(b_c1p) v(b_c1n) v(b_x2p) v(b_x2n) v(b_o2p) v(b_o2n) v(b_c2p) v(b_c2n)
 save i(vd1bp) i(vd1bn) i(vc1bp) i(vc1bn) i(vd2bp) i(vd2bn) i(vc2bp) i(vc2bn) v(a_s1p) v(b_s1p)
-save v(SUMP) v(SUMN) v(GP) v(GN) v(OUTP) v(OUTN) v(xa1.senp) v(xa1.senn)
+save v(pa_sump) v(pa_sumn) v(pa_gp) v(pa_gn) v(pa_outp) v(pa_outn) v(xpa.xa1.senp) v(xpa.xa1.senn)
+save v(pb_sump) v(pb_sumn) v(pb_gp) v(pb_gn) v(pb_outp) v(pb_outn) v(xpb.xa1.senp) v(xpb.xa1.senn)
+save i(vd3ap) i(vd3an) i(vd3bp) i(vd3bn)
 op
 print v(a_o1p) v(a_o2p) v(b_o1p) v(b_o2p) v(a_s1p) v(b_s1p)
 * V injection, ota1 differential
@@ -365,32 +381,101 @@ let pm_ota2_cm_ph2 = 180 + ph_ota2_cm_ph2
 let fc_mhz_ota2_cm_ph2 = fc_ota2_cm_ph2/1e6
 print pm_ota2_cm_ph2 fc_mhz_ota2_cm_ph2
 
-* A1 loops
+* A1 loops, both phases at once
+* V injection, differential
+alter Vd3ap acmag=0.5
+alter Vd3an acmag=0.5
+alter Vd3bp acmag=0.5
+alter Vd3bn acmag=0.5
+ac dec 40 1 1g
+alter Vd3ap acmag=0
+alter Vd3an acmag=0
+alter Vd3bp acmag=0
+alter Vd3bn acmag=0
+* I injection, differential
+alter Id3ap acmag=0.5
+alter Id3an acmag=0.5
+alter Id3bp acmag=0.5
+alter Id3bn acmag=0.5
+ac dec 40 1 1g
+alter Id3ap acmag=0
+alter Id3an acmag=0
+alter Id3bp acmag=0
+alter Id3bn acmag=0
+* V injection, common mode
+alter Ic3ap acmag=0.5
+alter Ic3an acmag=0.5
+alter Ic3bp acmag=0.5
+alter Ic3bn acmag=0.5
+ac dec 40 1 1g
+alter Ic3ap acmag=0
+alter Ic3an acmag=0
+alter Ic3bp acmag=0
+alter Ic3bn acmag=0
+* I injection, common mode
+alter Is3ap acmag=0.5
+alter Is3an acmag=0.5
+alter Is3bp acmag=0.5
+alter Is3bn acmag=0.5
+ac dec 40 1 1g
 
-* differential loop
-ac dec 20 1 1g
-let t = -(v(SUMP) - v(SUMN)) / (v(GP) - v(GN))
-wrdata loop_a1_dm.txt t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu_dm when tdb=0
-meas ac ph_dm find tph at=fu_dm
-let a1_ugf_mhz = fu_dm / 1e6
-print a1_ugf_mhz
+* Differential loop gains
+let tv = -(ac9.v(pa_sump) - ac9.v(pa_sumn))/(ac9.v(pa_gp) - ac9.v(pa_gn))
+let ix = ac10.i(vd3ap) - ac10.i(vd3an)
+let ti = ix/(1 - ix)
+let t_a1_dm_ph1 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac9.v(pb_sump) - ac9.v(pb_sumn))/(ac9.v(pb_gp) - ac9.v(pb_gn))
+let ix = ac10.i(vd3bp) - ac10.i(vd3bn)
+let ti = ix/(1 - ix)
+let t_a1_dm_ph2 = (tv*ti - 1)/(tv + ti + 2)
 
-* common-mode loop
-alter Vinjp acmag = 0
-alter Vinjn acmag = 0
-alter Iinjp acmag = 1
-alter Iinjn acmag = 1
-ac dec 20 1 1g
-let t = -(v(OUTP) + v(OUTN)) / (v(xa1.senp) + v(xa1.senn))
-wrdata loop_a1_cm.txt t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu_cm when tdb=0
-meas ac ph_cm find tph at=fu_cm
-let a1_cm_ugf_mhz = fu_cm / 1e6
-print a1_cm_ugf_mhz
+* Common-mode loop gains. The forward side is the sense node, the return side A1 and the
+* resistor, so the series voltage sits between the resistor and the sense node.
+let vs = ac11.v(xpa.xa1.senp) + ac11.v(xpa.xa1.senn)
+let vo = ac11.v(pa_outp) + ac11.v(pa_outn)
+let rsense = real((vs[0] - vo[0]))
+let tv = -(vs - rsense)/vs
+let ir = (ac12.v(xpa.xa1.senp) + ac12.v(xpa.xa1.senn) - ac12.v(pa_outp) - ac12.v(pa_outn))/rsense
+let ti = ir/(1 - ir)
+let t_a1_cm_ph1 = (tv*ti - 1)/(tv + ti + 2)
+let vs = ac11.v(xpb.xa1.senp) + ac11.v(xpb.xa1.senn)
+let vo = ac11.v(pb_outp) + ac11.v(pb_outn)
+let rsense = real((vs[0] - vo[0]))
+let tv = -(vs - rsense)/vs
+let ir = (ac12.v(xpb.xa1.senp) + ac12.v(xpb.xa1.senn) - ac12.v(pb_outp) - ac12.v(pb_outn))/rsense
+let ti = ir/(1 - ir)
+let t_a1_cm_ph2 = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_a1_dm_ph1.txt t_a1_dm_ph1
+let mag_a1_dm_ph1 = abs(t_a1_dm_ph1)
+let phs_a1_dm_ph1 = cph(t_a1_dm_ph1)*180/pi
+meas ac fc_a1_dm_ph1 when mag_a1_dm_ph1=1 fall=1
+meas ac ph_a1_dm_ph1 find phs_a1_dm_ph1 at=fc_a1_dm_ph1
+let pm_a1_dm_ph1 = 180 + ph_a1_dm_ph1
+let fc_mhz_a1_dm_ph1 = fc_a1_dm_ph1/1e6
+print pm_a1_dm_ph1 fc_mhz_a1_dm_ph1
+wrdata loop_a1_dm_ph2.txt t_a1_dm_ph2
+let mag_a1_dm_ph2 = abs(t_a1_dm_ph2)
+let phs_a1_dm_ph2 = cph(t_a1_dm_ph2)*180/pi
+meas ac fc_a1_dm_ph2 when mag_a1_dm_ph2=1 fall=1
+meas ac ph_a1_dm_ph2 find phs_a1_dm_ph2 at=fc_a1_dm_ph2
+let pm_a1_dm_ph2 = 180 + ph_a1_dm_ph2
+let fc_mhz_a1_dm_ph2 = fc_a1_dm_ph2/1e6
+print pm_a1_dm_ph2 fc_mhz_a1_dm_ph2
+wrdata loop_a1_cm_ph1.txt t_a1_cm_ph1
+let mag_a1_cm_ph1 = abs(t_a1_cm_ph1)
+let phs_a1_cm_ph1 = cph(t_a1_cm_ph1)*180/pi
+meas ac fc_a1_cm_ph1 when mag_a1_cm_ph1=1 fall=1
+meas ac ph_a1_cm_ph1 find phs_a1_cm_ph1 at=fc_a1_cm_ph1
+let pm_a1_cm_ph1 = 180 + ph_a1_cm_ph1
+let fc_mhz_a1_cm_ph1 = fc_a1_cm_ph1/1e6
+print pm_a1_cm_ph1 fc_mhz_a1_cm_ph1
+wrdata loop_a1_cm_ph2.txt t_a1_cm_ph2
+let mag_a1_cm_ph2 = abs(t_a1_cm_ph2)
+let phs_a1_cm_ph2 = cph(t_a1_cm_ph2)*180/pi
+meas ac fc_a1_cm_ph2 when mag_a1_cm_ph2=1 fall=1
+meas ac ph_a1_cm_ph2 find phs_a1_cm_ph2 at=fc_a1_cm_ph2
+let pm_a1_cm_ph2 = 180 + ph_a1_cm_ph2
+let fc_mhz_a1_cm_ph2 = fc_a1_cm_ph2/1e6
+print pm_a1_cm_ph2 fc_mhz_a1_cm_ph2
 .endc
 .end
