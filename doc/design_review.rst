@@ -5,7 +5,7 @@ The plan of the front end was reviewed before any circuit existed, and a
 second reading of the plan added four more cases (14 to 17). The landed first
 cut was then read as a design review of its own, which added findings 18 to
 26, and a third reading of the model, the decimator and the drawn core added
-findings 27 to 42. Each finding below gives the failing case, its severity, the fix that the
+findings 27 to 42. Findings 43 and later come from the project's own runs. Each finding below gives the failing case, its severity, the fix that the
 design carries and the test or run that covers it. A run is named by its bench
 and corner in the sign-off configuration, and a design note by its title.
 Where a part that would carry a finding is not built yet, the finding is
@@ -495,8 +495,8 @@ listed in the pending list under that part.
      - A1's 61.6 degrees at ff_cold were taken with Cs1 = 1 pF; 2 pF adds
        about 1 pF to its output.
      - high
-     - A1's Miller zero resistor moved from 3 to 6 kohm for the doubled
-       load, with no added current.
+     - A1's Miller capacitor is 3.7 pF with a 4.4 kohm zero resistor and
+       48 um output devices, with no added current (finding 43).
      - a1_pm and a1_cm_pm in stability at every corner, with the redrawn
        int1_sc as the load.
    * - 41
@@ -534,3 +534,10 @@ listed in the pending list under that part.
      - model_long (``make long``, run) and converter_long (not run), listed
        in the pending list as converter_long; tests of the drift fit and
        the band from bin 2 in tests/test_converter_long_post.py.
+   * - 43
+     - A1's margin was read by a voltage injection alone
+     - Both injections read 49.6 degrees at ff_cold and 43.4 at ff, 1.98 V,
+       85 C.
+     - high
+     - Both injections, both phases; Cc 3.7 pF, Rz 4.4 kohm, M5 48 um.
+     - a1_pm, a1_pm_crossings.

@@ -56,16 +56,16 @@ mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 100 0 0 {name=M5
-W=16
+W=24
 L=0.5
-nf=1
+nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 1 {name=M6
-W=16
+W=24
 L=0.5
-nf=1
+nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -84,25 +84,25 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 800 390 2 0 {name=RZP
-L=25
+L=22
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1440 390 2 0 {name=RZN
-L=25
+L=22
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 290 2 0 {name=CCP
 model=cap_mim_m3_1
-W=31
-L=31
+W=44
+L=44
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 290 2 0 {name=CCN
 model=cap_mim_m3_1
-W=31
-L=31
+W=44
+L=44
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1680 300 0 0 {name=RSP
@@ -211,18 +211,21 @@ C {devices/lab_pin.sym} 380 100 0 0 {name=l11 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 660 100 0 1 {name=l12 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l13 sig_type=std_logic lab=O1P}
 T {M2 and M4 mirror M1 and M3} 660 160 0 0 0.2 0.2 {}
-T {Miller, sets GBW} 830 280 0 0 0.2 0.2 {}
+T {Miller, 3.9 pF: loop crossover 3.8 to 7.5 MHz,
+under the output pole with Cs1 on at ff, 85 C} 830 280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 390 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {Miller zero, 6 kohm: about twice 1/gm of M5, its zero meets the 2 pF sampling load} 830 380 0 0 0.2 0.2 {}
+T {Miller zero, 5.3 kohm: above 1/gm of M5 at every corner, a zero in the
+left half plane; more holds the loop gain near 1 past crossover at -40 C} 830 380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l15 sig_type=std_logic lab=VDD}
-T {output stage, 20 uA, lvt for first-stage headroom} 900 145 0 0 0.2 0.2 {}
+T {output stage, 25 uA, 24 um for gm at the output pole;
+M3 keeps 150 mV over Vdsat at ff, 85 C} 900 145 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 580 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {output sink, 4 x MB0} 900 625 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 580 0 0 {name=l17 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 580 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 580 0 1 {name=l20 sig_type=std_logic lab=IB}
-T {Miller, sets GBW} 1470 280 0 0 0.2 0.2 {}
+T {Miller, as CCP} 1470 280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 390 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {Miller zero, as RZP} 1470 380 0 0 0.2 0.2 {}
 T {M6, M8 mirror M5, M7} 1260 640 0 0 0.2 0.2 {}

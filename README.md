@@ -48,8 +48,8 @@ That run took 90 minutes on eight cores with nothing else beside it for most of 
 | preamp_noise | at most 5 uVrms | 3.503 | 4.984 |  |  |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_gain | 14 to 16 dB | 15.03 | 14.97 | 15.5 | 15.1 |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_thd | at most -74 dBc | -62.67 | -49.06 | -50.74 | -54.22 |  | schematic | schematic | pending |
-| a1_pm | at least 55 deg |  |  |  |  |  | schematic A1, extracted OTA | schematic | not met at ff_cold |
-| a1_cm_pm | at least 55 deg | 67.99 | 71.97 | 69.71 | 62.87 |  | schematic A1, extracted OTA | schematic | met |
+| a1_pm | at least 55 deg | 74.67 | 80.41 | 91.46 | 70.82 |  | schematic A1, extracted OTA | schematic | met |
+| a1_cm_pm | at least 55 deg | 90.17 | 92.13 | 91.13 | 84.08 |  | schematic A1, extracted OTA | schematic | met |
 | ota1_pm | at least 55 deg | 88.79 | 93.94 | 92.13 | 83.93 |  | schematic A1, extracted OTA | schematic | met |
 | ota1_cm_pm | at least 55 deg | 87.97 | 88.18 | 94.73 | 88.28 |  | schematic A1, extracted OTA | schematic | met |
 | ota2_pm | at least 55 deg | 85.63 | 91.4 | 93.27 | 79.28 |  | schematic A1, extracted OTA | schematic | met |
@@ -93,7 +93,7 @@ That run took 90 minutes on eight cores with nothing else beside it for most of 
 | comparator_check_cost | at most 165000 | 135924 | 118621 | 124237 | 144152 |  | extracted | schematic | met |
 | isolation_cost | at most 117000 | 62318 | 62333 | 66748 | 58806 |  | extracted core, schematic preamp | schematic | met |
 
-The a1_pm row is the one line of the table that is not the run's: that run's stability bench opened A1's differential loop with a voltage injection alone at A1's inputs, which reads the margin high because A1's input capacitance is not far above the impedance that drives the break. With a voltage and a current injection combined, A1's differential margin is under 55 degrees at ff_cold, so the row gives no figure and is marked not met. A row marked pending is not met, or gave no figure at some corner, and `signoff/pending` gives its reason and best figure. A stretch row below its limit is marked "not met (stretch)", because signoff prints it and gates nothing, and the pending list carries it under its own key. The preamp noise row applies at tt and ss_hot only, and the supply current at tt. Each drawn cell also passed its own configuration in the same CI run, with DRC clean, LVS matched and its own row met, and `.ci/run` prints each bench's run time. The loop's SQNR in 20 kHz from `make loop` is 71.3 dB plain and 74.6 dB with Cr, and the mean over three tones at -4 dBFS rises from 73.19 to 73.94 dB with int2's DAC at 1.1 Cs2 (difference equation, no corners; note "Second integrator's DAC capacitor"). The crossings of the specification's ranges, run outside CI, are in the note "Crossings of the specification's ranges".
+The a1_pm and a1_cm_pm rows are not that run's: they come from `signoff sim signoff/mic_frontend.toml stability` on the commit that changed A1's compensation, with a voltage and a current injection combined at one break of each loop and the worse of the two clock phases (note "A1 phase margin with fast transistors and the sampling load"). The project's rows a1_pm_crossings and a1_cm_pm_crossings, which take the crossings of supply and temperature, read 63.48 and 84.08 degrees at their least in the same runs. A row marked pending is not met, or gave no figure at some corner, and `signoff/pending` gives its reason and best figure. A stretch row below its limit is marked "not met (stretch)", because signoff prints it and gates nothing, and the pending list carries it under its own key. The preamp noise row applies at tt and ss_hot only, and the supply current at tt. Each drawn cell also passed its own configuration in the same CI run, with DRC clean, LVS matched and its own row met, and `.ci/run` prints each bench's run time. The loop's SQNR in 20 kHz from `make loop` is 71.3 dB plain and 74.6 dB with Cr, and the mean over three tones at -4 dBFS rises from 73.19 to 73.94 dB with int2's DAC at 1.1 Cs2 (difference equation, no corners; note "Second integrator's DAC capacitor"). The crossings of the specification's ranges, run outside CI, are in the note "Crossings of the specification's ranges".
 
 ## Using the project
 
@@ -170,4 +170,5 @@ The sign-off runs every bench listed in its configuration. A few decks are desig
 | benches/ota_headroom.sp | the OTA's gain and least Vds - Vdsat at the centre and at 0.35 V a side; it reads device operating points by their schematic names, so run it with `signoff sim benches/design.toml ota_headroom --schematic` |
 | benches/converter_long.sp | 4400 cycles of the whole circuit, run by `make long` (hours) for the SNDR of a long record and the drift of MIC and the preamp's output over it (benches/converter_long_post.py) |
 | benches/converter_long_model.py | the model on the long record's stimulus from its block runs at the corner, over eight noise seeds and once without noise, run by `make long` beside it |
+| benches/preamp_settle.sp | the preamp's differential output at each fall of PH1E against its settled value, with int1 clocked behind it on a fixed DAC pattern: `signoff sim benches/design.toml preamp_settle --corner ss_hot` |
 | benches/decap_ring.sp | the whole circuit on its pads, kicked by 10 mA for 1 ns between the rails, for the peak and the 60 dB decay of the supply ring: `signoff sim benches/design.toml decap_ring --corner tt` |

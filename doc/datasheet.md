@@ -49,7 +49,7 @@ Sample DOUT on the rising edge of CLK. Each bit leaves the driver 4 to 15 ns aft
 
 Each figure below names its source: the real-number model, the schematic, the extracted layout of the drawn core (int1_sc, ota, comparator, clkgen and outdrv) with the rest from its schematic, or the decimator's RTL and routed netlist. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). A row marked pending is not met, or gave no figure at some corner, and signoff/pending gives its reason and best figure.
 
-The table is written by doc/results_table.py from spec/values.csv of the CI run of commit 4e1b521 (`.ci/run` on a clean clone, 90 minutes, SIGNOFF OPEN). The a1_pm row is the one line of the table that is not the run's: that run's stability bench opened A1's differential loop with a voltage injection alone at A1's inputs, which reads the margin high because A1's input capacitance is not far above the impedance that drives the break. With a voltage and a current injection combined, A1's differential margin is under 55 degrees at ff_cold, so the row gives no figure and is marked not met. Its converter runs the model beside its transient, so model_agreement holds the model's level against the transistors' at every corner (note "Model agreement with the transistors").
+The table is written by doc/results_table.py from spec/values.csv of the CI run of commit 4e1b521 (`.ci/run` on a clean clone, 90 minutes, SIGNOFF OPEN). The a1_pm and a1_cm_pm rows are not that run's: they come from `signoff sim signoff/mic_frontend.toml stability` on the commit that changed A1's compensation, with a voltage and a current injection combined at one break of each loop and the worse of the two clock phases (note "A1 phase margin with fast transistors and the sampling load"). The project's rows a1_pm_crossings and a1_cm_pm_crossings, which take the crossings of supply and temperature, read 63.48 and 84.08 degrees at their least in the same runs. Its converter runs the model beside its transient, so model_agreement holds the model's level against the transistors' at every corner (note "Model agreement with the transistors").
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Source | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -64,8 +64,8 @@ The table is written by doc/results_table.py from spec/values.csv of the CI run 
 | preamp_noise | at most 5 uVrms | 3.503 | 4.984 |  |  |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_gain | 14 to 16 dB | 15.03 | 14.97 | 15.5 | 15.1 |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_thd | at most -74 dBc | -62.67 | -49.06 | -50.74 | -54.22 |  | schematic | schematic | pending |
-| a1_pm | at least 55 deg |  |  |  |  |  | schematic A1, extracted OTA | schematic | not met at ff_cold |
-| a1_cm_pm | at least 55 deg | 67.99 | 71.97 | 69.71 | 62.87 |  | schematic A1, extracted OTA | schematic | met |
+| a1_pm | at least 55 deg | 74.67 | 80.41 | 91.46 | 70.82 |  | schematic A1, extracted OTA | schematic | met |
+| a1_cm_pm | at least 55 deg | 90.17 | 92.13 | 91.13 | 84.08 |  | schematic A1, extracted OTA | schematic | met |
 | ota1_pm | at least 55 deg | 88.79 | 93.94 | 92.13 | 83.93 |  | schematic A1, extracted OTA | schematic | met |
 | ota1_cm_pm | at least 55 deg | 87.97 | 88.18 | 94.73 | 88.28 |  | schematic A1, extracted OTA | schematic | met |
 | ota2_pm | at least 55 deg | 85.63 | 91.4 | 93.27 | 79.28 |  | schematic A1, extracted OTA | schematic | met |
@@ -194,4 +194,3 @@ The pending list holds what is not met. In short:
 - The resonator coefficient reads 8 to 47% above design on the extracted core (-2.69e-3 to -3.66e-3 against -2.5e-3) in the converter's fit, which cannot tell Cr from int1's own leak (note "MIM extraction"). Those runs had Cr as one 2.08 um MIM, which moves about 7% each way against Ci1's 11 um units over the kit's capacitor corners. Cr is now a T-network of Ci1's own unit, one unit from int2's sample to a middle node, one from the middle node to the summing node and 23 from the middle node to VCMI. In int1_sc alone, with an ideal amplifier (bench int1_resonator), it reads -2.480e-3 to -2.484e-3 at the four corners on the extracted layout (note "Cr against Ci1 over the corners"). In the CI run of commit ad6d17b, the first with it, the converter finished only at ff_cold, where its fit reads -3.558e-3, and the noiseless model at -6 dBFS read 72.87 dB at ss_cold against 73 dB, a level at which the loop's difference equation itself scatters by about 1 dB either side of 73 dB.
 - At the slow corners the converter has made one or two decisions in 256 against the sign of int2, each with int2 within about 2 mV of zero at the strobe; an earlier trace put such misses on the simulator's time step across the comparator's regeneration, and no step control has yet been shown converged.
 - At the ff_hot_lv crossing (fast, 1.62 V, 85 C) G1 leaves saturation, and the preamp's gain falls to 13.7 dB. With fast transistors at 85 C and 1.98 V the gain falls under 14 dB as well, so the supply is not what sets it.
-- A1's differential phase margin is under 55 degrees at ff_cold and with fast or typical transistors at 85 C, with a voltage and a current injection combined at its inputs.

@@ -45,8 +45,19 @@ The preamp stops working as designed at ff_hot_lv. G1's least margin to saturati
 
 The driver's delay at ss_rc_low, 14.97 ns, meets its 15 ns row by 0.03 ns.
 
-The comparator makes no wrong decision at any crossing, and the start-up figures stay well inside their rows. A1's differential phase margin is under 55 degrees at ff_hot_lv with a voltage and a current injection combined at its inputs, so A1 does not hold its stability row at every crossing. The table gives no a1_pm_deg, because these runs read A1's loop with a voltage injection alone, which reads high. The other loop figures were read with both injections (the OTAs) or at A1's sense resistors (A1's common-mode loop).
+The comparator makes no wrong decision at any crossing, and the start-up figures stay well inside their rows. The table gives no a1_pm_deg, because these runs read A1's loop with a voltage injection alone, which reads high. A1's loops as built now are in the section below.
 
 ## Fix
 
 Not made. The preamp's misses at ff_hot_lv and ss_rc_low have the same cause as its open rows at the sign-off corners (gm Rs far below the plan's 3 to 5, and one drain window shared through NCAS), so they are listed in the pending list with those rows rather than as rows of their own corners.
+
+## A1's loops
+
+A1 was measured again at these crossings with its Miller capacitor at 3.9 pF, both injections at one break and both phases (`signoff sim benches/design.toml stability --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high` on the commit that changed A1). The worse phase is PH1 in every case.
+
+| Figure | Row limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| a1_pm_deg | 55 | 88.24 | 64.12 | 69.94 | 84.42 |
+| a1_cm_pm_deg | 55 | 90.34 | 88.56 | 85.58 | 92.67 |
+
+The crossings of supply and temperature with tt, ss and ff transistors are rows of the sign-off (a1_pm_crossings, a1_cm_pm_crossings), so CI runs them. The least differential margin among them is 63.48 degrees, with ff transistors at 1.98 V and 85 C.

@@ -21,7 +21,7 @@ Each input is clamped by six diode_pd2nw_05v5 in series toward VSS and, from VSS
 
 ## A1
 
-A1 is a two-stage Miller opamp. The first stage is an nfet_01v8_lvt pair (80 um / 4 um) at 7.7 uA a side with PMOS loads (32 um / 4 um), large for flicker, and the second stage uses pfet_01v8_lvt devices at 24 uA with NMOS sinks. Cc is 1.95 pF in series with 6 kohm, about twice 1/gm of the output device, so that its zero sits near the pole of the sampling load. With Cs1 at 2 pF this leaves A1's differential phase margin under 55 degrees at ff_cold and at fast, 85 C, read with a voltage and a current injection combined at A1's inputs. The triode CMFB compares two triode pairs, one gated by the outputs (through 1 kohm resistors SENP and SENN, which also give the stability bench its access point) and one gated by VCM. The first sets the first-stage loads and the second sets the tail. The CMFB's diodes are 4 um long like the loads they mirror. The tail has a cascode with its gate on VCM, so that the tail current does not follow A1's input common mode. Without it the summing nodes, which follow the output common mode through R1, close a positive common-mode loop around A1 (see the note on A1's common-mode loop).
+A1 is a two-stage Miller opamp. The first stage is an nfet_01v8_lvt pair (80 um / 4 um) at 7.7 uA a side with PMOS loads (32 um / 4 um), large for flicker, and the second stage uses pfet_01v8_lvt devices (48 um / 0.5 um) at 25 uA with NMOS sinks. Cc is 3.7 pF in series with 4.4 kohm. The Miller capacitor holds the loop's crossover at 5 to 7 MHz, under the output pole with Cs1 on the outputs, and the resistor keeps the zero in the left half plane at every corner. The differential margin is 64 degrees or more at every corner and crossing of supply and temperature, in both phases (note "A1 phase margin with fast transistors and the sampling load"). The triode CMFB compares two triode pairs, one gated by the outputs (through 1 kohm resistors SENP and SENN, which also give the stability bench its access point) and one gated by VCM. The first sets the first-stage loads and the second sets the tail. The CMFB's diodes are 4 um long like the loads they mirror. The tail has a cascode with its gate on VCM, so that the tail current does not follow A1's input common mode. Without it the summing nodes, which follow the output common mode through R1, close a positive common-mode loop around A1 (see the note on A1's common-mode loop).
 
 ## Feedback
 
@@ -40,11 +40,10 @@ All figures are from the schematic with estimated wire loads, at commit c03afd4 
 | thd_dbc, 100 mVpp at 1 kHz | -62.62 | -49.07 | -50.75 | -54.24 | -74 |
 | g1_headroom.min_margin_mv, MIC at -50 mV | 91.1 | 55.5 | 92.2 | 136.7 | 50 |
 | g1_linearity.hd3_dbc | -65.6 | -60.4 | -77.6 | -69.9 | -76 |
-| a1_cm_pm_deg | 70.4 | 74.3 | 71.8 | 65.4 | 55 |
 | psr_mic_db / psr_ref_db at 217 Hz | -63.3 / -73.0 | -62.0 / -72.5 | -66.1 / -76.7 | -64.7 / -73.6 | |
 | offset_mv, 3 sigma of 20 samples | -10.7 to 9.0 | | | | 30 |
 
-With Cs1 doubled in a local copy of int1_sc (schematic), a1_cm_pm reads 68.5, 72.6, 70.7 and 63.4 degrees at the four corners. The table gives no a1_pm_deg, because that bench read A1's differential loop with a voltage injection alone, which reads high. The junction shares at tt are the gmin estimate and read high. startup at c03afd4 reads cm_err_mv 5.0 and preamp_dm_mv 0.15 at tt, 23.7 and 8.06 at ss_cold. The model bench at tt, run on these decks at c03afd4, reads model_sndr 66.81 dB (64.85 with the first cut) and supply_rejection 52.26 dB (10.36).
+A1's loop figures for the A1 that is built now are in the note "A1 phase margin with fast transistors and the sampling load". The junction shares at tt are the gmin estimate and read high. startup at c03afd4 reads cm_err_mv 5.0 and preamp_dm_mv 0.15 at tt, 23.7 and 8.06 at ss_cold. The model bench at tt, run on these decks at c03afd4, reads model_sndr 66.81 dB (64.85 with the first cut) and supply_rejection 52.26 dB (10.36).
 
 ## Open items
 
