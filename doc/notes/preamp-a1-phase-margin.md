@@ -70,7 +70,7 @@ stability at the four corners and at the crossings, both phases:
 | ss_rc_low | 69.94 / 78.38 | 85.58 / 87.38 |
 | ff_rc_high | 84.42 / 98.57 | 92.67 / 94.67 |
 
-The least gain margin is 9.8 dB (ss, 1.98 V, -40 C, PH2). The crossover falls from 8 to 15 MHz to 3.8 to 7.5 MHz.
+The least gain margin is 9.8 dB (ss, 1.98 V, -40 C, PH2). The crossover over the crossings falls from 6.4 to 14.2 MHz to 3.8 to 7.5 MHz.
 
 The other benches that carry the preamp, run with `signoff sim` at their corners on this design, against the CI run of 4e1b521:
 
