@@ -541,3 +541,9 @@ listed in the pending list under that part.
      - high
      - Both injections, both phases; Cc 3.7 pF, Rz 4.4 kohm, M5 48 um.
      - a1_pm, a1_pm_crossings.
+   * - 44
+     - The preamp's gain falls under 14 dB with fast transistors at 85 C
+     - 13.66 dB at 1.62 V and 13.63 dB at 1.98 V.
+     - medium
+     - None kept: three recorded G1 designs missed or worsened preamp_thd.
+     - preamp_gain_fast_hot, pending.

@@ -193,4 +193,4 @@ The pending list holds what is not met. In short:
 - The noiseless model at -6 dBFS meets its 73 dB by 0.05 dB at ss_cold (73.05 dB in the CI run of 4e1b521), on a single tone inside the loop's scatter of about 1 dB; the mean of three tones at that level in model/loop.py is 72.6 to 72.9 dB (note "Real-number model", section The -6 dBFS row on a single tone).
 - The resonator coefficient reads 8 to 47% above design on the extracted core (-2.69e-3 to -3.66e-3 against -2.5e-3) in the converter's fit, which cannot tell Cr from int1's own leak (note "MIM extraction"). Those runs had Cr as one 2.08 um MIM, which moves about 7% each way against Ci1's 11 um units over the kit's capacitor corners. Cr is now a T-network of Ci1's own unit, one unit from int2's sample to a middle node, one from the middle node to the summing node and 23 from the middle node to VCMI. In int1_sc alone, with an ideal amplifier (bench int1_resonator), it reads -2.480e-3 to -2.484e-3 at the four corners on the extracted layout (note "Cr against Ci1 over the corners"). In the CI run of commit ad6d17b, the first with it, the converter finished only at ff_cold, where its fit reads -3.558e-3, and the noiseless model at -6 dBFS read 72.87 dB at ss_cold against 73 dB, a level at which the loop's difference equation itself scatters by about 1 dB either side of 73 dB.
 - At the slow corners the converter has made one or two decisions in 256 against the sign of int2, each with int2 within about 2 mV of zero at the strobe; an earlier trace put such misses on the simulator's time step across the comparator's regeneration, and no step control has yet been shown converged.
-- At the ff_hot_lv crossing (fast, 1.62 V, 85 C) G1 leaves saturation, and the preamp's gain falls to 13.7 dB. With fast transistors at 85 C and 1.98 V the gain falls under 14 dB as well, so the supply is not what sets it.
+- With fast transistors at 85 C the preamp's gain is 13.66 dB at 1.62 V (the ff_hot_lv crossing) and 13.63 dB at 1.98 V, under the 14 dB of its row, because G1's pair and folding sinks sit only about 40 mV inside saturation there. Three recorded designs did not mend it without breaking another row or worsening the THD, so it stays on the pending list as preamp_gain_fast_hot (note "Preamp gain with fast transistors at 85 C"). At ff_hot_lv G1 also leaves saturation at the peak of a 100 mVpp input.

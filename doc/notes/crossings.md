@@ -49,7 +49,7 @@ The comparator makes no wrong decision at any crossing, and the start-up figures
 
 ## Fix
 
-Not made. The preamp's misses at ff_hot_lv and ss_rc_low have the same cause as its open rows at the sign-off corners (gm Rs far below the plan's 3 to 5, and one drain window shared through NCAS), so they are listed in the pending list with those rows rather than as rows of their own corners.
+Not made. The preamp's misses at ff_hot_lv and ss_rc_low have the same cause as its open rows at the sign-off corners (gm Rs far below the plan's 3 to 5, and one drain window shared through NCAS), so they are listed in the pending list with those rows rather than as rows of their own corners. The gain with fast transistors at 85 C is the exception: it is a row of its own, preamp_gain_fast_hot, at 1.62 and 1.98 V (13.66 and 13.63 dB with G1 as built now), pending with three recorded designs in the note "Preamp gain with fast transistors at 85 C".
 
 ## A1's loops
 
