@@ -49,65 +49,68 @@ Sample DOUT on the rising edge of CLK. Each bit leaves the driver 4 to 15 ns aft
 
 Each figure below names its source: the real-number model, the schematic, the extracted layout of the drawn core (int1_sc, ota, comparator, clkgen and outdrv) with the rest from its schematic, or the decimator's RTL and routed netlist. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). A row marked pending is not met, or gave no figure at some corner, and signoff/pending gives its reason and best figure.
 
-The table is written by doc/results_table.py from spec/values.csv of the CI run of commit 4e1b521 (`.ci/run` on a clean clone, 90 minutes, SIGNOFF OPEN). The a1_pm and a1_cm_pm rows are not that run's: they come from `signoff sim signoff/mic_frontend.toml stability` on the commit that changed A1's compensation, with a voltage and a current injection combined at one break of each loop and the worse of the two clock phases (note "A1 phase margin with fast transistors and the sampling load"). The project's rows a1_pm_crossings and a1_cm_pm_crossings, which take the crossings of supply and temperature, read 63.48 and 84.08 degrees at their least in the same runs. Its converter runs the model beside its transient, so model_agreement holds the model's level against the transistors' at every corner (note "Model agreement with the transistors").
+The table is written by doc/results_table.py from spec/values.csv of the CI run of commit d9c39e1 (`.ci/run` on a clean clone, 39 minutes, SIGNOFF OPEN). The rows a1_pm_crossings, a1_cm_pm_crossings and preamp_gain_fast_hot take the crossings of supply and temperature that the four corners leave out, in the Other runs column, where "ff_cold temp=85 vdd=1.98" means fast transistors with low R and C at 85 C and 1.98 V. Its converter runs the model beside its transient, so model_agreement holds the model's level against the transistors' at every corner (note "Model agreement with the transistors").
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Other runs | Source | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion_typical | -0.5 to 0.5 dB | -0.0129 |  |  |  |  | extracted core, schematic preamp | schematic | met |
-| conversion | -0.5 to 0.5 dB | -0.0129 | -0.0134 | -0.0102 | -0.0181 |  | extracted core, schematic preamp | schematic | met |
-| supply_current | at most 550 uA | 540.6 |  |  |  |  | extracted core, schematic preamp | schematic | met |
-| startup | at most 100 mV | 11.56 | 8.865 | 37.01 | 12.76 |  | extracted core, schematic preamp | schematic | met |
+| conversion_typical | -0.5 to 0.5 dB | -0.0187 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| conversion | -0.5 to 0.5 dB | -0.0187 | -0.018 | -0.0127 | -0.0145 |  | extracted core, schematic preamp | schematic | met |
+| supply_current | at most 550 uA | 541.5 |  |  |  |  | extracted core, schematic preamp | schematic | met |
+| startup | at most 100 mV | 11.81 | 9.286 | 37.06 | 12.46 |  | extracted core, schematic preamp | schematic | met |
 | isolation_delay | at least 4 ns | 9.249 | 14.05 | 12.26 | 6.049 |  | extracted core, schematic preamp | schematic | met |
 | isolation_settle | at least 0 ns | 376.4 | 371.3 | 372.1 | 380 |  | extracted core, schematic preamp | schematic | met |
-| isolation_charge | at most 30 uV | 2.965 | 1.774 | 1.099 | 5.981 |  | extracted core, schematic preamp | schematic | met |
-| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 2.687; tt sample 2: 3.089; tt sample 3: 2.942; tt sample 4: 2.414 | extracted core, schematic preamp | schematic | met |
+| isolation_charge | at most 30 uV | 3.21 | 1.641 | 1.119 | 5.863 |  | extracted core, schematic preamp | schematic | met |
+| isolation_mismatch | at most 30 uV |  |  |  |  | tt sample 1: 2.939; tt sample 2: 3.274; tt sample 3: 3.188; tt sample 4: 2.532 | extracted core, schematic preamp | schematic | met |
 | preamp_noise | at most 5 uVrms | 3.503 | 4.984 |  |  |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_gain | 14 to 16 dB | 15.03 | 14.97 | 15.5 | 15.1 |  | schematic, extracted int1_sc load | schematic | met |
-| preamp_thd | at most -74 dBc | -62.67 | -49.06 | -50.74 | -54.22 |  | schematic | schematic | pending |
+| preamp_thd | at most -74 dBc | -62.88 | -49.08 | -50.73 | -54.3 |  | schematic | schematic | pending |
 | a1_pm | at least 55 deg | 74.67 | 80.41 | 91.46 | 70.82 |  | schematic A1, extracted OTA | schematic | met |
 | a1_cm_pm | at least 55 deg | 90.17 | 92.13 | 91.13 | 84.08 |  | schematic A1, extracted OTA | schematic | met |
 | ota1_pm | at least 55 deg | 88.79 | 93.94 | 92.13 | 83.93 |  | schematic A1, extracted OTA | schematic | met |
 | ota1_cm_pm | at least 55 deg | 87.97 | 88.18 | 94.73 | 88.28 |  | schematic A1, extracted OTA | schematic | met |
 | ota2_pm | at least 55 deg | 85.63 | 91.4 | 93.27 | 79.28 |  | schematic A1, extracted OTA | schematic | met |
 | ota2_cm_pm | at least 55 deg | 86.38 | 87.04 | 89.02 | 86.12 |  | schematic A1, extracted OTA | schematic | met |
-| model_sndr | at least 70 dB | 67.62 | 59.3 | 60.78 | 61.6 |  | model | schematic | pending |
-| model_agreement | -0.3 to 0.3 dB | 0.01914 | 0.05064 | 0.003029 | 0.01385 |  | model against extracted core, schematic preamp | schematic | met |
-| supply_rejection | at least 60 dB | 51.92 | 50.44 | 53.96 | 53.99 |  | model | schematic | not met (stretch) |
+| model_sndr | at least 70 dB | 67.88 | 59.21 | 60.77 | 61.78 |  | model | schematic | pending |
+| model_agreement | -0.3 to 0.3 dB | 0.01494 | 0.002819 | -0.01745 | 0.01488 |  | model against extracted core, schematic preamp | schematic | met |
+| supply_rejection | at least 60 dB | 51.9 | 50.37 | 53.97 | 53.84 |  | model | schematic | not met (stretch) |
 | decimator_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_bench_length | at least 1000 | 2211 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus | configured | met |
 | decimator_routed | at most 0 | 0 |  |  |  |  | routed netlist | configured | met |
 | decimator_setup | at least 0 ns | 146.9 |  |  |  |  | routed netlist | configured | met |
 | decimator_hold | at least 0 ns | 0.0911 |  |  |  |  | routed netlist | configured | met |
-| preamp_offset | -30 to 30 mV | -13.36, 11.12 | -14.82, 12.06 | -14.99, 12.59 | -11.9, 10.13 |  | schematic | schematic | met |
-| startup_preamp_offset | -30 to 30 mV | -7.1 | 2.083 | -5.234 | -8.515 |  | extracted core, schematic preamp | schematic | met |
-| preamp_input_drift | -0.5 to 0.5 V/s | -0.02748 | 0.04422 | -0.008131 | -0.04894 |  | schematic | schematic | met |
+| preamp_offset | -30 to 30 mV | -13.37, 11.12 | -14.83, 12.07 | -14.99, 12.59 | -11.91, 10.13 |  | schematic | schematic | met |
+| startup_preamp_offset | -30 to 30 mV | -7.093 | 2.064 | -5.991 | -8.525 |  | extracted core, schematic preamp | schematic | met |
+| preamp_input_drift | -0.5 to 0.5 V/s | -0.01091 | 0.05103 | -0.009119 | -0.0479 |  | schematic | schematic | met |
 | g1_headroom | at least 50 mV | 91.14 | 55.46 | 92.15 | 136.7 |  | schematic | schematic | met |
 | g1_third_order | at most -76 dBc | -65.64 | -60.37 | -77.62 | -69.88 |  | schematic | schematic | pending |
 | preamp_supply_path_mic | at most -40 dB | -63.35 | -62 | -66.12 | -64.74 |  | schematic, extracted int1_sc load | schematic | met |
 | preamp_supply_path_ref | at most -40 dB | -73.05 | -72.53 | -76.66 | -73.55 |  | schematic, extracted int1_sc load | schematic | met |
 | resistor_noise | 0.95 to 1.05 | 1 | 1 | 1 | 1 |  | schematic | configured | met |
+| preamp_gain_fast_hot | 14 to 16 dB |  |  |  |  | ff_cold temp=85 vdd=1.62: 13.66; ff_cold temp=85 vdd=1.98: 13.63 | schematic, extracted int1_sc load | schematic | pending |
+| a1_pm_crossings | at least 55 deg |  |  |  |  | tt temp=-40 vdd=1.62: 82.24; tt temp=-40 vdd=1.98: 80.27; tt temp=85 vdd=1.62: 72.72; tt temp=85 vdd=1.98: 71.78; ss_hot temp=-40 vdd=1.62: 91.46; ss_hot temp=-40 vdd=1.98: 88.24; ss_hot temp=85 vdd=1.62: 80.41; ss_hot temp=85 vdd=1.98: 79.14; ff_cold temp=-40 vdd=1.62: 72.04; ff_cold temp=-40 vdd=1.98: 70.82; ff_cold temp=85 vdd=1.62: 64.12; ff_cold temp=85 vdd=1.98: 63.48 | schematic A1, extracted OTA | schematic | met |
+| a1_cm_pm_crossings | at least 55 deg |  |  |  |  | tt temp=-40 vdd=1.62: 88.21; tt temp=-40 vdd=1.98: 87.41; tt temp=85 vdd=1.62: 90.94; tt temp=85 vdd=1.98: 90.73; ss_hot temp=-40 vdd=1.62: 91.13; ss_hot temp=-40 vdd=1.98: 90.34; ss_hot temp=85 vdd=1.62: 92.13; ss_hot temp=85 vdd=1.98: 92.26; ff_cold temp=-40 vdd=1.62: 84.82; ff_cold temp=-40 vdd=1.98: 84.08; ff_cold temp=85 vdd=1.62: 88.56; ff_cold temp=85 vdd=1.98: 88.26 | schematic A1, extracted OTA | schematic | met |
 | comparator_decisions | at most 0 | 0 | 0 | 0 | 0 |  | extracted | schematic | met |
-| comparator_decide | at most 20 ns | 6.29 | 8.285 | 7.115 | 4.774 |  | extracted | schematic | met |
+| comparator_decide | at most 20 ns | 6.288 | 8.283 | 7.106 | 4.766 |  | extracted | schematic | met |
 | converter_decisions | at most 0 | 0 | 0 | 0 | 0 |  | extracted core, schematic preamp | schematic | met |
-| int1_vin_gain | 0.475 to 0.525 | 0.4997 | 0.4991 | 0.4993 | 0.4993 |  | extracted core, schematic preamp | schematic | met |
+| int1_vin_gain | 0.475 to 0.525 | 0.4993 | 0.4992 | 0.4992 | 0.4995 |  | extracted core, schematic preamp | schematic | met |
 | int1_dac_gain | -0.21 to -0.19 | -0.1999 | -0.1998 | -0.1998 | -0.1999 |  | extracted core, schematic preamp | schematic | met |
-| int1_resonator_gain | -0.002625 to -0.002375 | -0.003193 | -0.002528 | -0.002826 | -0.003076 |  | extracted core, schematic preamp | schematic | pending |
-| int2_int1_gain | 0.2375 to 0.2625 | 0.2495 | 0.2497 | 0.2494 | 0.2494 |  | extracted core, schematic preamp | schematic | met |
+| int1_resonator_gain | -0.002625 to -0.002375 | -0.003595 | -0.003469 | -0.00288 | -0.003057 |  | extracted core, schematic preamp | schematic | pending |
+| int2_int1_gain | 0.2375 to 0.2625 | 0.2495 | 0.2497 | 0.2494 | 0.2495 |  | extracted core, schematic preamp | schematic | met |
 | int2_dac_gain | -0.1155 to -0.1045 | -0.11 | -0.1099 | -0.1098 | -0.11 |  | extracted core, schematic preamp | schematic | met |
-| converter_lag | 0 to 4 cycles | 3.173 | 3.167 | 3.17 | 3.146 |  | extracted core, schematic preamp | schematic | met |
-| isolation_floor | at most 3 uV | 0.003755 | 0.01184 | 0.0313 | 0.01654 |  | extracted core, schematic preamp | schematic | met |
-| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=6e-17: 28.67 | extracted core, schematic preamp | schematic | met |
-| outdrv_delay_early | at least 4 ns | 9.279 | 14.13 | 12.35 | 6.055 |  | extracted | schematic | met |
-| outdrv_delay_late | at most 15 ns | 9.615 | 14.44 | 13.39 | 6.385 |  | extracted | schematic | met |
-| model_sqnr_m6 | at least 73 dB | 73.49 | 73.17 | 73.05 | 73.31 |  | model | schematic | met |
-| model_sqnr_m4 | at least 73 dB | 75.82 | 75.14 | 74.29 | 74.64 |  | model | schematic | met |
-| model_sqnr_m3 | at least 73 dB | 75.38 | 75.28 | 75.43 | 73.9 |  | model | schematic | met |
-| startup_cost | at most 26500 | 16956 | 17957 | 16419 | 20060 |  | extracted core, schematic preamp | schematic | met |
-| converter_cost | at most 426000 | 341802 | 328250 | 345893 | 331765 |  | extracted core, schematic preamp | schematic | met |
-| preamp_thd_cost | at most 420000 | 297879 | 288355 | 274822 | 302493 |  | schematic | schematic | met |
-| comparator_check_cost | at most 165000 | 135924 | 118621 | 124237 | 144152 |  | extracted | schematic | met |
-| isolation_cost | at most 117000 | 62318 | 62333 | 66748 | 58806 |  | extracted core, schematic preamp | schematic | met |
+| converter_lag | 0 to 4 cycles | 3.174 | 3.179 | 3.157 | 3.175 |  | extracted core, schematic preamp | schematic | met |
+| isolation_floor | at most 3 uV | 0.001334 | 0.01469 | 0.05833 | 0.03227 |  | extracted core, schematic preamp | schematic | met |
+| isolation_scale | 27 to 33 uV |  |  |  |  | tt inject_charge=6e-17: 28.68 | extracted core, schematic preamp | schematic | met |
+| outdrv_delay_early | at least 4 ns | 9.278 | 14.13 | 12.36 | 6.053 |  | extracted | schematic | met |
+| outdrv_delay_late | at most 15 ns | 9.616 | 14.44 | 13.39 | 6.385 |  | extracted | schematic | met |
+| model_sqnr_m6 | at least 73 dB | 73.8 | 73.61 | 73.43 | 73.99 |  | model | schematic | met |
+| model_sqnr_m4 | at least 73 dB | 74.66 | 74.98 | 74.35 | 74.62 |  | model | schematic | met |
+| model_sqnr_m3 | at least 73 dB | 75.3 | 75.68 | 76.01 | 75.24 |  | model | schematic | met |
+| startup_cost | at most 26500 | 17260 | 17233 | 16671 | 19860 |  | extracted core, schematic preamp | schematic | met |
+| converter_cost | at most 426000 | 341317 | 328173 | 345460 | 331885 |  | extracted core, schematic preamp | schematic | met |
+| preamp_thd_cost | at most 420000 | 296784 | 287167 | 274545 | 302836 |  | schematic | schematic | met |
+| comparator_check_cost | at most 165000 | 132586 | 118473 | 124479 | 144255 |  | extracted | schematic | met |
+| isolation_cost | at most 117000 | 62298 | 62345 | 66114 | 58833 |  | extracted core, schematic preamp | schematic | met |
 
 ## Plots
 
@@ -187,10 +190,10 @@ The drawn core cells, rendered from the GDS that `make layout` writes by doc/lay
 
 The pending list holds what is not met. In short:
 
-- The preamp misses its THD at every corner (-62.6 dBc at tt, -49.1 dBc at ss_hot, against -74 dBc). At ss_hot G1's window is about 50 mV short of a linear peak, at tt the folding node's swing sets HD3, and at the cold corners the pair's gate-to-well capacitance sets HD2 on the capsule divider. Through the model this limits the peak SNDR to 59.4 to 67.6 dB against 70 dB.
+- The preamp misses its THD at every corner (-62.9 dBc at tt, -49.1 dBc at ss_hot, against -74 dBc). At ss_hot G1's window is about 50 mV short of a linear peak, at tt the folding node's swing sets HD3, and at the cold corners the pair's gate-to-well capacitance sets HD2 on the capsule divider. Through the model this limits the peak SNDR to 59.2 to 67.9 dB against 70 dB.
 - The preamp meets its noise row with little margin (4.98 uVrms at ss_hot against 5), and it misses the plan's own lines of 3.0 uV for the amplifier and 2.6 uV for the junctions.
 - The supply rejection in the model is about 50 to 54 dB against the stretch goal of 60 dB.
-- The noiseless model at -6 dBFS meets its 73 dB by 0.05 dB at ss_cold (73.05 dB in the CI run of 4e1b521), on a single tone inside the loop's scatter of about 1 dB; the mean of three tones at that level in model/loop.py is 72.6 to 72.9 dB (note "Real-number model", section The -6 dBFS row on a single tone).
+- The noiseless model at -6 dBFS meets its 73 dB by 0.43 dB at ss_cold (73.43 dB in the CI run of d9c39e1), on a single tone inside the loop's scatter of about 1 dB; the mean of three tones at that level in model/loop.py is 72.6 to 72.9 dB (note "Real-number model", section The -6 dBFS row on a single tone).
 - The resonator coefficient reads 8 to 47% above design on the extracted core (-2.69e-3 to -3.66e-3 against -2.5e-3) in the converter's fit, which cannot tell Cr from int1's own leak (note "MIM extraction"). Those runs had Cr as one 2.08 um MIM, which moves about 7% each way against Ci1's 11 um units over the kit's capacitor corners. Cr is now a T-network of Ci1's own unit, one unit from int2's sample to a middle node, one from the middle node to the summing node and 23 from the middle node to VCMI. In int1_sc alone, with an ideal amplifier (bench int1_resonator), it reads -2.480e-3 to -2.484e-3 at the four corners on the extracted layout (note "Cr against Ci1 over the corners"). In the CI run of commit ad6d17b, the first with it, the converter finished only at ff_cold, where its fit reads -3.558e-3, and the noiseless model at -6 dBFS read 72.87 dB at ss_cold against 73 dB, a level at which the loop's difference equation itself scatters by about 1 dB either side of 73 dB.
 - At the slow corners the converter has made one or two decisions in 256 against the sign of int2, each with int2 within about 2 mV of zero at the strobe; an earlier trace put such misses on the simulator's time step across the comparator's regeneration, and no step control has yet been shown converged.
 - With fast transistors at 85 C the preamp's gain is 13.66 dB at 1.62 V (the ff_hot_lv crossing) and 13.63 dB at 1.98 V, under the 14 dB of its row, because G1's pair and folding sinks sit only about 40 mV inside saturation there. Three recorded designs did not mend it without breaking another row or worsening the THD, so it stays on the pending list as preamp_gain_fast_hot (note "Preamp gain with fast transistors at 85 C"). At ff_hot_lv G1 also leaves saturation at the peak of a 100 mVpp input.

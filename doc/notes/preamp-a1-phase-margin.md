@@ -19,9 +19,9 @@ The figures are `signoff sim signoff/mic_frontend.toml stability --corner tt,ss_
 
 ## Cause
 
-A voltage injection alone reads the loop gain only where the impedance that drives the break is far below the one it drives. At A1's inputs the break is driven by C1 in series with A1's own output impedance and drives A1's input pair (80/4 um lvt, about 1.4 pF of gate a side). Near the crossover that ratio was 0.28 at tt and 0.36 at ff_cold, so the voltage alone read the margin about 16 degrees high. A copy of the bench opened at the far end of the feedback network (between A1's outputs and R1, C1) reads the same margin as the bench now does to 1e-4 degree at tt, 1.98 V, 85 C and at ff_cold.
+A voltage injection alone reads the loop gain only where the impedance that drives the break is far below the one it drives. At A1's inputs the break is driven by C1 in series with A1's own output impedance and drives A1's input pair (80/4 um lvt, about 1.4 pF of gate a side). Near the crossover the first is not far below the second, so the voltage alone read the margin 16 to 18 degrees high (71.65 against 55.68 degrees at tt, 67.96 against 49.59 at ff_cold). A copy of the bench opened at the far end of the feedback network (between A1's outputs and R1, C1) reads the same margin as the bench now does to 1e-4 degree at tt, 1.98 V, 85 C and at ff_cold.
 
-The circuit itself had its output pole below its crossover with fast transistors. At ff, 1.98 V, 85 C (low R and C) the operating point gives gm1 = 143 uS for each input device and gm5 = 212 uS for each output device. With a feedback factor beta = C1 / (C1 + C_sum) of about 0.92, where C_sum (about 2.4 pF) is the summing node's own capacitance of A1's gates, G1's output and wiring, and with Cc = 1.72 pF at that corner, the unity-gain frequency is beta gm1 / (2 pi Cc) = 12 MHz. The output sees Cs1 (2 pF) and C1 in series with the summing node (about 2.2 pF), so the second pole is about gm5 / (2 pi 4.5 pF) = 7.5 MHz. Rz (5.36 kohm there) was only 0.64 kohm above 1/gm5 (4.72 kohm), which puts the zero at 145 MHz, where it gives no lead. Hot devices lower gm5 while the low-R corner lowers Rz, so the corner that needed the zero most had none.
+The circuit itself had its output pole below its crossover with fast transistors. At ff, 1.98 V, 85 C (low R and C) the operating point gives gm1 = 143 uS for each input device and gm5 = 212 uS for each output device. With a feedback factor beta = C1 / (C1 + C_sum) of about 0.92, where C_sum (about 2.4 pF, an estimate) is the summing node's own capacitance of A1's gates, G1's output and wiring, and with Cc = 1.72 pF at that corner, the unity-gain frequency is beta gm1 / (2 pi Cc) = 12 MHz. The output sees Cs1 (2 pF) and C1 in series with the summing node (about 2.2 pF), so the second pole is about gm5 / (2 pi 4.5 pF) = 7.5 MHz. Rz (5.36 kohm there) was only 0.64 kohm above 1/gm5 (4.72 kohm), which puts the zero at 145 MHz, where it gives no lead. Hot devices lower gm5 while the low-R corner lowers Rz, so the corner that needed the zero most had none.
 
 ## Design
 
@@ -85,4 +85,14 @@ The other benches that carry the preamp, run with `signoff sim` at their corners
 | isolation.charge_diff_uv | 3.21 | 1.64 | 1.15 | 5.86 | 2.97, 1.77, 1.10, 5.98 |
 | isolation.floor_uv | 0.003 | 0.027 | 0.033 | 0.002 | 0.004, 0.012, 0.031, 0.017 |
 
-With fast transistors at 85 C the preamp's gain reads 13.66 dB at 1.62 V and 13.62 dB at 1.98 V, as before the change; that miss is G1's.
+The whole circuit in the CI run of commit d9c39e1, which carries this A1, against the CI run of 4e1b521:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | CI of 4e1b521 |
+|---|---|---|---|---|---|
+| converter.err_db | -0.0187 | -0.0180 | -0.0127 | -0.0145 | -0.0129, -0.0134, -0.0102, -0.0181 |
+| converter.model_err_db | 0.0149 | 0.0028 | -0.0175 | 0.0149 | 0.0191, 0.0506, 0.0030, 0.0139 |
+| converter.int1_vin | 0.4993 | 0.4992 | 0.4992 | 0.4995 | 0.4997, 0.4991, 0.4993, 0.4993 |
+| converter.wrong_decisions | 0 | 0 | 0 | 0 | 0 at every corner |
+| converter.idd_ua | 541.5 | | | | 540.6 |
+
+With fast transistors at 85 C the preamp's gain reads 13.66 dB at 1.62 V and 13.63 dB at 1.98 V, as before the change; that miss is G1's.
